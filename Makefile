@@ -1,0 +1,92 @@
+# acrosync_hv -- thick-oxide standard cells for sky130A.
+#   make        check tools and PDK_ROOT, build every cell (GDS/.mag in build/)
+#   make test   every check: DRC (Magic + KLayout), LVS, post-layout sim at
+#               tt/ss, abutment arrays, rule/lint tests, damaged cases, report
+# Parallel: make -j$(nproc).  One cell alone: make cell-inv_1 / check-inv_1.
+SHELL  := /bin/bash
+CELLS  := tap fill_1 fill_2 decap_4 tieh tiel inv_1 inv_4 buf_2 buf_8 clkbuf_4 nand2_1 nor2_1
+LIB    := acrosync_hv
+B      ?= build
+SRC    ?= cells
+ROOT   := $(CURDIR)
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC   = magic -dnull -noconsole -rcfile $(MAGICRC)
+KIT    := tech/rules.tcl tech/template.tcl tech/kit.tcl
+CHECK  := tclsh $(ROOT)/flow/check.tcl
+
+.PHONY: all env cells test checks damage lint report clean
+.DELETE_ON_ERROR:
+
+all: env cells
+
+env: $(B)/.env
+$(B)/.env: flow/check.tcl
+	@mkdir -p $(B)
+	@tclsh flow/check.tcl env
+	@touch $@
+
+cells: $(foreach c,$(CELLS),$(B)/$(c)/$(LIB)__$(c).gds)
+
+define CELL_RULES
+$(B)/$(1)/$(LIB)__$(1).gds: $(SRC)/$(1)/layout.tcl $(KIT) flow/build.tcl | $(B)/.env
+	@rm -rf $(B)/$(1) && mkdir -p $(B)/$(1)
+	@cd $(B)/$(1) && ACRO_CELLDIR=$(abspath $(SRC)/$(1)) ACRO_OUT=. $(MAGIC) $(ROOT)/flow/build.tcl > build.log 2>&1 \
+	  || { grep -A3 "build:" build.log; exit 1; }
+	@test -f $$@ || { echo "build of $(1) wrote no GDS (see $(B)/$(1)/build.log)"; exit 1; }
+	@echo "built $(1)"
+
+# the cell between two taps: Magic DRC, GDS, LVS and parasitic netlists
+$(B)/$(1)/chk/tt_$(1).gds: $(B)/$(1)/$(LIB)__$(1).gds $(B)/tap/$(LIB)__tap.gds flow/assemble.tcl
+	@rm -rf $(B)/$(1)/chk && mkdir -p $(B)/$(1)/chk
+	@ACRO_BUILD=$(abspath $(B)) ACRO_TOP=tt_$(1) ACRO_OUT=$(abspath $(B)/$(1)/chk) ACRO_ROWS="{tap $(1) tap}" \
+	  ACRO_LABEL="0 1" ACRO_DO="drc gds lvs sim" $(MAGIC) $(ROOT)/flow/assemble.tcl > $(B)/$(1)/chk/magic.log 2>&1 \
+	  || { tail -5 $(B)/$(1)/chk/magic.log; exit 1; }
+
+$(B)/$(1)/res/magic_drc.res: $(B)/$(1)/chk/tt_$(1).gds
+	@$(CHECK) magicdrc $(B)/$(1)/chk/tt_$(1).magic_drc $$@
+$(B)/$(1)/res/klayout_drc.res: $(B)/$(1)/chk/tt_$(1).gds
+	@$(CHECK) klayout $$< tt_$(1) $$@
+$(B)/$(1)/res/lvs.res: $(B)/$(1)/chk/tt_$(1).gds $(SRC)/$(1)/$(1).cdl
+	@$(CHECK) lvs $(B)/$(1)/chk/tt_$(1)_flat.lvs.spice tt_$(1)_flat $(SRC)/$(1)/$(1).cdl $(LIB)__$(1) $$@
+$(B)/$(1)/res/sim_%.res: $(B)/$(1)/chk/tt_$(1).gds $(SRC)/$(1)/$(1).v flow/sim.tcl tech/corners.tcl
+	@ACRO_SRC=$(abspath $(SRC)) tclsh flow/sim.tcl $(1) $$* $(abspath $(B))
+
+# abutment array: three rows (normal, MX, normal), the cell beside itself and every row cell
+$(B)/$(1)/arr/arr_$(1).gds: $(foreach c,$(CELLS),$(B)/$(c)/$(LIB)__$(c).gds) flow/assemble.tcl
+	@rm -rf $(B)/$(1)/arr && mkdir -p $(B)/$(1)/arr
+	@ACRO_BUILD=$(abspath $(B)) ACRO_TOP=arr_$(1) ACRO_OUT=$(abspath $(B)/$(1)/arr) \
+	  ACRO_ROWS="$$$$(ACRO_BUILDDIR=$(abspath $(B)) $(CHECK) rows $(1) $(CELLS))" \
+	  ACRO_DO="drc gds" $(MAGIC) $(ROOT)/flow/assemble.tcl > $(B)/$(1)/arr/magic.log 2>&1 \
+	  || { tail -5 $(B)/$(1)/arr/magic.log; exit 1; }
+$(B)/$(1)/res/arr_magic_drc.res: $(B)/$(1)/arr/arr_$(1).gds
+	@$(CHECK) magicdrc $(B)/$(1)/arr/arr_$(1).magic_drc $$@
+$(B)/$(1)/res/arr_klayout_drc.res: $(B)/$(1)/arr/arr_$(1).gds
+	@$(CHECK) klayout $$< arr_$(1) $$@
+
+RESULTS += $(foreach r,magic_drc klayout_drc lvs sim_tt sim_ss arr_magic_drc arr_klayout_drc,$(B)/$(1)/res/$(r).res)
+cell-$(1): $(B)/$(1)/$(LIB)__$(1).gds
+check-$(1): $(foreach r,magic_drc klayout_drc lvs sim_tt sim_ss arr_magic_drc arr_klayout_drc,$(B)/$(1)/res/$(r).res)
+.PHONY: cell-$(1) check-$(1)
+endef
+$(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
+
+checks: $(RESULTS)
+
+report: checks
+	@tclsh flow/check.tcl report $(B) $(CELLS)
+
+lint:
+	@tclsh tests/run.tcl 1
+
+damage: cells
+	@tclsh tests/run.tcl 2 3
+
+test: all
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory lint && \
+	$(MAKE) --no-print-directory report && \
+	$(MAKE) --no-print-directory damage && \
+	echo "make test: all checks passed in $$(( $$(date +%s) - start )) s"
+
+clean:
+	rm -rf $(B)

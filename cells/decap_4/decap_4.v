@@ -1,0 +1,8 @@
+// acrosync_hv__decap_4 -- no logic (power pins only)
+`timescale 1ns/1ps
+module acrosync_hv__decap_4 (
+`ifdef USE_POWER_PINS
+    inout VPWR, inout VGND
+`endif
+);
+endmodule

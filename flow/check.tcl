@@ -1,0 +1,158 @@
+# acrosync_hv check helpers (tclsh).  Each writes a one-line result file
+# "PASS|FAIL <detail>" and never decides from a tool's exit code alone.
+#   tclsh flow/check.tcl env
+#   tclsh flow/check.tcl magicdrc  DRCFILE RES
+#   tclsh flow/check.tcl klayout   GDS TOP RES
+#   tclsh flow/check.tcl lvs       SPICE TOP CDL SUBCKT RES
+#   tclsh flow/check.tcl rows      CELL CELLS...      (abutment array rows)
+#   tclsh flow/check.tcl report    BUILD CELLS...
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tech template.tcl]
+
+proc result {file ok msg} {
+    file mkdir [file dirname $file]
+    set f [open $file w]; puts $f "[expr {$ok ? {PASS} : {FAIL}}] $msg"; close $f
+    puts "[file rootname [file tail $file]] [expr {$ok ? {PASS} : {FAIL}}] $msg"
+}
+proc need_pdk {} {
+    global env
+    if {![info exists env(PDK_ROOT)] || ![file isdirectory [file join $env(PDK_ROOT) sky130A]]} {
+        puts stderr "PDK_ROOT must point at a folder holding sky130A (e.g. export PDK_ROOT=/opt/pdk)"
+        exit 2
+    }
+    return [file join $env(PDK_ROOT) sky130A]
+}
+
+switch -- [lindex $argv 0] {
+    env {
+        set miss {}
+        foreach t {magic netgen klayout ngspice iverilog vvp yosys openroad sta} {
+            if {[auto_execok $t] eq ""} { lappend miss $t }
+        }
+        if {$miss ne {}} {
+            puts stderr "missing tools on PATH: [join $miss {, }] -- install them (the chip machine image has all of them)"
+            exit 2
+        }
+        set pdk [need_pdk]
+        foreach f {libs.tech/magic/sky130A.magicrc libs.tech/netgen/sky130A_setup.tcl
+                   libs.tech/klayout/drc/sky130A_mr.drc libs.tech/combined/sky130.lib.spice} {
+            if {![file exists [file join $pdk $f]]} {
+                puts stderr "PDK_ROOT/sky130A lacks $f: reinstall sky130A or fix PDK_ROOT"; exit 2
+            }
+        }
+        puts "env: tools and PDK_ROOT=$env(PDK_ROOT) ok"
+    }
+    magicdrc {
+        lassign [lrange $argv 1 end] in res
+        if {![file exists $in]} { result $res 0 "no Magic DRC output ($in)"; exit 0 }
+        set txt [read [set ch [open $in]]]; close $ch
+        set n [lindex [regexp -inline {count (\d+)} $txt] 1]
+        if {$n eq ""} { result $res 0 "unreadable Magic DRC output"; exit 0 }
+        set why [string map {\n "; "} [string trim [join [lrange [split $txt \n] 1 3] \n]]]
+        result $res [expr {$n == 0}] "magic drc(full) $n errors[expr {$n ? " -- $why" : ""}]"
+    }
+    klayout {
+        lassign [lrange $argv 1 end] gds top res
+        set gds [file normalize $gds]; set res [file normalize $res]
+        set pdk [need_pdk]
+        set rep [file rootname $res].xml
+        file delete -force $rep
+        set deck [file join $pdk libs.tech klayout drc sky130A_mr.drc]
+        catch {exec klayout -b -rd input=$gds -rd top_cell=$top -rd report=$rep \
+                   -rd feol=1 -rd beol=1 -rd offgrid=1 -r $deck > [file rootname $res].log 2>@1}
+        if {![file exists $rep]} { result $res 0 "klayout wrote no report (see [file rootname $res].log)"; exit 0 }
+        set txt [read [set ch [open $rep]]]; close $ch
+        set n [regexp -all {<item>} $txt]
+        set cats [lsort -unique [regexp -all -inline {<category>'?([^<']+)} $txt]]
+        set bad {}
+        foreach {- c} [regexp -all -inline {<item>\s*<tags>[^<]*</tags>\s*<category>'?([^<']+)} $txt] { lappend bad $c }
+        result $res [expr {$n == 0}] "klayout sky130A_mr.drc (feol beol offgrid) $n items[expr {$n ? " -- [lsort -unique $bad]" : ""}]"
+    }
+    lvs {
+        lassign [lrange $argv 1 end] spice top cdl sub res
+        set pdk [need_pdk]
+        set log [file rootname $res].out
+        file delete -force $log
+        catch {exec netgen -batch lvs "$spice $top" "$cdl $sub" \
+                   [file join $pdk libs.tech netgen sky130A_setup.tcl] $log > [file rootname $res].log 2>@1}
+        if {![file exists $log]} { result $res 0 "netgen wrote nothing"; exit 0 }
+        set txt [read [set ch [open $log]]]; close $ch
+        set cdltxt [read [set ch [open $cdl]]]; close $ch
+        if {![regexp -line {^\s*[Xx]} $cdltxt]} {
+            # a cell without devices (tap, fill): netgen skips it, so check the
+            # extracted netlist: no devices, and VPWR and VGND present and apart
+            set sp [read [set ch [open $spice]]]; close $ch
+            set devs [regexp -all -line {^\s*[XxMm]} $sp]
+            set hdr [regexp -inline -line {^\.subckt.*$} $sp]
+            set ok [expr {$devs == 0 && [regexp {\mVPWR\M} $hdr] && [regexp {\mVGND\M} $hdr]
+                          && [regexp {Cell pin lists are equivalent} $txt]}]
+            result $res $ok [expr {$ok ? "no devices in layout or CDL; VPWR and VGND separate ports" :
+                "device-less cell: layout has $devs devices or lost a supply port (see $log)"}]
+            exit 0
+        }
+        set uniq [regexp {Circuits match uniquely\.} $txt]
+        set prop [regexp -nocase {property errors} $txt]
+        set mism [regexp -nocase {(do not match|mismatch)} $txt]
+        set ok [expr {$uniq && !$prop && !$mism}]
+        result $res $ok [expr {$ok ? "netgen: circuits match uniquely, no property errors" :
+            "netgen: [expr {$uniq ? {} : {no unique match}}][expr {$prop ? { property errors} : {}}][expr {$mism ? { mismatch} : {}}] (see $log)"}]
+    }
+    rows {
+        # three rows (normal, MX, normal) sharing rails; in each, the cell beside
+        # itself and beside every row cell on both sides, a tap at least every
+        # 12 um (LU.2/LU.3 ask diffusion within 15 um of a tap)
+        set c [lindex $argv 1]
+        set all [lrange $argv 2 end]
+        set build [expr {[info exists env(ACRO_BUILDDIR)] ? $env(ACRO_BUILDDIR) : [file join $root build]}]
+        proc w {x} {
+            set f [file join $::build $x acrosync_hv__$x.pins]
+            set ch [open $f]; set l [gets $ch]; close $ch
+            return [lindex $l 1]
+        }
+        set seq [list $c $c]
+        foreach o $all { if {$o ne $c} { lappend seq $o $c } }
+        set rows {}
+        foreach rot {0 1 2} {
+            set s [concat [lrange $seq $rot end] [lrange $seq 0 [expr {$rot-1}]]]
+            set row [list tap]; set acc 0.0
+            foreach x $s {
+                if {$acc + [w $x] > 12.0} { lappend row tap; set acc 0.0 }
+                lappend row $x; set acc [expr {$acc + [w $x]}]
+            }
+            lappend row tap
+            lappend rows $row
+        }
+        puts $rows
+    }
+    report {
+        set build [lindex $argv 1]
+        set cells [lrange $argv 2 end]
+        set checks {magic_drc klayout_drc lvs sim_tt sim_ss arr_magic_drc arr_klayout_drc}
+        set fails 0
+        set lines {}
+        lappend lines [format "%-10s %7s %-9s %-9s %-5s %-5s %-5s %-6s %-6s %s" cell area_um2 drc_magic drc_klay lvs tt ss arr_mg arr_kl "worst delay tt/ss"]
+        foreach c $cells {
+            set r {}
+            foreach k $checks {
+                set f [file join $build $c res $k.res]
+                if {[file exists $f]} { set l [gets [set ch [open $f]]]; close $ch } else { set l "MISSING" }
+                dict set r $k $l
+                if {![string match PASS* $l]} { incr fails }
+            }
+            set pf [file join $build $c acrosync_hv__$c.pins]
+            set area "-"
+            if {[file exists $pf]} { set l [gets [set ch [open $pf]]]; close $ch; set area [format %.2f [expr {[lindex $l 1]*[lindex $l 2]}]] }
+            proc cnt {l} { if {[regexp {(\d+) (errors|items)} $l -> n]} { return $n } ; return [lindex $l 0] }
+            proc dly {l} { if {[regexp {worst delay ([0-9.]+) ps} $l -> d]} { return ${d}ps } ; return "-" }
+            lappend lines [format "%-10s %7s %-9s %-9s %-5s %-5s %-5s %-6s %-6s %s" $c $area \
+                [cnt [dict get $r magic_drc]] [cnt [dict get $r klayout_drc]] \
+                [lindex [dict get $r lvs] 0] [lindex [dict get $r sim_tt] 0] [lindex [dict get $r sim_ss] 0] \
+                [cnt [dict get $r arr_magic_drc]] [cnt [dict get $r arr_klayout_drc]] \
+                "[dly [dict get $r sim_tt]]/[dly [dict get $r sim_ss]]"]
+        }
+        set f [open [file join $build report.txt] w]; puts $f [join $lines \n]; close $f
+        puts [join $lines \n]
+        if {$fails} { puts "report: $fails check(s) not passing"; exit 1 }
+    }
+    default { puts stderr "usage: see the header of flow/check.tcl"; exit 2 }
+}

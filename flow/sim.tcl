@@ -1,0 +1,210 @@
+# Post-layout simulation of one cell at one corner (tclsh).
+#   tclsh flow/sim.tcl CELL CORNER BUILD
+# Reads build/CELL/chk/tt_CELL_flat.pex.spice (extracted, C to ground and
+# coupling, cthresh 0), runs ONE ngspice session, compares the sampled outputs
+# with the Verilog model in Icarus on the same vectors.  Writes
+# build/CELL/res/sim_CORNER.res: "PASS|FAIL <detail>".
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tech template.tcl]
+source [file join $root tech corners.tcl]
+
+# stated acceptance levels
+set HI_FRAC   0.95   ;# a 1 must reach 95% of VPWR at the sample point
+set LO_FRAC   0.05   ;# a 0 must stay below 5% of VPWR
+set PERIOD    10e-9  ;# one vector per 10 ns
+set TRISE     100e-12
+set CLOAD     10e-15 ;# load on every output
+set TIE_I     1e-6   ;# tie cells: DC load current
+set TIE_MV    20     ;# tie output within 20 mV of its rail at TIE_I
+set DECAP_MIN 1e-15  ;# decap_4 must give at least 1 fF
+set LEAK_MAX  1e-9   ;# tap/fill: rail-to-rail current below 1 nA
+
+lassign $argv cell corner build
+set cdir [file join [expr {[info exists env(ACRO_SRC)] ? $env(ACRO_SRC) : [file join $root cells]}] $cell]
+if {![file isdirectory $cdir]} { puts stderr "sim: unknown cell '$cell' (no $cdir)"; exit 2 }
+set bdir [file join $build $cell]
+set res  [file join $bdir res]
+file mkdir $res
+set out  [file join $res sim_$corner.res]
+proc finish {ok msg} {
+    global out
+    set f [open $out w]; puts $f "[expr {$ok ? {PASS} : {FAIL}}] $msg"; close $f
+    puts "sim [lindex $::argv 0] [lindex $::argv 1]: [expr {$ok ? {PASS} : {FAIL}}] $msg"
+    exit 0
+}
+if {[catch {
+    set lib  [acro::corner $corner lib]
+    set temp [acro::corner $corner temp]
+    set vp   [acro::corner $corner vpwr]
+    set models [acro::models]
+} err]} { puts stderr "sim: $err"; exit 2 }
+
+set kind [lindex [read [set ch [open [file join $cdir cell.tcl]]]] 1]; close $ch
+set ins {}; set outs {}; set ports {}
+foreach line [split [read [set ch [open [file join $bdir acrosync_hv__$cell.pins]]]] \n] {
+    if {[lindex $line 0] ne "pin"} continue
+    lappend ports [lindex $line 1]
+    switch [lindex $line 2] { input { lappend ins [lindex $line 1] } output { lappend outs [lindex $line 1] } }
+}
+close $ch
+set net [file join $bdir chk tt_${cell}_flat.pex.spice]
+if {![file exists $net]} { finish 0 "no extracted netlist $net" }
+set wd [file join $bdir sim_$corner]
+file mkdir $wd
+
+# --- vectors: every ordered pair of input states (covers every transition)
+set n [llength $ins]
+set m [expr {1 << $n}]
+set vec {}
+if {$kind eq "comb"} {
+    for {set a 0} {$a < $m} {incr a} { for {set b 0} {$b < $m} {incr b} { lappend vec $a $b } }
+} else { set vec {0 0} }
+set nv [llength $vec]
+set tstop [expr {$nv * $PERIOD}]
+
+# --- deck
+set d {}
+lappend d "* $cell at $corner" ".lib $models $lib" ".include $net" ".temp $temp" ".option noinit"
+lappend d "VPWR VPWR 0 $vp" "VGND VGND 0 0"
+set i 0
+foreach p $ins {
+    set pwl "0 [expr {(([lindex $vec 0] >> ($n-1-$i)) & 1) * $vp}]"
+    for {set k 1} {$k < $nv} {incr k} {
+        set t [expr {$k * $PERIOD}]
+        set v0 [expr {(([lindex $vec [expr {$k-1}]] >> ($n-1-$i)) & 1) * $vp}]
+        set v1 [expr {(([lindex $vec $k] >> ($n-1-$i)) & 1) * $vp}]
+        append pwl " $t $v0 [expr {$t + $TRISE}] $v1"
+    }
+    lappend d "V$p $p 0 PWL($pwl)"
+    incr i
+}
+foreach o $outs { lappend d "CL$o $o 0 $CLOAD" }
+switch $kind {
+    tie {
+        foreach o $outs {
+            if {$cell eq "tieh"} { lappend d "IL$o $o 0 $TIE_I" } else { lappend d "IL$o VPWR $o $TIE_I" }
+        }
+    }
+}
+lappend d "XDUT [join $ports { }] tt_${cell}_flat"
+set data [file join $wd wave.txt]
+lappend d ".control" "set wr_singlescale" "set wr_vecnames"
+switch $kind {
+    comb - tie {
+        lappend d "tran 5p $tstop"
+        set vs {}; foreach p [concat $ins $outs] { lappend vs "v($p)" }
+        lappend d "wrdata $data [join $vs { }]"
+    }
+    decap {
+        lappend d "alter VPWR ac = 1" "ac lin 1 1e6 1e6"
+        lappend d "let c = abs(imag(i(VPWR)))/(2*3.14159265*1e6)" "echo CAP \$&c > $data"
+    }
+    tap - fill {
+        lappend d "op" "let il = abs(i(VPWR))" "echo LEAK \$&il > $data"
+    }
+}
+lappend d "quit" ".endc" ".end"
+set f [open [file join $wd deck.sp] w]; puts $f [join $d \n]; close $f
+if {[catch {exec ngspice -b [file join $wd deck.sp] > [file join $wd ngspice.log] 2>@1} e]} {
+    if {![file exists $data]} { finish 0 "ngspice failed: see [file join $wd ngspice.log]" }
+}
+if {![file exists $data]} { finish 0 "ngspice wrote no data: see [file join $wd ngspice.log]" }
+
+switch $kind {
+    decap {
+        set c [lindex [read [set ch [open $data]]] 1]; close $ch
+        finish [expr {$c >= $DECAP_MIN}] [format "C(VPWR-VGND)=%.2ffF (min %.1ffF)" [expr {$c*1e15}] [expr {$DECAP_MIN*1e15}]]
+    }
+    tap - fill {
+        set c [lindex [read [set ch [open $data]]] 1]; close $ch
+        finish [expr {$c < $LEAK_MAX}] [format "I(VPWR)=%.3gA at %.2fV (max %.0e)" $c $vp $LEAK_MAX]
+    }
+}
+
+# --- read waveforms
+set ch [open $data]
+set hdr [gets $ch]
+set cols [lrange $hdr 1 end]
+set T {}; set W [dict create]
+while {[gets $ch line] >= 0} {
+    if {[llength $line] < 2} continue
+    lappend T [lindex $line 0]
+    foreach c $cols v [lrange $line 1 end] { dict lappend W $c $v }
+}
+close $ch
+proc at {sig t} {
+    global T W
+    set lo 0; set hi [expr {[llength $T]-1}]
+    while {$hi - $lo > 1} { set mid [expr {($lo+$hi)/2}]; if {[lindex $T $mid] <= $t} { set lo $mid } else { set hi $mid } }
+    return [lindex [dict get $W $sig] $lo]
+}
+proc cross {sig t0 t1 lvl} {
+    global T W
+    set vals [dict get $W $sig]
+    set prev ""
+    for {set k 0} {$k < [llength $T]} {incr k} {
+        set t [lindex $T $k]
+        if {$t < $t0} continue
+        if {$t > $t1} break
+        set v [lindex $vals $k]
+        if {$prev ne "" && (($prev - $lvl) * ($v - $lvl) <= 0) && $prev != $v} {
+            set tp [lindex $T [expr {$k-1}]]
+            return [expr {$tp + ($lvl - $prev) * ($t - $tp) / ($v - $prev)}]
+        }
+        set prev $v
+    }
+    return ""
+}
+
+# --- Verilog model on the same vectors
+set tb [file join $wd tb.v]
+set f [open $tb w]
+puts $f "`timescale 1ns/1ps\nmodule tb;"
+foreach p $ins { puts $f "  reg $p;" }
+foreach o $outs { puts $f "  wire $o;" }
+set conn {}; foreach p [concat $ins $outs] { lappend conn ".$p\($p\)" }
+puts $f "  acrosync_hv__$cell dut ([join $conn {, }]);"
+puts $f "  initial begin"
+foreach v $vec {
+    set i 0
+    foreach p $ins { puts -nonewline $f "    $p = [expr {($v >> ($n-1-$i)) & 1}];"; incr i }
+    puts $f "    #[expr {$PERIOD*1e9}] \$display(\"[join [lrepeat [llength $outs] %b] { }]\"[join [concat {{}} $outs] ,]);"
+}
+puts $f "    \$finish;\n  end\nendmodule"
+close $f
+if {[catch {exec iverilog -o [file join $wd tb.vvp] $tb [file join $cdir $cell.v]} e]} { finish 0 "iverilog: $e" }
+set exp [split [string trim [exec vvp -n [file join $wd tb.vvp]]] \n]
+set exp [lsearch -all -inline -not -regexp $exp {finish|VCD}]
+
+# --- compare, levels, delays
+set bad 0; set worst_lvl ""; set worst_d 0.0; set msgs {}
+for {set k 0} {$k < $nv} {incr k} {
+    set ts [expr {($k+1) * $PERIOD - 0.2e-9}]
+    set e [lindex $exp $k]
+    foreach o $outs b $e {
+        set v [at v($o) $ts]
+        set got [expr {$v > $vp/2.0}]
+        if {$got != $b} { incr bad; lappend msgs "vec $k $o=$got want $b" ; continue }
+        if {$b && $v < $HI_FRAC*$vp} { incr bad; lappend msgs [format "vec %d %s high only %.3fV" $k $o $v] }
+        if {!$b && $v > $LO_FRAC*$vp} { incr bad; lappend msgs [format "vec %d %s low at %.3fV" $k $o $v] }
+        if {$k > 0 && $b != [lindex $exp [expr {$k-1}] [lsearch $outs $o]]} {
+            set t0 [expr {$k * $PERIOD}]
+            set tc [cross v($o) $t0 [expr {$t0 + $PERIOD}] [expr {$vp/2.0}]]
+            if {$tc ne ""} {
+                set dl [expr {$tc - ($t0 + $TRISE/2.0)}]
+                if {$dl > $worst_d} { set worst_d $dl }
+            }
+        }
+    }
+}
+set msg [format "%d vectors, %d mismatches, worst delay %.1f ps (10 fF, levels %g/%g VPWR)" \
+    $nv $bad [expr {$worst_d*1e12}] $HI_FRAC $LO_FRAC]
+if {$kind eq "tie"} {
+    set o [lindex $outs 0]
+    set v [at v($o) [expr {$tstop - 0.2e-9}]]
+    set off [expr {$cell eq "tieh" ? ($vp - $v)*1e3 : $v*1e3}]
+    set ok [expr {$bad == 0 && $off <= $TIE_MV}]
+    finish $ok [format "%s=%.4fV, %.1f mV from its rail at %g uA (max %d mV); model %s" $o $v $off [expr {$TIE_I*1e6}] $TIE_MV [expr {$bad ? "MISMATCH" : "agrees"}]]
+}
+if {$bad} { append msg "; [join [lrange $msgs 0 3] {; }]" }
+finish [expr {$bad == 0}] $msg

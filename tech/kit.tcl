@@ -1,0 +1,375 @@
+# acrosync_hv -- the Magic layout kit.  Procs that paint and label; a cell's
+# layout.tcl calls only these, with values from the rule table and template.
+# Runs inside Magic (sky130A tech).  Units: micrometres (converted to the
+# 0.005 um internal grid by acro::iu; off-grid values are an error, not a snap).
+source [file join [file dirname [info script]] template.tcl]
+
+namespace eval acro {
+    variable C [dict create]   ;# the cell being built
+
+    proc iu {x} {
+        set g [rule grid]
+        set n [expr {round($x / $g)}]
+        if {abs($n * $g - $x) > 1e-6} { error "acro: coordinate $x is off the [rule grid] um grid" }
+        return $n
+    }
+    # a coordinate list in Magic's um syntax, each value checked on the grid
+    proc um {args} {
+        set r {}
+        foreach x $args { iu $x; lappend r [format %.3f $x] }
+        return $r
+    }
+    proc paint_rect {layer x0 y0 x1 y1} {
+        box values {*}[um $x0 $y0 $x1 $y1]
+        paint $layer
+    }
+    proc rect_c {layer xc yc hw hh} {
+        paint_rect $layer [expr {$xc-$hw}] [expr {$yc-$hh}] [expr {$xc+$hw}] [expr {$yc+$hh}]
+    }
+    # a square contact/via cut centred at (xc,yc)
+    proc cut {layer xc yc} {
+        set h [expr {[rule licon_size] / 2.0}]
+        rect_c $layer $xc $yc $h $h
+    }
+    proc note {key args} { variable C; dict set C $key {*}$args }
+
+    # ---------------------------------------------------------------- cell
+    proc cell_begin {name} {
+        variable C
+        set C [dict create name [t lib]__$name short $name w 0 pins {} wires {} strips {}]
+        units microns
+        load [dict get $C name]
+        box values 0 0 0 0
+    }
+    # rails and nwell across the whole width (painted first: wells before diffusion)
+    proc frame {w} {
+        variable C
+        dict set C w $w
+        set rh [t rail_half]; set h [t row_h]
+        paint_rect nwell 0 [t nwell_bot] $w [t nwell_top]
+        paint_rect metal1 0 [expr {-$rh}] $w $rh
+        paint_rect metal1 0 [expr {$h-$rh}] $w [expr {$h+$rh}]
+    }
+    proc width_for {span} {
+        set sw [t site_w]
+        return [expr {ceil(($span - 1e-9) / $sw) * $sw}]
+    }
+    # li strip up to the rail mcon of a supply (VGND bottom, VPWR top)
+    proc rail_tie {x net} {
+        set m [rule mcon_size]; set h [t row_h]
+        set hw [expr {[rule li_width] / 2.0}]
+        if {$net eq "VGND"} {
+            set y [expr {[t rail_mcon_y0] + $m/2.0}]
+        } else {
+            set y [expr {$h - [t rail_mcon_y0] - $m/2.0}]
+        }
+        cut mcon $x $y
+        return [list [expr {$y - $m/2.0}] [expr {$y + $m/2.0}]]
+    }
+
+    # ------------------------------------------------------- gate matrix
+    # cols: list of columns, left to right, alternating diffusion and gate:
+    #   {d NNET PNET}        diffusion column; NET = a net (contacted),
+    #                        "-" (diffusion, no contact), "." (no diffusion)
+    #   {g NET WN WP ?L?}    gate column; WN/WP 0 = no device on that side;
+    #                        NET may be {NNET PNET} is not allowed (one poly).
+    # Two consecutive d columns are a diffusion break (dd_pitch apart).
+    proc gm {cols {minw 0}} {
+        variable C
+        set L0 [device nfet lmin]
+        # x positions
+        set x 0.0; set prev ""; set xs {}; set ci 0
+        foreach c $cols {
+            if {$prev eq ""} { lappend xs $x; set prev [lindex $c 0]; set pc $c; incr ci; continue }
+            set k [lindex $c 0]
+            if {$prev eq ""} {
+                if {$k ne "d"} { error "acro::gm: first column must be a diffusion column" }
+            } elseif {$k eq "d" && $prev eq "d"} {
+                set x [expr {$x + [t dd_pitch]}]
+            } elseif {$k eq "g"} {
+                set L [expr {[llength $c] > 4 ? [lindex $c 4] : $L0}]
+                set x [expr {$x + [gate_half_pitch $L] + [narrow_extra $cols [expr {$ci-1}] $ci]}]
+            } elseif {$k eq "d"} {
+                set L [expr {[llength $pc] > 4 ? [lindex $pc 4] : $L0}]
+                set x [expr {$x + [gate_half_pitch $L] + [narrow_extra $cols $ci [expr {$ci-1}]]}]
+            } else { error "acro::gm: two gate columns in a row" }
+            lappend xs $x; set prev $k; set pc $c; incr ci
+        }
+        if {$prev ne "d"} { error "acro::gm: last column must be a diffusion column" }
+        set span [expr {$x + 2*([t cont_ext] + [t edge_margin])}]
+        set w [width_for [expr {max($span, $minw)}]]
+        set g [rule grid]
+        set q [t diff_quantum]; set ce [t cont_ext]
+        set off [expr {$ce + round((($w - $x) / 2.0 - $ce) / $q) * $q}]
+        set xs2 {}
+        foreach x $xs { lappend xs2 [expr {round(($x + $off)/$g)*$g}] }
+        frame $w
+        dict set C cols $cols
+        dict set C xs $xs2
+        gm_paint $cols $xs2
+        return $w
+    }
+    # extra distance between contacted column dc and gate gi when the gate
+    # across the column is wider on some side: the wider diffusion must
+    # overhang its gate (poly.7) and clear the narrower gate's poly (poly.4).
+    proc narrow_extra {cols dc gi} {
+        set og [expr {2*$dc - $gi}]
+        if {$og < 0 || $og >= [llength $cols]} { return 0 }
+        if {[lindex $cols $og 0] ne "g"} { return 0 }
+        set q [t diff_quantum]
+        set need [expr {ceil(([rule diff_ext_gate] + [rule poly_diff_space]
+                        - [rule licon_size] - 2*[rule licon_gate_space]) / $q - 1e-9) * $q}]
+        foreach si {1 2} {
+            set net [lindex $cols $dc $si]
+            if {$net eq "-" || $net eq "."} continue
+            set a [lindex $cols $gi [expr {$si+1}]]; set b [lindex $cols $og [expr {$si+1}]]
+            if {$a > 0 && $b > 0 && $a < $b} { return [expr {max(0.0, $need)}] }
+        }
+        return 0
+    }
+    proc side_y {side W} {
+        if {$side eq "n"} {
+            return [list [t ndiff_bot] [expr {[t ndiff_bot] + $W}]]
+        }
+        return [list [expr {[t pdiff_top] - $W}] [t pdiff_top]]
+    }
+    proc gm_paint {cols xs} {
+        variable C
+        set L0 [device nfet lmin]
+        set n [llength $cols]
+        set ce [t cont_ext]
+        # 1. diffusion, one segment per device
+        for {set i 0} {$i < $n} {incr i} {
+            set c [lindex $cols $i]
+            if {[lindex $c 0] ne "g"} continue
+            set L [expr {[llength $c] > 4 ? [lindex $c 4] : $L0}]
+            foreach side {n p} W [lrange $c 2 3] kind {nfet pfet} {
+                if {$W == 0} continue
+                if {$W < [device $kind wmin]} { error "acro::gm: $kind W=$W below [device $kind wmin] (difftap.2)" }
+                set wmax [t w${side}_max]
+                if {$W > $wmax + 1e-9} { error "acro::gm: $kind W=$W above the template's $wmax" }
+                set si [expr {$side eq "n" ? 1 : 2}]
+                set xl [lindex $xs [expr {$i-1}]]; set xr [lindex $xs [expr {$i+1}]]
+                set nl [lindex $cols [expr {$i-1}] $si]; set nr [lindex $cols [expr {$i+1}] $si]
+                if {$nl eq "." || $nr eq "."} { error "acro::gm: $kind at column $i lacks diffusion beside it" }
+                lassign [side_y $side $W] y0 y1
+                # contacted ends: full height reaches the contact enclosure
+                # unless a narrower gate sits across the column, whose poly
+                # the wider diffusion must clear (poly.4): then only the
+                # narrower height reaches the contact.
+                set parts [list [list $xl $xr $y0 $y1]]
+                foreach end {l r} j [list [expr {$i-2}] [expr {$i+2}]] nn [list $nl $nr] {
+                    if {$nn eq "-"} continue
+                    set xc [expr {$end eq "l" ? $xl : $xr}]
+                    set sgn [expr {$end eq "l" ? -1 : 1}]
+                    set wo 0
+                    if {$j >= 0 && $j < $n && [lindex $cols $j 0] eq "g"} {
+                        set wo [lindex $cols $j [expr {$si + 1}]]
+                        set Lo [expr {[llength [lindex $cols $j]] > 4 ? [lindex $cols $j 4] : $L0}]
+                    }
+                    if {$wo > 0 && $wo < $W} {
+                        set dgo [expr {abs([lindex $xs $j] - $xc)}]
+                        set lim [expr {$dgo - $Lo/2.0 - [rule poly_diff_space]}]
+                        lappend parts [list $xc [expr {$xc + $sgn*$lim}] $y0 $y1]
+                        lassign [side_y $side $wo] a0 a1
+                        lappend parts [list $xc [expr {$xc + $sgn*$ce}] $a0 $a1]
+                    } else {
+                        lappend parts [list $xc [expr {$xc + $sgn*$ce}] $y0 $y1]
+                    }
+                }
+                foreach pt $parts {
+                    lassign $pt a b y0 y1
+                    paint_rect [device $kind diff] [expr {min($a,$b)}] $y0 [expr {max($a,$b)}] $y1
+                }
+            }
+        }
+        # 2. poly gates and their contacts (pc in the N/P gap)
+        set pext [rule poly_ext_gate]
+        for {set i 0} {$i < $n} {incr i} {
+            set c [lindex $cols $i]
+            if {[lindex $c 0] ne "g"} continue
+            lassign $c - net wn wp
+            set L [expr {[llength $c] > 4 ? [lindex $c 4] : $L0}]
+            set x [lindex $xs $i]
+            set y0 [expr {[t pc_y0] - [rule poly_enc_licon_dir]}]
+            set y1 [expr {[t pc_y1] + [rule poly_enc_licon_dir]}]
+            if {$wn > 0} { set y0 [expr {[t ndiff_bot] - $pext}] }
+            if {$wp > 0} { set y1 [expr {[t pdiff_top] + $pext}] }
+            paint_rect poly [expr {$x - $L/2.0}] $y0 [expr {$x + $L/2.0}] $y1
+            cut pc $x [expr {([t pc_y0] + [t pc_y1]) / 2.0}]
+            set ly0 [expr {[t pc_y0] - [rule li_enc_licon_dir]}]
+            set ly1 [expr {[t pc_y1] + [rule li_enc_licon_dir]}]
+            if {$net eq "VGND" || $net eq "VPWR"} {
+                lassign [rail_tie $x $net] my0 my1
+                set ly0 [expr {min($ly0,$my0)}]; set ly1 [expr {max($ly1,$my1)}]
+            }
+            dict set C strips $i:g [list $net $x $ly0 $ly1]
+        }
+        # 3. diffusion contacts and li strips
+        for {set i 0} {$i < $n} {incr i} {
+            set c [lindex $cols $i]
+            if {[lindex $c 0] ne "d"} continue
+            set x [lindex $xs $i]
+            set sp {}
+            foreach side {n p} si {1 2} kind {nfet pfet} {
+                set net [lindex $c $si]
+                if {$net eq "-" || $net eq "."} continue
+                # contact stack spans the narrowest device beside the column
+                set W 1e9
+                foreach j [list [expr {$i-1}] [expr {$i+1}]] {
+                    if {$j < 0 || $j >= $n} continue
+                    set gc [lindex $cols $j]
+                    if {[lindex $gc 0] ne "g"} continue
+                    set wj [lindex $gc [expr {$si + 1}]]
+                    if {$wj > 0 && $wj < $W} { set W $wj }
+                }
+                if {$W == 1e9} { error "acro::gm: contact '$net' at column $i touches no $kind" }
+                lassign [side_y $side $W] y0 y1
+                set e [rule diff_enc_licon_dir]; set lc [rule licon_size]; set ls [rule licon_space]
+                set nc [expr {int(floor(($y1 - $y0 - 2*$e + $ls) / ($lc + $ls) + 1e-9))}]
+                set used [expr {$nc*$lc + ($nc-1)*$ls}]
+                set g [rule grid]
+                set cy0 [expr {round((($y0 + $y1 - $used)/2.0)/$g)*$g}]
+                for {set k 0} {$k < $nc} {incr k} {
+                    set yc [expr {$cy0 + $lc/2.0 + $k*($lc+$ls)}]
+                    cut [device $kind cont] $x $yc
+                }
+                set ly0 [expr {$cy0 - [rule li_enc_licon_dir]}]
+                set ly1 [expr {$cy0 + $used + [rule li_enc_licon_dir]}]
+                if {($side eq "n" && $net eq "VGND") || ($side eq "p" && $net eq "VPWR")} {
+                    lassign [rail_tie $x $net] my0 my1
+                    set ly0 [expr {min($ly0,$my0)}]; set ly1 [expr {max($ly1,$my1)}]
+                } elseif {$net eq "VGND" || $net eq "VPWR"} {
+                    error "acro::gm: $net on the wrong side at column $i"
+                }
+                dict set sp $side [list $net $x $ly0 $ly1]
+            }
+            if {[dict exists $sp n] && [dict exists $sp p] &&
+                [lindex [dict get $sp n] 0] eq [lindex [dict get $sp p] 0]} {
+                lassign [dict get $sp n] net x a0 a1
+                lassign [dict get $sp p] - - b0 b1
+                dict set C strips $i:n [list $net $x $a0 $b1]
+            } else {
+                dict for {side s} $sp { dict set C strips $i:$side $s }
+            }
+        }
+    }
+
+    # -------------------------------------------------------------- wires
+    # met1 wire of NET on a track, with mcons on every li strip of NET
+    # (or only on the columns listed), li strips stretched to reach it.
+    proc wire {net track {only {}}} {
+        variable C
+        set y [track_y $track]
+        if {$track == 0 || $track == [t ntracks]-1} { error "acro::wire: track $track is under a rail" }
+        set m2 [expr {[rule mcon_size]/2.0}]
+        set xs {}
+        dict for {key s} [dict get $C strips] {
+            lassign $s snet x y0 y1
+            set col [lindex [split $key :] 0]
+            if {$snet ne $net} continue
+            if {$only ne {} && $col ni $only} continue
+            set y0 [expr {min($y0, $y-$m2)}]; set y1 [expr {max($y1, $y+$m2)}]
+            dict set C strips $key [list $snet $x $y0 $y1]
+            cut mcon $x $y
+            lappend xs $x
+        }
+        if {$xs eq {}} { error "acro::wire: net $net has no strip to connect" }
+        set xs [lsort -real $xs]
+        set hl [expr {max([t wire_min_len]/2.0, [rule mcon_size]/2.0 + [rule m1_enc_mcon_dir])}]
+        set hl [expr {ceil($hl / [rule grid] - 1e-9) * [rule grid]}]
+        set x0 [expr {[lindex $xs 0] - $hl}]; set x1 [expr {[lindex $xs end] + $hl}]
+        set hh [t wire_half_h]
+        paint_rect metal1 $x0 [expr {$y-$hh}] $x1 [expr {$y+$hh}]
+        set ws [dict get $C wires]
+        dict lappend ws $net [list $x0 [expr {$y-$hh}] $x1 [expr {$y+$hh}]]
+        dict set C wires $ws
+    }
+    # paint all li strips (after wires have stretched them), li.6 area kept
+    proc strips_paint {} {
+        variable C
+        set hw [expr {[rule li_width]/2.0}]
+        set minh [expr {[rule li_area_min] / [rule li_width]}]
+        dict for {key s} [dict get $C strips] {
+            lassign $s net x y0 y1
+            if {$y1 - $y0 < $minh} {
+                set g [rule grid]
+                set d [expr {ceil((($minh - ($y1-$y0))/2.0)/$g - 1e-9)*$g}]
+                set y0 [expr {$y0 - $d}]; set y1 [expr {$y1 + $d}]
+            }
+            paint_rect locali [expr {$x-$hw}] $y0 [expr {$x+$hw}] $y1
+        }
+    }
+
+    # --------------------------------------------------------------- pins
+    # pins are made in the order called: that order is the port order.
+    proc pin {name class use} {
+        variable C
+        set w [dict get $C w]; set h [t row_h]; set rh [t rail_half]
+        switch -- $name {
+            VGND { set r [list 0 [expr {-$rh}] $w $rh] }
+            VPWR { set r [list 0 [expr {$h-$rh}] $w [expr {$h+$rh}]] }
+            default {
+                if {![dict exists $C wires $name]} { error "acro::pin: pin $name has no met1 wire (call acro::wire first)" }
+                set r [lindex [dict get $C wires $name] 0]
+            }
+        }
+        lassign $r x0 y0 x1 y1
+        box values {*}[um $x0 $y0 $x1 $y1]
+        label $name c [t pin_layer]
+        set idx [expr {[llength [dict get $C pins]] / 2 + 1}]
+        port $name make $idx
+        port $name class $class
+        port $name use $use
+        dict lappend C pins $name [list $class $use [t pin_layer] $x0 $y0 $x1 $y1]
+    }
+
+    # ------------------------------------------------- tap and fill cells
+    proc tap_body {} {
+        variable C
+        set w [t tap_w]; set h [t row_h]
+        frame $w
+        set lc [rule licon_size]; set te [t pdiff_edge]
+        set xc [expr {$w/2.0}]
+        # ptap (bottom) / ntap (top): contact enclosure licon.7 in the long direction
+        set px [t ptap_x_in]
+        set py0 [t ndiff_bot]
+        set py1 [expr {$py0 + [t ptap_h]}]
+        paint_rect mvpsubdiff $px $py0 [expr {$w-$px}] $py1
+        set nx [t ntap_x_in]
+        set ny0 [expr {$h - $te - $lc - 2*[rule tap_enc_licon_dir]}]
+        paint_rect mvnsubdiff $nx $ny0 [expr {$w-$nx}] [expr {$h-$te}]
+        set pyc [expr {($py0 + $py1)/2.0}]
+        set nyc [expr {($ny0 + $h - $te)/2.0}]
+        cut mvpsubdiffcont $xc $pyc
+        cut mvnsubdiffcont $xc $nyc
+        # li over each tap contact (li.5 along x), joined to the rail mcon
+        set hl [expr {$lc/2.0 + [rule li_enc_licon_dir]}]
+        lassign [rail_tie $xc VGND] a0 a1
+        paint_rect locali [expr {$xc-$hl}] $a0 [expr {$xc+$hl}] [expr {$pyc+$lc/2.0}]
+        lassign [rail_tie $xc VPWR] b0 b1
+        paint_rect locali [expr {$xc-$hl}] [expr {$nyc-$lc/2.0}] [expr {$xc+$hl}] $b1
+    }
+    proc fill_body {nsites} { frame [expr {$nsites * [t site_w]}] }
+
+    # --------------------------------------------------------------- end
+    proc cell_end {outdir} {
+        variable C
+        set w [dict get $C w]
+        set name [dict get $C name]
+        strips_paint
+        box values {*}[um 0 0 $w [t row_h]]
+        property FIXED_BBOX [box values]
+        select top cell
+        save [file join $outdir $name.mag]
+        gds write [file join $outdir $name.gds]
+        # interface record: size and pins (read by the check flow and views)
+        set f [open [file join $outdir $name.pins] w]
+        puts $f "size [fmt $w] [fmt [t row_h]]"
+        foreach {p d} [dict get $C pins] {
+            lassign $d cl use layer x0 y0 x1 y1
+            puts $f "pin $p $cl $use $layer [fmt $x0] [fmt $y0] [fmt $x1] [fmt $y1]"
+        }
+        close $f
+    }
+}
