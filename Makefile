@@ -82,11 +82,13 @@ damage: cells
 	@tclsh tests/run.tcl 2 3
 
 test: all
-	@start=$$(date +%s); \
-	$(MAKE) --no-print-directory lint && \
-	$(MAKE) --no-print-directory report && \
-	$(MAKE) --no-print-directory damage && \
-	echo "make test: all checks passed in $$(( $$(date +%s) - start )) s"
+	@rm -f $(B)/*.count
+	@t0=$$(date +%s); \
+	$(MAKE) --no-print-directory lint; t1=$$(date +%s); \
+	$(MAKE) --no-print-directory -k report; t2=$$(date +%s); \
+	$(MAKE) --no-print-directory damage; t3=$$(date +%s); \
+	echo "stage times: lint $$((t1-t0)) s, cell checks $$((t2-t1)) s, damaged cases $$((t3-t2)) s"; \
+	tclsh flow/check.tcl summary $(B)
 
 clean:
 	rm -rf $(B)

@@ -54,6 +54,7 @@ switch -- [lindex $argv 0] {
     klayout {
         lassign [lrange $argv 1 end] gds top res
         set gds [file normalize $gds]; set res [file normalize $res]
+        file mkdir [file dirname $res]
         set pdk [need_pdk]
         set rep [file rootname $res].xml
         file delete -force $rep
@@ -63,13 +64,13 @@ switch -- [lindex $argv 0] {
         if {![file exists $rep]} { result $res 0 "klayout wrote no report (see [file rootname $res].log)"; exit 0 }
         set txt [read [set ch [open $rep]]]; close $ch
         set n [regexp -all {<item>} $txt]
-        set cats [lsort -unique [regexp -all -inline {<category>'?([^<']+)} $txt]]
         set bad {}
-        foreach {- c} [regexp -all -inline {<item>\s*<tags>[^<]*</tags>\s*<category>'?([^<']+)} $txt] { lappend bad $c }
+        foreach {- c} [regexp -all -inline {<item>.*?<category>'?([^<']+)} $txt] { lappend bad $c }
         result $res [expr {$n == 0}] "klayout sky130A_mr.drc (feol beol offgrid) $n items[expr {$n ? " -- [lsort -unique $bad]" : ""}]"
     }
     lvs {
         lassign [lrange $argv 1 end] spice top cdl sub res
+        file mkdir [file dirname $res]
         set pdk [need_pdk]
         set log [file rootname $res].out
         file delete -force $log
@@ -152,7 +153,24 @@ switch -- [lindex $argv 0] {
         }
         set f [open [file join $build report.txt] w]; puts $f [join $lines \n]; close $f
         puts [join $lines \n]
-        if {$fails} { puts "report: $fails check(s) not passing"; exit 1 }
+        set total [expr {[llength $cells] * [llength $checks]}]
+        set ch [open [file join $build checks.count] w]; puts $ch "[expr {$total - $fails}] $fails"; close $ch
+        puts "checks: [expr {$total - $fails}] passed, $fails failed"
+        if {$fails} { exit 1 }
+    }
+    summary {
+        # the closing line of make test: every cell check and every test case
+        set build [lindex $argv 1]
+        set p 0; set f 0
+        foreach need {checks tests_1 tests_23} {
+            if {![file exists [file join $build $need.count]]} { puts "stage '$need' did not finish"; incr f }
+        }
+        foreach c [glob -nocomplain [file join $build *.count]] {
+            lassign [read [set ch [open $c]]] a b; close $ch
+            incr p $a; incr f $b
+        }
+        puts "$p passed, $f failed"
+        if {$f} { exit 1 }
     }
     default { puts stderr "usage: see the header of flow/check.tcl"; exit 2 }
 }

@@ -273,6 +273,9 @@ namespace eval acro {
             dict set C strips $key [list $snet $x $y0 $y1]
             cut mcon $x $y
             lappend xs $x
+            set cs [expr {[dict exists $C cuts] ? [dict get $C cuts] : {}}]
+            dict lappend cs $net [list $x $y]
+            dict set C cuts $cs
         }
         if {$xs eq {}} { error "acro::wire: net $net has no strip to connect" }
         set xs [lsort -real $xs]
@@ -284,6 +287,14 @@ namespace eval acro {
         set ws [dict get $C wires]
         dict lappend ws $net [list $x0 [expr {$y-$hh}] $x1 [expr {$y+$hh}]]
         dict set C wires $ws
+    }
+    # remove the k-th mcon placed for NET (used by the damaged test cases)
+    proc erase_wire_cut {net k} {
+        variable C
+        lassign [lindex [dict get $C cuts $net] $k] x y
+        set h [expr {[rule mcon_size]/2.0}]
+        box values {*}[um [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]]
+        erase mcon
     }
     # paint all li strips (after wires have stretched them), li.6 area kept
     proc strips_paint {} {

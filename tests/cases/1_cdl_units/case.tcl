@@ -1,0 +1,5 @@
+# CDL with an M card, a short device name and W/L carrying units.
+level 1
+check cdl
+input bad.cdl
+expect FAIL

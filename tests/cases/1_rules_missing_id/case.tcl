@@ -1,0 +1,5 @@
+# A rule table entry without its kit rule id: the rule-table lint must reject it.
+level 1
+check rules
+input rules.tcl
+expect FAIL

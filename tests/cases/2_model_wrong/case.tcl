@@ -1,0 +1,5 @@
+# nand2_1's Verilog model computes AND: the post-layout simulation must disagree.
+level 2
+cell nand2_1
+map nand2_1.v {{~(A & B)} {(A & B)}}
+expect {sim_tt FAIL sim_ss FAIL}
