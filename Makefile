@@ -13,11 +13,19 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC   = magic -dnull -noconsole -rcfile $(MAGICRC)
 KIT    := tech/rules.tcl tech/template.tcl tech/kit.tcl
 CHECK  := tclsh $(ROOT)/flow/check.tcl
+CORNERS := tt ss ff
+# cells characterised for Liberty timing/power (the rest: area, pg pins, dont_use)
+ARCCELLS  := inv_1 inv_4 buf_2 buf_8 clkbuf_4 nand2_1 nor2_1
+CHARCELLS := tieh tiel $(ARCCELLS)
+libname = $(shell echo 'source tech/corners.tcl; puts [acro::corner $(1) name]' | tclsh)
+VIEWS  := views
+SHEETS := docs/datasheets
+V      := $(B)/views
 
-.PHONY: all env cells test checks damage lint report clean
+.PHONY: all env cells test checks damage lint report clean views viewfiles viewcheck
 .DELETE_ON_ERROR:
 
-all: env cells
+all: env cells viewfiles
 
 env: $(B)/.env
 $(B)/.env: flow/check.tcl
@@ -63,6 +71,18 @@ $(B)/$(1)/res/arr_magic_drc.res: $(B)/$(1)/arr/arr_$(1).gds
 $(B)/$(1)/res/arr_klayout_drc.res: $(B)/$(1)/arr/arr_$(1).gds
 	@$(CHECK) klayout $$< arr_$(1) $$@
 
+$(B)/$(1)/$(LIB)__$(1).lef: $(B)/$(1)/$(LIB)__$(1).gds $(SRC)/$(1)/cell.tcl flow/lef.tcl
+	@ACRO_CELLDIR=$(abspath $(SRC)/$(1)) ACRO_BUILDCELL=$(abspath $(B)/$(1)) $(MAGIC) $(ROOT)/flow/lef.tcl > $(B)/$(1)/lef.log 2>&1 \
+	  || { cat $(B)/$(1)/lef.log; exit 1; }
+$(B)/$(1)/char/%.data: $(B)/$(1)/chk/tt_$(1).gds $(SRC)/$(1)/cell.tcl flow/char.tcl tech/charspec.tcl tech/corners.tcl
+	@ACRO_SRC=$(abspath $(SRC)) tclsh flow/char.tcl $(1) $$* $(abspath $(B))
+$(B)/$(1)/res/libcheck_%.res: $(B)/$(1)/chk/tt_$(1).gds flow/char.tcl
+	@ACRO_SRC=$(abspath $(SRC)) tclsh flow/char.tcl $(1) $$* $(abspath $(B)) check $$(LIBFILE_$$*)
+$(V)/datasheets/img/$(1).png: $(B)/$(1)/$(LIB)__$(1).gds flow/picture.py
+	@mkdir -p $$(@D) && klayout -zz -r flow/picture.py -rd gds=$$< -rd png=$$@ -rd w=320 > /dev/null
+$(V)/datasheets/$(1).md: $(foreach k,$(CORNERS),$(V)/$(LIB)__$(call libname,$(k)).lib) flow/datasheet.tcl $(SRC)/$(1)/$(1).cdl
+	@mkdir -p $$(@D) && ACRO_SRC=$(abspath $(SRC)) tclsh flow/datasheet.tcl $(1) $(abspath $(B)) $(V) $$@
+
 RESULTS += $(foreach r,magic_drc klayout_drc lvs sim_tt sim_ss arr_magic_drc arr_klayout_drc,$(B)/$(1)/res/$(r).res)
 cell-$(1): $(B)/$(1)/$(LIB)__$(1).gds
 check-$(1): $(foreach r,magic_drc klayout_drc lvs sim_tt sim_ss arr_magic_drc arr_klayout_drc,$(B)/$(1)/res/$(r).res)
@@ -71,6 +91,39 @@ endef
 $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
 
 checks: $(RESULTS)
+
+# ---------------------------------------------------------------- views
+define CORNER_RULES
+LIBFILE_$(1) := $(abspath $(VIEWS))/$(LIB)__$(call libname,$(1)).lib
+$(V)/$(LIB)__$(call libname,$(1)).lib: $(foreach c,$(CHARCELLS),$(B)/$(c)/char/$(1).data) $(foreach c,$(CELLS),$(B)/$(c)/$(LIB)__$(c).gds) flow/liberty.tcl
+	@mkdir -p $(V) && ACRO_SRC=$(abspath $(SRC)) tclsh flow/liberty.tcl $(1) $(abspath $(B)) $$@ $(CELLS)
+endef
+$(foreach k,$(CORNERS),$(eval $(call CORNER_RULES,$(k))))
+
+VIEWFILES := $(foreach k,$(CORNERS),$(V)/$(LIB)__$(call libname,$(k)).lib) $(V)/$(LIB).lef $(V)/$(LIB).tlef $(V)/$(LIB).v \
+	$(foreach c,$(CELLS),$(V)/datasheets/$(c).md $(V)/datasheets/img/$(c).png)
+
+$(V)/$(LIB).lef: $(foreach c,$(CELLS),$(B)/$(c)/$(LIB)__$(c).lef) flow/views.tcl
+	@mkdir -p $(V) && tclsh flow/views.tcl lef $(B) $@ $(CELLS)
+$(V)/$(LIB).tlef: flow/views.tcl tech/template.tcl
+	@mkdir -p $(V) && tclsh flow/views.tcl tlef $@
+$(V)/$(LIB).v: $(V)/$(LIB)__$(call libname,tt).lib $(foreach c,$(CELLS),$(SRC)/$(c)/$(c).v) flow/views.tcl
+	@ACRO_SRC=$(abspath $(SRC)) tclsh flow/views.tcl verilog $< $@ $(CELLS)
+
+viewfiles: $(VIEWFILES)
+
+# make views: regenerate the committed views from the build
+views: viewfiles
+	@mkdir -p $(VIEWS) $(SHEETS)/img
+	@cp $(V)/*.lib $(V)/$(LIB).lef $(V)/$(LIB).tlef $(V)/$(LIB).v $(VIEWS)/
+	@cp $(V)/datasheets/*.md $(SHEETS)/ && cp $(V)/datasheets/img/*.png $(SHEETS)/img/
+	@echo "views: written to $(VIEWS)/ and $(SHEETS)/"
+
+# the committed views equal the regenerated ones; LEF pins on their shapes;
+# one arc per cell re-simulated off the table grid within 10 %
+LIBCHECKS := $(foreach c,$(ARCCELLS),$(foreach k,$(CORNERS),$(B)/$(c)/res/libcheck_$(k).res))
+viewcheck: viewfiles $(LIBCHECKS)
+	@tclsh flow/viewcheck.tcl $(B) $(V) $(VIEWS) $(SHEETS) $(CELLS) -- $(LIBCHECKS)
 
 report: checks
 	@tclsh flow/check.tcl report $(B) $(CELLS)
@@ -86,6 +139,7 @@ test: all
 	@t0=$$(date +%s); \
 	$(MAKE) --no-print-directory lint; t1=$$(date +%s); \
 	$(MAKE) --no-print-directory -k report; t2=$$(date +%s); \
+	$(MAKE) --no-print-directory -k viewcheck; \
 	$(MAKE) --no-print-directory damage; t3=$$(date +%s); \
 	echo "stage times: lint $$((t1-t0)) s, cell checks $$((t2-t1)) s, damaged cases $$((t3-t2)) s"; \
 	tclsh flow/check.tcl summary $(B)

@@ -162,7 +162,7 @@ switch -- [lindex $argv 0] {
         # the closing line of make test: every cell check and every test case
         set build [lindex $argv 1]
         set p 0; set f 0
-        foreach need {checks tests_1 tests_23} {
+        foreach need {checks views tests_1 tests_23} {
             if {![file exists [file join $build $need.count]]} { puts "stage '$need' did not finish"; incr f }
         }
         foreach c [glob -nocomplain [file join $build *.count]] {

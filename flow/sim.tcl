@@ -7,6 +7,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tech template.tcl]
 source [file join $root tech corners.tcl]
+source [file join $root flow cellinfo.tcl]
 
 # stated acceptance levels
 set HI_FRAC   0.95   ;# a 1 must reach 95% of VPWR at the sample point
@@ -20,11 +21,8 @@ set DECAP_MIN 1e-15  ;# decap_4 must give at least 1 fF
 set LEAK_MAX  1e-9   ;# tap/fill: rail-to-rail current below 1 nA
 
 lassign $argv cell corner build
-set cdir [file join [expr {[info exists env(ACRO_SRC)] ? $env(ACRO_SRC) : [file join $root cells]}] $cell]
-if {![file isdirectory $cdir]} { puts stderr "sim: unknown cell '$cell' (no $cdir)"; exit 2 }
 set bdir [file join $build $cell]
 set res  [file join $bdir res]
-file mkdir $res
 set out  [file join $res sim_$corner.res]
 proc finish {ok msg} {
     global out
@@ -39,14 +37,13 @@ if {[catch {
     set models [acro::models]
 } err]} { puts stderr "sim: $err"; exit 2 }
 
-set kind [lindex [read [set ch [open [file join $cdir cell.tcl]]]] 1]; close $ch
-set ins {}; set outs {}; set ports {}
-foreach line [split [read [set ch [open [file join $bdir acrosync_hv__$cell.pins]]]] \n] {
-    if {[lindex $line 0] ne "pin"} continue
-    lappend ports [lindex $line 1]
-    switch [lindex $line 2] { input { lappend ins [lindex $line 1] } output { lappend outs [lindex $line 1] } }
-}
-close $ch
+if {[catch {acro::cellinfo $cell $build} info]} { puts stderr "sim: $info"; exit 2 }
+set kind [dict get $info kind]
+set ins  [dict get $info ins]
+set outs [dict get $info outs]
+set ports [dict get $info ports]
+set cdir [dict get $info cdir]
+file mkdir $res
 set net [file join $bdir chk tt_${cell}_flat.pex.spice]
 if {![file exists $net]} { finish 0 "no extracted netlist $net" }
 set wd [file join $bdir sim_$corner]

@@ -34,9 +34,11 @@ namespace eval acro {
     proc note {key args} { variable C; dict set C $key {*}$args }
 
     # ---------------------------------------------------------------- cell
-    proc cell_begin {name} {
+    # mode "split": NMOS and PMOS gates of a column may differ (see template)
+    proc cell_begin {name {mode normal}} {
         variable C
-        set C [dict create name [t lib]__$name short $name w 0 pins {} wires {} strips {}]
+        if {$mode ni {normal split}} { error "acro::cell_begin: mode '$mode' is not normal or split" }
+        set C [dict create name [t lib]__$name short $name w 0 pins {} wires {} strips {} split [expr {$mode eq "split"}]]
         units microns
         load [dict get $C name]
         box values 0 0 0 0
@@ -146,7 +148,7 @@ namespace eval acro {
             foreach side {n p} W [lrange $c 2 3] kind {nfet pfet} {
                 if {$W == 0} continue
                 if {$W < [device $kind wmin]} { error "acro::gm: $kind W=$W below [device $kind wmin] (difftap.2)" }
-                set wmax [t w${side}_max]
+                set wmax [expr {[dict get $C split] ? [t w${side}_split_max] : [t w${side}_max]}]
                 if {$W > $wmax + 1e-9} { error "acro::gm: $kind W=$W above the template's $wmax" }
                 set si [expr {$side eq "n" ? 1 : 2}]
                 set xl [lindex $xs [expr {$i-1}]]; set xr [lindex $xs [expr {$i+1}]]
@@ -191,19 +193,32 @@ namespace eval acro {
             lassign $c - net wn wp
             set L [expr {[llength $c] > 4 ? [lindex $c 4] : $L0}]
             set x [lindex $xs $i]
-            set y0 [expr {[t pc_y0] - [rule poly_enc_licon_dir]}]
-            set y1 [expr {[t pc_y1] + [rule poly_enc_licon_dir]}]
-            if {$wn > 0} { set y0 [expr {[t ndiff_bot] - $pext}] }
-            if {$wp > 0} { set y1 [expr {[t pdiff_top] + $pext}] }
-            paint_rect poly [expr {$x - $L/2.0}] $y0 [expr {$x + $L/2.0}] $y1
-            cut pc $x [expr {([t pc_y0] + [t pc_y1]) / 2.0}]
-            set ly0 [expr {[t pc_y0] - [rule li_enc_licon_dir]}]
-            set ly1 [expr {[t pc_y1] + [rule li_enc_licon_dir]}]
-            if {$net eq "VGND" || $net eq "VPWR"} {
-                lassign [rail_tie $x $net] my0 my1
-                set ly0 [expr {min($ly0,$my0)}]; set ly1 [expr {max($ly1,$my1)}]
+            set pe [rule poly_enc_licon_dir]; set le [rule li_enc_licon_dir]
+            if {![dict get $C split]} {
+                set rows [list [list $net [t pc_y0] [t pc_y1] $wn $wp g]]
+            } elseif {[llength $net] == 2} {
+                if {$wn == 0 || $wp == 0} { error "acro::gm: split gate {$net} at column $i needs both devices" }
+                set rows [list [list [lindex $net 0] [t pcA_y0] [t pcA_y1] $wn 0 gn] \
+                               [list [lindex $net 1] [t pcB_y0] [t pcB_y1] 0 $wp gp]]
+            } elseif {$wn > 0} {
+                set rows [list [list $net [t pcA_y0] [t pcA_y1] $wn $wp g]]
+            } else {
+                set rows [list [list $net [t pcB_y0] [t pcB_y1] $wn $wp g]]
             }
-            dict set C strips $i:g [list $net $x $ly0 $ly1]
+            foreach row $rows {
+                lassign $row gnet c0 c1 rn rp key
+                set y0 [expr {$c0 - $pe}]; set y1 [expr {$c1 + $pe}]
+                if {$rn > 0} { set y0 [expr {[t ndiff_bot] - $pext}] }
+                if {$rp > 0} { set y1 [expr {[t pdiff_top] + $pext}] }
+                paint_rect poly [expr {$x - $L/2.0}] $y0 [expr {$x + $L/2.0}] $y1
+                cut pc $x [expr {($c0 + $c1) / 2.0}]
+                set ly0 [expr {$c0 - $le}]; set ly1 [expr {$c1 + $le}]
+                if {$gnet eq "VGND" || $gnet eq "VPWR"} {
+                    lassign [rail_tie $x $gnet] my0 my1
+                    set ly0 [expr {min($ly0,$my0)}]; set ly1 [expr {max($ly1,$my1)}]
+                }
+                dict set C strips $i:$key [list $gnet $x $ly0 $ly1]
+            }
         }
         # 3. diffusion contacts and li strips
         for {set i 0} {$i < $n} {incr i} {
@@ -301,6 +316,7 @@ namespace eval acro {
         variable C
         set hw [expr {[rule li_width]/2.0}]
         set minh [expr {[rule li_area_min] / [rule li_width]}]
+        set done {}
         dict for {key s} [dict get $C strips] {
             lassign $s net x y0 y1
             if {$y1 - $y0 < $minh} {
@@ -308,6 +324,15 @@ namespace eval acro {
                 set d [expr {ceil((($minh - ($y1-$y0))/2.0)/$g - 1e-9)*$g}]
                 set y0 [expr {$y0 - $d}]; set y1 [expr {$y1 + $d}]
             }
+            # strips of different nets in one column must keep li.3 apart
+            foreach o $done {
+                lassign $o onet ox oy0 oy1 okey
+                if {abs($ox - $x) < 1e-6 && $onet ne $net &&
+                    $y0 < $oy1 + [rule li_space] - 1e-9 && $oy0 < $y1 + [rule li_space] - 1e-9} {
+                    error "acro: li strips of $onet ($okey) and $net ($key) collide in one column: route them on other tracks"
+                }
+            }
+            lappend done [list $net $x $y0 $y1 $key]
             paint_rect locali [expr {$x-$hw}] $y0 [expr {$x+$hw}] $y1
         }
     }

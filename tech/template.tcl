@@ -16,6 +16,7 @@ namespace eval acro {
     dict set T ntracks       11
     dict set T tap_sites     2     ;# tap cell 0.96 um (a 0.48 um tap trips hvntm.2 in MX rows)
     dict set T nwell_bot     1.725 ;# nwell edge: NMOS region below, PMOS region above
+    dict set T split_ndiff_top 1.285 ;# split-gate cells: NMOS top edge (two gate-contact rows above it)
     dict set T pin_layer     metal1
     dict set T vddl_layer    metal3 ;# VDDL strap layer (met2 pin under it); never met1
     dict set T vddl_track    5      ;# VDDL strap centred on met1 track 5 (cells keep met2/met3 free)
@@ -53,6 +54,16 @@ namespace eval acro {
     # gate (poly) contact row in the N/P gap
     dict set T pc_y0         [expr {[t ndiff_top_max] + [rule pc_diff_space]}]
     dict set T pc_y1         [expr {[t pc_y0] + $lic}]
+    # split-gate cells (sequential cells): NMOS and PMOS gates of one column
+    # may be different nets, each with its own gate-contact row (A for NMOS,
+    # B for PMOS) between the diffusions
+    dict set T pcA_y0        [expr {[t split_ndiff_top] + [rule pc_diff_space]}]
+    dict set T pcA_y1        [expr {[t pcA_y0] + $lic}]
+    dict set T pcB_y0        [expr {[t pcA_y1] + 2*[rule poly_enc_licon_dir] + [rule poly_space]}]
+    dict set T pcB_y1        [expr {[t pcB_y0] + $lic}]
+    dict set T split_pdiff_bot [expr {[t pcB_y1] + [rule pc_pdiff_space]}]
+    dict set T wn_split_max  [expr {[t split_ndiff_top] - [t ndiff_bot]}]
+    dict set T wp_split_max  [expr {[t pdiff_top] - [t split_pdiff_bot]}]
     # columns: diffusion-contact column to gate centre, and diff edge beyond a contact
     dict set T cont_ext      [expr {$lic / 2.0 + [rule diff_enc_licon]}]
     dict set T edge_margin   [expr {[rule mvdiff_space] / 2.0}]

@@ -9,10 +9,14 @@ cd $root
 set jobs [expr {[info exists env(JOBS)] ? $env(JOBS) : [exec nproc]}]
 
 proc readcase {dir} {
-    set d [dict create map {} append {} rules "" cell "" input "" check ""]
+    set d [dict create map {} append {} rules "" cell "" input "" check "" view "" halve "" corner tt expect ""]
     set txt [read [set ch [open [file join $dir case.tcl]]]]; close $ch
+    set cmd ""
     foreach line [split $txt \n] {
-        if {[regexp {^\s*(#|$)} $line]} continue
+        if {$cmd eq "" && [regexp {^\s*(#|$)} $line]} continue
+        append cmd $line \n
+        if {![info complete $cmd]} continue
+        set line $cmd; set cmd ""
         set k [lindex $line 0]
         switch -- $k {
             map - append { dict lappend d $k [lindex $line 1] [lindex $line 2] }
@@ -57,10 +61,53 @@ proc level1 {only} {
     }
 }
 
+# a committed view, damaged in a copy, must fail its check
+proc viewdamage {dir c} {
+    global root env
+    set name [file tail $dir]
+    set db [file join $root build damage $name]
+    file delete -force $db; file mkdir $db
+    set src [file join $root [dict get $c view]]
+    set txt [read [set ch [open $src]]]; close $ch
+    set new $txt
+    foreach {f m} [dict get $c map] { set new [string map $m $new] }
+    if {[dict get $c halve] ne ""} { set new [halve_table $new {*}[dict get $c halve]] }
+    if {$new eq $txt} { error "case $name: the damage changed nothing in [dict get $c view]" }
+    set dmg [file join $db [file tail $src]]
+    set ch [open $dmg w]; puts -nonewline $ch $new; close $ch
+    set cells [lsort [lmap d [glob [file join $root cells * layout.tcl]] {file tail [file dirname $d]}]]
+    switch -- [dict get $c check] {
+        lefcheck {
+            set r [catch {exec tclsh [file join $root flow views.tcl] lefcheck $dmg [file join $root build] {*}$cells} msg]
+            set got [expr {$r ? "FAIL" : "PASS"}]
+        }
+        libcheck {
+            lassign [dict get $c halve] cell - - -
+            set env(ACRO_CHECK_OUT) [file join $db libcheck.res]
+            catch {exec tclsh [file join $root flow char.tcl] $cell [dict get $c corner] [file join $root build] check $dmg}
+            unset env(ACRO_CHECK_OUT)
+            set got [lindex [gets [set ch [open [file join $db libcheck.res]]]] 0]; close $ch
+        }
+    }
+    row 2 $name "[dict get $c view] [dict get $c check] -> $got" $got [string match [dict get $c expect]* $got]
+}
+# halve the values of one NLDM table: cell, output pin, related pin, table
+proc halve_table {txt cell pin rel tab} {
+    set k [string first "cell (acrosync_hv__$cell)" $txt]
+    set k [string first "pin ($pin)" $txt $k]
+    set k [string first "related_pin : \"$rel\"" $txt $k]
+    set k [string first "$tab (" $txt $k]
+    set a [string first "values (" $txt $k]; set b [string first ") ;" $txt $a]
+    set vals [string range $txt $a $b]
+    set new [regsub -all {[0-9]+\.[0-9]+} $vals {[format %.5f [expr {\0/2.0}]]}]
+    return [string replace $txt $a $b [subst -nobackslashes -novariables $new]]
+}
+
 proc damage {dir} {
     global root jobs env
     set name [file tail $dir]
     set c [readcase $dir]
+    if {[dict get $c view] ne ""} { return [viewdamage $dir $c] }
     set lvl [string index $name 0]
     set cell [dict get $c cell]
     set db [file join $root build damage $name]

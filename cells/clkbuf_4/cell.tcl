@@ -1,1 +1,2 @@
 kind comb
+function X {A}

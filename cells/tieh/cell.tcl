@@ -1,1 +1,2 @@
 kind tie
+function HI {1}

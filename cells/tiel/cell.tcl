@@ -1,1 +1,2 @@
 kind tie
+function LO {0}

@@ -1,0 +1,48 @@
+# Read a cell's interface: kind and functions (cells/<cell>/cell.tcl) and the
+# pins and size its layout wrote (build/<cell>/<lib>__<cell>.pins).
+namespace eval acro {
+    proc srcdir {} {
+        global env
+        set root [file normalize [file join [file dirname [info script]] ..]]
+        return [expr {[info exists env(ACRO_SRC)] ? $env(ACRO_SRC) : [file join $::acro::root cells]}]
+    }
+    proc cellinfo {cell build} {
+        set cdir [file join [srcdir] $cell]
+        if {![file isdirectory $cdir]} { error "unknown cell '$cell' (no folder $cdir)" }
+        set d [dict create cell $cell cdir $cdir ins {} outs {} ports {} pins {} functions {}]
+        set ch [open [file join $cdir cell.tcl]]
+        foreach line [split [read $ch] \n] {
+            switch -- [lindex $line 0] {
+                kind     { dict set d kind [lindex $line 1] }
+                function { dict set d functions [lindex $line 1] [lindex $line 2] }
+                default  { if {[string trim $line] ne "" && ![string match #* [string trim $line]]} { dict lappend d extra $line } }
+            }
+        }
+        close $ch
+        set pf [file join $build $cell [t lib]__$cell.pins]
+        if {![file exists $pf]} { error "cell '$cell' is not built ($pf missing): run make" }
+        set ch [open $pf]
+        foreach line [split [read $ch] \n] {
+            switch -- [lindex $line 0] {
+                size { dict set d w [lindex $line 1]; dict set d h [lindex $line 2] }
+                pin {
+                    lassign $line - name cl use layer x0 y0 x1 y1
+                    dict lappend d ports $name
+                    dict set d pins $name [list $cl $use $layer $x0 $y0 $x1 $y1]
+                    if {$cl eq "input"}  { dict lappend d ins $name }
+                    if {$cl eq "output"} { dict lappend d outs $name }
+                }
+            }
+        }
+        close $ch
+        return $d
+    }
+    # evaluate a Liberty-style boolean function (!, &, |, parentheses) for
+    # a dict of input values
+    proc evalfn {fn vals} {
+        set e [string map {& " && " | " || "} $fn]
+        dict for {k v} $vals { set e [regsub -all "\\m$k\\M" $e $v] }
+        return [expr "($e) ? 1 : 0"]
+    }
+}
+set ::acro::root [file normalize [file join [file dirname [info script]] ..]]

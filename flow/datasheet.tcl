@@ -1,0 +1,98 @@
+# One-page Markdown datasheet per cell (tclsh), from the CDL, the layout
+# interface and our three Liberty corners, with the kit's nearest
+# sky130_fd_sc_hd cell (tt, 25 C, 1.80 V, read where it lies) beside ours.
+#   tclsh flow/datasheet.tcl CELL BUILD LIBDIR OUT.md
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tech template.tcl]
+source [file join $root tech corners.tcl]
+source [file join $root tech charspec.tcl]
+source [file join $root flow cellinfo.tcl]
+source [file join $root flow libread.tcl]
+lassign $argv cell build libdir out
+set info [acro::cellinfo $cell $build]
+set kind [dict get $info kind]
+set lib [acro::t lib]
+set S $::acro::quote_slew; set C $::acro::quote_load
+# the kit's nearest cell (hd, 1.8 V thin oxide) -- comparison only
+set hdname [dict get {tap tapvpwrvgnd_1 fill_1 fill_1 fill_2 fill_2 decap_4 decap_4 tieh conb_1 tiel conb_1
+    inv_1 inv_1 inv_4 inv_4 buf_2 buf_2 buf_8 buf_8 clkbuf_4 clkbuf_4 nand2_1 nand2_1 nor2_1 nor2_1} $cell]
+set hdlib [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
+
+set cdl [read [set ch [open [file join [dict get $info cdir] $cell.cdl]]]]; close $ch
+set ntr [regexp -all -line {^\s*[Xx]\S*\s.*sky130_fd_pr__} $cdl]
+set descr [lindex [split [string trim [lindex [regexp -inline -line {^\*[^.].*$} $cdl] 0] "* "] "--"] end]
+set area [expr {[dict get $info w] * [dict get $info h]}]
+set L {}
+lappend L "# ${lib}__$cell" ""
+# the CDL's opening comment, up to the .SUBCKT line, is the description
+set head {}
+foreach line [split $cdl \n] {
+    if {[regexp -nocase {^\.subckt} $line]} break
+    if {[string match {\**} $line]} { lappend head [string trim [string range $line 1 end]] }
+}
+lappend L [regsub {^\S+\s*--\s*} [join $head " "] {}] ""
+lappend L "| | |" "|---|---|"
+lappend L "| size | [format %.2f [dict get $info w]] × [format %.2f [dict get $info h]] µm ([expr {round([dict get $info w]/[acro::t site_w])}] sites), [format %.2f $area] µm² |"
+lappend L "| transistors | $ntr (thick oxide, g5v0d10v5) |"
+set fns {}
+dict for {o f} [dict get $info functions] { lappend fns "$o = $f" }
+if {$fns ne {}} { lappend L "| function | [join $fns {; }] |" }
+set pl {}
+dict for {p d} [dict get $info pins] { lappend pl "$p ([lindex $d 0], [lindex $d 1])" }
+lappend L "| pins | [join $pl {, }] |" ""
+
+set corners {tt ss ff}
+if {$kind eq "comb"} {
+    lappend L "## Timing and energy (input slew $S ns, load [expr {$C*1000}] fF)" ""
+    lappend L "| | [join [lmap k $corners {acro::corner $k name}] { | }] | hd $hdname (tt 1.80 V) |"
+    lappend L "|---|[string repeat ---| [expr {[llength $corners]+1}]]"
+    set libs {}
+    foreach k $corners { dict set libs $k [file join $libdir ${lib}__[acro::corner $k name].lib] }
+    foreach p [dict get $info ins] {
+        set row "| $p capacitance (fF) |"
+        foreach k $corners { append row " [format %.2f [expr {[acro::lib_pin_cap [dict get $libs $k] $cell $p]*1000}]] |" }
+        append row " [format %.2f [expr {[acro::lib_pin_cap $hdlib sky130_fd_sc_hd__$hdname $p]*1000}]] |"
+        lappend L $row
+    }
+    foreach o [dict get $info outs] {
+        foreach p [dict get $info ins] {
+            foreach tab {cell_rise cell_fall} {
+                set row "| $p→$o [string map {cell_ {}} $tab] (ps) |"
+                foreach k $corners { append row " [format %.0f [expr {1000*[acro::lib_lookup [dict get $libs $k] $cell $o $p $tab $S $C]}]] |" }
+                if {[catch {append row " [format %.0f [expr {1000*[acro::lib_lookup $hdlib sky130_fd_sc_hd__$hdname $o $p $tab $S $C]}]] |"}]} { append row " – |" }
+                lappend L $row
+            }
+            set row "| $p→$o energy per output edge (fJ) |"
+            foreach k $corners {
+                set vp [acro::corner $k vpwr]
+                set er [acro::lib_lookup [dict get $libs $k] $cell $o $p rise_power $S $C]
+                set ef [acro::lib_lookup [dict get $libs $k] $cell $o $p fall_power $S $C]
+                append row " [format %.1f [expr {1000*(($er+$ef)/2.0 + 0.5*$C*$vp*$vp)}]] |"
+            }
+            append row " – |"
+            lappend L $row
+        }
+    }
+    set row "| leakage, average (nW) |"
+    foreach k $corners { append row " [format %.3f [acro::lib_attr [acro::lib_cell [dict get $libs $k] $cell] cell_leakage_power]] |" }
+    append row " [format %.3f [acro::lib_attr [acro::lib_cell $hdlib sky130_fd_sc_hd__$hdname] cell_leakage_power]] |"
+    lappend L $row ""
+    lappend L "Energy = (rise_power + fall_power)/2 + ½·C·VPWR² at the quoted point. hd figures are the kit's"
+    lappend L "thin-oxide 1.8 V cell from its own Liberty, for scale only (different supply and oxide)."
+} else {
+    lappend L "## Electrical" ""
+    switch $kind {
+        tie   { lappend L "Holds its output within 20 mV of its rail at 1 µA DC load (tt and ss, post-layout); no gate is tied to a rail." }
+        decap { lappend L "NMOS gate capacitor between VPWR and VGND; the post-layout AC test requires at least 1 fF (see build/$cell/res/sim_tt.res)." }
+        tap   { lappend L "ptap to VGND and ntap (row nwell) to VPWR. Place one at least every 12 µm in each row (LU.2/LU.3: diffusion within 15 µm of a tap)." }
+        fill  { lappend L "Rails and nwell only; keeps rows continuous." }
+    }
+    lappend L ""
+}
+set hdlef [read [set ch [open [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]]]]; close $ch
+regexp "MACRO sky130_fd_sc_hd__$hdname\\s.*?SIZE (\\S+) BY (\\S+)" $hdlef -> hw hh
+set hdarea [expr {$hw * $hh}]
+lappend L "Area beside the kit: ours [format %.2f $area] µm²; hd $hdname [format %.2f $hdarea] µm² (1.8 V thin oxide)."
+lappend L "sky130_fd_sc_hvl (the kit's 3.3 V library) is not installed under PDK_ROOT; no hvl figure is quoted for this cell." ""
+lappend L "!\[layout\](img/$cell.png)" ""
+set f [open $out w]; puts $f [join $L \n]; close $f

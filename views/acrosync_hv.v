@@ -1,0 +1,126 @@
+// acrosync_hv -- functional models with specify blocks (library file).
+// Delays: tt Liberty at input slew 0.15 ns and load 0.012 pF
+// (`ifdef USE_POWER_PINS adds VPWR/VGND ports).  Compile with iverilog -gspecify.
+`timescale 1ns/1ps
+module acrosync_hv__tap (
+`ifdef USE_POWER_PINS
+    inout VPWR, inout VGND
+`endif
+);
+endmodule
+
+module acrosync_hv__fill_1 (
+`ifdef USE_POWER_PINS
+    inout VPWR, inout VGND
+`endif
+);
+endmodule
+
+module acrosync_hv__fill_2 (
+`ifdef USE_POWER_PINS
+    inout VPWR, inout VGND
+`endif
+);
+endmodule
+
+module acrosync_hv__decap_4 (
+`ifdef USE_POWER_PINS
+    inout VPWR, inout VGND
+`endif
+);
+endmodule
+
+module acrosync_hv__tieh (output HI
+`ifdef USE_POWER_PINS
+    , inout VPWR, inout VGND
+`endif
+);
+    assign HI = 1'b1;
+endmodule
+
+module acrosync_hv__tiel (output LO
+`ifdef USE_POWER_PINS
+    , inout VPWR, inout VGND
+`endif
+);
+    assign LO = 1'b0;
+endmodule
+
+module acrosync_hv__inv_1 (input A, output Y
+`ifdef USE_POWER_PINS
+    , inout VPWR, inout VGND
+`endif
+);
+    assign Y = ~A;
+    specify
+        (A -=> Y) = (0.168, 0.145);
+    endspecify
+endmodule
+
+module acrosync_hv__inv_4 (input A, output Y
+`ifdef USE_POWER_PINS
+    , inout VPWR, inout VGND
+`endif
+);
+    assign Y = ~A;
+    specify
+        (A -=> Y) = (0.092, 0.073);
+    endspecify
+endmodule
+
+module acrosync_hv__buf_2 (input A, output X
+`ifdef USE_POWER_PINS
+    , inout VPWR, inout VGND
+`endif
+);
+    assign X = A;
+    specify
+        (A +=> X) = (0.266, 0.297);
+    endspecify
+endmodule
+
+module acrosync_hv__buf_8 (input A, output X
+`ifdef USE_POWER_PINS
+    , inout VPWR, inout VGND
+`endif
+);
+    assign X = A;
+    specify
+        (A +=> X) = (0.231, 0.259);
+    endspecify
+endmodule
+
+module acrosync_hv__clkbuf_4 (input A, output X
+`ifdef USE_POWER_PINS
+    , inout VPWR, inout VGND
+`endif
+);
+    assign X = A;
+    specify
+        (A +=> X) = (0.257, 0.275);
+    endspecify
+endmodule
+
+module acrosync_hv__nand2_1 (input A, input B, output Y
+`ifdef USE_POWER_PINS
+    , inout VPWR, inout VGND
+`endif
+);
+    assign Y = ~(A & B);
+    specify
+        (A -=> Y) = (0.186, 0.185);
+        (B -=> Y) = (0.176, 0.188);
+    endspecify
+endmodule
+
+module acrosync_hv__nor2_1 (input A, input B, output Y
+`ifdef USE_POWER_PINS
+    , inout VPWR, inout VGND
+`endif
+);
+    assign Y = ~(A | B);
+    specify
+        (A -=> Y) = (0.261, 0.169);
+        (B -=> Y) = (0.250, 0.154);
+    endspecify
+endmodule
