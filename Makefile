@@ -22,7 +22,7 @@ VIEWS  := views
 SHEETS := docs/datasheets
 V      := $(B)/views
 
-.PHONY: all env cells test checks damage lint report clean views viewfiles viewcheck
+.PHONY: all env cells test checks damage lint report clean views viewfiles viewcheck xorcheck
 .DELETE_ON_ERROR:
 
 all: env cells viewfiles
@@ -112,6 +112,11 @@ $(V)/$(LIB).v: $(V)/$(LIB)__$(call libname,tt).lib $(foreach c,$(CELLS),$(SRC)/$
 
 viewfiles: $(VIEWFILES)
 
+# no cell of ours is a kit cell: KLayout XOR against every kit standard-cell GDS
+$(B)/xor.res: $(foreach c,$(CELLS),$(B)/$(c)/$(LIB)__$(c).gds) flow/xor.py
+	@$(CHECK) xor $(abspath $@) $(foreach c,$(CELLS),$(abspath $(B)/$(c)/$(LIB)__$(c).gds))
+xorcheck: $(B)/xor.res
+
 # make views: regenerate the committed views from the build
 views: viewfiles
 	@mkdir -p $(VIEWS) $(SHEETS)/img
@@ -140,6 +145,7 @@ test: all
 	$(MAKE) --no-print-directory lint; t1=$$(date +%s); \
 	$(MAKE) --no-print-directory -k report; t2=$$(date +%s); \
 	$(MAKE) --no-print-directory -k viewcheck; \
+	$(MAKE) --no-print-directory xorcheck; \
 	$(MAKE) --no-print-directory damage; t3=$$(date +%s); \
 	echo "stage times: lint $$((t1-t0)) s, cell checks $$((t2-t1)) s, damaged cases $$((t3-t2)) s"; \
 	tclsh flow/check.tcl summary $(B)

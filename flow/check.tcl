@@ -158,11 +158,28 @@ switch -- [lindex $argv 0] {
         puts "checks: [expr {$total - $fails}] passed, $fails failed"
         if {$fails} { exit 1 }
     }
+    xor {
+        # no cell of ours equals a kit standard cell (diff, tap, poly, met1, hvi)
+        set res [lindex $argv 1]
+        set ours [lrange $argv 2 end]
+        need_pdk
+        set kit [lsort [split [string trim [exec find $env(PDK_ROOT) -name *_sc_*.gds]] \n]]
+        if {$kit eq {}} { result $res 0 "no kit standard-cell GDS under PDK_ROOT"; exit 0 }
+        set rep [file rootname $res].txt
+        file mkdir [file dirname $res]
+        catch {exec klayout -b -r [file join $root flow xor.py] -rd ours=[join $ours { }] -rd kit=[join $kit { }] -rd out=$rep 2>@1} log
+        if {![file exists $rep]} { result $res 0 "klayout xor failed: $log"; exit 0 }
+        set l [split [string trim [read [set ch [open $rep]]]] \n]; close $ch
+        set head [lindex $l 0]
+        regexp {(\d+) equal} $head -> neq
+        result $res [expr {$neq == 0}] "$head[expr {$neq ? " -- [join [lrange $l 1 3] {; }]" : ""}] (kit: [join [lmap k $kit {file tail $k}] {, }])"
+        set ch [open [file rootname $res].count w]; puts $ch "[expr {$neq == 0}] [expr {$neq != 0}]"; close $ch
+    }
     summary {
         # the closing line of make test: every cell check and every test case
         set build [lindex $argv 1]
         set p 0; set f 0
-        foreach need {checks views tests_1 tests_23} {
+        foreach need {checks views xor tests_1 tests_23} {
             if {![file exists [file join $build $need.count]]} { puts "stage '$need' did not finish"; incr f }
         }
         foreach c [glob -nocomplain [file join $build *.count]] {

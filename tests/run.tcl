@@ -9,7 +9,7 @@ cd $root
 set jobs [expr {[info exists env(JOBS)] ? $env(JOBS) : [exec nproc]}]
 
 proc readcase {dir} {
-    set d [dict create map {} append {} rules "" cell "" input "" check "" view "" halve "" corner tt expect ""]
+    set d [dict create map {} append {} rules "" cell "" input "" check "" view "" halve "" corner tt expect "" ours ""]
     set txt [read [set ch [open [file join $dir case.tcl]]]]; close $ch
     set cmd ""
     foreach line [split $txt \n] {
@@ -67,19 +67,26 @@ proc viewdamage {dir c} {
     set name [file tail $dir]
     set db [file join $root build damage $name]
     file delete -force $db; file mkdir $db
-    set src [file join $root [dict get $c view]]
-    set txt [read [set ch [open $src]]]; close $ch
-    set new $txt
-    foreach {f m} [dict get $c map] { set new [string map $m $new] }
-    if {[dict get $c halve] ne ""} { set new [halve_table $new {*}[dict get $c halve]] }
-    if {$new eq $txt} { error "case $name: the damage changed nothing in [dict get $c view]" }
-    set dmg [file join $db [file tail $src]]
-    set ch [open $dmg w]; puts -nonewline $ch $new; close $ch
+    if {[dict get $c view] ne "-"} {
+        set src [file join $root [dict get $c view]]
+        set txt [read [set ch [open $src]]]; close $ch
+        set new $txt
+        foreach {f m} [dict get $c map] { set new [string map $m $new] }
+        if {[dict get $c halve] ne ""} { set new [halve_table $new {*}[dict get $c halve]] }
+        if {$new eq $txt} { error "case $name: the damage changed nothing in [dict get $c view]" }
+        set dmg [file join $db [file tail $src]]
+        set ch [open $dmg w]; puts -nonewline $ch $new; close $ch
+    }
     set cells [lsort [lmap d [glob [file join $root cells * layout.tcl]] {file tail [file dirname $d]}]]
     switch -- [dict get $c check] {
         lefcheck {
             set r [catch {exec tclsh [file join $root flow views.tcl] lefcheck $dmg [file join $root build] {*}$cells} msg]
             set got [expr {$r ? "FAIL" : "PASS"}]
+        }
+        xor {
+            set env(PDK_ROOT) $env(PDK_ROOT)
+            exec tclsh [file join $root flow check.tcl] xor [file join $db xor.res] {*}[lmap x [dict get $c ours] {subst $x}]
+            set got [lindex [gets [set ch [open [file join $db xor.res]]]] 0]; close $ch
         }
         libcheck {
             lassign [dict get $c halve] cell - - -

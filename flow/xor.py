@@ -1,0 +1,63 @@
+# KLayout XOR of our cells against every standard cell of the kit's libraries
+# (Python because KLayout's API wants it).  For each pair and each of four
+# orientations, the layers below are aligned on their bounding boxes and
+# XORed; an empty XOR on all layers means the cell is a copy.
+#   klayout -b -r flow/xor.py -rd ours="a.gds b.gds[:CELL]" -rd kit="x.gds y.gds" -rd out=report.txt
+import pya
+LAYERS = [(65, 20), (65, 44), (66, 20), (68, 20), (75, 20)]   # diff, tap, poly, met1, hvi (thick oxide)
+ORIENTS = [("R0", pya.Trans.R0), ("MX", pya.Trans.M0), ("MY", pya.Trans.M90), ("R180", pya.Trans.R180)]
+
+def cells_of(path, only_top):
+    # PATH or PATH:CELL (one named cell of a library)
+    name = None
+    if ":" in path:
+        path, name = path.split(":", 1)
+    ly = pya.Layout()
+    ly.read(path)
+    idx = {l: ly.find_layer(*l) for l in LAYERS}
+    out = []
+    if name:
+        cells = [ly.cell(name)]
+    else:
+        cells = [ly.top_cell()] if only_top else list(ly.each_cell())
+    for c in cells:
+        regs = {}
+        for l, li in idx.items():
+            r = pya.Region()
+            if li is not None:
+                r = pya.Region(c.begin_shapes_rec(li))
+            r.merge()
+            regs[l] = r
+        if all(r.is_empty() for r in regs.values()):
+            continue
+        out.append((c.name, ly.dbu, regs))
+    return out
+
+def norm(regs, trans):
+    t = {l: r.transformed(trans) for l, r in regs.items()}
+    box = pya.Box()
+    for r in t.values():
+        box += r.bbox()
+    shift = pya.Trans(-box.left, -box.bottom)
+    return {l: r.transformed(shift) for l, r in t.items()}, box.width(), box.height()
+
+ours = [c for p in ours.split() for c in cells_of(p, True)]
+kit = [c for p in kit.split() for c in cells_of(p, False)]
+lines = []
+pairs = 0; xors = 0; equal = []
+kitn = [(n, dbu, norm(r, pya.Trans.R0)) for n, dbu, r in kit]
+for name, dbu, regs in ours:
+    for oname, tr in ORIENTS:
+        mine, w, h = norm(regs, tr)
+        for kname, kdbu, (kr, kw, kh) in kitn:
+            pairs += 1
+            if kdbu != dbu or kw != w or kh != h:
+                continue
+            xors += 1
+            if all((mine[l] ^ kr[l]).is_empty() for l in LAYERS):
+                equal.append(f"{name} {oname} == {kname}")
+lines.append(f"ours {len(ours)} cells, kit {len(kit)} cells, {pairs} oriented pairs, {xors} XORed (same bounding box), {len(equal)} equal")
+lines += equal
+with open(out, "w") as f:
+    f.write("\n".join(lines) + "\n")
+print(lines[0])
