@@ -19,7 +19,7 @@ proc lint_rules {txt} {
 }
 proc lint_layout {txt} {
     set bad {}
-    set allowed {acro::cell_begin acro::gm acro::wire acro::pin acro::tap_body acro::fill_body}
+    set allowed {acro::cell_begin acro::gm acro::wire acro::pin acro::vddl_pin acro::tap_body acro::fill_body}
     # join continuation / brace blocks into whole commands
     set cmd ""
     foreach line [split $txt \n] {
@@ -42,6 +42,9 @@ proc lint_layout {txt} {
                 if {[llength $c] > 3} {
                     foreach v [lindex $c 3] { if {![string is integer -strict $v]} { lappend bad "wire column '$v' not an index" } }
                 }
+            }
+            acro::vddl_pin {
+                if {![string is integer -strict [lindex $c 1]]} { lappend bad "vddl_pin needs a column index" }
             }
             acro::fill_body {
                 if {![string is integer -strict [lindex $c 1]]} { lappend bad "fill_body needs a site count" }

@@ -360,6 +360,32 @@ namespace eval acro {
         dict lappend C pins $name [list $class $use [t pin_layer] $x0 $y0 $x1 $y1]
     }
 
+    # VDDL enters only here: a met2 pin on the VDDL strap track (never met1
+    # rails), joined by via1 to the cell's VDDL met1 wire at column COL.
+    proc vddl_pin {col} {
+        variable C
+        if {![dict exists $C wires VDDL]} { error "acro::vddl_pin: no VDDL wire (acro::wire VDDL [t vddl_track] first)" }
+        set y [track_y [t vddl_track]]
+        set hit 0
+        foreach r [dict get $C wires VDDL] { if {abs(([lindex $r 1]+[lindex $r 3])/2.0 - $y) < 1e-6} { set hit 1 } }
+        if {!$hit} { error "acro::vddl_pin: the VDDL wire must run on track [t vddl_track]" }
+        set x [lindex [dict get $C xs] $col]
+        set v [expr {[rule via_size]/2.0 + [rule m1_enc_via]}]
+        set m1 [expr {$v + [rule m1_enc_via_dir] - [rule m1_enc_via]}]
+        set m2 [expr {$v + [rule m2_enc_via_dir] - [rule m2_enc_via]}]
+        rect_c metal1 $x $y $m1 $m1
+        rect_c via1 $x $y $v $v
+        rect_c metal2 $x $y $m2 $m2
+        set w [dict get $C w]
+        box values {*}[um [expr {$x-$m2}] [expr {$y-$m2}] [expr {$x+$m2}] [expr {$y+$m2}]]
+        label VDDL c metal2
+        set idx [expr {[llength [dict get $C pins]] / 2 + 1}]
+        port VDDL make $idx
+        port VDDL class inout
+        port VDDL use power
+        dict lappend C pins VDDL [list inout power metal2 [expr {$x-$m2}] [expr {$y-$m2}] [expr {$x+$m2}] [expr {$y+$m2}]]
+    }
+
     # ------------------------------------------------- tap and fill cells
     proc tap_body {} {
         variable C

@@ -196,38 +196,38 @@ library (acrosync_hv__ff_025C_3v60_lv1v95) {
         cell_rise (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.04318, 0.06908, 0.11403, 0.22778, 0.41592", \
-                  "0.06406, 0.09992, 0.14630, 0.25839, 0.44604", \
-                  "0.10229, 0.15272, 0.21746, 0.34375, 0.52751", \
-                  "0.16033, 0.23130, 0.31936, 0.48539, 0.70095", \
-                  "0.21929, 0.30751, 0.41686, 0.61792, 0.87334") ;
+          values ("0.04319, 0.06907, 0.11402, 0.22775, 0.41590", \
+                  "0.06404, 0.09991, 0.14631, 0.25838, 0.44603", \
+                  "0.10226, 0.15270, 0.21744, 0.34375, 0.52751", \
+                  "0.16033, 0.23129, 0.31935, 0.48539, 0.70096", \
+                  "0.21929, 0.30751, 0.41686, 0.61792, 0.87335") ;
         }
         rise_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.03024, 0.06243, 0.12578, 0.28869, 0.56020", \
-                  "0.04982, 0.08141, 0.13326, 0.28869, 0.56020", \
-                  "0.08516, 0.12612, 0.18490, 0.31649, 0.56409", \
-                  "0.14417, 0.20092, 0.27110, 0.41956, 0.63709", \
-                  "0.20567, 0.27769, 0.36405, 0.52939, 0.76237") ;
+          values ("0.03035, 0.06250, 0.12581, 0.28869, 0.56021", \
+                  "0.05001, 0.08154, 0.13332, 0.28871, 0.56021", \
+                  "0.08522, 0.12621, 0.18498, 0.31650, 0.56410", \
+                  "0.14430, 0.20097, 0.27110, 0.41958, 0.63710", \
+                  "0.20580, 0.27770, 0.36407, 0.52941, 0.76238") ;
         }
         cell_fall (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.03832, 0.06259, 0.10300, 0.20492, 0.37359", \
-                  "0.04514, 0.08115, 0.12734, 0.22825, 0.39662", \
-                  "0.04617, 0.09811, 0.16427, 0.29120, 0.45901", \
-                  "0.03133, 0.10273, 0.19321, 0.36333, 0.58000", \
-                  "0.00390, 0.09130, 0.20204, 0.40934, 0.66894") ;
+          values ("0.03831, 0.06259, 0.10299, 0.20489, 0.37357", \
+                  "0.04510, 0.08113, 0.12733, 0.22824, 0.39662", \
+                  "0.04614, 0.09808, 0.16426, 0.29119, 0.45901", \
+                  "0.03127, 0.10274, 0.19321, 0.36333, 0.58000", \
+                  "0.00392, 0.09131, 0.20205, 0.40934, 0.66894") ;
         }
         fall_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.02507, 0.05021, 0.10119, 0.23313, 0.45303", \
-                  "0.04570, 0.07306, 0.11248, 0.23340, 0.45303", \
-                  "0.08551, 0.12335, 0.17249, 0.27504, 0.46439", \
-                  "0.15048, 0.20612, 0.27149, 0.39690, 0.56757", \
-                  "0.21839, 0.29045, 0.37392, 0.52205, 0.71794") ;
+          values ("0.02532, 0.05033, 0.10124, 0.23314, 0.45305", \
+                  "0.04595, 0.07321, 0.11254, 0.23344, 0.45305", \
+                  "0.08564, 0.12343, 0.17255, 0.27508, 0.46441", \
+                  "0.15053, 0.20617, 0.27152, 0.39693, 0.56759", \
+                  "0.21846, 0.29048, 0.37396, 0.52207, 0.71796") ;
         }
       }
       internal_power () {
@@ -236,20 +236,20 @@ library (acrosync_hv__ff_025C_3v60_lv1v95) {
         rise_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.046605, 0.047736, 0.049091, 0.050436, 0.051113", \
-                  "0.054457, 0.052486, 0.051400, 0.051080, 0.051275", \
-                  "0.079924, 0.074297, 0.068841, 0.062438, 0.058414", \
-                  "0.134694, 0.125649, 0.115100, 0.099727, 0.086738", \
-                  "0.201794, 0.190688, 0.176508, 0.153518, 0.131810") ;
+          values ("0.046583, 0.047722, 0.049069, 0.050407, 0.051080", \
+                  "0.054465, 0.052485, 0.051395, 0.051077, 0.051268", \
+                  "0.079923, 0.074292, 0.068841, 0.062435, 0.058410", \
+                  "0.134695, 0.125655, 0.115105, 0.099731, 0.086746", \
+                  "0.201792, 0.190690, 0.176515, 0.153522, 0.131814") ;
         }
         fall_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("-0.013863, -0.012240, -0.010859, -0.009720, -0.009201", \
-                  "-0.007609, -0.009007, -0.009420, -0.009278, -0.009038", \
-                  "0.016813, 0.010734, 0.005385, -0.000039, -0.003210", \
-                  "0.070991, 0.060733, 0.048939, 0.032974, 0.020973", \
-                  "0.137808, 0.125015, 0.108890, 0.083307, 0.061223") ;
+          values ("-0.013860, -0.012204, -0.010841, -0.009714, -0.009196", \
+                  "-0.007604, -0.008999, -0.009416, -0.009269, -0.009031", \
+                  "0.016818, 0.010732, 0.005387, -0.000036, -0.003208", \
+                  "0.070976, 0.060735, 0.048946, 0.032975, 0.020975", \
+                  "0.137808, 0.125020, 0.108894, 0.083308, 0.061223") ;
         }
       }
     }
@@ -280,7 +280,7 @@ library (acrosync_hv__ff_025C_3v60_lv1v95) {
       related_power_pin : VPWR ;
       related_ground_pin : VGND ;
       capacitance : 0.01822 ;
-      rise_capacitance : 0.01822 ;
+      rise_capacitance : 0.01821 ;
       fall_capacitance : 0.01822 ;
       max_transition : 1.50 ;
     }
@@ -297,38 +297,38 @@ library (acrosync_hv__ff_025C_3v60_lv1v95) {
         cell_rise (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.03409, 0.04254, 0.05385, 0.08308, 0.13110", \
-                  "0.05059, 0.06265, 0.08003, 0.11572, 0.16279", \
-                  "0.08203, 0.10001, 0.12501, 0.17414, 0.23879", \
-                  "0.13164, 0.15694, 0.19222, 0.26083, 0.34709", \
-                  "0.18381, 0.21500, 0.25880, 0.34415, 0.45099") ;
+          values ("0.03410, 0.04254, 0.05385, 0.08308, 0.13108", \
+                  "0.05055, 0.06265, 0.08001, 0.11572, 0.16279", \
+                  "0.08200, 0.09998, 0.12499, 0.17413, 0.23878", \
+                  "0.13160, 0.15694, 0.19223, 0.26082, 0.34709", \
+                  "0.18383, 0.21500, 0.25879, 0.34415, 0.45099") ;
         }
         rise_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.02293, 0.02894, 0.04182, 0.08122, 0.14910", \
-                  "0.03753, 0.04811, 0.06424, 0.09585, 0.15396", \
-                  "0.06835, 0.08281, 0.10273, 0.14472, 0.20392", \
-                  "0.11984, 0.14074, 0.16938, 0.22368, 0.29408", \
-                  "0.17545, 0.20132, 0.23757, 0.30635, 0.39039") ;
+          values ("0.02329, 0.02917, 0.04192, 0.08128, 0.14913", \
+                  "0.03783, 0.04831, 0.06433, 0.09594, 0.15402", \
+                  "0.06863, 0.08301, 0.10287, 0.14482, 0.20396", \
+                  "0.11994, 0.14091, 0.16944, 0.22370, 0.29409", \
+                  "0.17558, 0.20140, 0.23761, 0.30638, 0.39040") ;
         }
         cell_fall (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.02889, 0.03734, 0.04862, 0.07512, 0.11819", \
-                  "0.03094, 0.04340, 0.06108, 0.09674, 0.14216", \
-                  "0.02526, 0.04349, 0.06916, 0.11999, 0.18545", \
-                  "0.00256, 0.02753, 0.06283, 0.13260, 0.22165", \
-                  "-0.03114, -0.00076, 0.04238, 0.12781, 0.23672") ;
+          values ("0.02885, 0.03734, 0.04862, 0.07512, 0.11818", \
+                  "0.03088, 0.04338, 0.06106, 0.09673, 0.14215", \
+                  "0.02524, 0.04346, 0.06914, 0.11996, 0.18543", \
+                  "0.00251, 0.02751, 0.06283, 0.13261, 0.22164", \
+                  "-0.03116, -0.00074, 0.04240, 0.12782, 0.23672") ;
         }
         fall_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.01898, 0.02418, 0.03424, 0.06510, 0.12007", \
-                  "0.03526, 0.04441, 0.05758, 0.08448, 0.12842", \
-                  "0.06935, 0.08355, 0.10255, 0.13911, 0.18872", \
-                  "0.12640, 0.14754, 0.17583, 0.22808, 0.29168", \
-                  "0.18773, 0.21462, 0.25119, 0.31878, 0.39901") ;
+          values ("0.01951, 0.02432, 0.03447, 0.06518, 0.12011", \
+                  "0.03555, 0.04457, 0.05772, 0.08461, 0.12847", \
+                  "0.06947, 0.08369, 0.10264, 0.13915, 0.18877", \
+                  "0.12650, 0.14761, 0.17592, 0.22814, 0.29172", \
+                  "0.18783, 0.21472, 0.25123, 0.31881, 0.39904") ;
         }
       }
       internal_power () {
@@ -337,20 +337,20 @@ library (acrosync_hv__ff_025C_3v60_lv1v95) {
         rise_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.178345, 0.179065, 0.181217, 0.186401, 0.191462", \
-                  "0.215203, 0.211119, 0.206557, 0.200984, 0.198295", \
-                  "0.322316, 0.313679, 0.301939, 0.282042, 0.262840", \
-                  "0.545440, 0.533311, 0.515502, 0.480740, 0.441418", \
-                  "0.816296, 0.802062, 0.780638, 0.736510, 0.681926") ;
+          values ("0.178388, 0.178939, 0.181157, 0.186325, 0.191369", \
+                  "0.215238, 0.211159, 0.206575, 0.200963, 0.198281", \
+                  "0.322352, 0.313668, 0.301918, 0.282031, 0.262836", \
+                  "0.545411, 0.533308, 0.515513, 0.480755, 0.441439", \
+                  "0.816289, 0.802055, 0.780638, 0.736524, 0.681944") ;
         }
         fall_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("-0.072902, -0.070775, -0.067182, -0.061012, -0.056242", \
-                  "-0.040878, -0.044733, -0.048420, -0.051551, -0.052025", \
-                  "0.063680, 0.054052, 0.041149, 0.020122, 0.002067", \
-                  "0.285571, 0.271570, 0.251206, 0.211906, 0.168270", \
-                  "0.555908, 0.539320, 0.514487, 0.463874, 0.401890") ;
+          values ("-0.072976, -0.070786, -0.067093, -0.060895, -0.056183", \
+                  "-0.040808, -0.044731, -0.048388, -0.051520, -0.052006", \
+                  "0.063690, 0.054069, 0.041158, 0.020129, 0.002080", \
+                  "0.285518, 0.271522, 0.251216, 0.211931, 0.168282", \
+                  "0.555880, 0.539320, 0.514494, 0.463889, 0.401897") ;
         }
       }
     }
@@ -399,37 +399,37 @@ library (acrosync_hv__ff_025C_3v60_lv1v95) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
           values ("0.15446, 0.17394, 0.20252, 0.26514, 0.36111", \
-                  "0.17805, 0.19743, 0.22578, 0.28802, 0.38383", \
-                  "0.22594, 0.24646, 0.27516, 0.33771, 0.43264", \
-                  "0.27065, 0.29376, 0.32462, 0.38973, 0.48505", \
-                  "0.29359, 0.31909, 0.35285, 0.42152, 0.51983") ;
+                  "0.17805, 0.19746, 0.22580, 0.28805, 0.38384", \
+                  "0.22592, 0.24645, 0.27517, 0.33772, 0.43265", \
+                  "0.27070, 0.29382, 0.32468, 0.38980, 0.48513", \
+                  "0.29357, 0.31906, 0.35282, 0.42151, 0.51985") ;
         }
         rise_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.03982, 0.05767, 0.08786, 0.16308, 0.29366", \
-                  "0.03983, 0.05777, 0.08805, 0.16326, 0.29373", \
-                  "0.05050, 0.06712, 0.09610, 0.16885, 0.29609", \
-                  "0.06881, 0.08523, 0.11267, 0.18276, 0.30482", \
-                  "0.08741, 0.10447, 0.13116, 0.20043, 0.31914") ;
+          values ("0.03987, 0.05782, 0.08793, 0.16312, 0.29366", \
+                  "0.03993, 0.05791, 0.08812, 0.16331, 0.29374", \
+                  "0.05061, 0.06727, 0.09619, 0.16890, 0.29610", \
+                  "0.06889, 0.08527, 0.11277, 0.18281, 0.30486", \
+                  "0.08756, 0.10461, 0.13122, 0.20048, 0.31915") ;
         }
         cell_fall (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.17065, 0.19185, 0.22137, 0.28343, 0.37308", \
-                  "0.20212, 0.22323, 0.25256, 0.31438, 0.40400", \
-                  "0.28134, 0.30294, 0.33247, 0.39412, 0.48324", \
-                  "0.39829, 0.42190, 0.45345, 0.51766, 0.60866", \
-                  "0.51137, 0.53715, 0.57158, 0.63958, 0.73355") ;
+          values ("0.17060, 0.19181, 0.22135, 0.28341, 0.37306", \
+                  "0.20211, 0.22323, 0.25256, 0.31438, 0.40400", \
+                  "0.28132, 0.30293, 0.33247, 0.39412, 0.48325", \
+                  "0.39830, 0.42184, 0.45341, 0.51765, 0.60866", \
+                  "0.51138, 0.53714, 0.57156, 0.63956, 0.73355") ;
         }
         fall_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.04328, 0.05958, 0.08462, 0.14543, 0.24793", \
-                  "0.04329, 0.05966, 0.08479, 0.14560, 0.24801", \
-                  "0.05176, 0.06767, 0.09167, 0.15011, 0.25012", \
-                  "0.06863, 0.08497, 0.10840, 0.16498, 0.26133", \
-                  "0.08727, 0.10462, 0.12869, 0.18370, 0.27583") ;
+          values ("0.04356, 0.05965, 0.08475, 0.14550, 0.24795", \
+                  "0.04346, 0.05983, 0.08486, 0.14563, 0.24803", \
+                  "0.05192, 0.06778, 0.09179, 0.15018, 0.25015", \
+                  "0.06874, 0.08506, 0.10847, 0.16506, 0.26138", \
+                  "0.08734, 0.10471, 0.12873, 0.18375, 0.27585") ;
         }
       }
       internal_power () {
@@ -438,20 +438,20 @@ library (acrosync_hv__ff_025C_3v60_lv1v95) {
         rise_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.096416, 0.090979, 0.088781, 0.088715, 0.089798", \
-                  "0.098673, 0.093047, 0.090373, 0.089478, 0.090245", \
-                  "0.124814, 0.115798, 0.109798, 0.104753, 0.102708", \
-                  "0.181657, 0.168519, 0.157289, 0.146484, 0.139748", \
-                  "0.249857, 0.234416, 0.218138, 0.201701, 0.190548") ;
+          values ("0.096422, 0.090984, 0.088799, 0.088722, 0.089802", \
+                  "0.098684, 0.093060, 0.090398, 0.089496, 0.090259", \
+                  "0.124826, 0.115817, 0.109820, 0.104764, 0.102719", \
+                  "0.181645, 0.168517, 0.157294, 0.146488, 0.139759", \
+                  "0.249838, 0.234375, 0.218095, 0.201676, 0.190534") ;
         }
         fall_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.138535, 0.131329, 0.127151, 0.126061, 0.126381", \
-                  "0.140172, 0.132768, 0.128226, 0.126713, 0.127021", \
-                  "0.163432, 0.153934, 0.146416, 0.141265, 0.139529", \
-                  "0.217491, 0.204878, 0.192326, 0.180975, 0.175064", \
-                  "0.283719, 0.269075, 0.252441, 0.234535, 0.224040") ;
+          values ("0.138529, 0.131317, 0.127174, 0.126059, 0.126377", \
+                  "0.140174, 0.132787, 0.128227, 0.126728, 0.127020", \
+                  "0.163441, 0.153947, 0.146430, 0.141277, 0.139531", \
+                  "0.217479, 0.204845, 0.192297, 0.180968, 0.175063", \
+                  "0.283702, 0.269055, 0.252425, 0.234530, 0.224047") ;
         }
       }
     }
@@ -499,38 +499,38 @@ library (acrosync_hv__ff_025C_3v60_lv1v95) {
         cell_rise (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.16321, 0.16911, 0.17814, 0.19810, 0.22752", \
-                  "0.18748, 0.19337, 0.20239, 0.22230, 0.25155", \
-                  "0.24200, 0.24825, 0.25774, 0.27804, 0.30726", \
-                  "0.29767, 0.30458, 0.31517, 0.33753, 0.36816", \
-                  "0.33275, 0.34019, 0.35173, 0.37623, 0.40911") ;
+          values ("0.16320, 0.16910, 0.17813, 0.19811, 0.22753", \
+                  "0.18750, 0.19338, 0.20241, 0.22231, 0.25157", \
+                  "0.24198, 0.24824, 0.25772, 0.27804, 0.30726", \
+                  "0.29774, 0.30464, 0.31523, 0.33761, 0.36824", \
+                  "0.33276, 0.34018, 0.35172, 0.37621, 0.40909") ;
         }
         rise_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.04119, 0.04557, 0.05304, 0.07265, 0.10447", \
-                  "0.04118, 0.04556, 0.05306, 0.07273, 0.10461", \
-                  "0.05167, 0.05582, 0.06283, 0.08100, 0.11162", \
-                  "0.07067, 0.07476, 0.08182, 0.09881, 0.12791", \
-                  "0.09014, 0.09417, 0.10138, 0.11856, 0.14630") ;
+          values ("0.04141, 0.04584, 0.05316, 0.07279, 0.10455", \
+                  "0.04133, 0.04585, 0.05326, 0.07286, 0.10465", \
+                  "0.05191, 0.05591, 0.06298, 0.08116, 0.11172", \
+                  "0.07090, 0.07496, 0.08190, 0.09891, 0.12797", \
+                  "0.09036, 0.09433, 0.10147, 0.11868, 0.14637") ;
         }
         cell_fall (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.17632, 0.18266, 0.19242, 0.21358, 0.24331", \
-                  "0.20815, 0.21448, 0.22422, 0.24528, 0.27486", \
-                  "0.29005, 0.29651, 0.30639, 0.32752, 0.35686", \
-                  "0.40939, 0.41638, 0.42715, 0.45004, 0.48105", \
-                  "0.52411, 0.53157, 0.54321, 0.56805, 0.60141") ;
+          values ("0.17626, 0.18261, 0.19237, 0.21355, 0.24329", \
+                  "0.20813, 0.21446, 0.22420, 0.24527, 0.27486", \
+                  "0.29005, 0.29650, 0.30637, 0.32751, 0.35686", \
+                  "0.40941, 0.41637, 0.42711, 0.44998, 0.48100", \
+                  "0.52416, 0.53159, 0.54321, 0.56803, 0.60138") ;
         }
         fall_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.04389, 0.04847, 0.05578, 0.07243, 0.09848", \
-                  "0.04392, 0.04848, 0.05578, 0.07251, 0.09862", \
-                  "0.05195, 0.05633, 0.06337, 0.07934, 0.10417", \
-                  "0.07000, 0.07442, 0.08163, 0.09767, 0.12148", \
-                  "0.08915, 0.09363, 0.10112, 0.11782, 0.14138") ;
+          values ("0.04421, 0.04869, 0.05597, 0.07255, 0.09859", \
+                  "0.04416, 0.04864, 0.05600, 0.07265, 0.09869", \
+                  "0.05217, 0.05653, 0.06349, 0.07948, 0.10426", \
+                  "0.07015, 0.07456, 0.08175, 0.09777, 0.12158", \
+                  "0.08918, 0.09367, 0.10123, 0.11786, 0.14144") ;
         }
       }
       internal_power () {
@@ -539,20 +539,20 @@ library (acrosync_hv__ff_025C_3v60_lv1v95) {
         rise_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.420901, 0.408816, 0.393469, 0.375746, 0.367510", \
-                  "0.426564, 0.414421, 0.398941, 0.380617, 0.371009", \
-                  "0.521802, 0.506898, 0.486158, 0.456163, 0.435352", \
-                  "0.724810, 0.707134, 0.679928, 0.631044, 0.592135", \
-                  "0.962510, 0.943301, 0.912863, 0.851191, 0.792904") ;
+          values ("0.420901, 0.408805, 0.393556, 0.375808, 0.367571", \
+                  "0.426604, 0.414428, 0.399042, 0.380664, 0.371077", \
+                  "0.521806, 0.506938, 0.486173, 0.456246, 0.435398", \
+                  "0.724943, 0.707083, 0.679878, 0.631055, 0.592157", \
+                  "0.962467, 0.943186, 0.912679, 0.851008, 0.792734") ;
         }
         fall_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.540803, 0.528836, 0.512233, 0.486565, 0.472756", \
-                  "0.545256, 0.533146, 0.516240, 0.489820, 0.474908", \
-                  "0.625471, 0.611496, 0.591469, 0.557464, 0.532595", \
-                  "0.820019, 0.802951, 0.777269, 0.728662, 0.683572", \
-                  "1.049321, 1.030712, 1.001851, 0.943409, 0.881089") ;
+          values ("0.540749, 0.528775, 0.512194, 0.486612, 0.472766", \
+                  "0.545252, 0.533146, 0.516316, 0.489838, 0.474988", \
+                  "0.625525, 0.611557, 0.591430, 0.557579, 0.532634", \
+                  "0.820019, 0.802894, 0.777150, 0.728546, 0.683478", \
+                  "1.049324, 1.030669, 1.001794, 0.943294, 0.881024") ;
         }
       }
     }
@@ -600,38 +600,38 @@ library (acrosync_hv__ff_025C_3v60_lv1v95) {
         cell_rise (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.17432, 0.18488, 0.20019, 0.23352, 0.28163", \
-                  "0.19836, 0.20891, 0.22421, 0.25742, 0.30534", \
-                  "0.25639, 0.26753, 0.28341, 0.31671, 0.36450", \
-                  "0.32051, 0.33294, 0.35067, 0.38645, 0.43612", \
-                  "0.36644, 0.37993, 0.39938, 0.43831, 0.49044") ;
+          values ("0.17431, 0.18487, 0.20019, 0.23353, 0.28163", \
+                  "0.19836, 0.20891, 0.22421, 0.25743, 0.30535", \
+                  "0.25637, 0.26751, 0.28340, 0.31671, 0.36451", \
+                  "0.32061, 0.33304, 0.35075, 0.38654, 0.43622", \
+                  "0.36646, 0.37993, 0.39937, 0.43830, 0.49045") ;
         }
         rise_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.04399, 0.05200, 0.06535, 0.09958, 0.15476", \
-                  "0.04396, 0.05198, 0.06539, 0.09967, 0.15488", \
-                  "0.05366, 0.06142, 0.07398, 0.10653, 0.15984", \
-                  "0.07229, 0.08019, 0.09280, 0.12349, 0.17491", \
-                  "0.09133, 0.09941, 0.11252, 0.14248, 0.19273") ;
+          values ("0.04429, 0.05217, 0.06554, 0.09966, 0.15480", \
+                  "0.04432, 0.05218, 0.06555, 0.09978, 0.15493", \
+                  "0.05398, 0.06159, 0.07408, 0.10661, 0.15989", \
+                  "0.07245, 0.08038, 0.09288, 0.12358, 0.17498", \
+                  "0.09144, 0.09960, 0.11264, 0.14255, 0.19278") ;
         }
         cell_fall (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.17807, 0.18951, 0.20627, 0.24206, 0.29265", \
-                  "0.20981, 0.22122, 0.23793, 0.27353, 0.32396", \
-                  "0.29030, 0.30193, 0.31875, 0.35411, 0.40394", \
-                  "0.40473, 0.41741, 0.43571, 0.47310, 0.52474", \
-                  "0.51188, 0.52557, 0.54548, 0.58580, 0.63974") ;
+          values ("0.17802, 0.18948, 0.20623, 0.24203, 0.29263", \
+                  "0.20978, 0.22120, 0.23792, 0.27353, 0.32396", \
+                  "0.29029, 0.30191, 0.31875, 0.35411, 0.40394", \
+                  "0.40473, 0.41738, 0.43565, 0.47306, 0.52471", \
+                  "0.51191, 0.52559, 0.54545, 0.58577, 0.63972") ;
         }
         fall_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.04355, 0.05217, 0.06545, 0.09705, 0.14737", \
-                  "0.04354, 0.05219, 0.06550, 0.09718, 0.14751", \
-                  "0.05121, 0.05955, 0.07242, 0.10265, 0.15135", \
-                  "0.06873, 0.07724, 0.09021, 0.11941, 0.16642", \
-                  "0.08735, 0.09613, 0.10971, 0.13882, 0.18417") ;
+          values ("0.04371, 0.05235, 0.06563, 0.09713, 0.14743", \
+                  "0.04383, 0.05235, 0.06560, 0.09727, 0.14755", \
+                  "0.05145, 0.05969, 0.07250, 0.10273, 0.15143", \
+                  "0.06889, 0.07738, 0.09035, 0.11949, 0.16648", \
+                  "0.08738, 0.09622, 0.10977, 0.13889, 0.18423") ;
         }
       }
       internal_power () {
@@ -640,20 +640,20 @@ library (acrosync_hv__ff_025C_3v60_lv1v95) {
         rise_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.236566, 0.225513, 0.214301, 0.205330, 0.202565", \
-                  "0.238668, 0.227567, 0.216227, 0.206669, 0.203090", \
-                  "0.286661, 0.273258, 0.257677, 0.240880, 0.230828", \
-                  "0.392818, 0.376499, 0.354316, 0.324612, 0.304826", \
-                  "0.517176, 0.499421, 0.473432, 0.431860, 0.402332") ;
+          values ("0.236573, 0.225492, 0.214326, 0.205373, 0.202597", \
+                  "0.238690, 0.227555, 0.216248, 0.206708, 0.203126", \
+                  "0.286657, 0.273272, 0.257706, 0.240883, 0.230846", \
+                  "0.392828, 0.376495, 0.354308, 0.324619, 0.304844", \
+                  "0.517151, 0.499338, 0.473353, 0.431762, 0.402268") ;
         }
         fall_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.282163, 0.271847, 0.260592, 0.251576, 0.249788", \
-                  "0.284342, 0.273866, 0.262355, 0.252626, 0.250209", \
-                  "0.326367, 0.313988, 0.299273, 0.283101, 0.274893", \
-                  "0.428238, 0.412499, 0.391777, 0.362938, 0.344755", \
-                  "0.549389, 0.531796, 0.507132, 0.467442, 0.438977") ;
+          values ("0.282136, 0.271817, 0.260596, 0.251586, 0.249805", \
+                  "0.284352, 0.273911, 0.262346, 0.252671, 0.250224", \
+                  "0.326394, 0.314008, 0.299280, 0.283102, 0.274920", \
+                  "0.428227, 0.412427, 0.391723, 0.362880, 0.344735", \
+                  "0.549356, 0.531774, 0.507074, 0.467406, 0.438962") ;
         }
       }
     }
@@ -720,38 +720,38 @@ library (acrosync_hv__ff_025C_3v60_lv1v95) {
         cell_rise (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.05775, 0.08398, 0.12867, 0.24199, 0.42990", \
-                  "0.08534, 0.11642, 0.16046, 0.27270, 0.46018", \
-                  "0.13325, 0.17535, 0.23531, 0.35699, 0.54106", \
-                  "0.20664, 0.26430, 0.34333, 0.50180, 0.71329", \
-                  "0.28089, 0.35185, 0.44867, 0.63768, 0.88681") ;
+          values ("0.05777, 0.08397, 0.12866, 0.24196, 0.42986", \
+                  "0.08532, 0.11642, 0.16047, 0.27269, 0.46017", \
+                  "0.13323, 0.17534, 0.23531, 0.35700, 0.54106", \
+                  "0.20661, 0.26427, 0.34333, 0.50180, 0.71328", \
+                  "0.28088, 0.35184, 0.44867, 0.63767, 0.88681") ;
         }
         rise_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.04467, 0.08022, 0.14362, 0.30662, 0.57824", \
-                  "0.06699, 0.09478, 0.14892, 0.30662, 0.57824", \
-                  "0.10912, 0.14584, 0.20061, 0.33216, 0.58146", \
-                  "0.18151, 0.23073, 0.29605, 0.43786, 0.65370", \
-                  "0.25620, 0.31993, 0.39952, 0.55694, 0.78209") ;
+          values ("0.04486, 0.08025, 0.14365, 0.30663, 0.57825", \
+                  "0.06716, 0.09483, 0.14895, 0.30663, 0.57824", \
+                  "0.10928, 0.14589, 0.20066, 0.33218, 0.58148", \
+                  "0.18156, 0.23080, 0.29608, 0.43789, 0.65371", \
+                  "0.25629, 0.31997, 0.39955, 0.55696, 0.78210") ;
         }
         cell_fall (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.05701, 0.09003, 0.14538, 0.28440, 0.51429", \
-                  "0.06120, 0.09877, 0.15514, 0.29382, 0.52382", \
-                  "0.06271, 0.11165, 0.17893, 0.32546, 0.55270", \
-                  "0.04929, 0.11469, 0.20278, 0.37655, 0.62036", \
-                  "0.02175, 0.10119, 0.20787, 0.41472, 0.68523") ;
+          values ("0.05709, 0.09006, 0.14539, 0.28440, 0.51428", \
+                  "0.06121, 0.09878, 0.15515, 0.29383, 0.52382", \
+                  "0.06270, 0.11164, 0.17893, 0.32546, 0.55270", \
+                  "0.04928, 0.11468, 0.20278, 0.37655, 0.62036", \
+                  "0.02175, 0.10118, 0.20787, 0.41473, 0.68523") ;
         }
         fall_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.03972, 0.08102, 0.15454, 0.34360, 0.65869", \
-                  "0.05823, 0.09287, 0.15895, 0.34360, 0.65869", \
-                  "0.10313, 0.13834, 0.19892, 0.36164, 0.66213", \
-                  "0.17760, 0.22419, 0.28980, 0.44483, 0.71089", \
-                  "0.25322, 0.31208, 0.39161, 0.55402, 0.81280") ;
+          values ("0.03982, 0.08109, 0.15457, 0.34362, 0.65870", \
+                  "0.05836, 0.09295, 0.15898, 0.34361, 0.65869", \
+                  "0.10327, 0.13842, 0.19896, 0.36167, 0.66214", \
+                  "0.17768, 0.22422, 0.28984, 0.44486, 0.71090", \
+                  "0.25330, 0.31213, 0.39166, 0.55402, 0.81281") ;
         }
       }
       internal_power () {
@@ -760,20 +760,20 @@ library (acrosync_hv__ff_025C_3v60_lv1v95) {
         rise_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.071281, 0.072122, 0.072853, 0.073498, 0.073800", \
-                  "0.076707, 0.075428, 0.074673, 0.074261, 0.074149", \
-                  "0.100230, 0.095410, 0.090355, 0.084402, 0.080622", \
-                  "0.153746, 0.145836, 0.135570, 0.119761, 0.106740", \
-                  "0.220108, 0.210440, 0.196933, 0.172980, 0.149994") ;
+          values ("0.071236, 0.072075, 0.072799, 0.073436, 0.073732", \
+                  "0.076687, 0.075394, 0.074638, 0.074221, 0.074106", \
+                  "0.100204, 0.095385, 0.090329, 0.084373, 0.080586", \
+                  "0.153704, 0.145795, 0.135535, 0.119725, 0.106697", \
+                  "0.220069, 0.210398, 0.196894, 0.172937, 0.149944") ;
         }
         fall_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("-0.013378, -0.011272, -0.009678, -0.008415, -0.007856", \
-                  "-0.010214, -0.010300, -0.009782, -0.008837, -0.008195", \
-                  "0.011458, 0.006715, 0.002648, -0.001321, -0.003550", \
-                  "0.064107, 0.054804, 0.044009, 0.029564, 0.018849", \
-                  "0.130049, 0.118140, 0.102738, 0.078377, 0.057547") ;
+          values ("-0.013422, -0.011284, -0.009680, -0.008415, -0.007854", \
+                  "-0.010208, -0.010304, -0.009776, -0.008837, -0.008192", \
+                  "0.011464, 0.006718, 0.002648, -0.001323, -0.003549", \
+                  "0.064111, 0.054801, 0.044010, 0.029565, 0.018850", \
+                  "0.130045, 0.118135, 0.102738, 0.078377, 0.057549") ;
         }
       }
       timing () {
@@ -783,38 +783,38 @@ library (acrosync_hv__ff_025C_3v60_lv1v95) {
         cell_rise (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.04924, 0.07597, 0.12137, 0.23537, 0.42360", \
-                  "0.07108, 0.10625, 0.15234, 0.26535, 0.45342", \
-                  "0.10609, 0.15593, 0.22131, 0.34819, 0.53320", \
-                  "0.15417, 0.22456, 0.31441, 0.48410, 0.70216", \
-                  "0.19899, 0.28674, 0.39860, 0.60608, 0.86708") ;
+          values ("0.04924, 0.07599, 0.12136, 0.23534, 0.42357", \
+                  "0.07107, 0.10625, 0.15234, 0.26535, 0.45341", \
+                  "0.10606, 0.15591, 0.22130, 0.34820, 0.53320", \
+                  "0.15418, 0.22454, 0.31439, 0.48410, 0.70216", \
+                  "0.19899, 0.28673, 0.39859, 0.60607, 0.86708") ;
         }
         rise_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.03359, 0.06803, 0.13138, 0.29429, 0.56580", \
-                  "0.05571, 0.08490, 0.13743, 0.29429, 0.56580", \
-                  "0.09523, 0.13463, 0.19137, 0.32127, 0.56923", \
-                  "0.16162, 0.21719, 0.28620, 0.43047, 0.64415", \
-                  "0.22957, 0.30151, 0.38814, 0.55046, 0.77729") ;
+          values ("0.03371, 0.06809, 0.13140, 0.29430, 0.56580", \
+                  "0.05586, 0.08501, 0.13748, 0.29430, 0.56581", \
+                  "0.09541, 0.13475, 0.19143, 0.32131, 0.56925", \
+                  "0.16173, 0.21726, 0.28623, 0.43049, 0.64417", \
+                  "0.22960, 0.30157, 0.38817, 0.55049, 0.77730") ;
         }
         cell_fall (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.05320, 0.08591, 0.14121, 0.28028, 0.51022", \
-                  "0.06549, 0.10617, 0.16190, 0.30008, 0.52990", \
-                  "0.07903, 0.13394, 0.20850, 0.35891, 0.58514", \
-                  "0.08675, 0.16116, 0.25917, 0.45165, 0.70825", \
-                  "0.08418, 0.17508, 0.29407, 0.52278, 0.82189") ;
+          values ("0.05324, 0.08593, 0.14120, 0.28026, 0.51020", \
+                  "0.06547, 0.10617, 0.16191, 0.30008, 0.52990", \
+                  "0.07903, 0.13393, 0.20849, 0.35891, 0.58514", \
+                  "0.08671, 0.16115, 0.25917, 0.45164, 0.70824", \
+                  "0.08414, 0.17508, 0.29408, 0.52278, 0.82188") ;
         }
         fall_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.04022, 0.08101, 0.15454, 0.34360, 0.65869", \
-                  "0.06133, 0.09696, 0.15986, 0.34360, 0.65869", \
-                  "0.10129, 0.14558, 0.21260, 0.36882, 0.66112", \
-                  "0.17065, 0.22994, 0.30688, 0.47587, 0.73367", \
-                  "0.24241, 0.31767, 0.41108, 0.59459, 0.86476") ;
+          values ("0.04035, 0.08107, 0.15455, 0.34361, 0.65869", \
+                  "0.06154, 0.09705, 0.15992, 0.34361, 0.65870", \
+                  "0.10143, 0.14564, 0.21266, 0.36885, 0.66113", \
+                  "0.17071, 0.23000, 0.30695, 0.47590, 0.73369", \
+                  "0.24244, 0.31772, 0.41114, 0.59462, 0.86478") ;
         }
       }
       internal_power () {
@@ -823,20 +823,20 @@ library (acrosync_hv__ff_025C_3v60_lv1v95) {
         rise_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.055922, 0.057907, 0.059711, 0.061308, 0.062060", \
-                  "0.061490, 0.060600, 0.060580, 0.061265, 0.061902", \
-                  "0.083679, 0.078940, 0.074495, 0.069815, 0.067169", \
-                  "0.133195, 0.125023, 0.115300, 0.101470, 0.090508", \
-                  "0.194347, 0.184193, 0.170878, 0.149170, 0.129395") ;
+          values ("0.055908, 0.057888, 0.059688, 0.061279, 0.062028", \
+                  "0.061494, 0.060599, 0.060575, 0.061261, 0.061895", \
+                  "0.083678, 0.078934, 0.074494, 0.069815, 0.067169", \
+                  "0.133193, 0.125027, 0.115304, 0.101470, 0.090508", \
+                  "0.194346, 0.184195, 0.170884, 0.149170, 0.129395") ;
         }
         fall_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("-0.013183, -0.011343, -0.009805, -0.008509, -0.007913", \
-                  "-0.008608, -0.009322, -0.009255, -0.008627, -0.008098", \
-                  "0.012452, 0.007547, 0.003210, -0.001171, -0.003594", \
-                  "0.061111, 0.052015, 0.041675, 0.027776, 0.017252", \
-                  "0.121773, 0.110121, 0.095421, 0.072619, 0.052936") ;
+          values ("-0.013183, -0.011348, -0.009805, -0.008507, -0.007910", \
+                  "-0.008601, -0.009320, -0.009246, -0.008625, -0.008094", \
+                  "0.012457, 0.007546, 0.003210, -0.001170, -0.003594", \
+                  "0.061100, 0.052014, 0.041681, 0.027776, 0.017252", \
+                  "0.121763, 0.110129, 0.095429, 0.072621, 0.052936") ;
         }
       }
     }
@@ -903,38 +903,38 @@ library (acrosync_hv__ff_025C_3v60_lv1v95) {
         cell_rise (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.07970, 0.12455, 0.20055, 0.39239, 0.70995", \
-                  "0.09343, 0.14158, 0.21631, 0.40790, 0.72583", \
-                  "0.12930, 0.18320, 0.26490, 0.45451, 0.76805", \
-                  "0.19349, 0.26373, 0.35852, 0.56239, 0.87393", \
-                  "0.25860, 0.34443, 0.45791, 0.68313, 1.00971") ;
+          values ("0.07972, 0.12453, 0.20053, 0.39236, 0.70991", \
+                  "0.09347, 0.14159, 0.21630, 0.40788, 0.72580", \
+                  "0.12929, 0.18320, 0.26489, 0.45450, 0.76803", \
+                  "0.19350, 0.26374, 0.35855, 0.56239, 0.87392", \
+                  "0.25861, 0.34444, 0.45791, 0.68315, 1.00971") ;
         }
         rise_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.06227, 0.12323, 0.23052, 0.50636, 0.96600", \
-                  "0.07852, 0.13097, 0.23179, 0.50636, 0.96600", \
-                  "0.11709, 0.16838, 0.25960, 0.51538, 0.96601", \
-                  "0.19228, 0.24346, 0.33176, 0.56848, 0.99203", \
-                  "0.27038, 0.33006, 0.42198, 0.65387, 1.05244") ;
+          values ("0.06232, 0.12326, 0.23055, 0.50638, 0.96600", \
+                  "0.07860, 0.13099, 0.23184, 0.50638, 0.96600", \
+                  "0.11719, 0.16847, 0.25966, 0.51540, 0.96601", \
+                  "0.19239, 0.24351, 0.33184, 0.56849, 0.99204", \
+                  "0.27049, 0.33010, 0.42203, 0.65390, 1.05245") ;
         }
         cell_fall (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.05777, 0.08257, 0.12350, 0.22584, 0.39477", \
-                  "0.07546, 0.10550, 0.14724, 0.24901, 0.41765", \
-                  "0.08856, 0.13194, 0.19228, 0.31249, 0.47935", \
-                  "0.08673, 0.14527, 0.22743, 0.39002, 0.60146", \
-                  "0.07025, 0.14056, 0.23991, 0.43772, 0.69192") ;
+          values ("0.05773, 0.08254, 0.12348, 0.22582, 0.39475", \
+                  "0.07540, 0.10547, 0.14724, 0.24900, 0.41765", \
+                  "0.08854, 0.13191, 0.19226, 0.31248, 0.47934", \
+                  "0.08667, 0.14520, 0.22739, 0.39000, 0.60145", \
+                  "0.07019, 0.14052, 0.23990, 0.43773, 0.69192") ;
         }
         fall_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.04134, 0.07088, 0.12250, 0.25461, 0.47459", \
-                  "0.06431, 0.08757, 0.12997, 0.25469, 0.47459", \
-                  "0.11653, 0.14776, 0.19198, 0.29206, 0.48417", \
-                  "0.20492, 0.24972, 0.30621, 0.42116, 0.58576", \
-                  "0.29896, 0.35803, 0.42938, 0.56172, 0.74477") ;
+          values ("0.04152, 0.07096, 0.12256, 0.25462, 0.47460", \
+                  "0.06457, 0.08765, 0.13006, 0.25471, 0.47460", \
+                  "0.11665, 0.14785, 0.19204, 0.29208, 0.48419", \
+                  "0.20494, 0.24975, 0.30622, 0.42118, 0.58577", \
+                  "0.29900, 0.35807, 0.42940, 0.56175, 0.74478") ;
         }
       }
       internal_power () {
@@ -943,20 +943,20 @@ library (acrosync_hv__ff_025C_3v60_lv1v95) {
         rise_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.077115, 0.078611, 0.079856, 0.080950, 0.081464", \
-                  "0.078711, 0.078616, 0.079013, 0.079967, 0.080737", \
-                  "0.098736, 0.094634, 0.090918, 0.087019, 0.084859", \
-                  "0.149529, 0.141552, 0.132268, 0.119081, 0.108428", \
-                  "0.213192, 0.202942, 0.189788, 0.168689, 0.149155") ;
+          values ("0.077103, 0.078597, 0.079843, 0.080928, 0.081439", \
+                  "0.078709, 0.078612, 0.079010, 0.079956, 0.080719", \
+                  "0.098741, 0.094636, 0.090921, 0.087016, 0.084845", \
+                  "0.149541, 0.141570, 0.132291, 0.119088, 0.108407", \
+                  "0.213208, 0.202961, 0.189809, 0.168707, 0.149090") ;
         }
         fall_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("-0.005235, -0.004804, -0.004470, -0.004187, -0.004056", \
-                  "-0.002599, -0.003236, -0.003630, -0.003921, -0.004061", \
-                  "0.016470, 0.012439, 0.008440, 0.003879, 0.000949", \
-                  "0.065411, 0.057463, 0.047649, 0.033415, 0.022353", \
-                  "0.128119, 0.117751, 0.103733, 0.080361, 0.059235") ;
+          values ("-0.005260, -0.004819, -0.004474, -0.004193, -0.004063", \
+                  "-0.002609, -0.003247, -0.003635, -0.003929, -0.004072", \
+                  "0.016460, 0.012432, 0.008429, 0.003868, 0.000936", \
+                  "0.065396, 0.057441, 0.047624, 0.033398, 0.022337", \
+                  "0.128100, 0.117730, 0.103716, 0.080347, 0.059217") ;
         }
       }
       timing () {
@@ -966,38 +966,38 @@ library (acrosync_hv__ff_025C_3v60_lv1v95) {
         cell_rise (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.06491, 0.10990, 0.18659, 0.37928, 0.69730", \
-                  "0.09233, 0.13950, 0.21281, 0.40359, 0.72139", \
-                  "0.14708, 0.20695, 0.29310, 0.47933, 0.79157", \
-                  "0.23972, 0.31934, 0.42431, 0.64370, 0.95208", \
-                  "0.33782, 0.43594, 0.56234, 0.81081, 1.15509") ;
+          values ("0.06496, 0.10991, 0.18659, 0.37926, 0.69728", \
+                  "0.09234, 0.13953, 0.21281, 0.40359, 0.72138", \
+                  "0.14706, 0.20694, 0.29309, 0.47933, 0.79157", \
+                  "0.23971, 0.31933, 0.42431, 0.64371, 0.95209", \
+                  "0.33783, 0.43594, 0.56234, 0.81081, 1.15510") ;
         }
         rise_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.06146, 0.12314, 0.23051, 0.50636, 0.96600", \
-                  "0.08164, 0.13191, 0.23098, 0.50636, 0.96600", \
-                  "0.10921, 0.17394, 0.26560, 0.51409, 0.96600", \
-                  "0.16929, 0.23704, 0.34254, 0.58343, 0.99466", \
-                  "0.23352, 0.31430, 0.42395, 0.68219, 1.07627") ;
+          values ("0.06151, 0.12318, 0.23055, 0.50638, 0.96600", \
+                  "0.08176, 0.13197, 0.23104, 0.50638, 0.96600", \
+                  "0.10930, 0.17400, 0.26566, 0.51411, 0.96600", \
+                  "0.16940, 0.23710, 0.34257, 0.58345, 0.99467", \
+                  "0.23356, 0.31433, 0.42396, 0.68220, 1.07628") ;
         }
         cell_fall (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.04581, 0.07010, 0.11084, 0.21299, 0.38177", \
-                  "0.05387, 0.08920, 0.13435, 0.23606, 0.40480", \
-                  "0.04759, 0.10087, 0.16901, 0.29715, 0.46573", \
-                  "0.01226, 0.08702, 0.18308, 0.36117, 0.58214", \
-                  "-0.04206, 0.05000, 0.16871, 0.38998, 0.66073") ;
+          values ("0.04583, 0.07010, 0.11083, 0.21297, 0.38174", \
+                  "0.05385, 0.08919, 0.13436, 0.23606, 0.40479", \
+                  "0.04756, 0.10085, 0.16900, 0.29714, 0.46573", \
+                  "0.01224, 0.08703, 0.18307, 0.36117, 0.58214", \
+                  "-0.04204, 0.05001, 0.16871, 0.38998, 0.66073") ;
         }
         fall_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.02593, 0.05338, 0.10469, 0.23663, 0.45653", \
-                  "0.04683, 0.07348, 0.11355, 0.23663, 0.45653", \
-                  "0.08879, 0.12610, 0.17467, 0.27639, 0.46671", \
-                  "0.15918, 0.21493, 0.28027, 0.40375, 0.57153", \
-                  "0.23288, 0.30628, 0.39065, 0.53789, 0.72964") ;
+          values ("0.02607, 0.05342, 0.10474, 0.23664, 0.45654", \
+                  "0.04703, 0.07358, 0.11360, 0.23664, 0.45654", \
+                  "0.08889, 0.12615, 0.17475, 0.27642, 0.46672", \
+                  "0.15924, 0.21496, 0.28030, 0.40377, 0.57155", \
+                  "0.23295, 0.30630, 0.39067, 0.53790, 0.72965") ;
         }
       }
       internal_power () {
@@ -1006,20 +1006,20 @@ library (acrosync_hv__ff_025C_3v60_lv1v95) {
         rise_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.053463, 0.055099, 0.056789, 0.058421, 0.059231", \
-                  "0.059102, 0.057963, 0.057574, 0.058054, 0.058752", \
-                  "0.079513, 0.075308, 0.071134, 0.066305, 0.063526", \
-                  "0.124724, 0.117193, 0.108777, 0.096347, 0.085795", \
-                  "0.180864, 0.171010, 0.159105, 0.140404, 0.122450") ;
+          values ("0.053442, 0.055085, 0.056778, 0.058403, 0.059206", \
+                  "0.059100, 0.057959, 0.057574, 0.058050, 0.058741", \
+                  "0.079507, 0.075304, 0.071134, 0.066301, 0.063518", \
+                  "0.124723, 0.117198, 0.108778, 0.096350, 0.085777", \
+                  "0.180864, 0.171015, 0.159113, 0.140404, 0.122357") ;
         }
         fall_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("-0.010663, -0.008476, -0.006746, -0.005353, -0.004727", \
-                  "-0.007113, -0.006950, -0.006229, -0.005185, -0.004544", \
-                  "0.011388, 0.007367, 0.004146, 0.001224, -0.000425", \
-                  "0.055889, 0.047799, 0.038582, 0.026641, 0.018079", \
-                  "0.111824, 0.101289, 0.087931, 0.067168, 0.049956") ;
+          values ("-0.010661, -0.008445, -0.006732, -0.005347, -0.004725", \
+                  "-0.007107, -0.006936, -0.006226, -0.005186, -0.004545", \
+                  "0.011386, 0.007368, 0.004142, 0.001224, -0.000425", \
+                  "0.055876, 0.047796, 0.038581, 0.026641, 0.018079", \
+                  "0.111826, 0.101293, 0.087934, 0.067168, 0.049956") ;
         }
       }
     }

@@ -196,38 +196,38 @@ library (acrosync_hv__ss_025C_3v00_lv1v60) {
         cell_rise (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.05864, 0.09798, 0.16411, 0.33059, 0.60622", \
-                  "0.08907, 0.13453, 0.19988, 0.36670, 0.64284", \
-                  "0.13315, 0.20435, 0.29254, 0.46101, 0.73645", \
-                  "0.19927, 0.29525, 0.41965, 0.64826, 0.92904", \
-                  "0.26455, 0.38268, 0.53272, 0.81820, 1.16060") ;
+          values ("0.05864, 0.09797, 0.16408, 0.33056, 0.60618", \
+                  "0.08906, 0.13454, 0.19988, 0.36669, 0.64282", \
+                  "0.13314, 0.20435, 0.29254, 0.46102, 0.73644", \
+                  "0.19925, 0.29523, 0.41964, 0.64825, 0.92903", \
+                  "0.26455, 0.38268, 0.53271, 0.81820, 1.16060") ;
         }
         rise_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.03857, 0.09066, 0.18185, 0.41633, 0.80711", \
-                  "0.06178, 0.09956, 0.18215, 0.41633, 0.80711", \
-                  "0.09555, 0.15371, 0.22357, 0.42345, 0.80711", \
-                  "0.14724, 0.22382, 0.32548, 0.51111, 0.83693", \
-                  "0.20122, 0.29157, 0.41315, 0.64378, 0.94086") ;
+          values ("0.03868, 0.09071, 0.18187, 0.41634, 0.80711", \
+                  "0.06195, 0.09958, 0.18219, 0.41634, 0.80712", \
+                  "0.09569, 0.15378, 0.22359, 0.42347, 0.80711", \
+                  "0.14732, 0.22389, 0.32553, 0.51112, 0.83693", \
+                  "0.20129, 0.29159, 0.41316, 0.64379, 0.94086") ;
         }
         cell_fall (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.05192, 0.08535, 0.14099, 0.28100, 0.51296", \
-                  "0.06948, 0.11398, 0.17049, 0.31104, 0.54343", \
-                  "0.08321, 0.15089, 0.23609, 0.38913, 0.62111", \
-                  "0.08634, 0.18029, 0.29910, 0.51985, 0.78095", \
-                  "0.07567, 0.19221, 0.33829, 0.61117, 0.94393") ;
+          values ("0.05194, 0.08534, 0.14096, 0.28097, 0.51292", \
+                  "0.06945, 0.11396, 0.17049, 0.31104, 0.54341", \
+                  "0.08320, 0.15088, 0.23608, 0.38913, 0.62110", \
+                  "0.08629, 0.18026, 0.29907, 0.51984, 0.78095", \
+                  "0.07565, 0.19221, 0.33830, 0.61116, 0.94393") ;
         }
         fall_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.03018, 0.06988, 0.14070, 0.32283, 0.62640", \
-                  "0.05204, 0.08335, 0.14356, 0.32283, 0.62639", \
-                  "0.08818, 0.13735, 0.19818, 0.34094, 0.62645", \
-                  "0.14441, 0.21140, 0.29766, 0.45633, 0.68701", \
-                  "0.20078, 0.28510, 0.38908, 0.58739, 0.82628") ;
+          values ("0.03038, 0.06993, 0.14074, 0.32284, 0.62640", \
+                  "0.05220, 0.08343, 0.14360, 0.32285, 0.62640", \
+                  "0.08829, 0.13742, 0.19823, 0.34097, 0.62646", \
+                  "0.14446, 0.21144, 0.29768, 0.45635, 0.68701", \
+                  "0.20081, 0.28515, 0.38912, 0.58740, 0.82629") ;
         }
       }
       internal_power () {
@@ -236,20 +236,20 @@ library (acrosync_hv__ss_025C_3v00_lv1v60) {
         rise_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.030737, 0.032136, 0.033147, 0.033909, 0.034236", \
-                  "0.031089, 0.031409, 0.032109, 0.033105, 0.033723", \
-                  "0.035150, 0.034026, 0.033349, 0.033189, 0.033489", \
-                  "0.045436, 0.042661, 0.040139, 0.037356, 0.035823", \
-                  "0.058823, 0.054686, 0.050556, 0.045219, 0.041328") ;
+          values ("0.030720, 0.032122, 0.033130, 0.033888, 0.034215", \
+                  "0.031092, 0.031405, 0.032105, 0.033102, 0.033717", \
+                  "0.035151, 0.034029, 0.033349, 0.033189, 0.033489", \
+                  "0.045432, 0.042659, 0.040139, 0.037356, 0.035820", \
+                  "0.058824, 0.054690, 0.050559, 0.045222, 0.041325") ;
         }
         fall_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("-0.008367, -0.006839, -0.005885, -0.005235, -0.004970", \
-                  "-0.008740, -0.007944, -0.006962, -0.005923, -0.005380", \
-                  "-0.005258, -0.006120, -0.006365, -0.006037, -0.005593", \
-                  "0.004793, 0.001913, -0.000465, -0.002673, -0.003695", \
-                  "0.018125, 0.013731, 0.009397, 0.004349, 0.001071") ;
+          values ("-0.008383, -0.006835, -0.005877, -0.005226, -0.004963", \
+                  "-0.008734, -0.007945, -0.006956, -0.005922, -0.005380", \
+                  "-0.005258, -0.006120, -0.006364, -0.006036, -0.005594", \
+                  "0.004790, 0.001909, -0.000466, -0.002673, -0.003695", \
+                  "0.018119, 0.013729, 0.009397, 0.004348, 0.001071") ;
         }
       }
     }
@@ -297,38 +297,38 @@ library (acrosync_hv__ss_025C_3v00_lv1v60) {
         cell_rise (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.04653, 0.05675, 0.07436, 0.11799, 0.18840", \
-                  "0.06884, 0.08604, 0.10951, 0.15394, 0.22400", \
-                  "0.10373, 0.12829, 0.16353, 0.23352, 0.31907", \
-                  "0.15829, 0.19233, 0.24003, 0.33502, 0.45812", \
-                  "0.21346, 0.25578, 0.31487, 0.43059, 0.57939") ;
+          values ("0.04658, 0.05679, 0.07434, 0.11797, 0.18838", \
+                  "0.06883, 0.08602, 0.10950, 0.15395, 0.22400", \
+                  "0.10372, 0.12828, 0.16353, 0.23351, 0.31907", \
+                  "0.15825, 0.19231, 0.24001, 0.33500, 0.45810", \
+                  "0.21345, 0.25578, 0.31487, 0.43058, 0.57939") ;
         }
         rise_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.02398, 0.03522, 0.05801, 0.11663, 0.21433", \
-                  "0.04507, 0.05880, 0.07459, 0.12148, 0.21433", \
-                  "0.07067, 0.09078, 0.12007, 0.17618, 0.24833", \
-                  "0.11508, 0.14110, 0.17823, 0.25593, 0.35568", \
-                  "0.16117, 0.19360, 0.23852, 0.32893, 0.45080") ;
+          values ("0.02414, 0.03531, 0.05805, 0.11666, 0.21435", \
+                  "0.04529, 0.05896, 0.07470, 0.12155, 0.21435", \
+                  "0.07079, 0.09085, 0.12010, 0.17624, 0.24836", \
+                  "0.11520, 0.14118, 0.17830, 0.25599, 0.35571", \
+                  "0.16128, 0.19368, 0.23855, 0.32894, 0.45081") ;
         }
         cell_fall (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.04100, 0.05007, 0.06518, 0.10204, 0.16124", \
-                  "0.04988, 0.06612, 0.08877, 0.13143, 0.19072", \
-                  "0.05398, 0.07792, 0.11162, 0.17846, 0.26172", \
-                  "0.04505, 0.07872, 0.12580, 0.21798, 0.33543", \
-                  "0.02438, 0.06614, 0.12457, 0.23864, 0.38248") ;
+          values ("0.04099, 0.05009, 0.06518, 0.10202, 0.16122", \
+                  "0.04984, 0.06609, 0.08875, 0.13142, 0.19072", \
+                  "0.05398, 0.07790, 0.11159, 0.17845, 0.26171", \
+                  "0.04499, 0.07869, 0.12577, 0.21797, 0.33541", \
+                  "0.02435, 0.06614, 0.12457, 0.23865, 0.38248") ;
         }
         fall_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.01987, 0.02783, 0.04452, 0.09004, 0.16592", \
-                  "0.03802, 0.04963, 0.06548, 0.09919, 0.16710", \
-                  "0.06739, 0.08454, 0.10891, 0.15703, 0.21584", \
-                  "0.11452, 0.13929, 0.17289, 0.23866, 0.32393", \
-                  "0.16233, 0.19419, 0.23712, 0.31814, 0.42117") ;
+          values ("0.02014, 0.02803, 0.04458, 0.09010, 0.16596", \
+                  "0.03816, 0.04983, 0.06563, 0.09929, 0.16714", \
+                  "0.06751, 0.08461, 0.10898, 0.15708, 0.21589", \
+                  "0.11457, 0.13934, 0.17294, 0.23870, 0.32397", \
+                  "0.16243, 0.19428, 0.23718, 0.31818, 0.42118") ;
         }
       }
       internal_power () {
@@ -337,20 +337,20 @@ library (acrosync_hv__ss_025C_3v00_lv1v60) {
         rise_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.113551, 0.115909, 0.119245, 0.124185, 0.127617", \
-                  "0.117850, 0.117729, 0.118144, 0.120168, 0.123153", \
-                  "0.136768, 0.134415, 0.131782, 0.128427, 0.126627", \
-                  "0.180882, 0.176078, 0.170010, 0.160419, 0.151629", \
-                  "0.236487, 0.230014, 0.221289, 0.206361, 0.191436") ;
+          values ("0.113460, 0.115850, 0.119184, 0.124125, 0.127545", \
+                  "0.117845, 0.117735, 0.118132, 0.120156, 0.123138", \
+                  "0.136774, 0.134417, 0.131786, 0.128430, 0.126627", \
+                  "0.180857, 0.176066, 0.170006, 0.160419, 0.151626", \
+                  "0.236484, 0.230019, 0.221307, 0.206373, 0.191445") ;
         }
         fall_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("-0.049010, -0.045887, -0.042005, -0.036924, -0.033800", \
-                  "-0.047460, -0.046900, -0.045435, -0.041823, -0.038101", \
-                  "-0.029986, -0.032274, -0.034551, -0.036676, -0.036830", \
-                  "0.013644, 0.008646, 0.002250, -0.007523, -0.015489", \
-                  "0.069152, 0.062427, 0.053212, 0.037187, 0.021807") ;
+          values ("-0.049060, -0.045953, -0.042009, -0.036900, -0.033762", \
+                  "-0.047479, -0.046882, -0.045394, -0.041822, -0.038088", \
+                  "-0.029976, -0.032273, -0.034545, -0.036656, -0.036825", \
+                  "0.013625, 0.008633, 0.002238, -0.007518, -0.015488", \
+                  "0.069129, 0.062414, 0.053206, 0.037190, 0.021801") ;
         }
       }
     }
@@ -398,38 +398,38 @@ library (acrosync_hv__ss_025C_3v00_lv1v60) {
         cell_rise (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.22083, 0.25367, 0.29782, 0.39036, 0.53151", \
-                  "0.24897, 0.28177, 0.32581, 0.41818, 0.55933", \
-                  "0.32026, 0.35350, 0.39754, 0.48939, 0.63016", \
-                  "0.39907, 0.43565, 0.48541, 0.58263, 0.72442", \
-                  "0.45108, 0.48994, 0.54355, 0.64669, 0.78999") ;
+          values ("0.22084, 0.25367, 0.29782, 0.39035, 0.53149", \
+                  "0.24898, 0.28178, 0.32583, 0.41819, 0.55933", \
+                  "0.32027, 0.35352, 0.39758, 0.48942, 0.63019", \
+                  "0.39907, 0.43567, 0.48544, 0.58267, 0.72447", \
+                  "0.45116, 0.49004, 0.54367, 0.64683, 0.79014") ;
         }
         rise_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.05557, 0.08402, 0.12584, 0.23341, 0.42237", \
-                  "0.05557, 0.08403, 0.12591, 0.23347, 0.42238", \
-                  "0.06110, 0.08894, 0.12959, 0.23503, 0.42284", \
-                  "0.07857, 0.10816, 0.15054, 0.24990, 0.42994", \
-                  "0.09407, 0.12354, 0.16838, 0.26568, 0.43900") ;
+          values ("0.05574, 0.08414, 0.12591, 0.23342, 0.42237", \
+                  "0.05576, 0.08415, 0.12598, 0.23349, 0.42238", \
+                  "0.06125, 0.08904, 0.12966, 0.23506, 0.42285", \
+                  "0.07874, 0.10825, 0.15059, 0.24993, 0.42995", \
+                  "0.09419, 0.12360, 0.16843, 0.26568, 0.43902") ;
         }
         cell_fall (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.25379, 0.28601, 0.32987, 0.41748, 0.54211", \
-                  "0.28830, 0.32044, 0.36417, 0.45166, 0.57630", \
-                  "0.38205, 0.41373, 0.45697, 0.54405, 0.66867", \
-                  "0.52915, 0.56404, 0.61063, 0.70211, 0.82866", \
-                  "0.65773, 0.69551, 0.74555, 0.84235, 0.97232") ;
+          values ("0.25375, 0.28597, 0.32984, 0.41745, 0.54208", \
+                  "0.28827, 0.32041, 0.36415, 0.45165, 0.57630", \
+                  "0.38199, 0.41369, 0.45693, 0.54403, 0.66865", \
+                  "0.52915, 0.56397, 0.61060, 0.70210, 0.82868", \
+                  "0.65777, 0.69547, 0.74551, 0.84237, 0.97236") ;
         }
         fall_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.05830, 0.08273, 0.11845, 0.20219, 0.34429", \
-                  "0.05831, 0.08275, 0.11852, 0.20226, 0.34431", \
-                  "0.05933, 0.08381, 0.11962, 0.20305, 0.34468", \
-                  "0.07927, 0.10288, 0.13787, 0.21732, 0.35263", \
-                  "0.09564, 0.12011, 0.15591, 0.23428, 0.36589") ;
+          values ("0.05847, 0.08283, 0.11853, 0.20222, 0.34432", \
+                  "0.05844, 0.08285, 0.11857, 0.20229, 0.34434", \
+                  "0.05947, 0.08393, 0.11970, 0.20308, 0.34471", \
+                  "0.07940, 0.10294, 0.13795, 0.21736, 0.35266", \
+                  "0.09575, 0.12016, 0.15593, 0.23431, 0.36592") ;
         }
       }
       internal_power () {
@@ -438,20 +438,20 @@ library (acrosync_hv__ss_025C_3v00_lv1v60) {
         rise_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.055068, 0.054689, 0.055374, 0.057306, 0.058941", \
-                  "0.054355, 0.053944, 0.054520, 0.056271, 0.057915", \
-                  "0.056982, 0.055716, 0.055396, 0.056130, 0.057441", \
-                  "0.066712, 0.063435, 0.061750, 0.060894, 0.061266", \
-                  "0.079093, 0.074009, 0.071130, 0.068943, 0.068340") ;
+          values ("0.055080, 0.054701, 0.055384, 0.057309, 0.058947", \
+                  "0.054360, 0.053958, 0.054530, 0.056280, 0.057921", \
+                  "0.056983, 0.055730, 0.055406, 0.056139, 0.057450", \
+                  "0.066700, 0.063434, 0.061757, 0.060906, 0.061275", \
+                  "0.079079, 0.074007, 0.071138, 0.068955, 0.068358") ;
         }
         fall_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.080000, 0.078658, 0.079220, 0.081123, 0.082679", \
-                  "0.079252, 0.077858, 0.078301, 0.080096, 0.081679", \
-                  "0.080735, 0.078880, 0.078696, 0.079864, 0.081392", \
-                  "0.091368, 0.087184, 0.085220, 0.084645, 0.085314", \
-                  "0.103891, 0.098002, 0.094438, 0.092382, 0.092156") ;
+          values ("0.079998, 0.078655, 0.079221, 0.081123, 0.082669", \
+                  "0.079251, 0.077862, 0.078307, 0.080093, 0.081676", \
+                  "0.080721, 0.078866, 0.078693, 0.079866, 0.081385", \
+                  "0.091362, 0.087161, 0.085220, 0.084638, 0.085313", \
+                  "0.103878, 0.097978, 0.094424, 0.092382, 0.092162") ;
         }
       }
     }
@@ -499,38 +499,38 @@ library (acrosync_hv__ss_025C_3v00_lv1v60) {
         cell_rise (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.21891, 0.22864, 0.24385, 0.27631, 0.32049", \
-                  "0.24830, 0.25804, 0.27323, 0.30564, 0.34972", \
-                  "0.32376, 0.33352, 0.34875, 0.38103, 0.42477", \
-                  "0.41256, 0.42318, 0.43966, 0.47574, 0.52411", \
-                  "0.47323, 0.48453, 0.50203, 0.54025, 0.59261") ;
+          values ("0.21890, 0.22864, 0.24385, 0.27630, 0.32049", \
+                  "0.24831, 0.25805, 0.27324, 0.30565, 0.34973", \
+                  "0.32378, 0.33354, 0.34876, 0.38106, 0.42481", \
+                  "0.41256, 0.42317, 0.43965, 0.47574, 0.52411", \
+                  "0.47330, 0.48460, 0.50211, 0.54034, 0.59272") ;
         }
         rise_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.05265, 0.06080, 0.07390, 0.10272, 0.14675", \
-                  "0.05265, 0.06080, 0.07390, 0.10275, 0.14681", \
-                  "0.05776, 0.06546, 0.07816, 0.10636, 0.14937", \
-                  "0.07766, 0.08476, 0.09748, 0.12756, 0.16994", \
-                  "0.09484, 0.10167, 0.11387, 0.14492, 0.18898") ;
+          values ("0.05282, 0.06093, 0.07405, 0.10280, 0.14681", \
+                  "0.05289, 0.06089, 0.07406, 0.10280, 0.14687", \
+                  "0.05786, 0.06557, 0.07826, 0.10646, 0.14944", \
+                  "0.07782, 0.08479, 0.09760, 0.12764, 0.16998", \
+                  "0.09486, 0.10178, 0.11398, 0.14497, 0.18903") ;
         }
         cell_fall (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.25049, 0.26002, 0.27464, 0.30619, 0.34900", \
-                  "0.28617, 0.29568, 0.31027, 0.34174, 0.38445", \
-                  "0.38180, 0.39119, 0.40559, 0.43666, 0.47897", \
-                  "0.53510, 0.54544, 0.56123, 0.59457, 0.63952", \
-                  "0.66737, 0.67852, 0.69563, 0.73171, 0.78003") ;
+          values ("0.25043, 0.25997, 0.27459, 0.30614, 0.34897", \
+                  "0.28616, 0.29565, 0.31024, 0.34172, 0.38443", \
+                  "0.38172, 0.39114, 0.40555, 0.43662, 0.47894", \
+                  "0.53513, 0.54537, 0.56113, 0.59447, 0.63945", \
+                  "0.66740, 0.67858, 0.69561, 0.73169, 0.77997") ;
         }
         fall_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.05643, 0.06298, 0.07368, 0.09833, 0.13442", \
-                  "0.05644, 0.06298, 0.07369, 0.09836, 0.13448", \
-                  "0.05709, 0.06368, 0.07444, 0.09925, 0.13540", \
-                  "0.07832, 0.08457, 0.09468, 0.11823, 0.15277", \
-                  "0.09678, 0.10318, 0.11365, 0.13757, 0.17247") ;
+          values ("0.05660, 0.06308, 0.07374, 0.09840, 0.13445", \
+                  "0.05652, 0.06310, 0.07381, 0.09845, 0.13455", \
+                  "0.05724, 0.06376, 0.07450, 0.09935, 0.13547", \
+                  "0.07839, 0.08467, 0.09476, 0.11828, 0.15283", \
+                  "0.09689, 0.10325, 0.11368, 0.13763, 0.17247") ;
         }
       }
       internal_power () {
@@ -539,20 +539,20 @@ library (acrosync_hv__ss_025C_3v00_lv1v60) {
         rise_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.227154, 0.224725, 0.223179, 0.223401, 0.226662", \
-                  "0.224857, 0.222427, 0.220839, 0.220881, 0.223704", \
-                  "0.235248, 0.231678, 0.228567, 0.225813, 0.225594", \
-                  "0.275593, 0.267975, 0.259920, 0.251304, 0.246237", \
-                  "0.322341, 0.312444, 0.300210, 0.285816, 0.276681") ;
+          values ("0.227190, 0.224775, 0.223221, 0.223434, 0.226692", \
+                  "0.224872, 0.222457, 0.220866, 0.220926, 0.223731", \
+                  "0.235273, 0.231705, 0.228600, 0.225864, 0.225636", \
+                  "0.275527, 0.267924, 0.259881, 0.251304, 0.246255", \
+                  "0.322311, 0.312381, 0.300171, 0.285810, 0.276702") ;
         }
         fall_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.297202, 0.292582, 0.288349, 0.286988, 0.290120", \
-                  "0.295092, 0.290439, 0.286124, 0.284494, 0.287220", \
-                  "0.300225, 0.295162, 0.290163, 0.286768, 0.287452", \
-                  "0.342681, 0.334833, 0.325059, 0.313776, 0.308466", \
-                  "0.390924, 0.381447, 0.368370, 0.349704, 0.339012") ;
+          values ("0.297191, 0.292579, 0.288345, 0.286992, 0.290102", \
+                  "0.295108, 0.290430, 0.286161, 0.284490, 0.287234", \
+                  "0.300189, 0.295150, 0.290106, 0.286700, 0.287378", \
+                  "0.342681, 0.334749, 0.324942, 0.313689, 0.308466", \
+                  "0.390855, 0.381411, 0.368301, 0.349659, 0.338976") ;
         }
       }
     }
@@ -600,38 +600,38 @@ library (acrosync_hv__ss_025C_3v00_lv1v60) {
         cell_rise (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.23505, 0.25220, 0.27744, 0.32881, 0.39904", \
-                  "0.26406, 0.28120, 0.30642, 0.35770, 0.42782", \
-                  "0.34112, 0.35814, 0.38311, 0.43398, 0.50369", \
-                  "0.43798, 0.45686, 0.48447, 0.54107, 0.61477", \
-                  "0.50622, 0.52645, 0.55590, 0.61694, 0.69566") ;
+          values ("0.23504, 0.25220, 0.27744, 0.32882, 0.39903", \
+                  "0.26406, 0.28121, 0.30644, 0.35773, 0.42784", \
+                  "0.34115, 0.35816, 0.38315, 0.43403, 0.50373", \
+                  "0.43797, 0.45684, 0.48446, 0.54107, 0.61478", \
+                  "0.50632, 0.52656, 0.55600, 0.61706, 0.69580") ;
         }
         rise_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.05596, 0.07008, 0.09175, 0.13955, 0.21740", \
-                  "0.05597, 0.07009, 0.09176, 0.13960, 0.21745", \
-                  "0.05965, 0.07323, 0.09447, 0.14164, 0.21871", \
-                  "0.08034, 0.09334, 0.11535, 0.16291, 0.23508", \
-                  "0.09764, 0.11045, 0.13248, 0.18235, 0.25345") ;
+          values ("0.05619, 0.07026, 0.09187, 0.13962, 0.21742", \
+                  "0.05617, 0.07026, 0.09186, 0.13968, 0.21748", \
+                  "0.05982, 0.07338, 0.09456, 0.14169, 0.21873", \
+                  "0.08053, 0.09348, 0.11544, 0.16297, 0.23512", \
+                  "0.09774, 0.11054, 0.13254, 0.18240, 0.25346") ;
         }
         cell_fall (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.25157, 0.26874, 0.29394, 0.34578, 0.41615", \
-                  "0.28753, 0.30467, 0.32982, 0.38154, 0.45182", \
-                  "0.38302, 0.39995, 0.42477, 0.47594, 0.54585", \
-                  "0.53433, 0.55296, 0.57967, 0.63421, 0.70664", \
-                  "0.66331, 0.68348, 0.71242, 0.77108, 0.84737") ;
+          values ("0.25151, 0.26870, 0.29390, 0.34574, 0.41611", \
+                  "0.28751, 0.30464, 0.32980, 0.38152, 0.45181", \
+                  "0.38295, 0.39990, 0.42472, 0.47591, 0.54582", \
+                  "0.53437, 0.55288, 0.57959, 0.63416, 0.70660", \
+                  "0.66335, 0.68348, 0.71238, 0.77103, 0.84738") ;
         }
         fall_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.05614, 0.06885, 0.08872, 0.13246, 0.20180", \
-                  "0.05613, 0.06886, 0.08873, 0.13252, 0.20186", \
-                  "0.05683, 0.06959, 0.08958, 0.13344, 0.20256", \
-                  "0.07689, 0.08899, 0.10812, 0.15047, 0.21569", \
-                  "0.09452, 0.10701, 0.12649, 0.16953, 0.23296") ;
+          values ("0.05629, 0.06900, 0.08883, 0.13252, 0.20184", \
+                  "0.05625, 0.06893, 0.08880, 0.13258, 0.20189", \
+                  "0.05699, 0.06974, 0.08968, 0.13349, 0.20260", \
+                  "0.07696, 0.08904, 0.10819, 0.15054, 0.21573", \
+                  "0.09460, 0.10708, 0.12651, 0.16954, 0.23300") ;
         }
       }
       internal_power () {
@@ -640,20 +640,20 @@ library (acrosync_hv__ss_025C_3v00_lv1v60) {
         rise_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.127078, 0.124834, 0.123986, 0.125082, 0.127788", \
-                  "0.125709, 0.123458, 0.122568, 0.123471, 0.125949", \
-                  "0.130240, 0.127249, 0.125351, 0.124485, 0.125508", \
-                  "0.151858, 0.145450, 0.140377, 0.136008, 0.134265", \
-                  "0.176566, 0.167979, 0.159879, 0.152466, 0.148461") ;
+          values ("0.127089, 0.124859, 0.124015, 0.125106, 0.127809", \
+                  "0.125718, 0.123483, 0.122595, 0.123492, 0.125967", \
+                  "0.130263, 0.127268, 0.125378, 0.124509, 0.125532", \
+                  "0.151826, 0.145424, 0.140365, 0.136017, 0.134277", \
+                  "0.176558, 0.167959, 0.159891, 0.152481, 0.148479") ;
         }
         fall_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.156982, 0.154147, 0.153318, 0.155186, 0.158610", \
-                  "0.155877, 0.153010, 0.152094, 0.153703, 0.156955", \
-                  "0.158470, 0.155202, 0.153571, 0.153789, 0.156009", \
-                  "0.179776, 0.173542, 0.168437, 0.164741, 0.164061", \
-                  "0.204515, 0.196323, 0.188005, 0.180808, 0.177657") ;
+          values ("0.156981, 0.154163, 0.153309, 0.155172, 0.158607", \
+                  "0.155875, 0.153029, 0.152083, 0.153714, 0.156960", \
+                  "0.158471, 0.155164, 0.153553, 0.153760, 0.155983", \
+                  "0.179784, 0.173485, 0.168396, 0.164741, 0.164045", \
+                  "0.204490, 0.196280, 0.187955, 0.180797, 0.177663") ;
         }
       }
     }
@@ -695,7 +695,7 @@ library (acrosync_hv__ss_025C_3v00_lv1v60) {
       related_ground_pin : VGND ;
       capacitance : 0.00434 ;
       rise_capacitance : 0.00435 ;
-      fall_capacitance : 0.00433 ;
+      fall_capacitance : 0.00432 ;
       max_transition : 1.50 ;
     }
     pin (B) {
@@ -720,38 +720,38 @@ library (acrosync_hv__ss_025C_3v00_lv1v60) {
         cell_rise (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.08139, 0.12021, 0.18579, 0.35187, 0.62735", \
-                  "0.11760, 0.15645, 0.22203, 0.38850, 0.66429", \
-                  "0.17736, 0.23736, 0.31703, 0.48306, 0.75836", \
-                  "0.26054, 0.34157, 0.45551, 0.67300, 0.95081", \
-                  "0.34259, 0.44045, 0.57727, 0.84957, 1.18344") ;
+          values ("0.08137, 0.12019, 0.18576, 0.35184, 0.62730", \
+                  "0.11760, 0.15645, 0.22202, 0.38849, 0.66428", \
+                  "0.17734, 0.23735, 0.31703, 0.48306, 0.75835", \
+                  "0.26052, 0.34156, 0.45550, 0.67299, 0.95081", \
+                  "0.34255, 0.44042, 0.57726, 0.84956, 1.18344") ;
         }
         rise_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.06164, 0.11376, 0.20498, 0.43958, 0.83054", \
-                  "0.07474, 0.11802, 0.20498, 0.43958, 0.83053", \
-                  "0.12069, 0.17090, 0.23926, 0.44465, 0.83053", \
-                  "0.17942, 0.24970, 0.34479, 0.52722, 0.85727", \
-                  "0.23863, 0.32218, 0.43824, 0.66092, 0.95829") ;
+          values ("0.06170, 0.11380, 0.20499, 0.43958, 0.83054", \
+                  "0.07482, 0.11809, 0.20501, 0.43959, 0.83053", \
+                  "0.12079, 0.17094, 0.23930, 0.44466, 0.83054", \
+                  "0.17952, 0.24973, 0.34483, 0.52723, 0.85728", \
+                  "0.23867, 0.32221, 0.43826, 0.66093, 0.95830") ;
         }
         cell_fall (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.08437, 0.13176, 0.21082, 0.41040, 0.74134", \
-                  "0.09823, 0.14853, 0.22831, 0.42915, 0.76085", \
-                  "0.11191, 0.17862, 0.27198, 0.47628, 0.80842", \
-                  "0.11690, 0.20632, 0.32589, 0.56738, 0.90742", \
-                  "0.10900, 0.21843, 0.36250, 0.64411, 1.02244") ;
+          values ("0.08439, 0.13177, 0.21083, 0.41040, 0.74133", \
+                  "0.09825, 0.14854, 0.22831, 0.42915, 0.76085", \
+                  "0.11191, 0.17862, 0.27199, 0.47628, 0.80842", \
+                  "0.11688, 0.20630, 0.32588, 0.56738, 0.90742", \
+                  "0.10898, 0.21843, 0.36250, 0.64410, 1.02244") ;
         }
         fall_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.05630, 0.11604, 0.22053, 0.48917, 0.93689", \
-                  "0.06836, 0.12037, 0.22062, 0.48917, 0.93689", \
-                  "0.10504, 0.15926, 0.24733, 0.49488, 0.93689", \
-                  "0.16823, 0.22882, 0.32562, 0.55450, 0.95944", \
-                  "0.23216, 0.30303, 0.40803, 0.65083, 1.03043") ;
+          values ("0.05638, 0.11608, 0.22054, 0.48919, 0.93689", \
+                  "0.06846, 0.12043, 0.22064, 0.48919, 0.93689", \
+                  "0.10512, 0.15929, 0.24737, 0.49490, 0.93689", \
+                  "0.16828, 0.22887, 0.32565, 0.55452, 0.95945", \
+                  "0.23223, 0.30309, 0.40811, 0.65085, 1.03044") ;
         }
       }
       internal_power () {
@@ -760,20 +760,20 @@ library (acrosync_hv__ss_025C_3v00_lv1v60) {
         rise_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.047493, 0.048182, 0.048643, 0.048984, 0.049122", \
-                  "0.046936, 0.047347, 0.047868, 0.048456, 0.048777", \
-                  "0.049958, 0.049226, 0.048783, 0.048666, 0.048777", \
-                  "0.059366, 0.057185, 0.054957, 0.052452, 0.051015", \
-                  "0.072136, 0.068874, 0.065067, 0.059901, 0.056163") ;
+          values ("0.047457, 0.048142, 0.048600, 0.048936, 0.049068", \
+                  "0.046906, 0.047318, 0.047837, 0.048423, 0.048738", \
+                  "0.049933, 0.049202, 0.048757, 0.048636, 0.048741", \
+                  "0.059337, 0.057155, 0.054927, 0.052416, 0.050976", \
+                  "0.072093, 0.068832, 0.065026, 0.059859, 0.056115") ;
         }
         fall_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("-0.006809, -0.005442, -0.004634, -0.004088, -0.003863", \
-                  "-0.008207, -0.007066, -0.005947, -0.004859, -0.004309", \
-                  "-0.006576, -0.006611, -0.006264, -0.005456, -0.004792", \
-                  "0.001692, -0.000286, -0.001822, -0.003091, -0.003544", \
-                  "0.014031, 0.010376, 0.006851, 0.002905, 0.000449") ;
+          values ("-0.006806, -0.005437, -0.004627, -0.004080, -0.003858", \
+                  "-0.008205, -0.007066, -0.005947, -0.004858, -0.004309", \
+                  "-0.006573, -0.006610, -0.006263, -0.005455, -0.004794", \
+                  "0.001691, -0.000287, -0.001822, -0.003090, -0.003543", \
+                  "0.014023, 0.010374, 0.006849, 0.002904, 0.000450") ;
         }
       }
       timing () {
@@ -783,38 +783,38 @@ library (acrosync_hv__ss_025C_3v00_lv1v60) {
         cell_rise (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.06766, 0.10774, 0.17426, 0.34096, 0.61666", \
-                  "0.10019, 0.14315, 0.20939, 0.37688, 0.65326", \
-                  "0.14681, 0.21533, 0.30164, 0.47018, 0.74636", \
-                  "0.21237, 0.30593, 0.42923, 0.65654, 0.93751", \
-                  "0.27428, 0.39019, 0.54015, 0.82566, 1.16780") ;
+          values ("0.06767, 0.10772, 0.17422, 0.34093, 0.61662", \
+                  "0.10018, 0.14315, 0.20939, 0.37687, 0.65325", \
+                  "0.14680, 0.21533, 0.30163, 0.47018, 0.74635", \
+                  "0.21238, 0.30592, 0.42922, 0.65654, 0.93751", \
+                  "0.27428, 0.39017, 0.54014, 0.82566, 1.16780") ;
         }
         rise_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.04653, 0.09862, 0.18981, 0.42428, 0.81506", \
-                  "0.06567, 0.10487, 0.18981, 0.42428, 0.81506", \
-                  "0.10612, 0.16019, 0.22813, 0.43010, 0.81506", \
-                  "0.16336, 0.23634, 0.33404, 0.51636, 0.84320", \
-                  "0.22274, 0.30961, 0.42736, 0.65201, 0.94684") ;
+          values ("0.04660, 0.09865, 0.18983, 0.42429, 0.81507", \
+                  "0.06573, 0.10496, 0.18982, 0.42429, 0.81507", \
+                  "0.10623, 0.16026, 0.22817, 0.43012, 0.81507", \
+                  "0.16342, 0.23639, 0.33408, 0.51638, 0.84320", \
+                  "0.22281, 0.30966, 0.42739, 0.65203, 0.94685") ;
         }
         cell_fall (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.07493, 0.12264, 0.20211, 0.40202, 0.73311", \
-                  "0.09629, 0.14740, 0.22700, 0.42793, 0.75975", \
-                  "0.11929, 0.19495, 0.29462, 0.49687, 0.82853", \
-                  "0.13907, 0.23948, 0.37492, 0.63554, 0.97187", \
-                  "0.14656, 0.26906, 0.43084, 0.74810, 1.14573") ;
+          values ("0.07495, 0.12264, 0.20209, 0.40200, 0.73308", \
+                  "0.09629, 0.14740, 0.22699, 0.42792, 0.75974", \
+                  "0.11929, 0.19494, 0.29462, 0.49687, 0.82852", \
+                  "0.13903, 0.23945, 0.37489, 0.63554, 0.97187", \
+                  "0.14652, 0.26905, 0.43084, 0.74808, 1.14572") ;
         }
         fall_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.05627, 0.11603, 0.22053, 0.48917, 0.93689", \
-                  "0.07444, 0.12205, 0.22053, 0.48917, 0.93689", \
-                  "0.11224, 0.17466, 0.25835, 0.49480, 0.93689", \
-                  "0.17106, 0.24945, 0.35973, 0.58081, 0.96448", \
-                  "0.23202, 0.32470, 0.45214, 0.71176, 1.06824") ;
+          values ("0.05634, 0.11606, 0.22056, 0.48918, 0.93689", \
+                  "0.07458, 0.12210, 0.22056, 0.48919, 0.93689", \
+                  "0.11233, 0.17472, 0.25837, 0.49481, 0.93689", \
+                  "0.17112, 0.24950, 0.35976, 0.58084, 0.96449", \
+                  "0.23204, 0.32473, 0.45217, 0.71178, 1.06825") ;
         }
       }
       internal_power () {
@@ -823,20 +823,20 @@ library (acrosync_hv__ss_025C_3v00_lv1v60) {
         rise_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.037100, 0.038863, 0.040057, 0.040917, 0.041277", \
-                  "0.036663, 0.037531, 0.038682, 0.040014, 0.040755", \
-                  "0.039868, 0.039192, 0.039037, 0.039564, 0.040251", \
-                  "0.049083, 0.046769, 0.044689, 0.042666, 0.041826", \
-                  "0.061369, 0.057779, 0.054088, 0.049464, 0.046377") ;
+          values ("0.037088, 0.038849, 0.040040, 0.040896, 0.041256", \
+                  "0.036662, 0.037527, 0.038678, 0.040008, 0.040746", \
+                  "0.039869, 0.039193, 0.039037, 0.039564, 0.040251", \
+                  "0.049081, 0.046767, 0.044688, 0.042666, 0.041829", \
+                  "0.061370, 0.057782, 0.054089, 0.049467, 0.046374") ;
         }
         fall_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("-0.007353, -0.005854, -0.004887, -0.004208, -0.003925", \
-                  "-0.008168, -0.007222, -0.006138, -0.004996, -0.004394", \
-                  "-0.005441, -0.005971, -0.005986, -0.005414, -0.004808", \
-                  "0.003369, 0.001050, -0.000917, -0.002707, -0.003418", \
-                  "0.015429, 0.011655, 0.007931, 0.003503, 0.000671") ;
+          values ("-0.007351, -0.005849, -0.004880, -0.004200, -0.003920", \
+                  "-0.008169, -0.007220, -0.006137, -0.004996, -0.004395", \
+                  "-0.005440, -0.005973, -0.005987, -0.005413, -0.004809", \
+                  "0.003367, 0.001048, -0.000917, -0.002707, -0.003417", \
+                  "0.015422, 0.011653, 0.007931, 0.003503, 0.000672") ;
         }
       }
     }
@@ -903,38 +903,38 @@ library (acrosync_hv__ss_025C_3v00_lv1v60) {
         cell_rise (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.11764, 0.18484, 0.29881, 0.58774, 1.06718", \
-                  "0.14356, 0.21032, 0.32460, 0.61472, 1.09506", \
-                  "0.17980, 0.26322, 0.38411, 0.67336, 1.15402", \
-                  "0.24225, 0.34273, 0.48710, 0.79789, 1.27541", \
-                  "0.31105, 0.42927, 0.59075, 0.93584, 1.42859") ;
+          values ("0.11760, 0.18478, 0.29874, 0.58767, 1.06709", \
+                  "0.14353, 0.21028, 0.32454, 0.61466, 1.09497", \
+                  "0.17975, 0.26316, 0.38406, 0.67330, 1.15395", \
+                  "0.24223, 0.34269, 0.48706, 0.79783, 1.27534", \
+                  "0.31106, 0.42926, 0.59072, 0.93581, 1.42854") ;
         }
         rise_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.08843, 0.17805, 0.33476, 0.73740, 1.40826", \
-                  "0.09478, 0.17874, 0.33478, 0.73740, 1.40826", \
-                  "0.13371, 0.21069, 0.34925, 0.73750, 1.40826", \
-                  "0.19060, 0.27533, 0.41735, 0.77243, 1.41287", \
-                  "0.25271, 0.33971, 0.48905, 0.84587, 1.45353") ;
+          values ("0.08844, 0.17807, 0.33479, 0.73742, 1.40826", \
+                  "0.09487, 0.17875, 0.33481, 0.73742, 1.40826", \
+                  "0.13380, 0.21075, 0.34930, 0.73751, 1.40826", \
+                  "0.19070, 0.27540, 0.41741, 0.77246, 1.41288", \
+                  "0.25280, 0.33976, 0.48907, 0.84589, 1.45356") ;
         }
         cell_fall (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.07780, 0.11218, 0.16868, 0.30973, 0.54236", \
-                  "0.10638, 0.14179, 0.19847, 0.33985, 0.57266", \
-                  "0.14209, 0.19736, 0.27206, 0.41813, 0.65061", \
-                  "0.16901, 0.24551, 0.35178, 0.55800, 0.81032", \
-                  "0.17820, 0.27224, 0.40253, 0.65927, 0.98012") ;
+          values ("0.07775, 0.11215, 0.16865, 0.30970, 0.54232", \
+                  "0.10633, 0.14178, 0.19846, 0.33984, 0.57264", \
+                  "0.14204, 0.19733, 0.27204, 0.41813, 0.65059", \
+                  "0.16894, 0.24546, 0.35174, 0.55798, 0.81032", \
+                  "0.17810, 0.27217, 0.40250, 0.65924, 0.98010") ;
         }
         fall_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.05397, 0.09527, 0.16627, 0.34835, 0.65191", \
-                  "0.06722, 0.10113, 0.16695, 0.34835, 0.65190", \
-                  "0.11332, 0.15575, 0.21155, 0.36180, 0.65196", \
-                  "0.17987, 0.23912, 0.31875, 0.46996, 0.70613", \
-                  "0.24634, 0.32037, 0.41736, 0.60638, 0.84080") ;
+          values ("0.05406, 0.09530, 0.16630, 0.34837, 0.65190", \
+                  "0.06733, 0.10119, 0.16699, 0.34837, 0.65190", \
+                  "0.11340, 0.15580, 0.21158, 0.36182, 0.65195", \
+                  "0.17994, 0.23915, 0.31876, 0.46998, 0.70614", \
+                  "0.24633, 0.32036, 0.41737, 0.60638, 0.84081") ;
         }
       }
       internal_power () {
@@ -943,20 +943,20 @@ library (acrosync_hv__ss_025C_3v00_lv1v60) {
         rise_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.050338, 0.051231, 0.051845, 0.052314, 0.052491", \
-                  "0.049394, 0.050072, 0.050795, 0.051624, 0.052068", \
-                  "0.050354, 0.050273, 0.050429, 0.050952, 0.051462", \
-                  "0.057870, 0.056056, 0.054583, 0.053199, 0.052509", \
-                  "0.069737, 0.066405, 0.063147, 0.059259, 0.056400") ;
+          values ("0.050315, 0.051212, 0.051825, 0.052290, 0.052386", \
+                  "0.049382, 0.050060, 0.050782, 0.051609, 0.051954", \
+                  "0.050351, 0.050268, 0.050423, 0.050943, 0.051303", \
+                  "0.057874, 0.056060, 0.054582, 0.053196, 0.052161", \
+                  "0.069750, 0.066421, 0.063158, 0.059259, 0.055452") ;
         }
         fall_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("-0.001225, -0.000919, -0.000719, -0.000571, -0.000505", \
-                  "-0.002400, -0.001984, -0.001592, -0.001212, -0.001013", \
-                  "-0.000831, -0.001139, -0.001237, -0.001166, -0.001061", \
-                  "0.007055, 0.005305, 0.003615, 0.001826, 0.000794", \
-                  "0.018758, 0.015823, 0.012479, 0.008167, 0.005183") ;
+          values ("-0.001236, -0.000928, -0.000727, -0.000578, -0.000516", \
+                  "-0.002414, -0.001995, -0.001603, -0.001221, -0.001031", \
+                  "-0.000843, -0.001153, -0.001249, -0.001181, -0.001080", \
+                  "0.007038, 0.005288, 0.003596, 0.001810, 0.000778", \
+                  "0.018734, 0.015798, 0.012457, 0.008146, 0.005163") ;
         }
       }
       timing () {
@@ -966,38 +966,38 @@ library (acrosync_hv__ss_025C_3v00_lv1v60) {
         cell_rise (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.09452, 0.16379, 0.27939, 0.56958, 1.04958", \
-                  "0.12648, 0.19207, 0.30686, 0.59818, 1.07938", \
-                  "0.18175, 0.27199, 0.39026, 0.67796, 1.15845", \
-                  "0.26703, 0.38304, 0.54313, 0.85148, 1.32623", \
-                  "0.35650, 0.49233, 0.68009, 1.05283, 1.53655") ;
+          values ("0.09452, 0.16378, 0.27937, 0.56956, 1.04955", \
+                  "0.12648, 0.19207, 0.30685, 0.59817, 1.07936", \
+                  "0.18174, 0.27199, 0.39026, 0.67796, 1.15844", \
+                  "0.26702, 0.38303, 0.54312, 0.85148, 1.32622", \
+                  "0.35650, 0.49233, 0.68008, 1.05283, 1.53655") ;
         }
         rise_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.08801, 0.17801, 0.33476, 0.73740, 1.40826", \
-                  "0.09895, 0.17840, 0.33476, 0.73740, 1.40826", \
-                  "0.13944, 0.22213, 0.35178, 0.73739, 1.40826", \
-                  "0.18385, 0.29405, 0.44598, 0.77904, 1.40943", \
-                  "0.23699, 0.35640, 0.53299, 0.88321, 1.45897") ;
+          values ("0.08805, 0.17803, 0.33479, 0.73742, 1.40826", \
+                  "0.09898, 0.17844, 0.33478, 0.73742, 1.40826", \
+                  "0.13950, 0.22215, 0.35181, 0.73741, 1.40826", \
+                  "0.18393, 0.29410, 0.44601, 0.77906, 1.40944", \
+                  "0.23707, 0.35643, 0.53302, 0.88323, 1.45897") ;
         }
         cell_fall (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.06054, 0.09450, 0.15046, 0.29071, 0.52277", \
-                  "0.08157, 0.12361, 0.17992, 0.32102, 0.55363", \
-                  "0.09603, 0.16244, 0.24645, 0.39838, 0.63101", \
-                  "0.09400, 0.18817, 0.30813, 0.52920, 0.78955", \
-                  "0.07379, 0.19209, 0.34164, 0.61826, 0.95207") ;
+          values ("0.06056, 0.09448, 0.15044, 0.29068, 0.52273", \
+                  "0.08155, 0.12360, 0.17992, 0.32101, 0.55362", \
+                  "0.09601, 0.16243, 0.24644, 0.39838, 0.63101", \
+                  "0.09398, 0.18816, 0.30813, 0.52919, 0.78955", \
+                  "0.07375, 0.19208, 0.34163, 0.61826, 0.95207") ;
         }
         fall_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.03405, 0.07450, 0.14532, 0.32745, 0.63102", \
-                  "0.05338, 0.08416, 0.14675, 0.32746, 0.63102", \
-                  "0.09201, 0.13897, 0.19794, 0.34299, 0.63102", \
-                  "0.15243, 0.21746, 0.30131, 0.45681, 0.68849", \
-                  "0.21333, 0.29603, 0.39790, 0.59161, 0.82737") ;
+          values ("0.03410, 0.07455, 0.14534, 0.32747, 0.63103", \
+                  "0.05348, 0.08428, 0.14679, 0.32747, 0.63102", \
+                  "0.09210, 0.13903, 0.19797, 0.34302, 0.63102", \
+                  "0.15248, 0.21749, 0.30134, 0.45683, 0.68851", \
+                  "0.21334, 0.29605, 0.39790, 0.59162, 0.82738") ;
         }
       }
       internal_power () {
@@ -1006,20 +1006,20 @@ library (acrosync_hv__ss_025C_3v00_lv1v60) {
         rise_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.035708, 0.037214, 0.038296, 0.039123, 0.039462", \
-                  "0.035507, 0.036068, 0.036958, 0.038142, 0.038841", \
-                  "0.038677, 0.037929, 0.037556, 0.037755, 0.038271", \
-                  "0.047192, 0.045090, 0.043095, 0.040920, 0.039762", \
-                  "0.058471, 0.055212, 0.051885, 0.047463, 0.043989") ;
+          values ("0.035699, 0.037205, 0.038287, 0.039108, 0.039369", \
+                  "0.035503, 0.036066, 0.036956, 0.038139, 0.038742", \
+                  "0.038677, 0.037931, 0.037557, 0.037755, 0.038121", \
+                  "0.047190, 0.045088, 0.043092, 0.040917, 0.039393", \
+                  "0.058469, 0.055213, 0.051884, 0.047463, 0.042870") ;
         }
         fall_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("-0.006367, -0.004552, -0.003421, -0.002644, -0.002327", \
-                  "-0.007295, -0.005895, -0.004503, -0.003162, -0.002491", \
-                  "-0.005307, -0.005333, -0.004784, -0.003683, -0.002868", \
-                  "0.002721, 0.000743, -0.000684, -0.001590, -0.001740", \
-                  "0.014015, 0.010606, 0.007305, 0.003811, 0.001838") ;
+          values ("-0.006375, -0.004563, -0.003424, -0.002652, -0.002339", \
+                  "-0.007280, -0.005900, -0.004504, -0.003164, -0.002495", \
+                  "-0.005308, -0.005338, -0.004785, -0.003683, -0.002871", \
+                  "0.002721, 0.000740, -0.000684, -0.001591, -0.001740", \
+                  "0.014007, 0.010601, 0.007302, 0.003811, 0.001838") ;
         }
       }
     }

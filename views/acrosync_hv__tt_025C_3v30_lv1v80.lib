@@ -196,38 +196,38 @@ library (acrosync_hv__tt_025C_3v30_lv1v80) {
         cell_rise (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.04939, 0.08091, 0.13465, 0.27006, 0.49406", \
-                  "0.07371, 0.11492, 0.16813, 0.30292, 0.52701", \
-                  "0.11430, 0.17228, 0.24848, 0.39152, 0.61329", \
-                  "0.17613, 0.25632, 0.35732, 0.55263, 0.79484", \
-                  "0.23803, 0.33772, 0.46181, 0.69513, 0.99392") ;
+          values ("0.04939, 0.08091, 0.13463, 0.27003, 0.49402", \
+                  "0.07370, 0.11492, 0.16813, 0.30291, 0.52699", \
+                  "0.11429, 0.17227, 0.24848, 0.39152, 0.61329", \
+                  "0.17613, 0.25632, 0.35732, 0.55263, 0.79485", \
+                  "0.23804, 0.33772, 0.46181, 0.69513, 0.99393") ;
         }
         rise_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.03314, 0.07411, 0.14895, 0.34138, 0.66210", \
-                  "0.05514, 0.08905, 0.15258, 0.34138, 0.66210", \
-                  "0.08736, 0.13673, 0.20247, 0.35951, 0.66220", \
-                  "0.14333, 0.20584, 0.29019, 0.45977, 0.71863", \
-                  "0.20090, 0.27892, 0.37605, 0.57541, 0.83753") ;
+          values ("0.03327, 0.07412, 0.14898, 0.34140, 0.66211", \
+                  "0.05533, 0.08916, 0.15263, 0.34140, 0.66211", \
+                  "0.08752, 0.13681, 0.20251, 0.35953, 0.66221", \
+                  "0.14343, 0.20590, 0.29022, 0.45978, 0.71864", \
+                  "0.20100, 0.27895, 0.37605, 0.57542, 0.83753") ;
         }
         cell_fall (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.04428, 0.07217, 0.11901, 0.23689, 0.43199", \
-                  "0.05502, 0.09528, 0.14537, 0.26308, 0.45833", \
-                  "0.06099, 0.11931, 0.19414, 0.33355, 0.52710", \
-                  "0.05286, 0.13368, 0.23572, 0.42826, 0.66819", \
-                  "0.03155, 0.13107, 0.25653, 0.49042, 0.78465") ;
+          values ("0.04427, 0.07216, 0.11899, 0.23686, 0.43197", \
+                  "0.05498, 0.09526, 0.14537, 0.26307, 0.45832", \
+                  "0.06096, 0.11930, 0.19413, 0.33354, 0.52710", \
+                  "0.05282, 0.13365, 0.23571, 0.42825, 0.66819", \
+                  "0.03156, 0.13108, 0.25654, 0.49042, 0.78465") ;
         }
         fall_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.02694, 0.05823, 0.11765, 0.27048, 0.52520", \
-                  "0.04802, 0.07765, 0.12477, 0.27048, 0.52520", \
-                  "0.08533, 0.12753, 0.18359, 0.30147, 0.52952", \
-                  "0.14549, 0.20512, 0.27808, 0.42222, 0.61567", \
-                  "0.20687, 0.28367, 0.37419, 0.54368, 0.76564") ;
+          values ("0.02712, 0.05827, 0.11770, 0.27050, 0.52521", \
+                  "0.04818, 0.07775, 0.12483, 0.27049, 0.52522", \
+                  "0.08547, 0.12760, 0.18365, 0.30150, 0.52953", \
+                  "0.14555, 0.20513, 0.27813, 0.42224, 0.61568", \
+                  "0.20693, 0.28373, 0.37423, 0.54370, 0.76565") ;
         }
       }
       internal_power () {
@@ -236,20 +236,20 @@ library (acrosync_hv__tt_025C_3v30_lv1v80) {
         rise_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.037941, 0.039356, 0.040625, 0.041709, 0.042214", \
-                  "0.040888, 0.040320, 0.040427, 0.041135, 0.041748", \
-                  "0.052706, 0.049684, 0.047102, 0.044659, 0.043577", \
-                  "0.079531, 0.073817, 0.067880, 0.060050, 0.054249", \
-                  "0.113009, 0.105462, 0.096760, 0.084074, 0.073158") ;
+          values ("0.037927, 0.039341, 0.040605, 0.041686, 0.042187", \
+                  "0.040893, 0.040315, 0.040424, 0.041131, 0.041742", \
+                  "0.052705, 0.049681, 0.047102, 0.044659, 0.043577", \
+                  "0.079526, 0.073820, 0.067884, 0.060053, 0.054249", \
+                  "0.113008, 0.105467, 0.096764, 0.084074, 0.073161") ;
         }
         fall_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("-0.011112, -0.009418, -0.008193, -0.007275, -0.006879", \
-                  "-0.009286, -0.009272, -0.008687, -0.007788, -0.007229", \
-                  "0.001714, -0.001297, -0.003445, -0.005089, -0.005746", \
-                  "0.028142, 0.021879, 0.015558, 0.008153, 0.003243", \
-                  "0.061435, 0.053094, 0.043446, 0.030128, 0.019865") ;
+          values ("-0.011085, -0.009409, -0.008187, -0.007267, -0.006872", \
+                  "-0.009292, -0.009260, -0.008684, -0.007781, -0.007227", \
+                  "0.001717, -0.001296, -0.003445, -0.005087, -0.005746", \
+                  "0.028129, 0.021871, 0.015560, 0.008154, 0.003244", \
+                  "0.061430, 0.053100, 0.043450, 0.030127, 0.019865") ;
         }
       }
     }
@@ -297,38 +297,38 @@ library (acrosync_hv__tt_025C_3v30_lv1v80) {
         cell_rise (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.03988, 0.04823, 0.06217, 0.09740, 0.15468", \
-                  "0.05729, 0.07154, 0.09208, 0.13171, 0.18779", \
-                  "0.09060, 0.11097, 0.13954, 0.19719, 0.27255", \
-                  "0.14255, 0.17125, 0.21125, 0.28932, 0.38930", \
-                  "0.19628, 0.23185, 0.28160, 0.37845, 0.50021") ;
+          values ("0.03989, 0.04825, 0.06219, 0.09740, 0.15466", \
+                  "0.05729, 0.07153, 0.09208, 0.13172, 0.18779", \
+                  "0.09056, 0.11094, 0.13953, 0.19717, 0.27255", \
+                  "0.14253, 0.17123, 0.21124, 0.28931, 0.38930", \
+                  "0.19631, 0.23186, 0.28160, 0.37844, 0.50021") ;
         }
         rise_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.02324, 0.03109, 0.04774, 0.09586, 0.17604", \
-                  "0.03997, 0.05274, 0.07024, 0.10622, 0.17766", \
-                  "0.06803, 0.08411, 0.10766, 0.15807, 0.22276", \
-                  "0.11600, 0.13878, 0.17003, 0.23187, 0.31759", \
-                  "0.16635, 0.19511, 0.23457, 0.30983, 0.40691") ;
+          values ("0.02359, 0.03130, 0.04783, 0.09589, 0.17607", \
+                  "0.04016, 0.05289, 0.07030, 0.10625, 0.17770", \
+                  "0.06825, 0.08427, 0.10777, 0.15813, 0.22279", \
+                  "0.11619, 0.13894, 0.17009, 0.23189, 0.31762", \
+                  "0.16650, 0.19515, 0.23461, 0.30985, 0.40692") ;
         }
         cell_fall (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.03409, 0.04306, 0.05554, 0.08645, 0.13632", \
-                  "0.03854, 0.05254, 0.07255, 0.11201, 0.16249", \
-                  "0.03653, 0.05715, 0.08614, 0.14351, 0.21765", \
-                  "0.01882, 0.04742, 0.08763, 0.16673, 0.26725", \
-                  "-0.01030, 0.02481, 0.07430, 0.17167, 0.29507") ;
+          values ("0.03406, 0.04306, 0.05555, 0.08645, 0.13630", \
+                  "0.03850, 0.05253, 0.07254, 0.11200, 0.16248", \
+                  "0.03649, 0.05712, 0.08611, 0.14349, 0.21764", \
+                  "0.01874, 0.04738, 0.08761, 0.16673, 0.26725", \
+                  "-0.01030, 0.02482, 0.07431, 0.17168, 0.29507") ;
         }
         fall_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.01959, 0.02547, 0.03798, 0.07549, 0.13916", \
-                  "0.03582, 0.04617, 0.06101, 0.09023, 0.14375", \
-                  "0.06744, 0.08267, 0.10347, 0.14549, 0.20111", \
-                  "0.11893, 0.14157, 0.17186, 0.22874, 0.30118", \
-                  "0.17270, 0.20181, 0.24096, 0.31358, 0.40156") ;
+          values ("0.01979, 0.02572, 0.03819, 0.07556, 0.13920", \
+                  "0.03611, 0.04633, 0.06119, 0.09034, 0.14378", \
+                  "0.06756, 0.08279, 0.10358, 0.14558, 0.20115", \
+                  "0.11903, 0.14160, 0.17191, 0.22878, 0.30122", \
+                  "0.17278, 0.20189, 0.24102, 0.31362, 0.40159") ;
         }
       }
       internal_power () {
@@ -337,20 +337,20 @@ library (acrosync_hv__tt_025C_3v30_lv1v80) {
         rise_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.142617, 0.144399, 0.147468, 0.152975, 0.157453", \
-                  "0.158483, 0.156735, 0.155148, 0.154341, 0.155585", \
-                  "0.209940, 0.204628, 0.198031, 0.187852, 0.179226", \
-                  "0.320984, 0.312543, 0.300792, 0.279850, 0.258308", \
-                  "0.457195, 0.446846, 0.431828, 0.402887, 0.370409") ;
+          values ("0.142581, 0.144289, 0.147394, 0.152909, 0.157374", \
+                  "0.158488, 0.156749, 0.155157, 0.154321, 0.155569", \
+                  "0.209941, 0.204628, 0.198017, 0.187856, 0.179223", \
+                  "0.320951, 0.312533, 0.300798, 0.279863, 0.258317", \
+                  "0.457205, 0.446846, 0.431835, 0.402904, 0.370425") ;
         }
         fall_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("-0.061309, -0.058425, -0.054417, -0.048452, -0.044336", \
-                  "-0.049217, -0.050355, -0.050806, -0.049496, -0.046835", \
-                  "0.000281, -0.005363, -0.012254, -0.021811, -0.028539", \
-                  "0.110449, 0.101178, 0.088250, 0.065267, 0.042845", \
-                  "0.246320, 0.234854, 0.218219, 0.186098, 0.150160") ;
+          values ("-0.061075, -0.058320, -0.054337, -0.048437, -0.044308", \
+                  "-0.049171, -0.050375, -0.050801, -0.049488, -0.046809", \
+                  "0.000301, -0.005353, -0.012241, -0.021803, -0.028528", \
+                  "0.110403, 0.101136, 0.088227, 0.065281, 0.042847", \
+                  "0.246283, 0.234856, 0.218233, 0.186110, 0.150163") ;
         }
       }
     }
@@ -398,38 +398,38 @@ library (acrosync_hv__tt_025C_3v30_lv1v80) {
         cell_rise (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.18120, 0.20586, 0.24108, 0.31607, 0.43059", \
-                  "0.20651, 0.23112, 0.26620, 0.34095, 0.45541", \
-                  "0.26450, 0.28974, 0.32545, 0.40026, 0.51392", \
-                  "0.32125, 0.34893, 0.38723, 0.46612, 0.58057", \
-                  "0.35623, 0.38637, 0.42711, 0.51070, 0.62696") ;
+          values ("0.18119, 0.20586, 0.24108, 0.31607, 0.43058", \
+                  "0.20651, 0.23113, 0.26621, 0.34096, 0.45541", \
+                  "0.26450, 0.28974, 0.32546, 0.40027, 0.51393", \
+                  "0.32132, 0.34902, 0.38733, 0.46623, 0.58069", \
+                  "0.35631, 0.38644, 0.42718, 0.51079, 0.62707") ;
         }
         rise_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.04550, 0.06842, 0.10379, 0.19210, 0.34670", \
-                  "0.04550, 0.06845, 0.10389, 0.19220, 0.34673", \
-                  "0.05421, 0.07617, 0.11089, 0.19612, 0.34795", \
-                  "0.07120, 0.09227, 0.12750, 0.21038, 0.35619", \
-                  "0.08844, 0.10935, 0.14448, 0.22665, 0.36640") ;
+          values ("0.04567, 0.06857, 0.10387, 0.19213, 0.34671", \
+                  "0.04570, 0.06857, 0.10397, 0.19222, 0.34673", \
+                  "0.05441, 0.07633, 0.11096, 0.19615, 0.34796", \
+                  "0.07133, 0.09237, 0.12758, 0.21042, 0.35622", \
+                  "0.08852, 0.10945, 0.14456, 0.22669, 0.36642") ;
         }
         cell_fall (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.20415, 0.22969, 0.26518, 0.33805, 0.44234", \
-                  "0.23663, 0.26210, 0.29742, 0.37013, 0.47442", \
-                  "0.32297, 0.34858, 0.38348, 0.45566, 0.55965", \
-                  "0.44763, 0.47583, 0.51353, 0.58990, 0.69630", \
-                  "0.56678, 0.59710, 0.63735, 0.71709, 0.82576") ;
+          values ("0.20412, 0.22966, 0.26515, 0.33802, 0.44231", \
+                  "0.23661, 0.26209, 0.29742, 0.37013, 0.47441", \
+                  "0.32295, 0.34855, 0.38347, 0.45566, 0.55965", \
+                  "0.44754, 0.47577, 0.51348, 0.58987, 0.69629", \
+                  "0.56680, 0.59707, 0.63733, 0.71709, 0.82576") ;
         }
         fall_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.04932, 0.06872, 0.09861, 0.16899, 0.28790", \
-                  "0.04932, 0.06875, 0.09870, 0.16909, 0.28794", \
-                  "0.05512, 0.07365, 0.10254, 0.17139, 0.28901", \
-                  "0.07247, 0.09171, 0.12021, 0.18721, 0.29981", \
-                  "0.08820, 0.10819, 0.13663, 0.20216, 0.31104") ;
+          values ("0.04955, 0.06887, 0.09869, 0.16903, 0.28793", \
+                  "0.04956, 0.06890, 0.09881, 0.16915, 0.28797", \
+                  "0.05532, 0.07377, 0.10259, 0.17142, 0.28903", \
+                  "0.07261, 0.09182, 0.12025, 0.18726, 0.29985", \
+                  "0.08828, 0.10828, 0.13670, 0.20222, 0.31108") ;
         }
       }
       internal_power () {
@@ -438,20 +438,20 @@ library (acrosync_hv__tt_025C_3v30_lv1v80) {
         rise_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.073079, 0.070721, 0.070330, 0.071607, 0.073174", \
-                  "0.072921, 0.070484, 0.069874, 0.070782, 0.072296", \
-                  "0.084026, 0.079505, 0.077026, 0.075623, 0.075870", \
-                  "0.110589, 0.102556, 0.097321, 0.092753, 0.090671", \
-                  "0.143476, 0.132925, 0.124794, 0.117282, 0.112870") ;
+          values ("0.073086, 0.070735, 0.070336, 0.071610, 0.073174", \
+                  "0.072925, 0.070504, 0.069887, 0.070795, 0.072306", \
+                  "0.084039, 0.079519, 0.077029, 0.075629, 0.075874", \
+                  "0.110582, 0.102562, 0.097337, 0.092770, 0.090704", \
+                  "0.143464, 0.132900, 0.124774, 0.117279, 0.112873") ;
         }
         fall_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.106283, 0.102078, 0.100894, 0.101743, 0.102915", \
-                  "0.106022, 0.101688, 0.100300, 0.100938, 0.102158", \
-                  "0.114961, 0.109435, 0.106508, 0.105385, 0.105850", \
-                  "0.141394, 0.132926, 0.126485, 0.121985, 0.120421", \
-                  "0.172571, 0.162366, 0.152989, 0.145271, 0.141537") ;
+          values ("0.106292, 0.102067, 0.100908, 0.101742, 0.102909", \
+                  "0.106018, 0.101707, 0.100304, 0.100936, 0.102157", \
+                  "0.114979, 0.109438, 0.106512, 0.105392, 0.105848", \
+                  "0.141354, 0.132898, 0.126472, 0.121981, 0.120413", \
+                  "0.172556, 0.162341, 0.152980, 0.145274, 0.141539") ;
         }
       }
     }
@@ -499,38 +499,38 @@ library (acrosync_hv__tt_025C_3v30_lv1v80) {
         cell_rise (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.18599, 0.19321, 0.20445, 0.22969, 0.26550", \
-                  "0.21227, 0.21949, 0.23071, 0.25591, 0.29159", \
-                  "0.27581, 0.28328, 0.29474, 0.32003, 0.35586", \
-                  "0.34237, 0.35062, 0.36327, 0.39041, 0.42874", \
-                  "0.38740, 0.39625, 0.40990, 0.43899, 0.47926") ;
+          values ("0.18598, 0.19320, 0.20445, 0.22969, 0.26549", \
+                  "0.21228, 0.21949, 0.23072, 0.25592, 0.29160", \
+                  "0.27578, 0.28326, 0.29473, 0.32003, 0.35586", \
+                  "0.34245, 0.35069, 0.36334, 0.39049, 0.42882", \
+                  "0.38754, 0.39637, 0.40998, 0.43907, 0.47935") ;
         }
         rise_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.04525, 0.05091, 0.06088, 0.08529, 0.12232", \
-                  "0.04526, 0.05090, 0.06089, 0.08532, 0.12240", \
-                  "0.05373, 0.05900, 0.06831, 0.09190, 0.12786", \
-                  "0.07243, 0.07755, 0.08636, 0.10912, 0.14539", \
-                  "0.09034, 0.09540, 0.10417, 0.12606, 0.16238") ;
+          values ("0.04548, 0.05111, 0.06098, 0.08538, 0.12237", \
+                  "0.04553, 0.05112, 0.06109, 0.08544, 0.12247", \
+                  "0.05401, 0.05924, 0.06846, 0.09197, 0.12790", \
+                  "0.07258, 0.07769, 0.08644, 0.10918, 0.14547", \
+                  "0.09048, 0.09554, 0.10422, 0.12613, 0.16243") ;
         }
         cell_fall (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.20636, 0.21398, 0.22567, 0.25096, 0.28636", \
-                  "0.23962, 0.24723, 0.25889, 0.28409, 0.31936", \
-                  "0.32832, 0.33595, 0.34756, 0.37237, 0.40707", \
-                  "0.45736, 0.46573, 0.47859, 0.50582, 0.54276", \
-                  "0.57799, 0.58687, 0.60061, 0.62977, 0.66888") ;
+          values ("0.20633, 0.21394, 0.22563, 0.25092, 0.28633", \
+                  "0.23961, 0.24721, 0.25887, 0.28408, 0.31935", \
+                  "0.32829, 0.33595, 0.34755, 0.37235, 0.40707", \
+                  "0.45719, 0.46561, 0.47850, 0.50574, 0.54271", \
+                  "0.57805, 0.58689, 0.60060, 0.62973, 0.66883") ;
         }
         fall_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.04894, 0.05426, 0.06282, 0.08282, 0.11349", \
-                  "0.04894, 0.05426, 0.06283, 0.08286, 0.11357", \
-                  "0.05387, 0.05890, 0.06709, 0.08638, 0.11632", \
-                  "0.07349, 0.07870, 0.08708, 0.10595, 0.13483", \
-                  "0.08989, 0.09516, 0.10384, 0.12323, 0.15166") ;
+          values ("0.04902, 0.05435, 0.06296, 0.08292, 0.11358", \
+                  "0.04902, 0.05435, 0.06296, 0.08296, 0.11366", \
+                  "0.05404, 0.05908, 0.06725, 0.08651, 0.11640", \
+                  "0.07366, 0.07882, 0.08719, 0.10601, 0.13492", \
+                  "0.08996, 0.09525, 0.10392, 0.12328, 0.15171") ;
         }
       }
       internal_power () {
@@ -539,20 +539,20 @@ library (acrosync_hv__tt_025C_3v30_lv1v80) {
         rise_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.310639, 0.303194, 0.295861, 0.289743, 0.288872", \
-                  "0.309832, 0.302366, 0.294957, 0.288502, 0.286879", \
-                  "0.351427, 0.341695, 0.330518, 0.317737, 0.309807", \
-                  "0.451902, 0.438613, 0.420146, 0.394502, 0.377009", \
-                  "0.568696, 0.553710, 0.531369, 0.494307, 0.467181") ;
+          values ("0.310629, 0.303234, 0.295931, 0.289786, 0.288905", \
+                  "0.309844, 0.302389, 0.295020, 0.288568, 0.286938", \
+                  "0.351427, 0.341702, 0.330551, 0.317731, 0.309824", \
+                  "0.451859, 0.438547, 0.420146, 0.394528, 0.377055", \
+                  "0.568649, 0.553628, 0.531218, 0.494211, 0.467138") ;
         }
         fall_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.405323, 0.396921, 0.386255, 0.374359, 0.371679", \
-                  "0.404603, 0.396129, 0.385285, 0.372890, 0.369557", \
-                  "0.435131, 0.425617, 0.413091, 0.396455, 0.388116", \
-                  "0.536092, 0.523575, 0.505576, 0.475718, 0.454954", \
-                  "0.647282, 0.633316, 0.612417, 0.573946, 0.541896") ;
+          values ("0.405369, 0.396894, 0.386212, 0.374375, 0.371663", \
+                  "0.404646, 0.396152, 0.385344, 0.372897, 0.369620", \
+                  "0.435042, 0.425608, 0.413147, 0.396485, 0.388130", \
+                  "0.535854, 0.523390, 0.505435, 0.475616, 0.454895", \
+                  "0.647262, 0.633254, 0.612345, 0.573840, 0.541820") ;
         }
       }
     }
@@ -600,38 +600,38 @@ library (acrosync_hv__tt_025C_3v30_lv1v80) {
         cell_rise (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.19922, 0.21207, 0.23112, 0.27223, 0.32957", \
-                  "0.22517, 0.23802, 0.25704, 0.29806, 0.35527", \
-                  "0.29148, 0.30471, 0.32391, 0.36488, 0.42169", \
-                  "0.36569, 0.38046, 0.40165, 0.44569, 0.50610", \
-                  "0.41983, 0.43574, 0.45863, 0.50528, 0.56892") ;
+          values ("0.19921, 0.21206, 0.23112, 0.27223, 0.32957", \
+                  "0.22516, 0.23803, 0.25706, 0.29807, 0.35529", \
+                  "0.29145, 0.30470, 0.32391, 0.36488, 0.42170", \
+                  "0.36578, 0.38054, 0.40174, 0.44578, 0.50619", \
+                  "0.41997, 0.43588, 0.45877, 0.50541, 0.56905") ;
         }
         rise_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.04844, 0.05860, 0.07596, 0.11660, 0.18089", \
-                  "0.04843, 0.05859, 0.07599, 0.11666, 0.18097", \
-                  "0.05596, 0.06560, 0.08216, 0.12150, 0.18415", \
-                  "0.07492, 0.08458, 0.10046, 0.13992, 0.20082", \
-                  "0.09230, 0.10207, 0.11790, 0.15692, 0.21728") ;
+          values ("0.04865, 0.05879, 0.07606, 0.11668, 0.18094", \
+                  "0.04868, 0.05873, 0.07613, 0.11672, 0.18099", \
+                  "0.05624, 0.06568, 0.08231, 0.12154, 0.18418", \
+                  "0.07513, 0.08473, 0.10050, 0.13998, 0.20086", \
+                  "0.09238, 0.10218, 0.11798, 0.15697, 0.21731") ;
         }
         cell_fall (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.20776, 0.22146, 0.24153, 0.28422, 0.34320", \
-                  "0.24105, 0.25473, 0.27474, 0.31728, 0.37614", \
-                  "0.32888, 0.34259, 0.36235, 0.40419, 0.46245", \
-                  "0.45436, 0.46951, 0.49127, 0.53590, 0.59699", \
-                  "0.56939, 0.58557, 0.60894, 0.65626, 0.71984") ;
+          values ("0.20775, 0.22141, 0.24149, 0.28420, 0.34317", \
+                  "0.24107, 0.25470, 0.27472, 0.31728, 0.37613", \
+                  "0.32887, 0.34257, 0.36234, 0.40418, 0.46245", \
+                  "0.45421, 0.46940, 0.49119, 0.53586, 0.59696", \
+                  "0.56941, 0.58557, 0.60890, 0.65621, 0.71983") ;
         }
         fall_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.04858, 0.05869, 0.07466, 0.11187, 0.17000", \
-                  "0.04858, 0.05869, 0.07469, 0.11195, 0.17009", \
-                  "0.05336, 0.06299, 0.07838, 0.11473, 0.17203", \
-                  "0.07214, 0.08210, 0.09733, 0.13268, 0.18767", \
-                  "0.08817, 0.09844, 0.11417, 0.14920, 0.20287") ;
+          values ("0.04879, 0.05879, 0.07481, 0.11194, 0.17004", \
+                  "0.04879, 0.05880, 0.07484, 0.11203, 0.17014", \
+                  "0.05352, 0.06311, 0.07851, 0.11483, 0.17208", \
+                  "0.07229, 0.08222, 0.09743, 0.13276, 0.18772", \
+                  "0.08830, 0.09853, 0.11424, 0.14921, 0.20292") ;
         }
       }
       internal_power () {
@@ -640,20 +640,20 @@ library (acrosync_hv__tt_025C_3v30_lv1v80) {
         rise_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.174777, 0.168080, 0.163232, 0.160644, 0.161410", \
-                  "0.174016, 0.167293, 0.162370, 0.159449, 0.159806", \
-                  "0.194357, 0.185945, 0.178520, 0.171706, 0.168567", \
-                  "0.247734, 0.235868, 0.222380, 0.208339, 0.199759", \
-                  "0.308924, 0.295340, 0.277797, 0.256714, 0.243177") ;
+          values ("0.174768, 0.168086, 0.163269, 0.160670, 0.161436", \
+                  "0.174022, 0.167318, 0.162409, 0.159482, 0.159839", \
+                  "0.194365, 0.185961, 0.178527, 0.171722, 0.168581", \
+                  "0.247742, 0.235847, 0.222384, 0.208372, 0.199779", \
+                  "0.308895, 0.295294, 0.277761, 0.256694, 0.243170") ;
         }
         fall_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.212572, 0.205769, 0.200299, 0.198375, 0.200025", \
-                  "0.212154, 0.205281, 0.199646, 0.197279, 0.198594", \
-                  "0.228220, 0.220283, 0.212855, 0.207170, 0.205665", \
-                  "0.280609, 0.269379, 0.256263, 0.242539, 0.235393", \
-                  "0.339461, 0.326496, 0.309827, 0.288954, 0.276688") ;
+          values ("0.212604, 0.205742, 0.200314, 0.198361, 0.200027", \
+                  "0.212195, 0.205310, 0.199629, 0.197313, 0.198586", \
+                  "0.228186, 0.220290, 0.212865, 0.207173, 0.205650", \
+                  "0.280502, 0.269295, 0.256196, 0.242522, 0.235384", \
+                  "0.339425, 0.326456, 0.309769, 0.288907, 0.276685") ;
         }
       }
     }
@@ -720,38 +720,38 @@ library (acrosync_hv__tt_025C_3v30_lv1v80) {
         cell_rise (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.06744, 0.09893, 0.15223, 0.28719, 0.51097", \
-                  "0.09889, 0.13316, 0.18573, 0.32042, 0.54421", \
-                  "0.15006, 0.19965, 0.26983, 0.40860, 0.63051", \
-                  "0.22809, 0.29417, 0.38614, 0.57334, 0.81103", \
-                  "0.30591, 0.38713, 0.49829, 0.72011, 1.01231") ;
+          values ("0.06744, 0.09891, 0.15221, 0.28716, 0.51093", \
+                  "0.09887, 0.13316, 0.18573, 0.32042, 0.54420", \
+                  "0.15004, 0.19964, 0.26983, 0.40860, 0.63051", \
+                  "0.22806, 0.29415, 0.38612, 0.57333, 0.81103", \
+                  "0.30588, 0.38713, 0.49828, 0.72010, 1.01231") ;
         }
         rise_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.05135, 0.09416, 0.16903, 0.36156, 0.68240", \
-                  "0.07098, 0.10401, 0.17087, 0.36156, 0.68240", \
-                  "0.11115, 0.15569, 0.21671, 0.37703, 0.68241", \
-                  "0.17560, 0.23186, 0.31195, 0.47529, 0.73607", \
-                  "0.24212, 0.31186, 0.40405, 0.59652, 0.85459") ;
+          values ("0.05146, 0.09422, 0.16906, 0.36157, 0.68240", \
+                  "0.07110, 0.10409, 0.17092, 0.36157, 0.68240", \
+                  "0.11127, 0.15574, 0.21676, 0.37706, 0.68242", \
+                  "0.17565, 0.23191, 0.31197, 0.47530, 0.73608", \
+                  "0.24215, 0.31190, 0.40408, 0.59653, 0.85461") ;
         }
         cell_fall (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.06835, 0.10737, 0.17248, 0.33623, 0.60735", \
-                  "0.07595, 0.11971, 0.18516, 0.34954, 0.62122", \
+          values ("0.06839, 0.10739, 0.17249, 0.33623, 0.60734", \
+                  "0.07597, 0.11972, 0.18517, 0.34955, 0.62122", \
                   "0.08160, 0.13775, 0.21637, 0.38711, 0.65774", \
-                  "0.07528, 0.15063, 0.25129, 0.45315, 0.73901", \
-                  "0.05542, 0.14716, 0.26920, 0.50528, 0.82186") ;
+                  "0.07526, 0.15061, 0.25129, 0.45314, 0.73901", \
+                  "0.05541, 0.14716, 0.26920, 0.50528, 0.82186") ;
         }
         fall_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.04625, 0.09542, 0.18165, 0.40333, 0.77281", \
-                  "0.06251, 0.10368, 0.18377, 0.40333, 0.77281", \
-                  "0.10200, 0.14493, 0.21871, 0.41553, 0.77345", \
-                  "0.17122, 0.22215, 0.29886, 0.48823, 0.81107", \
-                  "0.23971, 0.30313, 0.39082, 0.58560, 0.89822") ;
+          values ("0.04634, 0.09548, 0.18166, 0.40336, 0.77282", \
+                  "0.06264, 0.10375, 0.18379, 0.40336, 0.77281", \
+                  "0.10209, 0.14495, 0.21875, 0.41556, 0.77346", \
+                  "0.17127, 0.22218, 0.29895, 0.48825, 0.81108", \
+                  "0.23977, 0.30319, 0.39088, 0.58559, 0.89823") ;
         }
       }
       internal_power () {
@@ -760,20 +760,20 @@ library (acrosync_hv__tt_025C_3v30_lv1v80) {
         rise_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.058581, 0.059423, 0.060060, 0.060572, 0.060799", \
-                  "0.059898, 0.059736, 0.059900, 0.060291, 0.060565", \
-                  "0.070188, 0.067798, 0.065615, 0.063489, 0.062400", \
-                  "0.095856, 0.091086, 0.085454, 0.077798, 0.072217", \
-                  "0.128558, 0.122323, 0.114143, 0.101171, 0.090113") ;
+          values ("0.058542, 0.059381, 0.060012, 0.060522, 0.060740", \
+                  "0.059872, 0.059704, 0.059867, 0.060255, 0.060525", \
+                  "0.070162, 0.067773, 0.065588, 0.063459, 0.062363", \
+                  "0.095818, 0.091049, 0.085419, 0.077761, 0.072181", \
+                  "0.128514, 0.122284, 0.114103, 0.101129, 0.090067") ;
         }
         fall_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("-0.009894, -0.008093, -0.006880, -0.005999, -0.005626", \
-                  "-0.010122, -0.009277, -0.008184, -0.006911, -0.006191", \
-                  "-0.001648, -0.003472, -0.004636, -0.005291, -0.005387", \
-                  "0.023064, 0.017725, 0.012403, 0.006314, 0.002379", \
-                  "0.055403, 0.047827, 0.038964, 0.026898, 0.017770") ;
+          values ("-0.009872, -0.008082, -0.006871, -0.005992, -0.005622", \
+                  "-0.010128, -0.009268, -0.008181, -0.006909, -0.006190", \
+                  "-0.001647, -0.003468, -0.004636, -0.005290, -0.005388", \
+                  "0.023065, 0.017722, 0.012404, 0.006315, 0.002380", \
+                  "0.055401, 0.047821, 0.038963, 0.026899, 0.017772") ;
         }
       }
       timing () {
@@ -783,38 +783,38 @@ library (acrosync_hv__tt_025C_3v30_lv1v80) {
         cell_rise (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.05670, 0.08900, 0.14315, 0.27880, 0.50287", \
-                  "0.08299, 0.12251, 0.17573, 0.31130, 0.53569", \
-                  "0.12271, 0.17955, 0.25534, 0.39827, 0.62102", \
-                  "0.17913, 0.25829, 0.36019, 0.55690, 0.79987", \
-                  "0.23197, 0.33089, 0.45697, 0.69420, 0.99567") ;
+          values ("0.05675, 0.08899, 0.14313, 0.27877, 0.50284", \
+                  "0.08299, 0.12251, 0.17574, 0.31129, 0.53568", \
+                  "0.12269, 0.17954, 0.25533, 0.39827, 0.62102", \
+                  "0.17913, 0.25828, 0.36018, 0.55690, 0.79987", \
+                  "0.23198, 0.33088, 0.45696, 0.69419, 0.99566") ;
         }
         rise_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.03797, 0.08068, 0.15552, 0.34795, 0.66866", \
-                  "0.06106, 0.09292, 0.15789, 0.34795, 0.66866", \
-                  "0.09733, 0.14439, 0.20720, 0.36458, 0.66866", \
-                  "0.15973, 0.22009, 0.30199, 0.46683, 0.72433", \
-                  "0.22320, 0.29969, 0.39535, 0.58955, 0.84637") ;
+          values ("0.03801, 0.08074, 0.15554, 0.34796, 0.66867", \
+                  "0.06120, 0.09300, 0.15793, 0.34796, 0.66867", \
+                  "0.09746, 0.14447, 0.20723, 0.36461, 0.66867", \
+                  "0.15982, 0.22013, 0.30203, 0.46685, 0.72433", \
+                  "0.22328, 0.29973, 0.39538, 0.58958, 0.84639") ;
         }
         cell_fall (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.06201, 0.10097, 0.16622, 0.33017, 0.60139", \
+          values ("0.06205, 0.10097, 0.16621, 0.33015, 0.60137", \
                   "0.07783, 0.12396, 0.18842, 0.35251, 0.62412", \
-                  "0.09437, 0.15745, 0.24399, 0.41494, 0.68477", \
-                  "0.10607, 0.19089, 0.30328, 0.52715, 0.81576", \
-                  "0.10630, 0.21006, 0.34603, 0.60993, 0.95657") ;
+                  "0.09437, 0.15743, 0.24399, 0.41494, 0.68477", \
+                  "0.10603, 0.19086, 0.30328, 0.52713, 0.81576", \
+                  "0.10626, 0.21008, 0.34604, 0.60992, 0.95656") ;
         }
         fall_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.04612, 0.09542, 0.18164, 0.40333, 0.77281", \
-                  "0.06766, 0.10691, 0.18370, 0.40333, 0.77281", \
-                  "0.10373, 0.15646, 0.23219, 0.41896, 0.77281", \
-                  "0.16818, 0.23365, 0.32467, 0.52037, 0.82629", \
-                  "0.23404, 0.31558, 0.42010, 0.63940, 0.94805") ;
+          values ("0.04614, 0.09547, 0.18166, 0.40335, 0.77282", \
+                  "0.06777, 0.10697, 0.18373, 0.40335, 0.77282", \
+                  "0.10383, 0.15652, 0.23221, 0.41898, 0.77282", \
+                  "0.16823, 0.23370, 0.32470, 0.52040, 0.82630", \
+                  "0.23409, 0.31564, 0.42014, 0.63942, 0.94807") ;
         }
       }
       internal_power () {
@@ -823,20 +823,20 @@ library (acrosync_hv__tt_025C_3v30_lv1v80) {
         rise_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.045763, 0.047731, 0.049282, 0.050523, 0.051074", \
-                  "0.047338, 0.047563, 0.048382, 0.049672, 0.050516", \
-                  "0.057393, 0.055041, 0.053225, 0.051922, 0.051596", \
-                  "0.081626, 0.076617, 0.071330, 0.064677, 0.060152", \
-                  "0.112273, 0.105532, 0.097505, 0.085869, 0.076342") ;
+          values ("0.045749, 0.047715, 0.049263, 0.050500, 0.051051", \
+                  "0.047341, 0.047556, 0.048377, 0.049668, 0.050510", \
+                  "0.057394, 0.055041, 0.053226, 0.051925, 0.051599", \
+                  "0.081624, 0.076619, 0.071331, 0.064677, 0.060152", \
+                  "0.112273, 0.105536, 0.097509, 0.085869, 0.076345") ;
         }
         fall_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("-0.010173, -0.008417, -0.007128, -0.006134, -0.005700", \
-                  "-0.009248, -0.008876, -0.008043, -0.006899, -0.006200", \
-                  "0.000013, -0.002261, -0.003898, -0.005005, -0.005286", \
-                  "0.023591, 0.018225, 0.012849, 0.006448, 0.002257", \
-                  "0.053867, 0.046392, 0.037829, 0.026084, 0.016926") ;
+          values ("-0.010189, -0.008415, -0.007120, -0.006127, -0.005695", \
+                  "-0.009237, -0.008872, -0.008043, -0.006896, -0.006199", \
+                  "0.000010, -0.002261, -0.003898, -0.005006, -0.005287", \
+                  "0.023584, 0.018220, 0.012849, 0.006449, 0.002258", \
+                  "0.053858, 0.046398, 0.037834, 0.026084, 0.016927") ;
         }
       }
     }
@@ -903,38 +903,38 @@ library (acrosync_hv__tt_025C_3v30_lv1v80) {
         cell_rise (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.09566, 0.14966, 0.24112, 0.47245, 0.85583", \
-                  "0.11415, 0.16966, 0.26081, 0.49286, 0.87703", \
-                  "0.14644, 0.21244, 0.31291, 0.54285, 0.92540", \
-                  "0.21163, 0.29240, 0.40470, 0.65612, 1.03488", \
-                  "0.27890, 0.37701, 0.50690, 0.77739, 1.17781") ;
+          values ("0.09567, 0.14962, 0.24108, 0.47240, 0.85578", \
+                  "0.11417, 0.16965, 0.26078, 0.49282, 0.87698", \
+                  "0.14645, 0.21244, 0.31289, 0.54282, 0.92536", \
+                  "0.21164, 0.29239, 0.40470, 0.65611, 1.03485", \
+                  "0.27891, 0.37702, 0.50690, 0.77740, 1.17779") ;
         }
         rise_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.07309, 0.14589, 0.27347, 0.60136, 1.14768", \
-                  "0.08513, 0.15003, 0.27361, 0.60136, 1.14768", \
-                  "0.12156, 0.18666, 0.29656, 0.60534, 1.14768", \
-                  "0.18672, 0.24944, 0.36322, 0.65134, 1.16371", \
-                  "0.25641, 0.32477, 0.43735, 0.72940, 1.21599") ;
+          values ("0.07313, 0.14590, 0.27351, 0.60138, 1.14769", \
+                  "0.08523, 0.15007, 0.27363, 0.60137, 1.14769", \
+                  "0.12164, 0.18673, 0.29661, 0.60537, 1.14769", \
+                  "0.18679, 0.24953, 0.36327, 0.65137, 1.16372", \
+                  "0.25651, 0.32481, 0.43744, 0.72942, 1.21600") ;
         }
         cell_fall (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.06633, 0.09520, 0.14267, 0.26119, 0.45671", \
-                  "0.08903, 0.12165, 0.16894, 0.28741, 0.48295", \
-                  "0.11100, 0.15938, 0.22673, 0.35739, 0.55160", \
-                  "0.12068, 0.18685, 0.27889, 0.46141, 0.69359", \
-                  "0.11423, 0.19470, 0.30716, 0.52898, 0.81519") ;
+          values ("0.06628, 0.09517, 0.14264, 0.26116, 0.45668", \
+                  "0.08897, 0.12163, 0.16893, 0.28741, 0.48294", \
+                  "0.11095, 0.15937, 0.22671, 0.35739, 0.55160", \
+                  "0.12059, 0.18680, 0.27884, 0.46138, 0.69358", \
+                  "0.11416, 0.19465, 0.30715, 0.52898, 0.81517") ;
         }
         fall_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.04620, 0.08117, 0.14087, 0.29378, 0.54854", \
-                  "0.06558, 0.09251, 0.14455, 0.29380, 0.54854", \
-                  "0.11250, 0.14914, 0.20013, 0.31964, 0.55158", \
-                  "0.18861, 0.23887, 0.30511, 0.44066, 0.63325", \
-                  "0.26733, 0.33213, 0.41299, 0.57115, 0.78439") ;
+          values ("0.04630, 0.08124, 0.14089, 0.29379, 0.54855", \
+                  "0.06578, 0.09260, 0.14462, 0.29382, 0.54854", \
+                  "0.11261, 0.14921, 0.20019, 0.31966, 0.55158", \
+                  "0.18865, 0.23888, 0.30513, 0.44068, 0.63326", \
+                  "0.26735, 0.33214, 0.41300, 0.57117, 0.78439") ;
         }
       }
       internal_power () {
@@ -943,20 +943,20 @@ library (acrosync_hv__tt_025C_3v30_lv1v80) {
         rise_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.062947, 0.064139, 0.065039, 0.065779, 0.066109", \
-                  "0.062323, 0.062897, 0.063681, 0.064759, 0.065452", \
-                  "0.069408, 0.067795, 0.066660, 0.065908, 0.065819", \
-                  "0.093040, 0.088347, 0.083567, 0.077672, 0.073607", \
-                  "0.124193, 0.117519, 0.109790, 0.098762, 0.089658") ;
+          values ("0.062921, 0.064116, 0.065018, 0.065753, 0.066066", \
+                  "0.062316, 0.062890, 0.063673, 0.064746, 0.065416", \
+                  "0.069412, 0.067797, 0.066661, 0.065901, 0.065779", \
+                  "0.093046, 0.088362, 0.083575, 0.077672, 0.073524", \
+                  "0.124212, 0.117536, 0.109814, 0.098772, 0.089407") ;
         }
         fall_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("-0.002990, -0.002582, -0.002292, -0.002063, -0.001960", \
-                  "-0.003128, -0.003009, -0.002799, -0.002538, -0.002391", \
-                  "0.004419, 0.002712, 0.001246, -0.000189, -0.000998", \
-                  "0.027203, 0.022831, 0.017892, 0.011530, 0.007059", \
-                  "0.057738, 0.051537, 0.043669, 0.031789, 0.022216") ;
+          values ("-0.003000, -0.002587, -0.002295, -0.002066, -0.001965", \
+                  "-0.003128, -0.003019, -0.002811, -0.002550, -0.002402", \
+                  "0.004406, 0.002700, 0.001233, -0.000201, -0.001013", \
+                  "0.027184, 0.022811, 0.017870, 0.011513, 0.007043", \
+                  "0.057719, 0.051517, 0.043648, 0.031771, 0.022196") ;
         }
       }
       timing () {
@@ -966,38 +966,38 @@ library (acrosync_hv__tt_025C_3v30_lv1v80) {
         cell_rise (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.07657, 0.13159, 0.22427, 0.45673, 0.84066", \
-                  "0.10589, 0.16003, 0.25038, 0.48243, 0.86695", \
-                  "0.15829, 0.23132, 0.33280, 0.55848, 0.93974", \
-                  "0.24806, 0.33988, 0.46704, 0.72782, 1.10064", \
-                  "0.34203, 0.45360, 0.60075, 0.90319, 1.30626") ;
+          values ("0.07663, 0.13160, 0.22426, 0.45671, 0.84064", \
+                  "0.10591, 0.16005, 0.25038, 0.48243, 0.86694", \
+                  "0.15829, 0.23131, 0.33280, 0.55849, 0.93974", \
+                  "0.24806, 0.33986, 0.46704, 0.72782, 1.10063", \
+                  "0.34203, 0.45359, 0.60074, 0.90320, 1.30627") ;
         }
         rise_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.07253, 0.14583, 0.27347, 0.60136, 1.14768", \
-                  "0.08956, 0.15065, 0.27344, 0.60136, 1.14768", \
-                  "0.11934, 0.19792, 0.30210, 0.60336, 1.14768", \
-                  "0.17117, 0.25529, 0.38589, 0.66610, 1.16159", \
-                  "0.23087, 0.32364, 0.46174, 0.77007, 1.23577") ;
+          values ("0.07253, 0.14586, 0.27351, 0.60137, 1.14769", \
+                  "0.08962, 0.15069, 0.27347, 0.60137, 1.14769", \
+                  "0.11942, 0.19796, 0.30214, 0.60338, 1.14769", \
+                  "0.17123, 0.25533, 0.38592, 0.66612, 1.16160", \
+                  "0.23094, 0.32368, 0.46176, 0.77008, 1.23577") ;
         }
         cell_fall (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.05199, 0.08039, 0.12756, 0.24566, 0.44087", \
-                  "0.06570, 0.10439, 0.15356, 0.27190, 0.46742", \
-                  "0.06842, 0.12697, 0.20231, 0.34098, 0.53545", \
-                  "0.04738, 0.13053, 0.23639, 0.43314, 0.67434", \
-                  "0.00763, 0.11107, 0.24308, 0.48666, 0.78656") ;
+          values ("0.05202, 0.08039, 0.12754, 0.24564, 0.44084", \
+                  "0.06568, 0.10438, 0.15356, 0.27189, 0.46741", \
+                  "0.06841, 0.12695, 0.20231, 0.34098, 0.53545", \
+                  "0.04736, 0.13051, 0.23638, 0.43314, 0.67434", \
+                  "0.00762, 0.11108, 0.24309, 0.48666, 0.78657") ;
         }
         fall_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.02880, 0.06219, 0.12161, 0.27444, 0.52916", \
-                  "0.04943, 0.07749, 0.12658, 0.27444, 0.52916", \
-                  "0.08869, 0.12983, 0.18464, 0.30266, 0.53258", \
-                  "0.15345, 0.21246, 0.28443, 0.42564, 0.61748", \
-                  "0.21965, 0.29670, 0.38709, 0.55363, 0.77123") ;
+          values ("0.02903, 0.06221, 0.12165, 0.27446, 0.52917", \
+                  "0.04962, 0.07759, 0.12662, 0.27446, 0.52917", \
+                  "0.08881, 0.12985, 0.18470, 0.30269, 0.53260", \
+                  "0.15349, 0.21248, 0.28443, 0.42565, 0.61749", \
+                  "0.21971, 0.29674, 0.38711, 0.55364, 0.77125") ;
         }
       }
       internal_power () {
@@ -1006,20 +1006,20 @@ library (acrosync_hv__tt_025C_3v30_lv1v80) {
         rise_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.043910, 0.045579, 0.047009, 0.048236, 0.048804", \
-                  "0.045740, 0.045634, 0.046118, 0.047230, 0.048078", \
-                  "0.055268, 0.053067, 0.051144, 0.049484, 0.048979", \
-                  "0.077566, 0.073070, 0.068356, 0.061971, 0.057288", \
-                  "0.105882, 0.099538, 0.092503, 0.082064, 0.072861") ;
+          values ("0.043896, 0.045568, 0.046999, 0.048220, 0.048767", \
+                  "0.045736, 0.045631, 0.046117, 0.047223, 0.048051", \
+                  "0.055267, 0.053066, 0.051145, 0.049484, 0.048949", \
+                  "0.077561, 0.073073, 0.068356, 0.061971, 0.057199", \
+                  "0.105883, 0.099543, 0.092507, 0.082064, 0.072537") ;
         }
         fall_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("-0.008494, -0.006415, -0.004949, -0.003850, -0.003380", \
-                  "-0.007966, -0.006968, -0.005712, -0.004310, -0.003536", \
-                  "-0.000113, -0.001749, -0.002560, -0.002775, -0.002667", \
-                  "0.021611, 0.016785, 0.012104, 0.007108, 0.004026", \
-                  "0.049843, 0.043004, 0.035099, 0.024686, 0.017134") ;
+          values ("-0.008466, -0.006402, -0.004944, -0.003852, -0.003388", \
+                  "-0.007965, -0.006970, -0.005712, -0.004311, -0.003540", \
+                  "-0.000118, -0.001750, -0.002558, -0.002777, -0.002669", \
+                  "0.021600, 0.016775, 0.012100, 0.007108, 0.004026", \
+                  "0.049836, 0.043007, 0.035103, 0.024684, 0.017134") ;
         }
       }
     }

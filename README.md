@@ -53,6 +53,31 @@ Per cell (`make check-<cell>`; outputs in `build/<cell>/res/*.res`):
    (measured by AC); tap/fill: no devices and < 1 nA between rails.
 5. `build/report.txt`: a line per cell (area, DRC counts, LVS, tt/ss, worst delay).
 
+## Views (`make views` regenerates the committed copies; `make test` fails if they differ)
+
+| file | what |
+|---|---|
+| `views/acrosync_hv.tlef` | our SITE (CLASS CORE, SYMMETRY Y); use it after the kit's `sky130_fd_sc_hd__nom.tlef` (read from PDK_ROOT) |
+| `views/acrosync_hv.lef` | cell LEF written by Magic from the layouts: SIZE on the site grid, met1 pins on the tracks, OBS |
+| `views/acrosync_hv__<corner>.lib` | Liberty at `tt_025C_3v30_lv1v80`, `ss_025C_3v00_lv1v60`, `ff_025C_3v60_lv1v95` |
+| `views/acrosync_hv.v` | Verilog models with specify blocks (tt delays at 0.15 ns / 12 fF), `USE_POWER_PINS` variant |
+| `docs/datasheets/<cell>.md` | one page per cell with a layout picture and the kit's nearest hd cell beside it |
+
+Liberty comes from our own ngspice runs on the Magic-extracted netlists (one ngspice
+session per cell and corner, parallel across cells): 5×5 NLDM tables, input slew
+0.05/0.15/0.40/0.90/1.50 ns (20–80 %) × load 1/5/12/30/60 fF, delays 50–50 %;
+internal energy per output edge (supply energy, less C·VPWR² on rising outputs);
+input capacitance by charge; leakage per input state; `pg_pin` groups; area from the
+layout; `dont_use` on tap, fill and decap (`tech/charspec.tcl` states the choices).
+`make test` re-simulates one arc per cell and corner at 0.27 ns / 20 fF (off the grid)
+and requires the table's interpolated value within 10 %. OpenSTA times a path through
+every logic cell (`tests/cases/views/sta_chain.*`, golden log), Yosys `abc -liberty` maps
+a small design onto our cells, Icarus `-gspecify` shows a specify delay taking effect.
+
+A KLayout XOR of diffusion, tap, poly, met1 and HVI of every cell against every cell of
+the kit's standard-cell GDS under PDK_ROOT (hd, hdll), in four orientations with
+bounding boxes aligned, must find no cell equal.
+
 Tests by level (`tclsh tests/run.tcl 1|2|3` or `-case NAME`): 1 rule/layout/CDL
 lints, 2 damaged cells, 3 damaged arrays. Each damaged case in `tests/cases/`
 must be caught, or `make test` fails.

@@ -16,7 +16,7 @@ clock buffer, 4x: X = A, balanced rise/fall PMOS/NMOS = 1.70/0.75 (wider P than 
 | A capacitance (fF) | 4.88 | 4.73 | 5.02 | 2.11 |
 | A→X rise (ps) | 257 | 306 | 224 | 175 |
 | A→X fall (ps) | 275 | 330 | 238 | 194 |
-| A→X energy per output edge (fJ) | 246.3 | 191.3 | 317.1 | – |
+| A→X energy per output edge (fJ) | 246.4 | 191.3 | 317.1 | – |
 | leakage, average (nW) | 0.084 | 0.053 | 0.181 | 0.005 |
 
 Energy = (rise_power + fall_power)/2 + ½·C·VPWR² at the quoted point. hd figures are the kit's

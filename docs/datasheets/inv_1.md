@@ -16,7 +16,7 @@ inverter, Y = !A NMOS W=0.75 L=0.5 ; PMOS W=1.50 L=0.5 (PMOS 2x for the thick-ox
 | A capacitance (fF) | 4.37 | 4.23 | 4.50 | 2.30 |
 | A→Y rise (ps) | 168 | 200 | 146 | 147 |
 | A→Y fall (ps) | 145 | 170 | 127 | 103 |
-| A→Y energy per output edge (fJ) | 81.2 | 66.6 | 98.8 | – |
+| A→Y energy per output edge (fJ) | 81.2 | 66.6 | 98.7 | – |
 | leakage, average (nW) | 0.017 | 0.011 | 0.036 | 0.005 |
 
 Energy = (rise_power + fall_power)/2 + ½·C·VPWR² at the quoted point. hd figures are the kit's

@@ -16,7 +16,7 @@ inverter, 4x: Y = !A four fingers NMOS W=0.75 L=0.5 and PMOS W=1.50 L=0.5 (drawn
 | A capacitance (fF) | 17.69 | 17.14 | 18.22 | 9.00 |
 | A→Y rise (ps) | 92 | 110 | 80 | 97 |
 | A→Y fall (ps) | 73 | 89 | 61 | 52 |
-| A→Y energy per output edge (fJ) | 117.5 | 90.4 | 156.8 | – |
+| A→Y energy per output edge (fJ) | 117.5 | 90.4 | 156.9 | – |
 | leakage, average (nW) | 0.067 | 0.042 | 0.144 | 0.004 |
 
 Energy = (rise_power + fall_power)/2 + ½·C·VPWR² at the quoted point. hd figures are the kit's

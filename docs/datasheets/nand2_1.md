@@ -17,7 +17,7 @@ Y = !(A & B) NMOS series stack W=0.85 (widest the template allows), PMOS paralle
 | B capacitance (fF) | 4.66 | 4.52 | 4.80 | 2.32 |
 | A→Y rise (ps) | 186 | 222 | 160 | 158 |
 | A→Y fall (ps) | 185 | 228 | 155 | 126 |
-| A→Y energy per output edge (fJ) | 91.2 | 75.0 | 110.2 | – |
+| A→Y energy per output edge (fJ) | 91.2 | 74.9 | 110.2 | – |
 | B→Y rise (ps) | 176 | 209 | 152 | 165 |
 | B→Y fall (ps) | 188 | 227 | 162 | 127 |
 | B→Y energy per output edge (fJ) | 85.5 | 70.3 | 103.4 | – |

@@ -17,7 +17,7 @@ Y = !(A | B) NMOS parallel W=0.75, PMOS series stack W=1.70 (widest the template
 | B capacitance (fF) | 4.77 | 4.62 | 4.92 | 2.35 |
 | A→Y rise (ps) | 261 | 325 | 216 | 248 |
 | A→Y fall (ps) | 169 | 198 | 147 | 107 |
-| A→Y energy per output edge (fJ) | 95.8 | 78.6 | 115.5 | – |
+| A→Y energy per output edge (fJ) | 95.8 | 78.6 | 115.4 | – |
 | B→Y rise (ps) | 250 | 307 | 213 | 235 |
 | B→Y fall (ps) | 154 | 180 | 134 | 101 |
 | B→Y energy per output edge (fJ) | 85.5 | 70.2 | 103.4 | – |
