@@ -9,12 +9,13 @@ namespace eval acro {
     proc cellinfo {cell build} {
         set cdir [file join [srcdir] $cell]
         if {![file isdirectory $cdir]} { error "unknown cell '$cell' (no folder $cdir)" }
-        set d [dict create cell $cell cdir $cdir ins {} outs {} ports {} pins {} functions {}]
+        set d [dict create cell $cell cdir $cdir ins {} outs {} ports {} pins {} functions {} lowswing {}]
         set ch [open [file join $cdir cell.tcl]]
         foreach line [split [read $ch] \n] {
             switch -- [lindex $line 0] {
                 kind     { dict set d kind [lindex $line 1] }
                 function { dict set d functions [lindex $line 1] [lindex $line 2] }
+                lowswing { dict set d lowswing [lrange $line 1 end] }
                 default  { if {[string trim $line] ne "" && ![string match #* [string trim $line]]} { dict lappend d extra $line } }
             }
         }

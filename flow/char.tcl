@@ -19,6 +19,9 @@ if {[catch {
     set models [acro::models]
 } err]} { puts stderr "char: $err"; exit 2 }
 set kind [dict get $info kind]
+set vl [acro::corner $corner vddl]
+set low [dict get $info lowswing]
+proc amp {p} { global low vl vp; return [expr {$p in $low ? $vl : $vp}] }
 set ins  [dict get $info ins]
 set outs [dict get $info outs]
 set bdir [file join $build $cell]
@@ -65,6 +68,7 @@ proc pulse {v0 v1 tr} {
 set d {}
 lappend d "* characterisation of $cell at $corner" ".lib $models $lib" ".include $net" ".temp $temp" ".option noinit"
 lappend d "VPWR VPWR 0 $vp" "VGND VGND 0 0"
+if {"VDDL" in [dict get $info ports]} { lappend d "VVDDL VDDL 0 $vl" }
 foreach p $ins { lappend d "V$p $p 0 PULSE(0 0 1n 1n 1n 1n 40n)" }
 foreach o $outs { lappend d "CL$o $o 0 1e-15" }
 lappend d "XDUT [join [dict get $info ports] { }] tt_${cell}_flat"
@@ -72,6 +76,7 @@ lappend d "XDUT [join [dict get $info ports] { }] tt_${cell}_flat"
 set sv {}
 foreach p $ins { lappend sv "v($p)" "i(V$p)" }
 foreach p $outs { lappend sv "v($p)" }
+if {"VDDL" in [dict get $info ports]} { lappend sv "i(VVDDL)" }
 lappend d ".save [join $sv { }] i(VPWR)"
 lappend d ".control" "set noaskquit"
 set vh [expr {$vp/2.0}]
@@ -81,10 +86,10 @@ if {$mode eq "check"} { set slews [list $::acro::check_slew]; set loads [list $:
 proc setsrc {i side arc_in tr} {
     global vp d
     foreach p [dict keys $side] {
-        set v [expr {[dict get $side $p] * $vp}]
+        set v [expr {[dict get $side $p] * [amp $p]}]
         lappend d "alter @V$p\[pulse\] = \[ $v $v 1e-9 1e-9 1e-9 1e-9 40e-9 \]"
     }
-    lappend d "alter @V$arc_in\[pulse\] = [pulse 0 $vp $tr]"
+    lappend d "alter @V$arc_in\[pulse\] = [pulse 0 [amp $arc_in] $tr]"
 }
 set ai 0
 foreach arc $arcs {
@@ -96,15 +101,16 @@ foreach arc $arcs {
             setsrc $i $side $i $s
             foreach oo $outs { lappend d "alter CL$oo = [expr {$c*1e-12}]" }
             lappend d "tran $TSTEP $TSTOP"
-            # edge 1: input rises
-            lappend d "meas tran d1 TRIG v($i) VAL=$vh RISE=1 TARG v($o) VAL=$vh $oe1=1"
+            # edge 1: input rises (input threshold: half its own swing)
+            set vhi [expr {[amp $i]/2.0}]
+            lappend d "meas tran d1 TRIG v($i) VAL=$vhi RISE=1 TARG v($o) VAL=$vh $oe1=1"
             if {$oe1 eq "RISE"} {
                 lappend d "meas tran t1 TRIG v($o) VAL=$v20 RISE=1 TARG v($o) VAL=$v80 RISE=1"
             } else {
                 lappend d "meas tran t1 TRIG v($o) VAL=$v80 FALL=1 TARG v($o) VAL=$v20 FALL=1"
             }
             lappend d "meas tran q1 INTEG i(VPWR) FROM=[expr {$T1*0.5}] TO=[expr {$T2 - 0.5e-9}]"
-            lappend d "meas tran d2 TRIG v($i) VAL=$vh FALL=1 TARG v($o) VAL=$vh $oe2=1"
+            lappend d "meas tran d2 TRIG v($i) VAL=$vhi FALL=1 TARG v($o) VAL=$vh $oe2=1"
             if {$oe2 eq "RISE"} {
                 lappend d "meas tran t2 TRIG v($o) VAL=$v20 RISE=1 TARG v($o) VAL=$v80 RISE=1"
             } else {
@@ -137,11 +143,13 @@ if {$mode ne "check"} {
         foreach p $ins {
             set v [expr {(($a >> ($n-1-$k)) & 1)}]
             lappend st $v
-            lappend d "alter @V$p\[pulse\] = \[ [expr {$v*$vp}] [expr {$v*$vp}] 1e-9 1e-9 1e-9 1e-9 40e-9 \]"
+            lappend d "alter @V$p\[pulse\] = \[ [expr {$v*[amp $p]}] [expr {$v*[amp $p]}] 1e-9 1e-9 1e-9 1e-9 40e-9 \]"
             incr k
         }
         set sname "s[join $st {}]"
-        lappend d "op" "let il = -i(VPWR)" "echo \"LEAK $sname \$&il\" >> $data"
+        set pl "-i(VPWR)*$vp"
+        if {"VDDL" in [dict get $info ports]} { append pl " - i(VVDDL)*$vl" }
+        lappend d "op" "let pl = $pl" "echo \"LEAK $sname \$&pl\" >> $data"
     }
 }
 lappend d "quit" ".endc" ".end"
@@ -164,8 +172,8 @@ while {[gets $ch line] >= 0} {
             }
             dict set r pt $ai $s $c [list $d1 $t1 [expr {-$q1*$vp}] $d2 $t2 [expr {-$q2*$vp}]]
         }
-        CAP  { dict set r cap [lindex $line 1] [list [expr {abs([lindex $line 2])/$vp}] [expr {abs([lindex $line 3])/$vp}]] }
-        LEAK { dict set r leak [lindex $line 1] [expr {[lindex $line 2]*$vp}] }
+        CAP  { set a [amp [lindex $line 1]]; dict set r cap [lindex $line 1] [list [expr {abs([lindex $line 2])/$a}] [expr {abs([lindex $line 3])/$a}]] }
+        LEAK { dict set r leak [lindex $line 1] [lindex $line 2] }
     }
 }
 close $ch

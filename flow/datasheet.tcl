@@ -14,8 +14,9 @@ set kind [dict get $info kind]
 set lib [acro::t lib]
 set S $::acro::quote_slew; set C $::acro::quote_load
 # the kit's nearest cell (hd, 1.8 V thin oxide) -- comparison only
-set hdname [dict get {tap tapvpwrvgnd_1 fill_1 fill_1 fill_2 fill_2 decap_4 decap_4 tieh conb_1 tiel conb_1
-    inv_1 inv_1 inv_4 inv_4 buf_2 buf_2 buf_8 buf_8 clkbuf_4 clkbuf_4 nand2_1 nand2_1 nor2_1 nor2_1} $cell]
+set hdmap {tap tapvpwrvgnd_1 fill_1 fill_1 fill_2 fill_2 decap_4 decap_4 tieh conb_1 tiel conb_1
+    inv_1 inv_1 inv_4 inv_4 buf_2 buf_2 buf_8 buf_8 clkbuf_4 clkbuf_4 nand2_1 nand2_1 nor2_1 nor2_1}
+set hdname [expr {[dict exists $hdmap $cell] ? [dict get $hdmap $cell] : ""}]
 set hdlib [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
 
 set cdl [read [set ch [open [file join [dict get $info cdir] $cell.cdl]]]]; close $ch
@@ -44,14 +45,14 @@ lappend L "| pins | [join $pl {, }] |" ""
 set corners {tt ss ff}
 if {$kind eq "comb"} {
     lappend L "## Timing and energy (input slew $S ns, load [expr {$C*1000}] fF)" ""
-    lappend L "| | [join [lmap k $corners {acro::corner $k name}] { | }] | hd $hdname (tt 1.80 V) |"
+    lappend L "| | [join [lmap k $corners {acro::corner $k name}] { | }] | [expr {$hdname eq {} ? {kit: no counterpart} : "hd $hdname (tt 1.80 V)"}] |"
     lappend L "|---|[string repeat ---| [expr {[llength $corners]+1}]]"
     set libs {}
     foreach k $corners { dict set libs $k [file join $libdir ${lib}__[acro::corner $k name].lib] }
     foreach p [dict get $info ins] {
         set row "| $p capacitance (fF) |"
         foreach k $corners { append row " [format %.2f [expr {[acro::lib_pin_cap [dict get $libs $k] $cell $p]*1000}]] |" }
-        append row " [format %.2f [expr {[acro::lib_pin_cap $hdlib sky130_fd_sc_hd__$hdname $p]*1000}]] |"
+        if {[catch {append row " [format %.2f [expr {[acro::lib_pin_cap $hdlib sky130_fd_sc_hd__$hdname $p]*1000}]] |"}]} { append row " – |" }
         lappend L $row
     }
     foreach o [dict get $info outs] {
@@ -59,7 +60,7 @@ if {$kind eq "comb"} {
             foreach tab {cell_rise cell_fall} {
                 set row "| $p→$o [string map {cell_ {}} $tab] (ps) |"
                 foreach k $corners { append row " [format %.0f [expr {1000*[acro::lib_lookup [dict get $libs $k] $cell $o $p $tab $S $C]}]] |" }
-                if {[catch {append row " [format %.0f [expr {1000*[acro::lib_lookup $hdlib sky130_fd_sc_hd__$hdname $o $p $tab $S $C]}]] |"}]} { append row " – |" }
+                if {$hdname eq "" || [catch {append row " [format %.0f [expr {1000*[acro::lib_lookup $hdlib sky130_fd_sc_hd__$hdname $o $p $tab $S $C]}]] |"}]} { append row " – |" }
                 lappend L $row
             }
             set row "| $p→$o energy per output edge (fJ) |"
@@ -75,7 +76,7 @@ if {$kind eq "comb"} {
     }
     set row "| leakage, average (nW) |"
     foreach k $corners { append row " [format %.3f [acro::lib_attr [acro::lib_cell [dict get $libs $k] $cell] cell_leakage_power]] |" }
-    append row " [format %.3f [acro::lib_attr [acro::lib_cell $hdlib sky130_fd_sc_hd__$hdname] cell_leakage_power]] |"
+    if {[catch {append row " [format %.3f [acro::lib_attr [acro::lib_cell $hdlib sky130_fd_sc_hd__$hdname] cell_leakage_power]] |"}]} { append row " – |" }
     lappend L $row ""
     lappend L "Energy = (rise_power + fall_power)/2 + ½·C·VPWR² at the quoted point. hd figures are the kit's"
     lappend L "thin-oxide 1.8 V cell from its own Liberty, for scale only (different supply and oxide)."
@@ -89,10 +90,19 @@ if {$kind eq "comb"} {
     }
     lappend L ""
 }
-set hdlef [read [set ch [open [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]]]]; close $ch
-regexp "MACRO sky130_fd_sc_hd__$hdname\\s.*?SIZE (\\S+) BY (\\S+)" $hdlef -> hw hh
-set hdarea [expr {$hw * $hh}]
-lappend L "Area beside the kit: ours [format %.2f $area] µm²; hd $hdname [format %.2f $hdarea] µm² (1.8 V thin oxide)."
-lappend L "sky130_fd_sc_hvl (the kit's 3.3 V library) is not installed under PDK_ROOT; no hvl figure is quoted for this cell." ""
+if {$hdname ne ""} {
+    set hdlef [read [set ch [open [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]]]]; close $ch
+    regexp "MACRO sky130_fd_sc_hd__$hdname\\s.*?SIZE (\\S+) BY (\\S+)" $hdlef -> hw hh
+    set hdarea [expr {$hw * $hh}]
+    lappend L "Area beside the kit: ours [format %.2f $area] µm²; hd $hdname [format %.2f $hdarea] µm² (1.8 V thin oxide)."
+}
+# the kit's 3.3 V library figures, quoted as numbers (sky130_fd_sc_hvl is not under PDK_ROOT)
+set hvl [dict create lsclk_1 "hvl lsbuflv2hv_1: 86 µm² (double height), 1.50 ns rise / 0.64 ns fall"]
+if {[dict exists $hvl $cell]} {
+    lappend L "Quoted for comparison: [dict get $hvl $cell]."
+} else {
+    lappend L "sky130_fd_sc_hvl (the kit's 3.3 V library) is not installed under PDK_ROOT; no hvl figure is quoted for this cell."
+}
+lappend L ""
 lappend L "!\[layout\](img/$cell.png)" ""
 set f [open $out w]; puts $f [join $L \n]; close $f

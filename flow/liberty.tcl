@@ -100,6 +100,13 @@ foreach cell $cells {
     l "  cell (${lib}__$cell) \{"
     l "    area : [format %.4f $area] ;"
     if {$kind in {tap fill decap}} { l "    dont_use : true ;" }
+    set ls [expr {[dict get $info lowswing] ne {}}]
+    if {$ls} {
+        l "    is_level_shifter : true ;"
+        l "    level_shifter_type : LH ;"
+        l "    input_voltage_range ([format %.2f [expr {[acro::t vddl_min]}]], [format %.2f $vp]) ;"
+        l "    output_voltage_range ([format %.2f $vp], [format %.2f $vp]) ;"
+    }
     if {$kind eq "tap"} { l "    is_physical_only : true ;" }
     if {$kind in {fill decap}} { l "    is_physical_only : true ;" }
     set leaks {}
@@ -129,11 +136,18 @@ foreach cell $cells {
     l "      pg_type : primary_ground ;"
     l "      voltage_name : VGND ;"
     l "    \}"
+    if {"VDDL" in [dict get $info ports]} {
+        l "    pg_pin (VDDL) \{"
+        l "      pg_type : primary_power ;"
+        l "      voltage_name : VDDL ;"
+        l "      std_cell_main_rail : false ;"
+        l "    \}"
+    }
     foreach p [dict get $info ins] {
         lassign [dict get $r cap $p] cr cf
         l "    pin ($p) \{"
         l "      direction : input ;"
-        l "      related_power_pin : VPWR ;"
+        l "      related_power_pin : [expr {$p in [dict get $info lowswing] ? "VDDL" : "VPWR"}] ;"
         l "      related_ground_pin : VGND ;"
         l "      capacitance : [format %.5f [expr {($cr+$cf)/2.0*1e12}]] ;"
         l "      rise_capacitance : [format %.5f [expr {$cr*1e12}]] ;"

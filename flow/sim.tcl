@@ -42,6 +42,10 @@ set kind [dict get $info kind]
 set ins  [dict get $info ins]
 set outs [dict get $info outs]
 set ports [dict get $info ports]
+set vl [acro::corner $corner vddl]
+# amplitude of each input: VDDL for the low-swing ones
+set amp {}
+foreach p $ins { dict set amp $p [expr {$p in [dict get $info lowswing] ? $vl : $vp}] }
 set cdir [dict get $info cdir]
 file mkdir $res
 set net [file join $bdir chk tt_${cell}_flat.pex.spice]
@@ -63,13 +67,15 @@ set tstop [expr {$nv * $PERIOD}]
 set d {}
 lappend d "* $cell at $corner" ".lib $models $lib" ".include $net" ".temp $temp" ".option noinit"
 lappend d "VPWR VPWR 0 $vp" "VGND VGND 0 0"
+if {"VDDL" in $ports} { lappend d "VVDDL VDDL 0 $vl" }
 set i 0
 foreach p $ins {
-    set pwl "0 [expr {(([lindex $vec 0] >> ($n-1-$i)) & 1) * $vp}]"
+    set va [dict get $amp $p]
+    set pwl "0 [expr {(([lindex $vec 0] >> ($n-1-$i)) & 1) * $va}]"
     for {set k 1} {$k < $nv} {incr k} {
         set t [expr {$k * $PERIOD}]
-        set v0 [expr {(([lindex $vec [expr {$k-1}]] >> ($n-1-$i)) & 1) * $vp}]
-        set v1 [expr {(([lindex $vec $k] >> ($n-1-$i)) & 1) * $vp}]
+        set v0 [expr {(([lindex $vec [expr {$k-1}]] >> ($n-1-$i)) & 1) * $va}]
+        set v1 [expr {(([lindex $vec $k] >> ($n-1-$i)) & 1) * $va}]
         append pwl " $t $v0 [expr {$t + $TRISE}] $v1"
     }
     lappend d "V$p $p 0 PWL($pwl)"

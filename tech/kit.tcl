@@ -148,6 +148,7 @@ namespace eval acro {
             foreach side {n p} W [lrange $c 2 3] kind {nfet pfet} {
                 if {$W == 0} continue
                 if {$W < [device $kind wmin]} { error "acro::gm: $kind W=$W below [device $kind wmin] (difftap.2)" }
+                if {$kind eq "nfet" && $W < [t wn_min] - 1e-9} { error "acro::gm: nfet W=$W below [t wn_min] (HVI would get grow-min tabs)" }
                 set wmax [expr {[dict get $C split] ? [t w${side}_split_max] : [t w${side}_max]}]
                 if {$W > $wmax + 1e-9} { error "acro::gm: $kind W=$W above the template's $wmax" }
                 set si [expr {$side eq "n" ? 1 : 2}]

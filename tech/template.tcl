@@ -20,6 +20,7 @@ namespace eval acro {
     dict set T pin_layer     metal1
     dict set T vddl_layer    metal3 ;# VDDL strap layer (met2 pin under it); never met1
     dict set T vddl_track    5      ;# VDDL strap centred on met1 track 5 (cells keep met2/met3 free)
+    dict set T vddl_min      1.65   ;# lowest VDDL the level-converting cells are specified for (VDDH/2)
 
     proc t {name} {
         variable T
@@ -76,6 +77,9 @@ namespace eval acro {
     dict set T tap_w         [expr {[t tap_sites] * [t site_w]}]
     dict set T ptap_x_in     [expr {[rule mvndiff_ptap_space] - [t edge_margin]}]
     dict set T ntap_x_in     [expr {[rule nwell_enc_mvntap]}]
+    # NMOS no narrower than this: its generated HVI is then 'large' (>= 0.84),
+    # so Magic adds no grow-min tabs that reach past the cell edge
+    dict set T wn_min        [expr {[rule hvi_ptap_large] - 2*[rule hvi_enc_mvdiff]}]
     # ptap tall enough that its generated HVI is 'large' (no grow-min tabs)
     dict set T ptap_h        [expr {[rule hvi_ptap_large] - 2*[rule hvi_enc_mvdiff]}]
     dict set T nwell_top     [expr {[t row_h] - [t pdiff_edge] + [rule nwell_enc_mvntap]}]

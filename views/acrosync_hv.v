@@ -75,7 +75,7 @@ module acrosync_hv__buf_2 (input A, output X
 );
     assign X = A;
     specify
-        (A +=> X) = (0.266, 0.297);
+        (A +=> X) = (0.249, 0.275);
     endspecify
 endmodule
 
@@ -122,5 +122,16 @@ module acrosync_hv__nor2_1 (input A, input B, output Y
     specify
         (A -=> Y) = (0.261, 0.169);
         (B -=> Y) = (0.250, 0.154);
+    endspecify
+endmodule
+
+module acrosync_hv__lsclk_1 (input A, output X
+`ifdef USE_POWER_PINS
+    , inout VPWR, inout VGND, inout VDDL
+`endif
+);
+assign X = A;
+    specify
+        (A +=> X) = (0.360, 1.216);
     endspecify
 endmodule

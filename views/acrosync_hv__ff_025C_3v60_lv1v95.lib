@@ -357,10 +357,10 @@ library (acrosync_hv__ff_025C_3v60_lv1v95) {
   }
   cell (acrosync_hv__buf_2) {
     area : 13.6752 ;
-    cell_leakage_power : 0.11114 ;
+    cell_leakage_power : 0.10937 ;
     leakage_power () {
       when : "!A" ;
-      value : 0.09085 ;
+      value : 0.08730 ;
       related_pg_pin : VPWR ;
     }
     leakage_power () {
@@ -380,9 +380,9 @@ library (acrosync_hv__ff_025C_3v60_lv1v95) {
       direction : input ;
       related_power_pin : VPWR ;
       related_ground_pin : VGND ;
-      capacitance : 0.00317 ;
-      rise_capacitance : 0.00317 ;
-      fall_capacitance : 0.00317 ;
+      capacitance : 0.00355 ;
+      rise_capacitance : 0.00355 ;
+      fall_capacitance : 0.00355 ;
       max_transition : 1.50 ;
     }
     pin (X) {
@@ -398,38 +398,38 @@ library (acrosync_hv__ff_025C_3v60_lv1v95) {
         cell_rise (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.15446, 0.17394, 0.20252, 0.26514, 0.36111", \
-                  "0.17805, 0.19746, 0.22580, 0.28805, 0.38384", \
-                  "0.22592, 0.24645, 0.27517, 0.33772, 0.43265", \
-                  "0.27070, 0.29382, 0.32468, 0.38980, 0.48513", \
-                  "0.29357, 0.31906, 0.35282, 0.42151, 0.51985") ;
+          values ("0.14147, 0.16049, 0.18847, 0.24998, 0.34554", \
+                  "0.16559, 0.18444, 0.21208, 0.27313, 0.36850", \
+                  "0.21005, 0.23007, 0.25831, 0.31982, 0.41445", \
+                  "0.25088, 0.27350, 0.30381, 0.36800, 0.46276", \
+                  "0.27090, 0.29587, 0.32892, 0.39669, 0.49426") ;
         }
         rise_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.03987, 0.05782, 0.08793, 0.16312, 0.29366", \
-                  "0.03993, 0.05791, 0.08812, 0.16331, 0.29374", \
-                  "0.05061, 0.06727, 0.09619, 0.16890, 0.29610", \
-                  "0.06889, 0.08527, 0.11277, 0.18281, 0.30486", \
-                  "0.08756, 0.10461, 0.13122, 0.20048, 0.31915") ;
+          values ("0.03672, 0.05465, 0.08444, 0.15995, 0.29167", \
+                  "0.03686, 0.05486, 0.08473, 0.16017, 0.29175", \
+                  "0.04768, 0.06436, 0.09308, 0.16578, 0.29403", \
+                  "0.06495, 0.08125, 0.10880, 0.17879, 0.30179", \
+                  "0.08211, 0.09913, 0.12593, 0.19536, 0.31525") ;
         }
         cell_fall (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.17060, 0.19181, 0.22135, 0.28341, 0.37306", \
-                  "0.20211, 0.22323, 0.25256, 0.31438, 0.40400", \
-                  "0.28132, 0.30293, 0.33247, 0.39412, 0.48325", \
-                  "0.39830, 0.42184, 0.45341, 0.51765, 0.60866", \
-                  "0.51138, 0.53714, 0.57156, 0.63956, 0.73355") ;
+          values ("0.15531, 0.17570, 0.20427, 0.26448, 0.35283", \
+                  "0.18722, 0.20746, 0.23574, 0.29569, 0.38400", \
+                  "0.26298, 0.28392, 0.31259, 0.37292, 0.46085", \
+                  "0.37399, 0.39698, 0.42764, 0.49025, 0.57971", \
+                  "0.48098, 0.50616, 0.53971, 0.60612, 0.69853") ;
         }
         fall_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.04356, 0.05965, 0.08475, 0.14550, 0.24795", \
-                  "0.04346, 0.05983, 0.08486, 0.14563, 0.24803", \
-                  "0.05192, 0.06778, 0.09179, 0.15018, 0.25015", \
-                  "0.06874, 0.08506, 0.10847, 0.16506, 0.26138", \
-                  "0.08734, 0.10471, 0.12873, 0.18375, 0.27585") ;
+          values ("0.03890, 0.05481, 0.07954, 0.14017, 0.24376", \
+                  "0.03907, 0.05487, 0.07981, 0.14037, 0.24384", \
+                  "0.04810, 0.06356, 0.08742, 0.14550, 0.24615", \
+                  "0.06422, 0.08015, 0.10300, 0.15899, 0.25599", \
+                  "0.08181, 0.09877, 0.12226, 0.17682, 0.26961") ;
         }
       }
       internal_power () {
@@ -438,20 +438,20 @@ library (acrosync_hv__ff_025C_3v60_lv1v95) {
         rise_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.096422, 0.090984, 0.088799, 0.088722, 0.089802", \
-                  "0.098684, 0.093060, 0.090398, 0.089496, 0.090259", \
-                  "0.124826, 0.115817, 0.109820, 0.104764, 0.102719", \
-                  "0.181645, 0.168517, 0.157294, 0.146488, 0.139759", \
-                  "0.249838, 0.234375, 0.218095, 0.201676, 0.190534") ;
+          values ("0.091407, 0.087439, 0.086272, 0.087127, 0.088607", \
+                  "0.094525, 0.090212, 0.088335, 0.088160, 0.089294", \
+                  "0.122069, 0.114077, 0.108955, 0.104738, 0.103270", \
+                  "0.181869, 0.169596, 0.159661, 0.150041, 0.144194", \
+                  "0.253979, 0.239208, 0.224464, 0.209707, 0.199742") ;
         }
         fall_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.138529, 0.131317, 0.127174, 0.126059, 0.126377", \
-                  "0.140174, 0.132787, 0.128227, 0.126728, 0.127020", \
-                  "0.163441, 0.153947, 0.146430, 0.141277, 0.139531", \
-                  "0.217479, 0.204845, 0.192297, 0.180968, 0.175063", \
-                  "0.283702, 0.269055, 0.252425, 0.234530, 0.224047") ;
+          values ("0.136717, 0.130999, 0.128652, 0.128826, 0.129661", \
+                  "0.139113, 0.133075, 0.130235, 0.129872, 0.130731", \
+                  "0.164989, 0.156393, 0.150187, 0.146210, 0.145114", \
+                  "0.222434, 0.210518, 0.199407, 0.189723, 0.184764", \
+                  "0.293166, 0.279070, 0.263708, 0.247964, 0.238755") ;
         }
       }
     }
@@ -1020,6 +1020,116 @@ library (acrosync_hv__ff_025C_3v60_lv1v95) {
                   "0.011386, 0.007368, 0.004142, 0.001224, -0.000425", \
                   "0.055876, 0.047796, 0.038581, 0.026641, 0.018079", \
                   "0.111826, 0.101293, 0.087934, 0.067168, 0.049956") ;
+        }
+      }
+    }
+  }
+  cell (acrosync_hv__lsclk_1) {
+    area : 21.4896 ;
+    is_level_shifter : true ;
+    level_shifter_type : LH ;
+    input_voltage_range (1.65, 3.60) ;
+    output_voltage_range (3.60, 3.60) ;
+    cell_leakage_power : 0.18721 ;
+    leakage_power () {
+      when : "!A" ;
+      value : 0.16815 ;
+      related_pg_pin : VPWR ;
+    }
+    leakage_power () {
+      when : "A" ;
+      value : 0.20628 ;
+      related_pg_pin : VPWR ;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power ;
+      voltage_name : VPWR ;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground ;
+      voltage_name : VGND ;
+    }
+    pg_pin (VDDL) {
+      pg_type : primary_power ;
+      voltage_name : VDDL ;
+      std_cell_main_rail : false ;
+    }
+    pin (A) {
+      direction : input ;
+      related_power_pin : VDDL ;
+      related_ground_pin : VGND ;
+      capacitance : 0.00754 ;
+      rise_capacitance : 0.00754 ;
+      fall_capacitance : 0.00754 ;
+      max_transition : 1.50 ;
+    }
+    pin (X) {
+      direction : output ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+      function : "A" ;
+      max_capacitance : 0.060 ;
+      timing () {
+        related_pin : "A" ;
+        timing_sense : positive_unate ;
+        timing_type : combinational ;
+        cell_rise (del_5x5) {
+          index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
+          index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
+          values ("0.15449, 0.19224, 0.24711, 0.37542, 0.58533", \
+                  "0.19928, 0.23688, 0.29142, 0.41953, 0.62948", \
+                  "0.32187, 0.35880, 0.41099, 0.53638, 0.74513", \
+                  "0.52833, 0.56749, 0.61967, 0.74093, 0.94643", \
+                  "0.73703, 0.77712, 0.82989, 0.94923, 1.15242") ;
+        }
+        rise_transition (del_5x5) {
+          index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
+          index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
+          values ("0.04982, 0.08848, 0.15271, 0.32684, 0.62776", \
+                  "0.05013, 0.08877, 0.15287, 0.32684, 0.62775", \
+                  "0.05815, 0.09305, 0.15420, 0.32683, 0.62774", \
+                  "0.07292, 0.10617, 0.16229, 0.32830, 0.62795", \
+                  "0.07819, 0.11165, 0.16677, 0.33000, 0.62845") ;
+        }
+        cell_fall (del_5x5) {
+          index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
+          index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
+          values ("0.72057, 0.76127, 0.81640, 0.93205, 1.10494", \
+                  "0.75989, 0.80051, 0.85555, 0.97108, 1.14392", \
+                  "0.89023, 0.93083, 0.98583, 1.10131, 1.27412", \
+                  "1.16813, 1.20872, 1.26372, 1.37918, 1.55197", \
+                  "1.49752, 1.53809, 1.59308, 1.70852, 1.88131") ;
+        }
+        fall_transition (del_5x5) {
+          index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
+          index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
+          values ("0.06169, 0.09300, 0.14138, 0.26143, 0.46960", \
+                  "0.06167, 0.09301, 0.14140, 0.26146, 0.46961", \
+                  "0.06165, 0.09304, 0.14144, 0.26148, 0.46962", \
+                  "0.06170, 0.09303, 0.14145, 0.26149, 0.46963", \
+                  "0.06169, 0.09305, 0.14147, 0.26151, 0.46963") ;
+        }
+      }
+      internal_power () {
+        related_pin : "A" ;
+        related_pg_pin : VPWR ;
+        rise_power (pwr_5x5) {
+          index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
+          index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
+          values ("0.143514, 0.141422, 0.141098, 0.141584, 0.142052", \
+                  "0.148755, 0.146478, 0.145853, 0.146174, 0.146707", \
+                  "0.176612, 0.172628, 0.170026, 0.168127, 0.167641", \
+                  "0.226698, 0.220592, 0.215546, 0.209862, 0.206568", \
+                  "0.274295, 0.267563, 0.261612, 0.253876, 0.248396") ;
+        }
+        fall_power (pwr_5x5) {
+          index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
+          index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
+          values ("0.208287, 0.202569, 0.200062, 0.199084, 0.198837", \
+                  "0.203803, 0.198022, 0.195443, 0.194360, 0.194054", \
+                  "0.201141, 0.195353, 0.192745, 0.191610, 0.191273", \
+                  "0.200592, 0.194793, 0.192172, 0.191014, 0.190653", \
+                  "0.207977, 0.202156, 0.199529, 0.198338, 0.197977") ;
         }
       }
     }

@@ -357,10 +357,10 @@ library (acrosync_hv__ss_025C_3v00_lv1v60) {
   }
   cell (acrosync_hv__buf_2) {
     area : 13.6752 ;
-    cell_leakage_power : 0.03135 ;
+    cell_leakage_power : 0.03133 ;
     leakage_power () {
       when : "!A" ;
-      value : 0.02969 ;
+      value : 0.02965 ;
       related_pg_pin : VPWR ;
     }
     leakage_power () {
@@ -380,9 +380,9 @@ library (acrosync_hv__ss_025C_3v00_lv1v60) {
       direction : input ;
       related_power_pin : VPWR ;
       related_ground_pin : VGND ;
-      capacitance : 0.00302 ;
-      rise_capacitance : 0.00302 ;
-      fall_capacitance : 0.00302 ;
+      capacitance : 0.00337 ;
+      rise_capacitance : 0.00337 ;
+      fall_capacitance : 0.00337 ;
       max_transition : 1.50 ;
     }
     pin (X) {
@@ -398,38 +398,38 @@ library (acrosync_hv__ss_025C_3v00_lv1v60) {
         cell_rise (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.22084, 0.25367, 0.29782, 0.39035, 0.53149", \
-                  "0.24898, 0.28178, 0.32583, 0.41819, 0.55933", \
-                  "0.32027, 0.35352, 0.39758, 0.48942, 0.63019", \
-                  "0.39907, 0.43567, 0.48544, 0.58267, 0.72447", \
-                  "0.45116, 0.49004, 0.54367, 0.64683, 0.79014") ;
+          values ("0.20035, 0.23168, 0.27392, 0.36441, 0.50482", \
+                  "0.22891, 0.26018, 0.30226, 0.39256, 0.53299", \
+                  "0.29723, 0.32958, 0.37228, 0.46221, 0.60227", \
+                  "0.36861, 0.40444, 0.45255, 0.54725, 0.68807", \
+                  "0.41606, 0.45414, 0.50627, 0.60618, 0.74787") ;
         }
         rise_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.05574, 0.08414, 0.12591, 0.23342, 0.42237", \
-                  "0.05576, 0.08415, 0.12598, 0.23349, 0.42238", \
-                  "0.06125, 0.08904, 0.12966, 0.23506, 0.42285", \
-                  "0.07874, 0.10825, 0.15059, 0.24993, 0.42995", \
-                  "0.09419, 0.12360, 0.16843, 0.26568, 0.43902") ;
+          values ("0.05154, 0.07855, 0.11982, 0.22872, 0.41944", \
+                  "0.05156, 0.07858, 0.11991, 0.22878, 0.41945", \
+                  "0.05821, 0.08525, 0.12487, 0.23065, 0.41990", \
+                  "0.07376, 0.10310, 0.14411, 0.24378, 0.42619", \
+                  "0.08802, 0.11759, 0.16093, 0.25752, 0.43336") ;
         }
         cell_fall (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.25375, 0.28597, 0.32984, 0.41745, 0.54208", \
-                  "0.28827, 0.32041, 0.36415, 0.45165, 0.57630", \
-                  "0.38199, 0.41369, 0.45693, 0.54403, 0.66865", \
-                  "0.52915, 0.56397, 0.61060, 0.70210, 0.82868", \
-                  "0.65777, 0.69547, 0.74551, 0.84237, 0.97236") ;
+          values ("0.22655, 0.25729, 0.29889, 0.38307, 0.50543", \
+                  "0.26142, 0.29206, 0.33349, 0.41756, 0.53994", \
+                  "0.35471, 0.38492, 0.42590, 0.50962, 0.63201", \
+                  "0.49051, 0.52426, 0.56927, 0.65772, 0.78244", \
+                  "0.61075, 0.64731, 0.69568, 0.78893, 0.91607") ;
         }
         fall_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.05847, 0.08283, 0.11853, 0.20222, 0.34432", \
-                  "0.05844, 0.08285, 0.11857, 0.20229, 0.34434", \
-                  "0.05947, 0.08393, 0.11970, 0.20308, 0.34471", \
-                  "0.07940, 0.10294, 0.13795, 0.21736, 0.35266", \
-                  "0.09575, 0.12016, 0.15593, 0.23431, 0.36592") ;
+          values ("0.05201, 0.07561, 0.11015, 0.19396, 0.33771", \
+                  "0.05205, 0.07560, 0.11020, 0.19402, 0.33773", \
+                  "0.05502, 0.07797, 0.11215, 0.19515, 0.33819", \
+                  "0.07373, 0.09676, 0.13061, 0.20951, 0.34638", \
+                  "0.08856, 0.11248, 0.14711, 0.22411, 0.35714") ;
         }
       }
       internal_power () {
@@ -438,20 +438,20 @@ library (acrosync_hv__ss_025C_3v00_lv1v60) {
         rise_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.055080, 0.054701, 0.055384, 0.057309, 0.058947", \
-                  "0.054360, 0.053958, 0.054530, 0.056280, 0.057921", \
-                  "0.056983, 0.055730, 0.055406, 0.056139, 0.057450", \
-                  "0.066700, 0.063434, 0.061757, 0.060906, 0.061275", \
-                  "0.079079, 0.074007, 0.071138, 0.068955, 0.068358") ;
+          values ("0.053680, 0.053785, 0.054846, 0.057042, 0.058683", \
+                  "0.052817, 0.052858, 0.053751, 0.055743, 0.057426", \
+                  "0.055709, 0.054762, 0.054670, 0.055644, 0.057060", \
+                  "0.065501, 0.062819, 0.061482, 0.060987, 0.061578", \
+                  "0.078492, 0.074167, 0.071751, 0.070005, 0.069702") ;
         }
         fall_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.079998, 0.078655, 0.079221, 0.081123, 0.082669", \
-                  "0.079251, 0.077862, 0.078307, 0.080093, 0.081676", \
-                  "0.080721, 0.078866, 0.078693, 0.079866, 0.081385", \
-                  "0.091362, 0.087161, 0.085220, 0.084638, 0.085313", \
-                  "0.103878, 0.097978, 0.094424, 0.092382, 0.092162") ;
+          values ("0.080922, 0.080538, 0.081663, 0.083890, 0.085462", \
+                  "0.080084, 0.079615, 0.080567, 0.082675, 0.084317", \
+                  "0.082297, 0.081101, 0.081240, 0.082668, 0.084282", \
+                  "0.093201, 0.089691, 0.088243, 0.088090, 0.088990", \
+                  "0.106308, 0.101120, 0.098286, 0.096808, 0.096914") ;
         }
       }
     }
@@ -1020,6 +1020,116 @@ library (acrosync_hv__ss_025C_3v00_lv1v60) {
                   "-0.005308, -0.005338, -0.004785, -0.003683, -0.002871", \
                   "0.002721, 0.000740, -0.000684, -0.001591, -0.001740", \
                   "0.014007, 0.010601, 0.007302, 0.003811, 0.001838") ;
+        }
+      }
+    }
+  }
+  cell (acrosync_hv__lsclk_1) {
+    area : 21.4896 ;
+    is_level_shifter : true ;
+    level_shifter_type : LH ;
+    input_voltage_range (1.65, 3.00) ;
+    output_voltage_range (3.00, 3.00) ;
+    cell_leakage_power : 0.05264 ;
+    leakage_power () {
+      when : "!A" ;
+      value : 0.04930 ;
+      related_pg_pin : VPWR ;
+    }
+    leakage_power () {
+      when : "A" ;
+      value : 0.05597 ;
+      related_pg_pin : VPWR ;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power ;
+      voltage_name : VPWR ;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground ;
+      voltage_name : VGND ;
+    }
+    pg_pin (VDDL) {
+      pg_type : primary_power ;
+      voltage_name : VDDL ;
+      std_cell_main_rail : false ;
+    }
+    pin (A) {
+      direction : input ;
+      related_power_pin : VDDL ;
+      related_ground_pin : VGND ;
+      capacitance : 0.00701 ;
+      rise_capacitance : 0.00701 ;
+      fall_capacitance : 0.00701 ;
+      max_transition : 1.50 ;
+    }
+    pin (X) {
+      direction : output ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+      function : "A" ;
+      max_capacitance : 0.060 ;
+      timing () {
+        related_pin : "A" ;
+        timing_sense : positive_unate ;
+        timing_type : combinational ;
+        cell_rise (del_5x5) {
+          index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
+          index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
+          values ("0.30239, 0.37360, 0.46220, 0.65303, 0.96299", \
+                  "0.35465, 0.42588, 0.51446, 0.70527, 1.01527", \
+                  "0.50062, 0.57220, 0.66075, 0.85127, 1.16128", \
+                  "0.82322, 0.89345, 0.98041, 1.16916, 1.47845", \
+                  "1.22282, 1.29240, 1.37669, 1.56233, 1.86979") ;
+        }
+        rise_transition (del_5x5) {
+          index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
+          index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
+          values ("0.09674, 0.15567, 0.23790, 0.47847, 0.91208", \
+                  "0.09686, 0.15579, 0.23799, 0.47849, 0.91208", \
+                  "0.09801, 0.15701, 0.23888, 0.47865, 0.91210", \
+                  "0.10174, 0.15957, 0.24037, 0.47891, 0.91212", \
+                  "0.11412, 0.16560, 0.24238, 0.47902, 0.91212") ;
+        }
+        cell_fall (del_5x5) {
+          index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
+          index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
+          values ("2.20707, 2.26937, 2.35083, 2.51505, 2.75621", \
+                  "2.23598, 2.29800, 2.37933, 2.54345, 2.78453", \
+                  "2.36827, 2.43022, 2.51147, 2.67546, 2.91646", \
+                  "2.68306, 2.74498, 2.82621, 2.99016, 3.23111", \
+                  "3.07835, 3.14027, 3.22150, 3.38543, 3.62637") ;
+        }
+        fall_transition (del_5x5) {
+          index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
+          index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
+          values ("0.08612, 0.13360, 0.20196, 0.36757, 0.65420", \
+                  "0.08616, 0.13363, 0.20199, 0.36760, 0.65421", \
+                  "0.08614, 0.13365, 0.20201, 0.36762, 0.65422", \
+                  "0.08618, 0.13364, 0.20201, 0.36763, 0.65423", \
+                  "0.08617, 0.13364, 0.20203, 0.36764, 0.65423") ;
+        }
+      }
+      internal_power () {
+        related_pin : "A" ;
+        related_pg_pin : VPWR ;
+        rise_power (pwr_5x5) {
+          index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
+          index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
+          values ("0.104870, 0.103362, 0.103148, 0.103629, 0.104088", \
+                  "0.105141, 0.103624, 0.103382, 0.103851, 0.104328", \
+                  "0.110468, 0.108861, 0.108460, 0.108771, 0.109272", \
+                  "0.130055, 0.127916, 0.126842, 0.126399, 0.126600", \
+                  "0.158425, 0.155579, 0.153625, 0.151980, 0.151329") ;
+        }
+        fall_power (pwr_5x5) {
+          index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
+          index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
+          values ("0.176455, 0.175411, 0.175529, 0.176407, 0.177204", \
+                  "0.172408, 0.171295, 0.171372, 0.172205, 0.172966", \
+                  "0.169170, 0.168037, 0.168083, 0.168870, 0.169596", \
+                  "0.167190, 0.166051, 0.166088, 0.166855, 0.167570", \
+                  "0.166181, 0.165039, 0.165073, 0.165830, 0.166609") ;
         }
       }
     }

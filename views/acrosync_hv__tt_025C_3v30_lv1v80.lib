@@ -357,10 +357,10 @@ library (acrosync_hv__tt_025C_3v30_lv1v80) {
   }
   cell (acrosync_hv__buf_2) {
     area : 13.6752 ;
-    cell_leakage_power : 0.05043 ;
+    cell_leakage_power : 0.05020 ;
     leakage_power () {
       when : "!A" ;
-      value : 0.04451 ;
+      value : 0.04404 ;
       related_pg_pin : VPWR ;
     }
     leakage_power () {
@@ -380,9 +380,9 @@ library (acrosync_hv__tt_025C_3v30_lv1v80) {
       direction : input ;
       related_power_pin : VPWR ;
       related_ground_pin : VGND ;
-      capacitance : 0.00310 ;
-      rise_capacitance : 0.00310 ;
-      fall_capacitance : 0.00310 ;
+      capacitance : 0.00346 ;
+      rise_capacitance : 0.00346 ;
+      fall_capacitance : 0.00346 ;
       max_transition : 1.50 ;
     }
     pin (X) {
@@ -398,38 +398,38 @@ library (acrosync_hv__tt_025C_3v30_lv1v80) {
         cell_rise (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.18119, 0.20586, 0.24108, 0.31607, 0.43058", \
-                  "0.20651, 0.23113, 0.26621, 0.34096, 0.45541", \
-                  "0.26450, 0.28974, 0.32546, 0.40027, 0.51393", \
-                  "0.32132, 0.34902, 0.38733, 0.46623, 0.58069", \
-                  "0.35631, 0.38644, 0.42718, 0.51079, 0.62707") ;
+          values ("0.16514, 0.18918, 0.22323, 0.29671, 0.41068", \
+                  "0.19093, 0.21488, 0.24871, 0.32190, 0.43583", \
+                  "0.24522, 0.27000, 0.30487, 0.37846, 0.49162", \
+                  "0.29717, 0.32423, 0.36183, 0.43891, 0.55248", \
+                  "0.32833, 0.35782, 0.39783, 0.47972, 0.59490") ;
         }
         rise_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.04567, 0.06857, 0.10387, 0.19213, 0.34671", \
-                  "0.04570, 0.06857, 0.10397, 0.19222, 0.34673", \
-                  "0.05441, 0.07633, 0.11096, 0.19615, 0.34796", \
-                  "0.07133, 0.09237, 0.12758, 0.21042, 0.35622", \
-                  "0.08852, 0.10945, 0.14456, 0.22669, 0.36642") ;
+          values ("0.04215, 0.06471, 0.09930, 0.18833, 0.34435", \
+                  "0.04217, 0.06473, 0.09944, 0.18843, 0.34437", \
+                  "0.05121, 0.07321, 0.10729, 0.19268, 0.34565", \
+                  "0.06692, 0.08813, 0.12282, 0.20519, 0.35254", \
+                  "0.08300, 0.10396, 0.13906, 0.22061, 0.36179") ;
         }
         cell_fall (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.20412, 0.22966, 0.26515, 0.33802, 0.44231", \
-                  "0.23661, 0.26209, 0.29742, 0.37013, 0.47441", \
-                  "0.32295, 0.34855, 0.38347, 0.45566, 0.55965", \
-                  "0.44754, 0.47577, 0.51348, 0.58987, 0.69629", \
-                  "0.56680, 0.59707, 0.63733, 0.71709, 0.82576") ;
+          values ("0.18402, 0.20850, 0.24262, 0.31294, 0.41552", \
+                  "0.21691, 0.24127, 0.27520, 0.34535, 0.44796", \
+                  "0.30033, 0.32512, 0.35916, 0.42913, 0.53148", \
+                  "0.41744, 0.44472, 0.48122, 0.55526, 0.65980", \
+                  "0.53005, 0.55953, 0.59861, 0.67605, 0.78241") ;
         }
         fall_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.04955, 0.06887, 0.09869, 0.16903, 0.28793", \
-                  "0.04956, 0.06890, 0.09881, 0.16915, 0.28797", \
-                  "0.05532, 0.07377, 0.10259, 0.17142, 0.28903", \
-                  "0.07261, 0.09182, 0.12025, 0.18726, 0.29985", \
-                  "0.08828, 0.10828, 0.13670, 0.20222, 0.31108") ;
+          values ("0.04412, 0.06307, 0.09229, 0.16249, 0.28276", \
+                  "0.04409, 0.06313, 0.09241, 0.16259, 0.28281", \
+                  "0.05138, 0.06966, 0.09770, 0.16560, 0.28401", \
+                  "0.06721, 0.08584, 0.11379, 0.18000, 0.29393", \
+                  "0.08233, 0.10180, 0.12960, 0.19394, 0.30344") ;
         }
       }
       internal_power () {
@@ -438,20 +438,20 @@ library (acrosync_hv__tt_025C_3v30_lv1v80) {
         rise_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.073086, 0.070735, 0.070336, 0.071610, 0.073174", \
-                  "0.072925, 0.070504, 0.069887, 0.070795, 0.072306", \
-                  "0.084039, 0.079519, 0.077029, 0.075629, 0.075874", \
-                  "0.110582, 0.102562, 0.097337, 0.092770, 0.090704", \
-                  "0.143464, 0.132900, 0.124774, 0.117279, 0.112873") ;
+          values ("0.070145, 0.068730, 0.068978, 0.070801, 0.072534", \
+                  "0.070119, 0.068565, 0.068467, 0.069841, 0.071547", \
+                  "0.081890, 0.078113, 0.076101, 0.075200, 0.075755", \
+                  "0.109592, 0.102489, 0.097983, 0.094093, 0.092512", \
+                  "0.144422, 0.134696, 0.127590, 0.120988, 0.117239") ;
         }
         fall_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.106292, 0.102067, 0.100908, 0.101742, 0.102909", \
-                  "0.106018, 0.101707, 0.100304, 0.100936, 0.102157", \
-                  "0.114979, 0.109438, 0.106512, 0.105392, 0.105848", \
-                  "0.141354, 0.132898, 0.126472, 0.121981, 0.120413", \
-                  "0.172556, 0.162341, 0.152980, 0.145274, 0.141539") ;
+          values ("0.105918, 0.103127, 0.103027, 0.104597, 0.105994", \
+                  "0.105766, 0.102772, 0.102411, 0.103740, 0.105244", \
+                  "0.116500, 0.111803, 0.109623, 0.109095, 0.109871", \
+                  "0.144012, 0.136323, 0.131027, 0.127466, 0.126435", \
+                  "0.177553, 0.167979, 0.159834, 0.153316, 0.150271") ;
         }
       }
     }
@@ -1020,6 +1020,116 @@ library (acrosync_hv__tt_025C_3v30_lv1v80) {
                   "-0.000118, -0.001750, -0.002558, -0.002777, -0.002669", \
                   "0.021600, 0.016775, 0.012100, 0.007108, 0.004026", \
                   "0.049836, 0.043007, 0.035103, 0.024684, 0.017134") ;
+        }
+      }
+    }
+  }
+  cell (acrosync_hv__lsclk_1) {
+    area : 21.4896 ;
+    is_level_shifter : true ;
+    level_shifter_type : LH ;
+    input_voltage_range (1.65, 3.30) ;
+    output_voltage_range (3.30, 3.30) ;
+    cell_leakage_power : 0.08537 ;
+    leakage_power () {
+      when : "!A" ;
+      value : 0.07853 ;
+      related_pg_pin : VPWR ;
+    }
+    leakage_power () {
+      when : "A" ;
+      value : 0.09221 ;
+      related_pg_pin : VPWR ;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power ;
+      voltage_name : VPWR ;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground ;
+      voltage_name : VGND ;
+    }
+    pg_pin (VDDL) {
+      pg_type : primary_power ;
+      voltage_name : VDDL ;
+      std_cell_main_rail : false ;
+    }
+    pin (A) {
+      direction : input ;
+      related_power_pin : VDDL ;
+      related_ground_pin : VGND ;
+      capacitance : 0.00728 ;
+      rise_capacitance : 0.00728 ;
+      fall_capacitance : 0.00728 ;
+      max_transition : 1.50 ;
+    }
+    pin (X) {
+      direction : output ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+      function : "A" ;
+      max_capacitance : 0.060 ;
+      timing () {
+        related_pin : "A" ;
+        timing_sense : positive_unate ;
+        timing_type : combinational ;
+        cell_rise (del_5x5) {
+          index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
+          index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
+          values ("0.19659, 0.24507, 0.31216, 0.46606, 0.71705", \
+                  "0.24447, 0.29295, 0.35991, 0.51375, 0.76481", \
+                  "0.37995, 0.42747, 0.49320, 0.64586, 0.89663", \
+                  "0.64489, 0.69471, 0.75926, 0.90773, 1.15616", \
+                  "0.93521, 0.98647, 1.05187, 1.19792, 1.44384") ;
+        }
+        rise_transition (del_5x5) {
+          index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
+          index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
+          values ("0.06327, 0.10973, 0.18387, 0.38852, 0.74476", \
+                  "0.06342, 0.10993, 0.18402, 0.38854, 0.74476", \
+                  "0.06520, 0.11130, 0.18473, 0.38861, 0.74477", \
+                  "0.08332, 0.12458, 0.19106, 0.38899, 0.74474", \
+                  "0.09228, 0.13374, 0.19814, 0.39098, 0.74509") ;
+        }
+        cell_fall (del_5x5) {
+          index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
+          index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
+          values ("1.06363, 1.11282, 1.17896, 1.31483, 1.51612", \
+                  "1.10110, 1.15016, 1.21618, 1.35191, 1.55314", \
+                  "1.23623, 1.28526, 1.35123, 1.48690, 1.68808", \
+                  "1.53216, 1.58118, 1.64715, 1.78278, 1.98394", \
+                  "1.89558, 1.94460, 2.01055, 2.14618, 2.34731") ;
+        }
+        fall_transition (del_5x5) {
+          index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
+          index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
+          values ("0.07132, 0.10918, 0.16627, 0.30525, 0.54611", \
+                  "0.07133, 0.10922, 0.16631, 0.30528, 0.54613", \
+                  "0.07138, 0.10919, 0.16629, 0.30530, 0.54613", \
+                  "0.07135, 0.10921, 0.16632, 0.30530, 0.54614", \
+                  "0.07136, 0.10925, 0.16634, 0.30532, 0.54615") ;
+        }
+      }
+      internal_power () {
+        related_pin : "A" ;
+        related_pg_pin : VPWR ;
+        rise_power (pwr_5x5) {
+          index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
+          index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
+          values ("0.119745, 0.118354, 0.118343, 0.118991, 0.119500", \
+                  "0.121753, 0.120299, 0.120181, 0.120797, 0.121367", \
+                  "0.136183, 0.134093, 0.133178, 0.133076, 0.133492", \
+                  "0.171994, 0.168165, 0.165420, 0.162974, 0.162020", \
+                  "0.210562, 0.205922, 0.202102, 0.197769, 0.195258") ;
+        }
+        fall_power (pwr_5x5) {
+          index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
+          index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
+          values ("0.179258, 0.176142, 0.175301, 0.175528, 0.175935", \
+                  "0.175068, 0.171887, 0.170988, 0.171125, 0.171478", \
+                  "0.172354, 0.169161, 0.168235, 0.168328, 0.168645", \
+                  "0.170766, 0.167568, 0.166636, 0.166699, 0.166999", \
+                  "0.170084, 0.166884, 0.165945, 0.165999, 0.166292") ;
         }
       }
     }

@@ -1,7 +1,7 @@
-# buf_2: X = A; stage 1 NMOS 0.42 / PMOS 0.84, stage 2 two fingers 0.75 / 1.50
+# buf_2: X = A; stage 1 NMOS 0.50 / PMOS 1.00, stage 2 two fingers 0.75 / 1.50
 acro::cell_begin buf_2
 acro::gm {
-    {d n1 n1} {g A 0.42 0.84} {d VGND VPWR} {g n1 0.75 1.50}
+    {d n1 n1} {g A 0.50 1.00} {d VGND VPWR} {g n1 0.75 1.50}
     {d X X} {g n1 0.75 1.50} {d VGND VPWR}
 }
 acro::wire A 4

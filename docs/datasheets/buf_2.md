@@ -1,6 +1,6 @@
 # acrosync_hv__buf_2
 
-buffer, 2x: X = A stage 1 (A -> n1): NMOS W=0.42, PMOS W=0.84 (minimum input load) stage 2 (n1 -> X): two fingers NMOS W=0.75, PMOS W=1.50; all L=0.5
+buffer, 2x: X = A stage 1 (A -> n1): NMOS W=0.50, PMOS W=1.00 (small input load; NMOS >= 0.47 keeps the generated HVI whole) stage 2 (n1 -> X): two fingers NMOS W=0.75, PMOS W=1.50; all L=0.5
 
 | | |
 |---|---|
@@ -13,11 +13,11 @@ buffer, 2x: X = A stage 1 (A -> n1): NMOS W=0.42, PMOS W=0.84 (minimum input loa
 
 | | tt_025C_3v30_lv1v80 | ss_025C_3v00_lv1v60 | ff_025C_3v60_lv1v95 | hd buf_2 (tt 1.80 V) |
 |---|---|---|---|---|
-| A capacitance (fF) | 3.10 | 3.02 | 3.17 | 1.73 |
-| A→X rise (ps) | 266 | 326 | 226 | 161 |
-| A→X fall (ps) | 297 | 364 | 253 | 186 |
-| A→X energy per output edge (fJ) | 150.4 | 120.4 | 187.1 | – |
-| leakage, average (nW) | 0.050 | 0.031 | 0.111 | 0.004 |
+| A capacitance (fF) | 3.46 | 3.37 | 3.55 | 1.73 |
+| A→X rise (ps) | 249 | 302 | 212 | 161 |
+| A→X fall (ps) | 275 | 333 | 236 | 186 |
+| A→X energy per output edge (fJ) | 150.8 | 121.2 | 187.0 | – |
+| leakage, average (nW) | 0.050 | 0.031 | 0.109 | 0.004 |
 
 Energy = (rise_power + fall_power)/2 + ½·C·VPWR² at the quoted point. hd figures are the kit's
 thin-oxide 1.8 V cell from its own Liberty, for scale only (different supply and oxide).
