@@ -5,6 +5,7 @@
 #   tclsh tests/run.tcl -case NAME          one case alone
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root flow lint.tcl]
+source [file join $root flow pmos_gate_check.tcl]
 cd $root
 set jobs [expr {[info exists env(JOBS)] ? $env(JOBS) : [exec nproc]}]
 
@@ -40,7 +41,7 @@ proc level1 {only} {
         # the good sources pass every lint
         set good [list [list rules tech/rules.tcl]]
         foreach f [lsort [glob cells/*/layout.tcl]] { lappend good [list layout $f] }
-        foreach f [lsort [glob cells/*/*.cdl]] { lappend good [list cdl $f] }
+        foreach f [lsort [glob cells/*/*.cdl]] { lappend good [list cdl $f] [list pmosgate $f] }
         set nbad 0
         foreach g $good {
             lassign $g what f

@@ -1,0 +1,5 @@
+# spff_se_1 with the X-keeper PMOS (source VPWR) gated by the 0..VDDL CLK pin.
+level 1
+check pmosgate
+input bad.cdl
+expect FAIL
