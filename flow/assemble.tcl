@@ -23,6 +23,9 @@ proc readpins {cell} {
     return $d
 }
 
+# several Magic processes read the same cells in parallel: a lock would open
+# them read-only and silently drop the LEF properties
+locking disable
 if {[catch {
     set top  $env(ACRO_TOP)
     set out  $env(ACRO_OUT)

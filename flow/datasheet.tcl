@@ -97,7 +97,8 @@ if {$hdname ne ""} {
     lappend L "Area beside the kit: ours [format %.2f $area] µm²; hd $hdname [format %.2f $hdarea] µm² (1.8 V thin oxide)."
 }
 # the kit's 3.3 V library figures, quoted as numbers (sky130_fd_sc_hvl is not under PDK_ROOT)
-set hvl [dict create lsclk_1 "hvl lsbuflv2hv_1: 86 µm² (double height), 1.50 ns rise / 0.64 ns fall"]
+set hvl [dict create lsclk_1 "hvl lsbuflv2hv_1: 86 µm² (double height), 1.50 ns rise / 0.64 ns fall" \
+             lsbuf_1 "hvl lsbuflv2hv_1: 86 µm² (double height), 1.50 ns rise / 0.64 ns fall at 30 fF"]
 if {[dict exists $hvl $cell]} {
     lappend L "Quoted for comparison: [dict get $hvl $cell]."
 } else {

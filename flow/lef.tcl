@@ -2,6 +2,9 @@
 #   env ACRO_CELLDIR (source folder, for cell.tcl), ACRO_BUILDCELL (build/<cell>)
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tech template.tcl]
+# several Magic processes read the same cells in parallel: a lock would open
+# them read-only and silently drop the LEF properties
+locking disable
 if {[catch {
     set cell [file tail $env(ACRO_CELLDIR)]
     set kind [lindex [read [set ch [open [file join $env(ACRO_CELLDIR) cell.tcl]]]] 1]; close $ch

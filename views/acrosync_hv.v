@@ -135,3 +135,14 @@ assign X = A;
         (A +=> X) = (0.360, 1.216);
     endspecify
 endmodule
+
+module acrosync_hv__lsbuf_1 (input A, output X
+`ifdef USE_POWER_PINS
+    , inout VPWR, inout VGND, inout VDDL
+`endif
+);
+assign X = A;
+    specify
+        (A +=> X) = (0.706, 0.843);
+    endspecify
+endmodule

@@ -1134,4 +1134,114 @@ library (acrosync_hv__ff_025C_3v60_lv1v95) {
       }
     }
   }
+  cell (acrosync_hv__lsbuf_1) {
+    area : 37.1184 ;
+    is_level_shifter : true ;
+    level_shifter_type : LH ;
+    input_voltage_range (1.65, 3.60) ;
+    output_voltage_range (3.60, 3.60) ;
+    cell_leakage_power : 0.27104 ;
+    leakage_power () {
+      when : "!A" ;
+      value : 0.24783 ;
+      related_pg_pin : VPWR ;
+    }
+    leakage_power () {
+      when : "A" ;
+      value : 0.29425 ;
+      related_pg_pin : VPWR ;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power ;
+      voltage_name : VPWR ;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground ;
+      voltage_name : VGND ;
+    }
+    pg_pin (VDDL) {
+      pg_type : primary_power ;
+      voltage_name : VDDL ;
+      std_cell_main_rail : false ;
+    }
+    pin (A) {
+      direction : input ;
+      related_power_pin : VDDL ;
+      related_ground_pin : VGND ;
+      capacitance : 0.01091 ;
+      rise_capacitance : 0.01091 ;
+      fall_capacitance : 0.01092 ;
+      max_transition : 1.50 ;
+    }
+    pin (X) {
+      direction : output ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+      function : "A" ;
+      max_capacitance : 0.060 ;
+      timing () {
+        related_pin : "A" ;
+        timing_sense : positive_unate ;
+        timing_type : combinational ;
+        cell_rise (del_5x5) {
+          index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
+          index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
+          values ("0.48104, 0.50174, 0.53231, 0.60011, 0.70632", \
+                  "0.52211, 0.54281, 0.57337, 0.64118, 0.74738", \
+                  "0.62857, 0.64928, 0.67985, 0.74766, 0.85386", \
+                  "0.80996, 0.83068, 0.86125, 0.92905, 1.03525", \
+                  "1.00443, 1.02514, 1.05571, 1.12349, 1.22967") ;
+        }
+        rise_transition (del_5x5) {
+          index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
+          index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
+          values ("0.04672, 0.06570, 0.09846, 0.18171, 0.32788", \
+                  "0.04675, 0.06580, 0.09849, 0.18170, 0.32789", \
+                  "0.04668, 0.06576, 0.09848, 0.18172, 0.32789", \
+                  "0.04674, 0.06581, 0.09853, 0.18175, 0.32790", \
+                  "0.04682, 0.06581, 0.09855, 0.18177, 0.32789") ;
+        }
+        cell_fall (del_5x5) {
+          index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
+          index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
+          values ("0.51740, 0.53895, 0.56884, 0.63166, 0.72207", \
+                  "0.56724, 0.58876, 0.61865, 0.68148, 0.77189", \
+                  "0.70591, 0.72742, 0.75731, 0.82013, 0.91054", \
+                  "0.97828, 0.99980, 1.02969, 1.09251, 1.18291", \
+                  "1.26218, 1.28369, 1.31356, 1.37634, 1.46674") ;
+        }
+        fall_transition (del_5x5) {
+          index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
+          index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
+          values ("0.04933, 0.06534, 0.09007, 0.15040, 0.25189", \
+                  "0.04936, 0.06529, 0.09000, 0.15036, 0.25186", \
+                  "0.04931, 0.06527, 0.08994, 0.15032, 0.25184", \
+                  "0.04923, 0.06525, 0.08987, 0.15029, 0.25184", \
+                  "0.04927, 0.06521, 0.08996, 0.15035, 0.25186") ;
+        }
+      }
+      internal_power () {
+        related_pin : "A" ;
+        related_pg_pin : VPWR ;
+        rise_power (pwr_5x5) {
+          index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
+          index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
+          values ("0.274028, 0.267981, 0.264704, 0.262987, 0.263372", \
+                  "0.278094, 0.272066, 0.268790, 0.267073, 0.267466", \
+                  "0.299004, 0.292966, 0.289696, 0.287986, 0.288378", \
+                  "0.335281, 0.329227, 0.325933, 0.324187, 0.324551", \
+                  "0.374868, 0.368795, 0.365472, 0.363668, 0.364000") ;
+        }
+        fall_power (pwr_5x5) {
+          index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
+          index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
+          values ("0.296227, 0.288278, 0.282621, 0.280119, 0.279905", \
+                  "0.293549, 0.285596, 0.279981, 0.277491, 0.277300", \
+                  "0.291427, 0.283517, 0.277888, 0.275446, 0.275249", \
+                  "0.295255, 0.287324, 0.281718, 0.279234, 0.279056", \
+                  "0.300722, 0.292775, 0.287136, 0.284576, 0.284373") ;
+        }
+      }
+    }
+  }
 }

@@ -1134,4 +1134,114 @@ library (acrosync_hv__ss_025C_3v00_lv1v60) {
       }
     }
   }
+  cell (acrosync_hv__lsbuf_1) {
+    area : 37.1184 ;
+    is_level_shifter : true ;
+    level_shifter_type : LH ;
+    input_voltage_range (1.65, 3.00) ;
+    output_voltage_range (3.00, 3.00) ;
+    cell_leakage_power : 0.08090 ;
+    leakage_power () {
+      when : "!A" ;
+      value : 0.07387 ;
+      related_pg_pin : VPWR ;
+    }
+    leakage_power () {
+      when : "A" ;
+      value : 0.08794 ;
+      related_pg_pin : VPWR ;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power ;
+      voltage_name : VPWR ;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground ;
+      voltage_name : VGND ;
+    }
+    pg_pin (VDDL) {
+      pg_type : primary_power ;
+      voltage_name : VDDL ;
+      std_cell_main_rail : false ;
+    }
+    pin (A) {
+      direction : input ;
+      related_power_pin : VDDL ;
+      related_ground_pin : VGND ;
+      capacitance : 0.01006 ;
+      rise_capacitance : 0.01006 ;
+      fall_capacitance : 0.01006 ;
+      max_transition : 1.50 ;
+    }
+    pin (X) {
+      direction : output ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+      function : "A" ;
+      max_capacitance : 0.060 ;
+      timing () {
+        related_pin : "A" ;
+        timing_sense : positive_unate ;
+        timing_type : combinational ;
+        cell_rise (del_5x5) {
+          index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
+          index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
+          values ("0.80124, 0.83691, 0.88479, 0.98643, 1.14443", \
+                  "0.85367, 0.88934, 0.93722, 1.03886, 1.19686", \
+                  "1.00142, 1.03707, 1.08495, 1.18659, 1.34459", \
+                  "1.31569, 1.35135, 1.39921, 1.50085, 1.65886", \
+                  "1.69149, 1.72714, 1.77500, 1.87665, 2.03465") ;
+        }
+        rise_transition (del_5x5) {
+          index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
+          index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
+          values ("0.06649, 0.09710, 0.14242, 0.26215, 0.47506", \
+                  "0.06654, 0.09708, 0.14242, 0.26216, 0.47506", \
+                  "0.06653, 0.09708, 0.14240, 0.26214, 0.47506", \
+                  "0.06642, 0.09705, 0.14236, 0.26214, 0.47504", \
+                  "0.06643, 0.09705, 0.14236, 0.26213, 0.47504") ;
+        }
+        cell_fall (del_5x5) {
+          index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
+          index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
+          values ("1.43009, 1.46301, 1.50784, 1.59734, 1.72347", \
+                  "1.47503, 1.50795, 1.55275, 1.64224, 1.76836", \
+                  "1.62415, 1.65703, 1.70183, 1.79131, 1.91743", \
+                  "1.95193, 1.98480, 2.02959, 2.11906, 2.24518", \
+                  "2.35612, 2.38899, 2.43378, 2.52325, 2.64936") ;
+        }
+        fall_transition (del_5x5) {
+          index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
+          index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
+          values ("0.06971, 0.09328, 0.12882, 0.21140, 0.35119", \
+                  "0.06936, 0.09302, 0.12865, 0.21125, 0.35113", \
+                  "0.06915, 0.09283, 0.12850, 0.21114, 0.35108", \
+                  "0.06909, 0.09271, 0.12839, 0.21108, 0.35104", \
+                  "0.06896, 0.09265, 0.12834, 0.21104, 0.35102") ;
+        }
+      }
+      internal_power () {
+        related_pin : "A" ;
+        related_pg_pin : VPWR ;
+        rise_power (pwr_5x5) {
+          index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
+          index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
+          values ("0.171908, 0.171033, 0.171055, 0.172263, 0.173901", \
+                  "0.172217, 0.171344, 0.171365, 0.172575, 0.174213", \
+                  "0.177898, 0.177023, 0.177045, 0.178257, 0.179898", \
+                  "0.195703, 0.194831, 0.194856, 0.196077, 0.197721", \
+                  "0.218357, 0.217483, 0.217512, 0.218730, 0.220374") ;
+        }
+        fall_power (pwr_5x5) {
+          index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
+          index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
+          values ("0.227346, 0.224830, 0.224211, 0.224974, 0.226300", \
+                  "0.223191, 0.220699, 0.220117, 0.220915, 0.222257", \
+                  "0.220017, 0.217549, 0.216990, 0.217815, 0.219171", \
+                  "0.217986, 0.215536, 0.214989, 0.215831, 0.217195", \
+                  "0.216855, 0.214415, 0.213888, 0.214736, 0.216097") ;
+        }
+      }
+    }
+  }
 }

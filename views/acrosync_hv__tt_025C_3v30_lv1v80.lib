@@ -1134,4 +1134,114 @@ library (acrosync_hv__tt_025C_3v30_lv1v80) {
       }
     }
   }
+  cell (acrosync_hv__lsbuf_1) {
+    area : 37.1184 ;
+    is_level_shifter : true ;
+    level_shifter_type : LH ;
+    input_voltage_range (1.65, 3.30) ;
+    output_voltage_range (3.30, 3.30) ;
+    cell_leakage_power : 0.12758 ;
+    leakage_power () {
+      when : "!A" ;
+      value : 0.11617 ;
+      related_pg_pin : VPWR ;
+    }
+    leakage_power () {
+      when : "A" ;
+      value : 0.13899 ;
+      related_pg_pin : VPWR ;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power ;
+      voltage_name : VPWR ;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground ;
+      voltage_name : VGND ;
+    }
+    pg_pin (VDDL) {
+      pg_type : primary_power ;
+      voltage_name : VDDL ;
+      std_cell_main_rail : false ;
+    }
+    pin (A) {
+      direction : input ;
+      related_power_pin : VDDL ;
+      related_ground_pin : VGND ;
+      capacitance : 0.01051 ;
+      rise_capacitance : 0.01051 ;
+      fall_capacitance : 0.01051 ;
+      max_transition : 1.50 ;
+    }
+    pin (X) {
+      direction : output ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+      function : "A" ;
+      max_capacitance : 0.060 ;
+      timing () {
+        related_pin : "A" ;
+        timing_sense : positive_unate ;
+        timing_type : combinational ;
+        cell_rise (del_5x5) {
+          index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
+          index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
+          values ("0.59516, 0.62165, 0.65958, 0.74134, 0.86880", \
+                  "0.64119, 0.66769, 0.70562, 0.78737, 0.91484", \
+                  "0.76972, 0.79622, 0.83414, 0.91591, 1.04338", \
+                  "1.01004, 1.03655, 1.07449, 1.15626, 1.28372", \
+                  "1.28015, 1.30666, 1.34459, 1.42636, 1.55382") ;
+        }
+        rise_transition (del_5x5) {
+          index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
+          index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
+          values ("0.05396, 0.07857, 0.11689, 0.21489, 0.38850", \
+                  "0.05382, 0.07850, 0.11689, 0.21489, 0.38851", \
+                  "0.05379, 0.07848, 0.11687, 0.21488, 0.38850", \
+                  "0.05386, 0.07850, 0.11689, 0.21490, 0.38851", \
+                  "0.05390, 0.07855, 0.11694, 0.21493, 0.38853") ;
+        }
+        cell_fall (del_5x5) {
+          index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
+          index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
+          values ("0.73074, 0.75674, 0.79270, 0.86678, 0.97211", \
+                  "0.78121, 0.80723, 0.84317, 0.91725, 1.02257", \
+                  "0.92716, 0.95315, 0.98910, 1.06318, 1.16850", \
+                  "1.23254, 1.25852, 1.29446, 1.36854, 1.47386", \
+                  "1.59614, 1.62214, 1.65808, 1.73215, 1.83747") ;
+        }
+        fall_transition (del_5x5) {
+          index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
+          index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
+          values ("0.05693, 0.07591, 0.10547, 0.17535, 0.29287", \
+                  "0.05679, 0.07576, 0.10533, 0.17530, 0.29285", \
+                  "0.05672, 0.07571, 0.10531, 0.17524, 0.29281", \
+                  "0.05663, 0.07559, 0.10526, 0.17522, 0.29280", \
+                  "0.05661, 0.07559, 0.10518, 0.17520, 0.29280") ;
+        }
+      }
+      internal_power () {
+        related_pin : "A" ;
+        related_pg_pin : VPWR ;
+        rise_power (pwr_5x5) {
+          index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
+          index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
+          values ("0.216624, 0.213659, 0.212375, 0.212490, 0.213767", \
+                  "0.218175, 0.215218, 0.213939, 0.214061, 0.215335", \
+                  "0.231232, 0.228271, 0.226994, 0.227123, 0.228406", \
+                  "0.257961, 0.255011, 0.253737, 0.253859, 0.255136", \
+                  "0.288540, 0.285569, 0.284282, 0.284384, 0.285651") ;
+        }
+        fall_power (pwr_5x5) {
+          index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
+          index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
+          values ("0.249038, 0.243893, 0.241453, 0.241170, 0.242016", \
+                  "0.245892, 0.240778, 0.238359, 0.238106, 0.238970", \
+                  "0.243587, 0.238501, 0.236093, 0.235864, 0.236741", \
+                  "0.242081, 0.236995, 0.234601, 0.234399, 0.235270", \
+                  "0.244507, 0.239418, 0.237032, 0.236824, 0.237693") ;
+        }
+      }
+    }
+  }
 }

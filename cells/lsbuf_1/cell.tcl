@@ -1,0 +1,3 @@
+kind comb
+function X {A}
+lowswing A

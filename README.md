@@ -35,7 +35,7 @@ no coordinates (a lint checks both).
 ## Cells
 
 tap, fill_1, fill_2, decap_4, tieh, tiel, inv_1, inv_4, buf_2, buf_8,
-clkbuf_4, nand2_1, nor2_1, and the clock level shifter lsclk_1 (A at 0..VDDL on
+clkbuf_4, nand2_1, nor2_1, and the level shifters lsclk_1 (clock) and lsbuf_1 (data, 30 fF) (A at 0..VDDL on
 NMOS gates, X at 0..VPWR; VDDL on a met2 pin on the strap track). Each folder `cells/<cell>/` holds the hand-written
 CDL (`<cell>.cdl`), the layout script (`layout.tcl`), the Verilog model
 (`<cell>.v`, `USE_POWER_PINS` variant) and a one-line interface kind (`cell.tcl`).
