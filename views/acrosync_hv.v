@@ -132,7 +132,7 @@ module acrosync_hv__lsclk_1 (input A, output X
 );
 assign X = A;
     specify
-        (A +=> X) = (0.360, 1.216);
+        (A +=> X) = (0.704, 0.827);
     endspecify
 endmodule
 

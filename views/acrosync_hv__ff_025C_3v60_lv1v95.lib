@@ -1025,20 +1025,20 @@ library (acrosync_hv__ff_025C_3v60_lv1v95) {
     }
   }
   cell (acrosync_hv__lsclk_1) {
-    area : 21.4896 ;
+    area : 33.2112 ;
     is_level_shifter : true ;
     level_shifter_type : LH ;
     input_voltage_range (1.65, 3.60) ;
     output_voltage_range (3.60, 3.60) ;
-    cell_leakage_power : 0.18721 ;
+    cell_leakage_power : 0.23492 ;
     leakage_power () {
       when : "!A" ;
-      value : 0.16815 ;
+      value : 0.23473 ;
       related_pg_pin : VPWR ;
     }
     leakage_power () {
       when : "A" ;
-      value : 0.20628 ;
+      value : 0.23512 ;
       related_pg_pin : VPWR ;
     }
     pg_pin (VPWR) {
@@ -1058,9 +1058,9 @@ library (acrosync_hv__ff_025C_3v60_lv1v95) {
       direction : input ;
       related_power_pin : VDDL ;
       related_ground_pin : VGND ;
-      capacitance : 0.00754 ;
-      rise_capacitance : 0.00754 ;
-      fall_capacitance : 0.00754 ;
+      capacitance : 0.01091 ;
+      rise_capacitance : 0.01091 ;
+      fall_capacitance : 0.01091 ;
       max_transition : 1.50 ;
     }
     pin (X) {
@@ -1076,38 +1076,38 @@ library (acrosync_hv__ff_025C_3v60_lv1v95) {
         cell_rise (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.15449, 0.19224, 0.24711, 0.37542, 0.58533", \
-                  "0.19928, 0.23688, 0.29142, 0.41953, 0.62948", \
-                  "0.32187, 0.35880, 0.41099, 0.53638, 0.74513", \
-                  "0.52833, 0.56749, 0.61967, 0.74093, 0.94643", \
-                  "0.73703, 0.77712, 0.82989, 0.94923, 1.15242") ;
+          values ("0.44476, 0.47881, 0.53052, 0.65825, 0.86885", \
+                  "0.48576, 0.51983, 0.57153, 0.69927, 0.90987", \
+                  "0.59222, 0.62628, 0.67800, 0.80573, 1.01633", \
+                  "0.77363, 0.80769, 0.85940, 0.98712, 1.19773", \
+                  "0.96819, 1.00225, 1.05393, 1.18162, 1.39223") ;
         }
         rise_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.04982, 0.08848, 0.15271, 0.32684, 0.62776", \
-                  "0.05013, 0.08877, 0.15287, 0.32684, 0.62775", \
-                  "0.05815, 0.09305, 0.15420, 0.32683, 0.62774", \
-                  "0.07292, 0.10617, 0.16229, 0.32830, 0.62795", \
-                  "0.07819, 0.11165, 0.16677, 0.33000, 0.62845") ;
+          values ("0.04890, 0.08525, 0.15098, 0.32968, 0.63243", \
+                  "0.04884, 0.08528, 0.15096, 0.32968, 0.63243", \
+                  "0.04892, 0.08527, 0.15098, 0.32967, 0.63243", \
+                  "0.04887, 0.08531, 0.15101, 0.32969, 0.63243", \
+                  "0.04902, 0.08536, 0.15103, 0.32967, 0.63243") ;
         }
         cell_fall (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.72057, 0.76127, 0.81640, 0.93205, 1.10494", \
-                  "0.75989, 0.80051, 0.85555, 0.97108, 1.14392", \
-                  "0.89023, 0.93083, 0.98583, 1.10131, 1.27412", \
-                  "1.16813, 1.20872, 1.26372, 1.37918, 1.55197", \
-                  "1.49752, 1.53809, 1.59308, 1.70852, 1.88131") ;
+          values ("0.47852, 0.51101, 0.55735, 0.66252, 0.83182", \
+                  "0.52842, 0.56090, 0.60723, 0.71239, 0.88170", \
+                  "0.66714, 0.69963, 0.74595, 0.85110, 1.02041", \
+                  "0.93993, 0.97241, 1.01870, 1.12385, 1.29315", \
+                  "1.22418, 1.25662, 1.30288, 1.40802, 1.57733") ;
         }
         fall_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.06169, 0.09300, 0.14138, 0.26143, 0.46960", \
-                  "0.06167, 0.09301, 0.14140, 0.26146, 0.46961", \
-                  "0.06165, 0.09304, 0.14144, 0.26148, 0.46962", \
-                  "0.06170, 0.09303, 0.14145, 0.26149, 0.46963", \
-                  "0.06169, 0.09305, 0.14147, 0.26151, 0.46963") ;
+          values ("0.04483, 0.07295, 0.11965, 0.24461, 0.46146", \
+                  "0.04490, 0.07287, 0.11957, 0.24457, 0.46146", \
+                  "0.04486, 0.07281, 0.11955, 0.24455, 0.46146", \
+                  "0.04479, 0.07276, 0.11954, 0.24454, 0.46146", \
+                  "0.04498, 0.07289, 0.11961, 0.24455, 0.46146") ;
         }
       }
       internal_power () {
@@ -1116,20 +1116,20 @@ library (acrosync_hv__ff_025C_3v60_lv1v95) {
         rise_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.143514, 0.141422, 0.141098, 0.141584, 0.142052", \
-                  "0.148755, 0.146478, 0.145853, 0.146174, 0.146707", \
-                  "0.176612, 0.172628, 0.170026, 0.168127, 0.167641", \
-                  "0.226698, 0.220592, 0.215546, 0.209862, 0.206568", \
-                  "0.274295, 0.267563, 0.261612, 0.253876, 0.248396") ;
+          values ("0.220242, 0.219436, 0.219712, 0.220892, 0.221879", \
+                  "0.224292, 0.223491, 0.223769, 0.224950, 0.225936", \
+                  "0.245181, 0.244382, 0.244663, 0.245848, 0.246834", \
+                  "0.281498, 0.280675, 0.280937, 0.282107, 0.283093", \
+                  "0.321178, 0.320332, 0.320551, 0.321703, 0.322693") ;
         }
         fall_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.208287, 0.202569, 0.200062, 0.199084, 0.198837", \
-                  "0.203803, 0.198022, 0.195443, 0.194360, 0.194054", \
-                  "0.201141, 0.195353, 0.192745, 0.191610, 0.191273", \
-                  "0.200592, 0.194793, 0.192172, 0.191014, 0.190653", \
-                  "0.207977, 0.202156, 0.199529, 0.198338, 0.197977") ;
+          values ("0.239000, 0.237874, 0.238180, 0.239035, 0.239618", \
+                  "0.236324, 0.235216, 0.235531, 0.236401, 0.236980", \
+                  "0.234237, 0.233145, 0.233470, 0.234339, 0.234924", \
+                  "0.238251, 0.237154, 0.237459, 0.238334, 0.238926", \
+                  "0.243973, 0.242806, 0.243062, 0.243914, 0.244514") ;
         }
       }
     }

@@ -1025,20 +1025,20 @@ library (acrosync_hv__ss_025C_3v00_lv1v60) {
     }
   }
   cell (acrosync_hv__lsclk_1) {
-    area : 21.4896 ;
+    area : 33.2112 ;
     is_level_shifter : true ;
     level_shifter_type : LH ;
     input_voltage_range (1.65, 3.00) ;
     output_voltage_range (3.00, 3.00) ;
-    cell_leakage_power : 0.05264 ;
+    cell_leakage_power : 0.07040 ;
     leakage_power () {
       when : "!A" ;
-      value : 0.04930 ;
+      value : 0.06486 ;
       related_pg_pin : VPWR ;
     }
     leakage_power () {
       when : "A" ;
-      value : 0.05597 ;
+      value : 0.07593 ;
       related_pg_pin : VPWR ;
     }
     pg_pin (VPWR) {
@@ -1058,9 +1058,9 @@ library (acrosync_hv__ss_025C_3v00_lv1v60) {
       direction : input ;
       related_power_pin : VDDL ;
       related_ground_pin : VGND ;
-      capacitance : 0.00701 ;
-      rise_capacitance : 0.00701 ;
-      fall_capacitance : 0.00701 ;
+      capacitance : 0.01006 ;
+      rise_capacitance : 0.01006 ;
+      fall_capacitance : 0.01006 ;
       max_transition : 1.50 ;
     }
     pin (X) {
@@ -1076,38 +1076,38 @@ library (acrosync_hv__ss_025C_3v00_lv1v60) {
         cell_rise (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.30239, 0.37360, 0.46220, 0.65303, 0.96299", \
-                  "0.35465, 0.42588, 0.51446, 0.70527, 1.01527", \
-                  "0.50062, 0.57220, 0.66075, 0.85127, 1.16128", \
-                  "0.82322, 0.89345, 0.98041, 1.16916, 1.47845", \
-                  "1.22282, 1.29240, 1.37669, 1.56233, 1.86979") ;
+          values ("0.75427, 0.80613, 0.88344, 1.07297, 1.38425", \
+                  "0.80669, 0.85855, 0.93587, 1.12539, 1.43668", \
+                  "0.95440, 1.00624, 1.08357, 1.27309, 1.58438", \
+                  "1.26867, 1.32051, 1.39783, 1.58735, 1.89864", \
+                  "1.64446, 1.69629, 1.77361, 1.96314, 2.27443") ;
         }
         rise_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.09674, 0.15567, 0.23790, 0.47847, 0.91208", \
-                  "0.09686, 0.15579, 0.23799, 0.47849, 0.91208", \
-                  "0.09801, 0.15701, 0.23888, 0.47865, 0.91210", \
-                  "0.10174, 0.15957, 0.24037, 0.47891, 0.91212", \
-                  "0.11412, 0.16560, 0.24238, 0.47902, 0.91212") ;
+          values ("0.07294, 0.12392, 0.21954, 0.47920, 0.91807", \
+                  "0.07293, 0.12393, 0.21954, 0.47920, 0.91807", \
+                  "0.07287, 0.12391, 0.21952, 0.47920, 0.91807", \
+                  "0.07285, 0.12384, 0.21952, 0.47920, 0.91807", \
+                  "0.07284, 0.12383, 0.21951, 0.47920, 0.91807") ;
         }
         cell_fall (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("2.20707, 2.26937, 2.35083, 2.51505, 2.75621", \
-                  "2.23598, 2.29800, 2.37933, 2.54345, 2.78453", \
-                  "2.36827, 2.43022, 2.51147, 2.67546, 2.91646", \
-                  "2.68306, 2.74498, 2.82621, 2.99016, 3.23111", \
-                  "3.07835, 3.14027, 3.22150, 3.38543, 3.62637") ;
+          values ("1.36679, 1.41541, 1.48143, 1.62782, 1.86141", \
+                  "1.41220, 1.46071, 1.52666, 1.67301, 1.90660", \
+                  "1.56165, 1.61010, 1.67598, 1.82231, 2.05589", \
+                  "1.88964, 1.93805, 2.00389, 2.15020, 2.38379", \
+                  "2.29396, 2.34234, 2.40817, 2.55446, 2.78805") ;
         }
         fall_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.08612, 0.13360, 0.20196, 0.36757, 0.65420", \
-                  "0.08616, 0.13363, 0.20199, 0.36760, 0.65421", \
-                  "0.08614, 0.13365, 0.20201, 0.36762, 0.65422", \
-                  "0.08618, 0.13364, 0.20201, 0.36763, 0.65423", \
-                  "0.08617, 0.13364, 0.20203, 0.36764, 0.65423") ;
+          values ("0.07029, 0.10861, 0.17147, 0.34183, 0.63999", \
+                  "0.07001, 0.10823, 0.17118, 0.34172, 0.63997", \
+                  "0.06970, 0.10798, 0.17097, 0.34163, 0.63995", \
+                  "0.06943, 0.10780, 0.17086, 0.34158, 0.63993", \
+                  "0.06936, 0.10770, 0.17078, 0.34155, 0.63993") ;
         }
       }
       internal_power () {
@@ -1116,20 +1116,20 @@ library (acrosync_hv__ss_025C_3v00_lv1v60) {
         rise_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.104870, 0.103362, 0.103148, 0.103629, 0.104088", \
-                  "0.105141, 0.103624, 0.103382, 0.103851, 0.104328", \
-                  "0.110468, 0.108861, 0.108460, 0.108771, 0.109272", \
-                  "0.130055, 0.127916, 0.126842, 0.126399, 0.126600", \
-                  "0.158425, 0.155579, 0.153625, 0.151980, 0.151329") ;
+          values ("0.144155, 0.144603, 0.145468, 0.146754, 0.147582", \
+                  "0.144461, 0.144908, 0.145776, 0.147060, 0.147888", \
+                  "0.150124, 0.150568, 0.151437, 0.152724, 0.153546", \
+                  "0.167919, 0.168368, 0.169240, 0.170529, 0.171324", \
+                  "0.190573, 0.191022, 0.191895, 0.193182, 0.193716") ;
         }
         fall_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.176455, 0.175411, 0.175529, 0.176407, 0.177204", \
-                  "0.172408, 0.171295, 0.171372, 0.172205, 0.172966", \
-                  "0.169170, 0.168037, 0.168083, 0.168870, 0.169596", \
-                  "0.167190, 0.166051, 0.166088, 0.166855, 0.167570", \
-                  "0.166181, 0.165039, 0.165073, 0.165830, 0.166609") ;
+          values ("0.200311, 0.200411, 0.201056, 0.202119, 0.202840", \
+                  "0.196159, 0.196283, 0.196947, 0.198015, 0.198734", \
+                  "0.192989, 0.193128, 0.193807, 0.194880, 0.195598", \
+                  "0.190962, 0.191112, 0.191796, 0.192876, 0.193619", \
+                  "0.189835, 0.189994, 0.190681, 0.191758, 0.192765") ;
         }
       }
     }

@@ -1025,20 +1025,20 @@ library (acrosync_hv__tt_025C_3v30_lv1v80) {
     }
   }
   cell (acrosync_hv__lsclk_1) {
-    area : 21.4896 ;
+    area : 33.2112 ;
     is_level_shifter : true ;
     level_shifter_type : LH ;
     input_voltage_range (1.65, 3.30) ;
     output_voltage_range (3.30, 3.30) ;
-    cell_leakage_power : 0.08537 ;
+    cell_leakage_power : 0.11076 ;
     leakage_power () {
       when : "!A" ;
-      value : 0.07853 ;
+      value : 0.10526 ;
       related_pg_pin : VPWR ;
     }
     leakage_power () {
       when : "A" ;
-      value : 0.09221 ;
+      value : 0.11627 ;
       related_pg_pin : VPWR ;
     }
     pg_pin (VPWR) {
@@ -1058,9 +1058,9 @@ library (acrosync_hv__tt_025C_3v30_lv1v80) {
       direction : input ;
       related_power_pin : VDDL ;
       related_ground_pin : VGND ;
-      capacitance : 0.00728 ;
-      rise_capacitance : 0.00728 ;
-      fall_capacitance : 0.00728 ;
+      capacitance : 0.01051 ;
+      rise_capacitance : 0.01051 ;
+      fall_capacitance : 0.01051 ;
       max_transition : 1.50 ;
     }
     pin (X) {
@@ -1076,38 +1076,38 @@ library (acrosync_hv__tt_025C_3v30_lv1v80) {
         cell_rise (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.19659, 0.24507, 0.31216, 0.46606, 0.71705", \
-                  "0.24447, 0.29295, 0.35991, 0.51375, 0.76481", \
-                  "0.37995, 0.42747, 0.49320, 0.64586, 0.89663", \
-                  "0.64489, 0.69471, 0.75926, 0.90773, 1.15616", \
-                  "0.93521, 0.98647, 1.05187, 1.19792, 1.44384") ;
+          values ("0.55438, 0.59591, 0.65813, 0.81123, 1.06307", \
+                  "0.60038, 0.64191, 0.70415, 0.85724, 1.10908", \
+                  "0.72887, 0.77039, 0.83264, 0.98574, 1.23758", \
+                  "0.96921, 1.01076, 1.07299, 1.22609, 1.47793", \
+                  "1.23931, 1.28084, 1.34308, 1.49616, 1.74801") ;
         }
         rise_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.06327, 0.10973, 0.18387, 0.38852, 0.74476", \
-                  "0.06342, 0.10993, 0.18402, 0.38854, 0.74476", \
-                  "0.06520, 0.11130, 0.18473, 0.38861, 0.74477", \
-                  "0.08332, 0.12458, 0.19106, 0.38899, 0.74474", \
-                  "0.09228, 0.13374, 0.19814, 0.39098, 0.74509") ;
+          values ("0.05892, 0.10132, 0.17922, 0.39130, 0.75017", \
+                  "0.05895, 0.10134, 0.17925, 0.39131, 0.75017", \
+                  "0.05892, 0.10131, 0.17924, 0.39131, 0.75017", \
+                  "0.05897, 0.10134, 0.17924, 0.39131, 0.75017", \
+                  "0.05901, 0.10137, 0.17927, 0.39132, 0.75017") ;
         }
         cell_fall (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("1.06363, 1.11282, 1.17896, 1.31483, 1.51612", \
-                  "1.10110, 1.15016, 1.21618, 1.35191, 1.55314", \
-                  "1.23623, 1.28526, 1.35123, 1.48690, 1.68808", \
-                  "1.53216, 1.58118, 1.64715, 1.78278, 1.98394", \
-                  "1.89558, 1.94460, 2.01055, 2.14618, 2.34731") ;
+          values ("0.68298, 0.72189, 0.77626, 0.89854, 1.09466", \
+                  "0.73364, 0.77253, 0.82686, 0.94913, 1.14525", \
+                  "0.87973, 0.91859, 0.97291, 1.09516, 1.29128", \
+                  "1.18518, 1.22404, 1.27834, 1.40060, 1.59671", \
+                  "1.54905, 1.58790, 1.64218, 1.76443, 1.96055") ;
         }
         fall_transition (del_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.07132, 0.10918, 0.16627, 0.30525, 0.54611", \
-                  "0.07133, 0.10922, 0.16631, 0.30528, 0.54613", \
-                  "0.07138, 0.10919, 0.16629, 0.30530, 0.54613", \
-                  "0.07135, 0.10921, 0.16632, 0.30530, 0.54614", \
-                  "0.07136, 0.10925, 0.16634, 0.30532, 0.54615") ;
+          values ("0.05376, 0.08653, 0.14033, 0.28465, 0.53562", \
+                  "0.05368, 0.08640, 0.14018, 0.28463, 0.53560", \
+                  "0.05350, 0.08628, 0.14014, 0.28458, 0.53560", \
+                  "0.05347, 0.08624, 0.14008, 0.28457, 0.53559", \
+                  "0.05344, 0.08620, 0.14002, 0.28456, 0.53558") ;
         }
       }
       internal_power () {
@@ -1116,20 +1116,20 @@ library (acrosync_hv__tt_025C_3v30_lv1v80) {
         rise_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.119745, 0.118354, 0.118343, 0.118991, 0.119500", \
-                  "0.121753, 0.120299, 0.120181, 0.120797, 0.121367", \
-                  "0.136183, 0.134093, 0.133178, 0.133076, 0.133492", \
-                  "0.171994, 0.168165, 0.165420, 0.162974, 0.162020", \
-                  "0.210562, 0.205922, 0.202102, 0.197769, 0.195258") ;
+          values ("0.177674, 0.177629, 0.178308, 0.179639, 0.180589", \
+                  "0.179212, 0.179174, 0.179854, 0.181187, 0.182137", \
+                  "0.192250, 0.192208, 0.192894, 0.194228, 0.195179", \
+                  "0.218997, 0.218970, 0.219651, 0.220984, 0.221932", \
+                  "0.249583, 0.249543, 0.250216, 0.251539, 0.252473") ;
         }
         fall_power (pwr_5x5) {
           index_1 ("0.05, 0.15, 0.40, 0.90, 1.50") ;
           index_2 ("0.001, 0.005, 0.012, 0.030, 0.060") ;
-          values ("0.179258, 0.176142, 0.175301, 0.175528, 0.175935", \
-                  "0.175068, 0.171887, 0.170988, 0.171125, 0.171478", \
-                  "0.172354, 0.169161, 0.168235, 0.168328, 0.168645", \
-                  "0.170766, 0.167568, 0.166636, 0.166699, 0.166999", \
-                  "0.170084, 0.166884, 0.165945, 0.165999, 0.166292") ;
+          values ("0.208557, 0.208330, 0.208957, 0.210006, 0.210670", \
+                  "0.205430, 0.205222, 0.205864, 0.206918, 0.207581", \
+                  "0.203140, 0.202950, 0.203598, 0.204658, 0.205321", \
+                  "0.201640, 0.201463, 0.202112, 0.203179, 0.203841", \
+                  "0.204133, 0.203953, 0.204600, 0.205667, 0.206347") ;
         }
       }
     }

@@ -1,11 +1,11 @@
 # acrosync_hv__lsclk_1
 
-clock level shifter: X = A, A swings 0..VDDL and drives NMOS gates plus the VDDL-sourced input inverter; X swings 0..VPWR. Cross-coupled PMOS loads (W=0.42, weak) against NMOS pull-downs (2 x 0.75) so the 1.6 V gate drive wins at ss; output inverter 0.75 / 1.335. Transistors: 10.  Drawn in split-gate columns (NMOS W <= 0.75, PMOS W <= 1.335).
+clock level shifter 0..VDDL -> 0..VPWR, X = A, for ~10 fF of clock load (CKH of cssa_1).  Cross-coupled PMOS-load shifter; the complement AB of the input comes from a VDDL inverter (so the cell has a VDDL pin: without it the only NMOS-gate-only options are ratioed and burn static current while A=1).  A drives NMOS gates and the VDDL-sourced inverter PMOS only. Topology: A -> AB (VDDL inv); N1 <- N(A), N2 <- N(AB); P1(gate N2) on N1, P2(gate N1) on N2; XB = inverter(N2), X = inverter(XB).  PMOS bulks on VPWR (shared nwell).  Drawn in split-gate columns: NMOS W <= 0.75, PMOS W <= 1.335. Transistors: 10 logical, 13 X cards.
 
 | | |
 |---|---|
-| size | 5.28 × 4.07 µm (11 sites), 21.49 µm² |
-| transistors | 10 (thick oxide, g5v0d10v5) |
+| size | 8.16 × 4.07 µm (17 sites), 33.21 µm² |
+| transistors | 13 (thick oxide, g5v0d10v5) |
 | function | X = A |
 | pins | A (input, signal), X (output, signal), VPWR (inout, power), VGND (inout, ground), VDDL (inout, power) |
 
@@ -13,11 +13,11 @@ clock level shifter: X = A, A swings 0..VDDL and drives NMOS gates plus the VDDL
 
 | | tt_025C_3v30_lv1v80 | ss_025C_3v00_lv1v60 | ff_025C_3v60_lv1v95 | kit: no counterpart |
 |---|---|---|---|---|
-| A capacitance (fF) | 7.28 | 7.01 | 7.54 | – |
-| A→X rise (ps) | 360 | 514 | 291 | – |
-| A→X fall (ps) | 1216 | 2379 | 856 | – |
-| A→X energy per output edge (fJ) | 210.9 | 191.4 | 248.4 | – |
-| leakage, average (nW) | 0.085 | 0.053 | 0.187 | – |
+| A capacitance (fF) | 10.51 | 10.06 | 10.91 | – |
+| A→X rise (ps) | 704 | 936 | 572 | – |
+| A→X fall (ps) | 827 | 1527 | 607 | – |
+| A→X energy per output edge (fJ) | 258.2 | 225.4 | 307.4 | – |
+| leakage, average (nW) | 0.111 | 0.070 | 0.235 | – |
 
 Energy = (rise_power + fall_power)/2 + ½·C·VPWR² at the quoted point. hd figures are the kit's
 thin-oxide 1.8 V cell from its own Liberty, for scale only (different supply and oxide).
