@@ -163,7 +163,12 @@ switch -- [lindex $argv 0] {
         set res [lindex $argv 1]
         set ours [lrange $argv 2 end]
         need_pdk
-        set kit [lsort [split [string trim [exec find $env(PDK_ROOT) -name *_sc_*.gds]] \n]]
+        # ACRO_XOR_REF replaces the kit set (the damaged case compares a cell with itself)
+        if {[info exists env(ACRO_XOR_REF)]} {
+            set kit $env(ACRO_XOR_REF)
+        } else {
+            set kit [lsort [split [string trim [exec find $env(PDK_ROOT) -name *_sc_*.gds]] \n]]
+        }
         if {$kit eq {}} { result $res 0 "no kit standard-cell GDS under PDK_ROOT"; exit 0 }
         set rep [file rootname $res].txt
         file mkdir [file dirname $res]

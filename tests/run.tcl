@@ -10,7 +10,7 @@ cd $root
 set jobs [expr {[info exists env(JOBS)] ? $env(JOBS) : [exec nproc]}]
 
 proc readcase {dir} {
-    set d [dict create map {} append {} rules "" cell "" input "" check "" view "" halve "" corner tt expect "" ours ""]
+    set d [dict create map {} append {} rules "" cell "" input "" check "" view "" halve "" corner tt expect "" ours "" ref ""]
     set txt [read [set ch [open [file join $dir case.tcl]]]]; close $ch
     set cmd ""
     foreach line [split $txt \n] {
@@ -85,8 +85,9 @@ proc viewdamage {dir c} {
             set got [expr {$r ? "FAIL" : "PASS"}]
         }
         xor {
-            set env(PDK_ROOT) $env(PDK_ROOT)
+            set env(ACRO_XOR_REF) [lmap x [dict get $c ref] {subst $x}]
             exec tclsh [file join $root flow check.tcl] xor [file join $db xor.res] {*}[lmap x [dict get $c ours] {subst $x}]
+            unset env(ACRO_XOR_REF)
             set got [lindex [gets [set ch [open [file join $db xor.res]]]] 0]; close $ch
         }
         libcheck {

@@ -1,7 +1,9 @@
-# The kit's own sky130_fd_sc_hd__inv_1, read where it lies, offered as one of
-# ours: the XOR check must find it equal to a kit cell.
+# A cell identical to a reference cell: our built inv_1 compared with a
+# reference set holding that same GDS. The XOR check must report it equal,
+# so a copied kit cell could not pass unseen.
 level 2
 view -
-ours {$env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds:sky130_fd_sc_hd__inv_1}
+ours {$root/build/inv_1/acrosync_hv__inv_1.gds}
+ref {$root/build/inv_1/acrosync_hv__inv_1.gds}
 check xor
 expect FAIL
