@@ -178,15 +178,18 @@ switch -- [lindex $argv 0] {
         set head [lindex $l 0]
         regexp {(\d+) equal} $head -> neq
         result $res [expr {$neq == 0}] "$head[expr {$neq ? " -- [join [lrange $l 1 3] {; }]" : ""}] (kit: [join [lmap k $kit {file tail $k}] {, }])"
-        set ch [open [file rootname $res].count w]; puts $ch "[expr {$neq == 0}] [expr {$neq != 0}]"; close $ch
     }
     summary {
         # the closing line of make test: every cell check and every test case
         set build [lindex $argv 1]
         set p 0; set f 0
-        foreach need {checks views xor tests_1 tests_23} {
+        foreach need {checks views tests_1 tests_23} {
             if {![file exists [file join $build $need.count]]} { puts "stage '$need' did not finish"; incr f }
         }
+        # the XOR check's result file (kept while its inputs are unchanged)
+        set xr [file join $build xor.res]
+        if {![file exists $xr]} { puts "stage 'xor' did not finish"; incr f
+        } elseif {[string match PASS* [gets [set ch [open $xr]]]]} { close $ch; incr p } else { close $ch; incr f }
         foreach c [glob -nocomplain [file join $build *.count]] {
             lassign [read [set ch [open $c]]] a b; close $ch
             incr p $a; incr f $b
