@@ -4,7 +4,7 @@
 #               tt/ss, abutment arrays, rule/lint tests, damaged cases, report
 # Parallel: make -j$(nproc).  One cell alone: make cell-inv_1 / check-inv_1.
 SHELL  := /bin/bash
-CELLS  := tap fill_1 fill_2 decap_4 tieh tiel inv_1 inv_4 buf_2 buf_8 clkbuf_4 nand2_1 nor2_1 lsclk_1 lsbuf_1
+CELLS  := tap fill_1 fill_2 decap_4 tieh tiel inv_1 inv_4 buf_2 buf_8 clkbuf_4 nand2_1 nor2_1 lsclk_1 lsbuf_1 spff_se_1 slls_1 cssa_1
 LIB    := acrosync_hv
 B      ?= build
 SRC    ?= cells
@@ -145,10 +145,16 @@ test: all
 	$(MAKE) --no-print-directory lint; t1=$$(date +%s); \
 	$(MAKE) --no-print-directory -k report; t2=$$(date +%s); \
 	$(MAKE) --no-print-directory -k viewcheck; \
+	for s in $(STAGES); do $(MAKE) --no-print-directory -k stage-$$s; done; \
 	$(MAKE) --no-print-directory xorcheck; \
 	$(MAKE) --no-print-directory damage; t3=$$(date +%s); \
 	echo "stage times: lint $$((t1-t0)) s, cell checks $$((t2-t1)) s, damaged cases $$((t3-t2)) s"; \
-	tclsh flow/check.tcl summary $(B)
+	tclsh flow/check.tcl summary $(B) $(STAGES)
+
+# further stages (bench, block, macro): one fragment each, included here.
+# A fragment adds its name to STAGES and defines stage-NAME, which must end
+# by writing $(B)/NAME.count (e.g. tclsh flow/check.tcl tally $(B)/NAME.count RES...).
+-include $(sort $(wildcard mk/*.mk))
 
 clean:
 	rm -rf $(B)

@@ -9,13 +9,21 @@ namespace eval acro {
     proc cellinfo {cell build} {
         set cdir [file join [srcdir] $cell]
         if {![file isdirectory $cdir]} { error "unknown cell '$cell' (no folder $cdir)" }
-        set d [dict create cell $cell cdir $cdir ins {} outs {} ports {} pins {} functions {} lowswing {}]
+        # sequential cells (kind ff): clock PIN (rising edge samples), next OUT {fn of
+        # inputs} (value after the edge), complement PIN OF (PIN driven as !OF),
+        # clockhv PIN (the clock level-shifted to VPWR, in phase)
+        set d [dict create cell $cell cdir $cdir ins {} outs {} ports {} pins {} functions {} lowswing {} \
+                   clock {} next {} complement {} clockhv {}]
         set ch [open [file join $cdir cell.tcl]]
         foreach line [split [read $ch] \n] {
             switch -- [lindex $line 0] {
                 kind     { dict set d kind [lindex $line 1] }
                 function { dict set d functions [lindex $line 1] [lindex $line 2] }
                 lowswing { dict set d lowswing [lrange $line 1 end] }
+                clock    { dict set d clock [lindex $line 1] }
+                next     { dict set d next [lindex $line 1] [lindex $line 2] }
+                complement { dict set d complement [lindex $line 1] [lindex $line 2] }
+                clockhv  { dict set d clockhv [lindex $line 1] }
                 default  { if {[string trim $line] ne "" && ![string match #* [string trim $line]]} { dict lappend d extra $line } }
             }
         }

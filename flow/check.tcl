@@ -6,6 +6,8 @@
 #   tclsh flow/check.tcl lvs       SPICE TOP CDL SUBCKT RES
 #   tclsh flow/check.tcl rows      CELL CELLS...      (abutment array rows)
 #   tclsh flow/check.tcl report    BUILD CELLS...
+#   tclsh flow/check.tcl tally     OUT.count RES...   (a stage of mk/*.mk)
+#   tclsh flow/check.tcl summary   BUILD ?STAGE...?
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tech template.tcl]
 
@@ -183,7 +185,7 @@ switch -- [lindex $argv 0] {
         # the closing line of make test: every cell check and every test case
         set build [lindex $argv 1]
         set p 0; set f 0
-        foreach need {checks views tests_1 tests_23} {
+        foreach need [concat {checks views tests_1 tests_23} [lrange $argv 2 end]] {
             if {![file exists [file join $build $need.count]]} { puts "stage '$need' did not finish"; incr f }
         }
         # the XOR check's result file (kept while its inputs are unchanged)
@@ -196,6 +198,19 @@ switch -- [lindex $argv 0] {
         }
         puts "$p passed, $f failed"
         if {$f} { exit 1 }
+    }
+    tally {
+        # a stage's result files (first word PASS/FAIL) -> BUILD/STAGE.count
+        lassign $argv - out
+        set p 0; set f 0
+        foreach r [lrange $argv 2 end] {
+            if {[file exists $r] && [string match PASS* [gets [set ch [open $r]]]]} { close $ch; incr p; continue }
+            catch {close $ch}
+            puts "FAIL $r: [expr {[file exists $r] ? [gets [set ch [open $r]]] : {not produced}}]"
+            catch {close $ch}
+            incr f
+        }
+        set ch [open $out w]; puts $ch "$p $f"; close $ch
     }
     default { puts stderr "usage: see the header of flow/check.tcl"; exit 2 }
 }

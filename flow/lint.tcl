@@ -19,7 +19,7 @@ proc lint_rules {txt} {
 }
 proc lint_layout {txt} {
     set bad {}
-    set allowed {acro::cell_begin acro::gm acro::wire acro::pin acro::vddl_pin acro::tap_body acro::fill_body}
+    set allowed {acro::cell_begin acro::gm acro::wire acro::autowire acro::pin acro::vddl_pin acro::tap_body acro::fill_body}
     # join continuation / brace blocks into whole commands
     set cmd ""
     foreach line [split $txt \n] {
@@ -34,6 +34,7 @@ proc lint_layout {txt} {
                 foreach col [lindex $c 1] {
                     if {[lindex $col 0] eq "g"} {
                         foreach v [lrange $col 2 end] { if {![string is double -strict $v]} { lappend bad "gm size '$v' not a number" } }
+                    } elseif {$col eq "t"} {
                     } elseif {[lindex $col 0] ne "d" || [llength $col] != 3} { lappend bad "gm column '$col' malformed" }
                 }
             }

@@ -73,6 +73,8 @@ namespace eval acro {
     # cols: list of columns, left to right, alternating diffusion and gate:
     #   {d NNET PNET}        diffusion column; NET = a net (contacted),
     #                        "-" (diffusion, no contact), "." (no diffusion)
+    #   {t}                  a tap (ptap + ntap, as the tap cell) between two
+    #                        diffusion columns: keeps long cells latch-up safe
     #   {g NET WN WP ?L?}    gate column; WN/WP 0 = no device on that side;
     #                        NET may be {NNET PNET} is not allowed (one poly).
     # Two consecutive d columns are a diffusion break (dd_pitch apart).
@@ -84,8 +86,12 @@ namespace eval acro {
         foreach c $cols {
             if {$prev eq ""} { lappend xs $x; set prev [lindex $c 0]; set pc $c; incr ci; continue }
             set k [lindex $c 0]
+            set tsp [expr {[t cont_ext] + [t edge_margin] + [t tap_w]/2.0}]
             if {$prev eq ""} {
                 if {$k ne "d"} { error "acro::gm: first column must be a diffusion column" }
+            } elseif {$k eq "t" || $prev eq "t"} {
+                if {($k eq "t" && $prev ne "d") || ($prev eq "t" && $k ne "d")} { error "acro::gm: a tap column {t} stands between two diffusion columns" }
+                set x [expr {$x + $tsp}]
             } elseif {$k eq "d" && $prev eq "d"} {
                 set x [expr {$x + [t dd_pitch]}]
             } elseif {$k eq "g"} {
@@ -109,6 +115,9 @@ namespace eval acro {
         dict set C cols $cols
         dict set C xs $xs2
         gm_paint $cols $xs2
+        foreach c $cols x $xs2 {
+            if {[lindex $c 0] eq "t"} { tap_paint [expr {$x - [t tap_w]/2.0}] }
+        }
         return $w
     }
     # extra distance between contacted column dc and gate gi when the gate
@@ -304,6 +313,126 @@ namespace eval acro {
         dict lappend ws $net [list $x0 [expr {$y-$hh}] $x1 [expr {$y+$hh}]]
         dict set C wires $ws
     }
+    # Assign a track to every net that has strips but no wire yet (rails and
+    # nets already wired by acro::wire are left as they are, and block their
+    # tracks), then wire them.  Constraints: wires of different nets on one
+    # track keep met1.2 apart; in every column the stretched li strips keep
+    # li.3 apart (a lower strip's net runs below an upper strip's net).
+    # Depth-first search, most constrained net first; deterministic.
+    proc autowire {} {
+        variable C
+        variable AW
+        set hl [expr {max([t wire_min_len]/2.0, [rule mcon_size]/2.0 + [rule m1_enc_mcon_dir])}]
+        set hl [expr {ceil($hl / [rule grid] - 1e-9) * [rule grid]}]
+        set m2 [expr {[rule mcon_size]/2.0}]
+        set tr {}
+        for {set k 1} {$k < [t ntracks]-1} {incr k} { lappend tr $k }
+        set fixed [dict keys [dict get $C wires]]
+        # nets to route and their spans; blocked (track span) of existing wires
+        set span {}
+        dict for {key s} [dict get $C strips] {
+            lassign $s net x y0 y1
+            if {$net in {VGND VPWR} || $net in $fixed} continue
+            if {[dict exists $span $net]} {
+                lassign [dict get $span $net] a b
+                dict set span $net [list [expr {min($a,$x-$hl)}] [expr {max($b,$x+$hl)}]]
+            } else { dict set span $net [list [expr {$x-$hl}] [expr {$x+$hl}]] }
+        }
+        set blocked {}
+        dict for {net rs} [dict get $C wires] {
+            foreach r $rs {
+                lassign $r x0 y0 x1 y1
+                set k [expr {round((($y0+$y1)/2.0 - [track_y 0]) / [t track_pitch])}]
+                lappend blocked [list $k $x0 $x1]
+            }
+        }
+        # per column: strips bottom to top
+        set cols {}
+        dict for {key s} [dict get $C strips] {
+            lassign $s net x y0 y1
+            dict lappend cols [format %.3f $x] [list $net $y0 $y1]
+        }
+        set pairs {}
+        dict for {x ss} $cols {
+            set ss [lsort -real -index 1 $ss]
+            for {set i 0} {$i < [llength $ss]-1} {incr i} {
+                lappend pairs [list {*}[lindex $ss $i] {*}[lindex $ss [expr {$i+1}]]]
+            }
+        }
+        # candidate tracks per net, alone against fixed strips and wires
+        set AW [dict create span $span pairs $pairs m2 $m2 asg {}]
+        set cand {}
+        dict for {net sp} $span {
+            set ok {}
+            foreach k $tr {
+                lassign $sp x0 x1
+                set bad 0
+                foreach b $blocked {
+                    lassign $b bk bx0 bx1
+                    if {$bk == $k && $x0 < $bx1 + [rule m1_space] && $bx0 < $x1 + [rule m1_space]} { set bad 1; break }
+                }
+                if {!$bad && [aw_fits $net $k]} { lappend ok $k }
+            }
+            if {$ok eq {}} { error "acro::autowire: net $net fits no track (its strips or a fixed wire block all)" }
+            dict set cand $net $ok
+        }
+        set order [lsort -command [list ::acro::aw_cmp $cand $span] [dict keys $cand]]
+        set n 0
+        if {![aw_search $order $cand n]} { error "acro::autowire: no track assignment for [llength $order] nets: reorder the columns or wire some nets by hand" }
+        foreach net $order { wire $net [dict get $AW asg $net] }
+    }
+    proc aw_cmp {cand span a b} {
+        set d [expr {[llength [dict get $cand $a]] - [llength [dict get $cand $b]]}]
+        if {$d != 0} { return $d }
+        lassign [dict get $span $a] a0 a1; lassign [dict get $span $b] b0 b1
+        if {($a1-$a0) > ($b1-$b0)} { return -1 } elseif {($a1-$a0) < ($b1-$b0)} { return 1 }
+        return [string compare $a $b]
+    }
+    # does net on track k keep li.3 with the strips around it (given the
+    # assignments so far)?
+    proc aw_fits {net k} {
+        variable AW
+        set m2 [dict get $AW m2]; set asg [dict get $AW asg]
+        dict set asg $net $k
+        foreach p [dict get $AW pairs] {
+            lassign $p na a0 a1 nb b0 b1
+            if {$na ne $net && $nb ne $net} continue
+            if {$na eq $nb} continue
+            if {[dict exists $asg $na]} {
+                set ya [track_y [dict get $asg $na]]
+                set a0 [expr {min($a0, $ya-$m2)}]; set a1 [expr {max($a1, $ya+$m2)}]
+            }
+            if {[dict exists $asg $nb]} {
+                set yb [track_y [dict get $asg $nb]]
+                set b0 [expr {min($b0, $yb-$m2)}]; set b1 [expr {max($b1, $yb+$m2)}]
+            }
+            if {$b0 - $a1 < [rule li_space] - 1e-9} { return 0 }
+        }
+        return 1
+    }
+    proc aw_search {order cand nv} {
+        variable AW
+        upvar $nv n
+        if {[incr n] > 200000} { error "acro::autowire: search too long: wire some nets by hand" }
+        set todo {}
+        foreach net $order { if {![dict exists $AW asg $net]} { lappend todo $net } }
+        if {$todo eq {}} { return 1 }
+        set net [lindex $todo 0]
+        lassign [dict get $AW span $net] x0 x1
+        foreach k [dict get $cand $net] {
+            set bad 0
+            dict for {o ko} [dict get $AW asg] {
+                if {$ko != $k} continue
+                lassign [dict get $AW span $o] o0 o1
+                if {$x0 < $o1 + [rule m1_space] && $o0 < $x1 + [rule m1_space]} { set bad 1; break }
+            }
+            if {$bad || ![aw_fits $net $k]} continue
+            dict set AW asg $net $k
+            if {[aw_search $order $cand n]} { return 1 }
+            dict unset AW asg $net
+        }
+        return 0
+    }
     # remove the k-th mcon placed for NET (used by the damaged test cases)
     proc erase_wire_cut {net k} {
         variable C
@@ -389,19 +518,23 @@ namespace eval acro {
 
     # ------------------------------------------------- tap and fill cells
     proc tap_body {} {
-        variable C
+        frame [t tap_w]
+        tap_paint 0
+    }
+    # a tap cell's ptap/ntap with their li and rail mcons, left edge at x0
+    # (also used inside a gate matrix: column {t})
+    proc tap_paint {x0} {
         set w [t tap_w]; set h [t row_h]
-        frame $w
         set lc [rule licon_size]; set te [t pdiff_edge]
-        set xc [expr {$w/2.0}]
+        set xc [expr {$x0 + $w/2.0}]
         # ptap (bottom) / ntap (top): contact enclosure licon.7 in the long direction
         set px [t ptap_x_in]
         set py0 [t ndiff_bot]
         set py1 [expr {$py0 + [t ptap_h]}]
-        paint_rect mvpsubdiff $px $py0 [expr {$w-$px}] $py1
+        paint_rect mvpsubdiff [expr {$x0+$px}] $py0 [expr {$x0+$w-$px}] $py1
         set nx [t ntap_x_in]
         set ny0 [expr {$h - $te - $lc - 2*[rule tap_enc_licon_dir]}]
-        paint_rect mvnsubdiff $nx $ny0 [expr {$w-$nx}] [expr {$h-$te}]
+        paint_rect mvnsubdiff [expr {$x0+$nx}] $ny0 [expr {$x0+$w-$nx}] [expr {$h-$te}]
         set pyc [expr {($py0 + $py1)/2.0}]
         set nyc [expr {($ny0 + $h - $te)/2.0}]
         cut mvpsubdiffcont $xc $pyc

@@ -20,12 +20,13 @@ XMLPS SB RB VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=0.5
 XMLNS SB RB n1 VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.85 L=0.5
 XMLPR RB SB VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=0.5
 XMLNR RB SB n2 VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.85 L=0.5
-* -- input pair (VDDL gates, 2 x 0.85), shorting NMOS, foot on CLK (2 x 0.85)
+* -- input pair (VDDL gates, 2 x 0.85), shorting NMOS (0.47, the kit's NMOS
+*    minimum), foot on CLK (2 x 0.85)
 XMID1 n1 D F VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.85 L=0.5
 XMID2 n1 D F VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.85 L=0.5
 XMIN1 n2 DN F VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.85 L=0.5
 XMIN2 n2 DN F VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.85 L=0.5
-XMSH n1 VPWR n2 VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
+XMSH n1 VPWR n2 VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.47 L=0.5
 XMF1 F CLK VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.85 L=0.5
 XMF2 F CLK VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.85 L=0.5
 * -- NAND SR latch driving 30 fF: P 1.50, N series 0.85 per input

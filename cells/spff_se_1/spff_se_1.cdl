@@ -1,89 +1,92 @@
 * acrosync_hv__spff_se_1 -- single-ended self-precharging level-converting
-* flip-flop (after Mahmoodi/Roy SPFF, Fig. 3), Q <= D on the rising CLK edge.
+* flip-flop (after the SPFF of the paper, Fig. 3), Q <= D on the rising CLK edge.
 * D and CLK swing 0..VDDL (1.65..3.3 V) and drive NMOS gates only; every PMOS
-* is sourced from VPWR and gated by a full-swing internal node.
+* is sourced from VPWR and gated by a full-swing internal node.  No VDDL pin.
 * Topology (node -> node):
-*   CLK --ratioed NMOS-input inverter--> CKB --> CKD --> N3 --> N4 --> N5 --> N6 --> CLKBD
-*   sampling stack X-D-CKD-CLKBD (window CKD & CLKBD, D nearest X): D=1 discharges X
-*   X low --PMOS--> QI high (set);  X high & CKD & CLKBD --NMOS stack--> QI low (reset)
+*   CLK --ratioed NMOS-input inverter--> CKB --> CKD --> N3 --> N4 --> N5 --> N6
+*   implicit pulse window = CKD & !N6 (~0.5 ns at tt), gated by the output
+*   through two NOR2 (conditional capture): WS = NOR(N6, QI), WR = NOR(N6, QB)
+*   set:   X discharges through X-D-CKD-WS (D nearest X) only while Q=0; with
+*          Q already 1 a calm D=1 leaves X charged; X low --PMOS--> QI high
+*   reset: QI-DB-CKD-WR only while Q=1; DB = !D from a ratioed NMOS-input
+*          inverter whose pull-up is clocked (on only while CKD is low, so it
+*          draws current only in the CLK-low phase with D=1)
 *   QI --> QB --> Q (30 fF driver);  weak inverter QB --> QI keeps QI
-*   self-precharge: PR = NOR3(X, CLKBD, QB) --> 3 inverters --> PRB --> MP1 recharges X once
-*   the window is shut and the 1 is in the latch;  XN = !X drives the X keeper.
-* Single rail: with D alone (no DN, NMOS gates only) a captured 0 can only be
-* recognised by X NOT discharging, so X must discharge (and self-precharge)
-* in every D=1 cycle, calm or not; conditional capture (Q feedback) applies
-* to the output latch only (QB in the PR NOR: precharge waits for the 1).
-* Transistors: 47 logical (paper: 32), 52 X cards (fingers).
+*   self-precharge: PR = NOR2(X, QB) --> 3 inverters --> PRB --> MP1
+*   recharges X once the window is shut and the 1 is in the latch; with QB
+*   low the sampling path is already off, so precharge draws no crowbar current.
+* Transistors: 52 logical (paper: 32), 57 X cards (fingers).
 .SUBCKT acrosync_hv__spff_se_1 D CLK Q VPWR VGND
 *.PININFO D:I CLK:I Q:O VPWR:B VGND:B
 *.LOWSWING D CLK
-* -- clock inverter without VDDL: CLK on an NMOS gate only (W=0.60 for a fast
-*    CKB fall at VDDL=1.6 V ss, and ~1 fF of pin load); the pull-up is a weak
-*    always-on PMOS (2 x L=4 in series, ~3 uA) plus a half-latch keeper gated
-*    by CKD (L=2, weak enough for the CLK NMOS to win at 1.6 V).
+* -- clock inverter without VDDL: CLK on an NMOS gate only; the pull-up is a
+*    weak always-on PMOS (L=4) plus a half-latch keeper gated by CKD
 XMCKN CKB CLK VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.60 L=0.5
-XMCKP1 CKB VGND ckm VPWR sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4
-XMCKP2 ckm VGND VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4
+XMCKP CKB VGND VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4
 XMCKK CKB CKD VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2
-* -- CKD = !CKB; its pull-up is gated off by N4 during the slow CKB rise of
-*    the CLK-low phase (no crowbar), a weak P(N3) (L=2) keeps CKD high then.
-*    Delay chain CKD->N3->N4->N5->N6->CLKBD (CKB, N3, N5, CLKBD are inverted
-*    clock).  Sampling window = CKD & CLKBD (~0.5 ns tt); N5/N6 at L=1.
-XMI1N CKD CKB VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
-XMI1P1 ck1 CKB VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=1.50 L=0.5
-XMI1P2 CKD N4 ck1 VPWR sky130_fd_pr__pfet_g5v0d10v5 W=1.50 L=0.5
+* -- CKD = !CKB (pull-up gated off by N4 during the slow CKB rise), delay chain
+XMI1N CKD CKB VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.47 L=0.5
+XMI1P1 ck1 CKB VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=1.335 L=0.5
+XMI1P2 CKD N4 ck1 VPWR sky130_fd_pr__pfet_g5v0d10v5 W=1.335 L=0.5
 XMI1K CKD N3 VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2
-XMI2N N3 CKD VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
+XMI2N N3 CKD VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.47 L=0.5
 XMI2P N3 CKD VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=0.5
-XMI3N N4 N3 VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
+XMI3N N4 N3 VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.47 L=0.5
 XMI3P N4 N3 VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=0.5
-XMI4N N5 N4 VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1
+XMI4N N5 N4 VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.47 L=1
 XMI4P N5 N4 VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=1
-XMI5N N6 N5 VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1
+XMI5N N6 N5 VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.47 L=1
 XMI5P N6 N5 VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=1
-XMI6N CLKBD N6 VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
-XMI6P CLKBD N6 VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=0.5
-* -- sampling stack: D (latest signal, low swing) nearest X, 2 fingers of 0.85
-*    because its gate sees only VDDL; CKD and CLKBD are full swing.
-XMXD1 X D xs1 VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.85 L=0.5
-XMXD2 X D xs1 VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.85 L=0.5
-XMXC1 xs1 CKD xs2 VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.85 L=0.5
-XMXC2 xs1 CKD xs2 VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.85 L=0.5
-XMXW1 xs2 CLKBD VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.85 L=0.5
-XMXW2 xs2 CLKBD VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.85 L=0.5
+* -- window ends: the two NOR2 of the conditional capture (the output feedback
+*    reaches the lowest NMOS of each path through a NOR, as in the paper)
+*    WS = NOR(N6, QI) = window & Q=0 (set allowed);  WR = NOR(N6, QB) = window & Q=1
+XMWSN1 WS N6 VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.47 L=0.5
+XMWSN2 WS QI VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.47 L=0.5
+XMWSP1 wsp N6 VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=1.335 L=0.5
+XMWSP2 WS QI wsp VPWR sky130_fd_pr__pfet_g5v0d10v5 W=1.335 L=0.5
+XMWRN1 WR N6 VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.47 L=0.5
+XMWRN2 WR QB VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.47 L=0.5
+XMWRP1 wrp N6 VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=1.335 L=0.5
+XMWRP2 WR QB wrp VPWR sky130_fd_pr__pfet_g5v0d10v5 W=1.335 L=0.5
+* -- sampling stack X-D-CKD-WS, two parallel chains of 0.75
+XMXD1 X D xa1 VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.75 L=0.5
+XMXC1 xa1 CKD xa2 VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.75 L=0.5
+XMXW1 xa2 WS VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.75 L=0.5
+XMXD2 X D xb1 VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.75 L=0.5
+XMXC2 xb1 CKD xb2 VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.75 L=0.5
+XMXW2 xb2 WS VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.75 L=0.5
 * -- self-precharge PMOS MP1 and the weak X keeper (XN = !X)
 XMP1 X PRB VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=0.5
-XMXIN XN X VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
+XMXIN XN X VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.47 L=0.5
 XMXIP XN X VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
 XMXK X XN VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1
-* -- PR = NOR3(X, CLKBD, QB): X discharged, window shut, and the 1 already in
-*    the latch (QB low); then 3 minimum inverters of delay to MP1
-XMNR1 PR X VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
-XMNR2 PR CLKBD VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
-XMNR3 PR QB VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
+* -- PR = NOR2(X, QB): X discharged and the 1 already in the latch; then 3
+*    inverters (two at L=1) of delay to MP1
+XMNR1 PR X VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.47 L=0.5
+XMNR2 PR QB VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.47 L=0.5
 XMPR1 pra X VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=1.26 L=0.5
-XMPR2 prb2 CLKBD pra VPWR sky130_fd_pr__pfet_g5v0d10v5 W=1.26 L=0.5
-XMPR3 PR QB prb2 VPWR sky130_fd_pr__pfet_g5v0d10v5 W=1.26 L=0.5
-XMD1N PD1 PR VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
-XMD1P PD1 PR VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
-XMD2N PD2 PD1 VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
-XMD2P PD2 PD1 VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
-XMD3N PRB PD2 VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
+XMPR2 PR QB pra VPWR sky130_fd_pr__pfet_g5v0d10v5 W=1.26 L=0.5
+XMD1N PD1 PR VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.47 L=1
+XMD1P PD1 PR VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1
+XMD2N PD2 PD1 VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.47 L=1
+XMD2P PD2 PD1 VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1
+XMD3N PRB PD2 VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.47 L=0.5
 XMD3P PRB PD2 VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=0.5
-* -- output latch: set PMOS gated by X (1.50), reset stack X & CKD & CLKBD
-*    (0.42 each: weak enough that a discharging X wins, no glitch on Q in
-*    calm D=1 cycles -- checked in simulation)
-XMS QI X VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=1.50 L=0.5
-XMRX QI X rs1 VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
-XMRC rs1 CKD rs2 VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
-XMRW rs2 CLKBD VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
-XMQIN QB QI VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.85 L=0.5
-XMQIP QB QI VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=1.50 L=0.5
-XMKN QI QB VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1
+* -- DB = !D: NMOS on D against a clocked pull-up (gate CKD)
+XMDBN DB D VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.75 L=0.5
+XMDBP DB CKD VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2
+* -- output latch: set PMOS gated by X, reset stack DB & CKD & WR
+XMS QI X VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=1.335 L=0.5
+XMRD QI DB rs1 VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.75 L=0.5
+XMRC rs1 CKD rs2 VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.75 L=0.5
+XMRW rs2 WR VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.75 L=0.5
+XMQIN QB QI VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.75 L=0.5
+XMQIP QB QI VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=1.335 L=0.5
+XMKN QI QB VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.47 L=1
 XMKP QI QB VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1
-* -- output inverter for 30 fF: 2 x 0.85 NMOS, 2 x 1.50 PMOS
-XMON1 Q QB VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.85 L=0.5
-XMON2 Q QB VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.85 L=0.5
-XMOP1 Q QB VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=1.50 L=0.5
-XMOP2 Q QB VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=1.50 L=0.5
+* -- output inverter for 30 fF: 2 x 0.75 NMOS, 2 x 1.335 PMOS
+XMON1 Q QB VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.75 L=0.5
+XMON2 Q QB VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.75 L=0.5
+XMOP1 Q QB VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=1.335 L=0.5
+XMOP2 Q QB VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=1.335 L=0.5
 .ENDS

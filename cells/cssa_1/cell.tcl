@@ -1,0 +1,7 @@
+kind ff
+clock CLK            ;# rising edge samples
+next Q {D}
+next QN {!D}
+lowswing D DN CLK
+complement DN D      ;# DN is always driven as !D (differential sense amplifier)
+clockhv CKH          ;# CKH = CLK level-shifted to 0..VPWR by lsclk_1, in phase

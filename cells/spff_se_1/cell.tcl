@@ -1,0 +1,4 @@
+kind ff
+clock CLK
+next Q {D}
+lowswing D CLK
