@@ -185,7 +185,7 @@ switch -- [lindex $argv 0] {
         # the closing line of make test: every cell check and every test case
         set build [lindex $argv 1]
         set p 0; set f 0
-        foreach need [concat {checks views tests_1 tests_23} [lrange $argv 2 end]] {
+        foreach need [concat {checks views tests_1 tests_23g} [lrange $argv 2 end]] {
             if {![file exists [file join $build $need.count]]} { puts "stage '$need' did not finish"; incr f }
         }
         # the XOR check's result file (kept while its inputs are unchanged)

@@ -557,8 +557,13 @@ namespace eval acro {
         box values {*}[um 0 0 $w [t row_h]]
         property FIXED_BBOX [box values]
         select top cell
-        save [file join $outdir $name.mag]
-        gds write [file join $outdir $name.gds]
+        # save from inside the folder: a path given to `save` becomes part of
+        # the cell's name (and the GDS structure name)
+        set here [pwd]
+        cd $outdir
+        save $name
+        gds write $name.gds
+        cd $here
         # interface record: size and pins (read by the check flow and views)
         set f [open [file join $outdir $name.pins] w]
         puts $f "size [fmt $w] [fmt [t row_h]]"

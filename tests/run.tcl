@@ -63,9 +63,8 @@ proc level1 {only} {
 }
 
 # a committed view, damaged in a copy, must fail its check
-proc viewdamage {dir c} {
+proc viewdamage {name c} {
     global root env
-    set name [file tail $dir]
     set db [file join $root build damage $name]
     file delete -force $db; file mkdir $db
     if {[dict get $c view] ne "-"} {
@@ -99,6 +98,7 @@ proc viewdamage {dir c} {
         }
     }
     row 2 $name "[dict get $c view] [dict get $c check] -> $got" $got [string match [dict get $c expect]* $got]
+    if {[dict get $c cell] ne ""} { gentab [dict get $c damage] [dict get $c cell] "[dict get $c check]:$got" [string match [dict get $c expect]* $got] }
 }
 # halve the values of one NLDM table: cell, output pin, related pin, table
 proc halve_table {txt cell pin rel tab} {
@@ -112,11 +112,10 @@ proc halve_table {txt cell pin rel tab} {
     return [string replace $txt $a $b [subst -nobackslashes -novariables $new]]
 }
 
-proc damage {dir} {
+proc damage {dir} { return [runcase [file tail $dir] [readcase $dir]] }
+proc runcase {name c} {
     global root jobs env
-    set name [file tail $dir]
-    set c [readcase $dir]
-    if {[dict get $c view] ne ""} { return [viewdamage $dir $c] }
+    if {[dict get $c view] ne ""} { return [viewdamage $name $c] }
     set lvl [string index $name 0]
     set cell [dict get $c cell]
     set db [file join $root build damage $name]
@@ -148,17 +147,152 @@ proc damage {dir} {
         set f [file join $db $cell res $k.res]
         if {[file exists $f]} { set got [gets [set ch [open $f]]]; close $ch } else { set got "NOT RUN (see $db/make.log)" }
         row $lvl $name "$cell $k -> [lindex $got 0]" $got [string match $v* $got]
+        if {[dict exists $c damage]} { gentab [dict get $c damage] $cell "$k:[lindex $got 0]" [string match $v* $got] }
     }
 }
+# damage x cell table of the generated cases
+set GT {}
+proc gentab {dmg cell what ok} {
+    global GT
+    dict lappend GT "$dmg $cell" [expr {$ok ? $what : "${what} (MISSED)"}]
+}
+
+# ------------------------------------------------------------------
+# Damaged copies generated at run time from the good sources, one cell of
+# each kind that applies (the first in name order): physical (tap, fill,
+# decap), tie, comb, level shifter (comb with low-swing inputs), flip-flop.
+#   spacing   licon.2 cut below the rule in the rule table  -> DRC (both tools)
+#   contact   the output's first wire contact erased        -> LVS
+#   swap      the first two inputs swapped on their gates   -> LVS, post-layout sim
+#   cut       an inner node's first wire contact erased      -> LVS
+#   lefpin    the first signal pin's met1 moved up a track   -> LEF check
+#   libdelay  the first arc's cell_fall table halved         -> off-grid re-simulation
+proc cellclass {cell} {
+    global root
+    set k ""; set low {}
+    set ch [open [file join $root cells $cell cell.tcl]]
+    foreach line [split [read $ch] \n] {
+        switch -- [lindex $line 0] { kind { set k [lindex $line 1] } lowswing { set low [lrange $line 1 end] } }
+    }
+    close $ch
+    if {$k in {tap fill decap}} { return physical }
+    if {$k eq "comb" && $low ne {}} { return ls }
+    return $k
+}
+# ports of a cell from its CDL (.SUBCKT line, *.PININFO directions)
+proc cdlports {cell} {
+    global root
+    set t [read [set ch [open [file join $root cells $cell $cell.cdl]]]]; close $ch
+    regexp -line {^\*\.PININFO (.*)$} $t -> pi
+    set ins {}; set outs {}
+    foreach x $pi { lassign [split $x :] p d; if {$d eq "I"} { lappend ins $p } elseif {$d eq "O"} { lappend outs $p } }
+    set nets {}
+    foreach line [split $t \n] {
+        if {[string match X* $line]} { foreach n [lrange $line 1 4] { if {$n ni $nets} { lappend nets $n } } }
+    }
+    set inner [lsort [lmap n $nets { expr {$n in [concat $ins $outs VPWR VGND VDDL] || ![string is upper [string index $n 0]] ? [continue] : $n} }]]
+    return [list $ins $outs $inner]
+}
+proc gencases {cells} {
+    global root
+    # one cell per class: the first in name order among those with the most
+    # inputs (so an asymmetric cell takes the swap); every flip-flop
+    set reps {}
+    foreach c [lsort $cells] {
+        set k [cellclass $c]
+        set n [llength [lindex [cdlports $c] 0]]
+        if {$k eq "ff"} { dict lappend reps ff $c; continue }
+        if {![dict exists $reps $k] || $n > [lindex [dict get $reps $k] 1]} { dict set reps $k [list $c $n] }
+    }
+    set list {}
+    dict for {k v} $reps { if {$k eq "ff"} { foreach c $v { lappend list $k $c } } else { lappend list $k [lindex $v 0] } }
+    set out {}
+    set lef views/acrosync_hv.lef
+    set lib views/acrosync_hv__tt_025C_3v30_lv1v80.lib
+    set lt [read [set ch [open [file join $root $lef]]]]; close $ch
+    set lbt [read [set ch [open [file join $root $lib]]]]; close $ch
+    foreach {k cell} $list {
+        lassign [cdlports $cell] ins outs inner
+        set base [dict create map {} append {} rules "" cell $cell input "" check "" view "" halve "" corner tt expect "" ours "" ref "" damage ""]
+        lappend out g_spacing_$cell [dict merge $base [dict create damage spacing rules {dict set acro::rules licon_space 0.10} expect {magic_drc FAIL klayout_drc FAIL}]]
+        if {$outs eq {}} continue
+        lappend out g_contact_$cell [dict merge $base [dict create damage contact append [list layout.tcl "acro::erase_wire_cut [lindex $outs 0] 0"] expect {lvs FAIL}]]
+        if {[llength $ins] >= 2} {
+            lassign $ins a b
+            if {"D" in $ins && "CLK" in $ins} { set a D; set b CLK }
+            set lay [read [set ch [open [file join $root cells $cell layout.tcl]]]]; close $ch
+            # swap the two nets wherever they name a gate (whole words inside {g ...})
+            set m {}
+            foreach g [regexp -all -inline {\{g (?:\{[^\}]*\}|\S+) [^\}]*\}} $lay] {
+                set n [regsub -all "\\m$a\\M" $g "\x01"]
+                set n [regsub -all "\\m$b\\M" $n $a]
+                set n [string map [list "\x01" $b] $n]
+                if {$n ne $g && ![dict exists $m $g]} { dict set m $g $n }
+            }
+            set ex {lvs FAIL}
+            if {$k eq "ff"} { lappend ex sim_tt FAIL }
+            lappend out g_swap_$cell [dict merge $base [dict create damage "swap $a/$b" map [list layout.tcl $m] expect $ex]]
+        } elseif {$inner ne {}} {
+            lappend out g_cut_$cell [dict merge $base [dict create damage "cut [lindex $inner 0]" append [list layout.tcl "acro::erase_wire_cut [lindex $inner 0] 0"] expect {lvs FAIL}]]
+        }
+        # LEF: the first signal pin's first met1 rect moved up one track
+        set pin [lindex [concat $ins $outs] 0]
+        set mk [string first "MACRO acrosync_hv__$cell\n" $lt]
+        set pk [string first "PIN $pin\n" $lt $mk]
+        if {$mk >= 0 && $pk >= 0 && [regexp -start $pk -indices {LAYER met1 ;\s+RECT ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ;} $lt all]} {
+            set old [string range $lt {*}$all]
+            regexp {RECT ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+)} $old -> x0 y0 x1 y1
+            set d [acro::t track_pitch]
+            set new [regsub {RECT .*$} $old [format "RECT %.3f %.3f %.3f %.3f ;" $x0 [expr {$y0+$d}] $x1 [expr {$y1+$d}]]]
+            # the map key must be unique: take the text from the PIN line on
+            set key [string range $lt $pk [lindex $all 1]]
+            set val "[string range $lt $pk [expr {[lindex $all 0]-1}]]$new"
+            lappend out g_lefpin_$cell [dict merge $base [dict create damage "lefpin $pin" view $lef map [list x [list $key $val]] check lefcheck expect FAIL]]
+        }
+        # Liberty: the first arc's cell_fall table halved (cells with arcs only)
+        set ck [string first "cell (acrosync_hv__$cell)" $lbt]
+        if {$ck >= 0} {
+            set ce [string first "\n  cell (" $lbt [expr {$ck+1}]]
+            if {$ce < 0} { set ce [string length $lbt] }
+            set body [string range $lbt $ck $ce]
+            set starts [regexp -all -indices -inline {\n\s+pin \((\w+)\)} $body]
+            foreach {a nm} $starts {
+                set seg [string range $body [lindex $a 0] end]
+                set nx [regexp -indices -start 1 {\n\s+pin \(} $seg e]
+                if {$nx} { set seg [string range $seg 0 [lindex $e 0]] }
+                if {[regexp {related_pin : "(\w+)"} $seg -> rp] && [string match "*cell_fall (*" $seg]} {
+                    set op [string range $body {*}$nm]
+                    lappend out g_libdelay_$cell [dict merge $base [dict create damage "libdelay $rp->$op" view $lib halve [list $cell $op $rp cell_fall] check libcheck expect FAIL]]
+                    break
+                }
+            }
+        }
+    }
+    return $out
+}
+
 
 set levels {}; set only ""
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]
-    if {$a eq "-case"} { set only [lindex $argv [incr i]]; set levels [string index $only 0] } else { lappend levels $a }
+    if {$a eq "-case"} {
+        set only [lindex $argv [incr i]]
+        set levels [expr {[string match g_* $only] ? "g" : [string index $only 0]}]
+    } else { lappend levels $a }
 }
 if {$levels eq {}} { set levels {1 2 3} }
 foreach l $levels {
     if {$l == 1} { level1 $only; continue }
+    if {$l eq "g"} {
+        source [file join $root tech template.tcl]
+        set cells [lsort [lmap d [glob [file join $root cells * layout.tcl]] {file tail [file dirname $d]}]]
+        if {[info exists env(ACRO_CELLS)]} { set cells $env(ACRO_CELLS) }
+        foreach {name c} [gencases $cells] {
+            if {$only ne "" && $only ne $name} continue
+            runcase $name $c
+        }
+        continue
+    }
     foreach dir [lsort [glob -nocomplain tests/cases/${l}_*]] {
         if {$only ne "" && $only ne [file tail $dir]} continue
         damage $dir
@@ -166,6 +300,10 @@ foreach l $levels {
 }
 puts [format "%-3s %-28s %-40s %-8s" lvl case "damage -> check result" verdict]
 puts [join $rows \n]
+if {$GT ne {}} {
+    puts "\ngenerated damages: damage x cell -> check:result"
+    dict for {k v} $GT { puts [format "  %-26s %-12s %s" [lindex $k 0] [lindex $k end] [join $v {, }]] }
+}
 puts "tests: [expr {[llength $rows] - $fails}] passed, $fails failed"
 file mkdir [file join $root build]
 set ch [open [file join $root build tests_[join $levels {}].count] w]

@@ -15,7 +15,7 @@
 *   self-precharge: PR = NOR2(X, QB) --> 3 inverters --> PRB --> MP1
 *   recharges X once the window is shut and the 1 is in the latch; with QB
 *   low the sampling path is already off, so precharge draws no crowbar current.
-* Transistors: 52 logical (paper: 32), 57 X cards (fingers).
+* Transistors: 52 logical (paper: 32), 59 X cards (fingers).
 .SUBCKT acrosync_hv__spff_se_1 D CLK Q VPWR VGND
 *.PININFO D:I CLK:I Q:O VPWR:B VGND:B
 *.LOWSWING D CLK
@@ -24,10 +24,13 @@
 XMCKN CKB CLK VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.60 L=0.5
 XMCKP CKB VGND VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4
 XMCKK CKB CKD VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2
-* -- CKD = !CKB (pull-up gated off by N4 during the slow CKB rise), delay chain
+* -- CKD = !CKB (pull-up, two chains, gated off by N4 during the slow CKB
+*    rise; CKD is the window's opening edge and a long net), delay chain
 XMI1N CKD CKB VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.47 L=0.5
 XMI1P1 ck1 CKB VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=1.335 L=0.5
 XMI1P2 CKD N4 ck1 VPWR sky130_fd_pr__pfet_g5v0d10v5 W=1.335 L=0.5
+XMI1P3 ck2 CKB VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=1.335 L=0.5
+XMI1P4 CKD N4 ck2 VPWR sky130_fd_pr__pfet_g5v0d10v5 W=1.335 L=0.5
 XMI1K CKD N3 VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2
 XMI2N N3 CKD VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.47 L=0.5
 XMI2P N3 CKD VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=0.5

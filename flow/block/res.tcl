@@ -1,0 +1,184 @@
+# acrosync_hv block stage: result files (first word PASS or FAIL), as
+# flow/check.tcl writes them, and the damaged cases of the block.
+#   tclsh flow/block/res.tcl synth  STAT FLOPS RES
+#   tclsh flow/block/res.tcl place  DEF LEF ORREPORT RES
+#   tclsh flow/block/res.tcl route  ORLOG DRCRPT RES
+#   tclsh flow/block/res.tcl lvs    REPORT RES
+#   tclsh flow/block/res.tcl sta    LOG RES
+#   tclsh flow/block/res.tcl damage CASEDIR BLOCKDIR RES   (env: ACRO_CDL, ACRO_ROOT)
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+
+proc result {file ok msg} {
+    file mkdir [file dirname $file]
+    set f [open $file w]; puts $f "[expr {$ok ? {PASS} : {FAIL}}] $msg"; close $f
+    puts "[file rootname [file tail $file]] [expr {$ok ? {PASS} : {FAIL}}] $msg"
+}
+proc slurp {f} { set ch [open $f]; set t [read $ch]; close $ch; return $t }
+proc need {f res} { if {![file exists $f]} { result $res 0 "not produced: $f"; exit 0 } }
+
+# netgen's verdict, as flow/check.tcl lvs reads it
+proc lvs_verdict {txt} {
+    set uniq [regexp {Final result:\s*\n?\s*Circuits match uniquely\.} $txt]
+    set prop [regexp -nocase {property errors} $txt]
+    set mism [regexp {Final result:.*(do not match|mismatch|failed)} $txt]
+    return [list [expr {$uniq && !$prop && !$mism}] \
+        "[expr {$uniq ? {circuits match uniquely} : {no unique match}}][expr {$prop ? {, property errors} : {}}][expr {$mism ? {, mismatch} : {}}]"]
+}
+
+switch -- [lindex $argv 0] {
+    synth {
+        lassign [lrange $argv 1 end] stat flops res
+        need $stat $res
+        set st [slurp $stat]
+        set ours [lsort -unique [regexp -all -inline {acrosync_hv__\w+} $st]]
+        set other [lsort -unique [regexp -all -inline {\$_\w+_|\$\w+} $st]]
+        regexp {(\d+)\s+[0-9.Ee+]+\s+cells} $st -> n
+        regexp {Chip area for module '\\block':\s*([0-9.]+)} $st -> area
+        set ff [string trim [slurp $flops]]
+        set ok [expr {$ours ne {} && $other eq {}}]
+        result $res $ok "yosys abc -liberty: $n cells, [format %.1f $area] um2, [llength $ours] of our cells[expr {$other ne {} ? ", unmapped: $other" : ""}]; [expr {$ff ? {register stage: flip-flops} : {register stage: pass-through (no flip-flop Liberty yet)}}]"
+    }
+    place {
+        # every row cell of the library in the block; taps <= 12 um apart in
+        # every row with one at each row end; signal pins on their layer's tracks
+        lassign [lrange $argv 1 end] def lef orrep res
+        need $def $res
+        set d [slurp $def]
+        set lib [regexp -all -inline {MACRO acrosync_hv__\w+} [slurp $lef]]
+        set lib [lmap m $lib {lindex $m 1}]
+        set used [dict create]
+        set rows [dict create]
+        foreach line [split $d \n] {
+            if {![regexp {^\s*- \S+ (acrosync_hv__\w+) .*\m(?:PLACED|FIXED) \( (-?\d+) (-?\d+) \)} $line -> master x y]} continue
+            dict incr used $master
+            if {$master eq "acrosync_hv__tap"} { dict lappend rows $y $x }
+        }
+        set missing [lmap m $lib { expr {[dict exists $used $m] ? [continue] : [string map {acrosync_hv__ {}} $m]} }]
+        regexp {UNITS DISTANCE MICRONS (\d+)} $d -> dbu
+        # row extents
+        set worst 0.0; set ends 1
+        foreach {- rx ry n step} [regexp -all -inline {\nROW \S+ \S+ (\d+) (\d+) \S+ DO (\d+) BY 1 STEP (\d+)} $d] {
+            set xs [lsort -integer [expr {[dict exists $rows $ry] ? [dict get $rows $ry] : {}}]]
+            set tapw [expr {int(round(0.96 * $dbu))}]
+            if {$xs eq {} || [lindex $xs 0] != $rx || [lindex $xs end] + $tapw != $rx + $n * $step} { set ends 0 }
+            for {set i 1} {$i < [llength $xs]} {incr i} {
+                set g [expr {([lindex $xs $i] - [lindex $xs $i-1]) / double($dbu)}]
+                if {$g > $worst} { set worst $g }
+            }
+        }
+        # tracks per layer and direction
+        set tr [dict create]
+        foreach {- dir start step layer} [regexp -all -inline {\nTRACKS ([XY]) (-?\d+) DO \d+ STEP (\d+) LAYER (\S+) ;} $d] {
+            dict set tr $layer $dir [list $start $step]
+        }
+        set offgrid {}; set npins 0
+        foreach {- pin layer x0 y0 x1 y1 px py} [regexp -all -inline {\n\s*- (\S+) \+ NET \S+ \+ DIRECTION \S+ \+ USE SIGNAL\s+\+ PORT\s+\+ LAYER (\S+) \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \)\s+\+ PLACED \( (-?\d+) (-?\d+) \)} $d] {
+            incr npins
+            set cx [expr {$px + ($x0 + $x1) / 2}]; set cy [expr {$py + ($y0 + $y1) / 2}]
+            # a vertical layer's pin sits on an X track, a horizontal one on a Y track
+            set dir [expr {abs($x1 - $x0) < abs($y1 - $y0) ? "X" : "Y"}]
+            lassign [dict get $tr $layer $dir] s st
+            set c [expr {$dir eq "X" ? $cx : $cy}]
+            if {($c - $s) % $st != 0} { lappend offgrid $pin }
+        }
+        set ok [expr {$missing eq {} && $worst <= 12.0 && $ends && $offgrid eq {} && $npins > 0}]
+        set rep [slurp $orrep]
+        regexp {utilisation (\S+)} $rep -> util
+        regexp {core (\S+) x (\S+) um} $rep -> cw ch
+        result $res $ok "[llength $lib] of [llength $lib] row cells placed[expr {$missing ne {} ? " -- missing: $missing" : ""}]; taps at most [format %.2f $worst] um apart[expr {$ends ? ", one at each row end" : ", ROW ENDS WITHOUT TAP"}]; $npins signal pins[expr {$offgrid ne {} ? " OFF TRACK: $offgrid" : " on tracks"}]; core [format %.2f $cw] x [format %.2f $ch] um, utilisation $util %"
+    }
+    route {
+        lassign [lrange $argv 1 end] log rpt res
+        need $log $res
+        set l [slurp $log]
+        set v [regexp -all -inline {Number of violations = (\d+)} $l]
+        set last [expr {$v eq {} ? "" : [lindex $v end]}]
+        set done [regexp {Complete detail routing} $l]
+        set nrpt [expr {[file exists $rpt] ? [regexp -all {violation type} [slurp $rpt]] : -1}]
+        set err [regexp -line {^(\[ERROR|Error)} $l]
+        set ok [expr {$done && $last eq "0" && $nrpt == 0 && !$err}]
+        regexp {Total wire length = (\d+)} [string range $l [string last "Total wire length =" $l] end] -> wl
+        result $res $ok "detailed route [expr {$done ? {complete} : {NOT complete}}], [expr {$last eq {} ? {?} : $last}] violations (report: $nrpt)[expr {[info exists wl] ? ", wire $wl um" : ""}][expr {$err ? {, OpenROAD errors} : {}}]"
+    }
+    lvs {
+        lassign [lrange $argv 1 end] rep res
+        need $rep $res
+        lassign [lvs_verdict [slurp $rep]] ok why
+        result $res $ok "netgen block (merged GDS, Magic extraction) vs routed Verilog + CDL: $why"
+    }
+    sta {
+        lassign [lrange $argv 1 end] log res
+        need $log $res
+        set l [slurp $log]
+        set errs [regexp -all -inline -line {^(?:Error|Warning)[: ].*$} $l]
+        set ok 1; set why {}
+        if {$errs ne {}} { set ok 0; lappend why "errors/warnings: [lrange $errs 0 2]" }
+        # drivers without parasitics (the supplies carry none)
+        if {[regexp {Found (\d+) unannotated drivers\.\n((?:\s+\S+\n)*)} $l -> nu names]} {
+            set sig [lmap n $names { expr {$n in {VPWR VGND VDDL} ? [continue] : $n} }]
+            if {$sig ne {}} { set ok 0; lappend why "unannotated: [lrange $sig 0 4]" }
+        } else { set ok 0; lappend why "no parasitic annotation report" }
+        if {![regexp {worst slack max (-?[0-9.]+)} $l -> setup] || ![regexp {worst slack min (-?[0-9.]+)} $l -> hold]} {
+            result $res 0 "no slack reported [join $why {; }]"; exit 0
+        }
+        if {$setup <= 0} { set ok 0 }
+        if {$hold <= 0} { set ok 0 }
+        result $res $ok "OpenSTA (tt Liberty, routed netlist, OpenRCX SPEF): setup slack $setup ns, hold slack $hold ns[expr {$why ne {} ? " -- [join $why {; }]" : ""}]"
+    }
+    damage {
+        # a damaged copy of a block output must fail its check
+        #   case.tcl:  check lvs|drc ; for lvs  netlist {from to} (one string
+        #   replacement in block_pg.v); for drc  paint {layer x0 y0 x1 y1} (um,
+        #   added to the merged GDS by Magic); expect FAIL
+        lassign [lrange $argv 1 end] cdir blk res
+        set name [file tail $cdir]
+        set c [dict create]
+        foreach line [split [slurp [file join $cdir case.tcl]] \n] {
+            if {[regexp {^\s*(#|$)} $line]} continue
+            dict set c [lindex $line 0] [lrange $line 1 end]
+        }
+        set out [file join $blk damage $name]
+        file delete -force $out; file mkdir $out
+        set pdk [file join $::env(PDK_ROOT) sky130A]
+        switch -- [dict get $c check] {
+            lvs {
+                set v [slurp [file join $blk block_pg.v]]
+                lassign [dict get $c netlist] from to
+                set k [string first $from $v]
+                if {$k < 0} { result $res 0 "case $name: '$from' not in block_pg.v (damage applied nowhere)"; exit 0 }
+                set v [string replace $v $k [expr {$k + [string length $from] - 1}] $to]
+                set ch [open [file join $out block_pg.v] w]; puts -nonewline $ch $v; close $ch
+                set env(ACRO_LAYOUT) [file join $blk block.lvs.spice]
+                set env(ACRO_VERILOG) [file join $out block_pg.v]
+                set env(ACRO_SETUP) [file join $pdk libs.tech netgen sky130A_setup.tcl]
+                set env(ACRO_REPORT) [file join $out lvs.report]
+                catch {exec netgen -batch source [file join $root flow block lvs.tcl] > [file join $out lvs.log] 2>@1}
+                set got FAIL
+                if {[file exists [file join $out lvs.report]]} {
+                    lassign [lvs_verdict [slurp [file join $out lvs.report]]] ok why
+                    set got [expr {$ok ? "PASS" : "FAIL"}]
+                } else { set why "netgen wrote nothing" }
+                set what "netlist '$from' -> '$to': lvs $got ($why)"
+            }
+            drc {
+                set env(ACRO_DO) paint
+                set env(ACRO_OUT) $out
+                set env(ACRO_GDSIN) [file join $blk block.gds]
+                set env(ACRO_PAINT) [lindex [dict get $c paint] 0]
+                catch {exec magic -dnull -noconsole -rcfile [file join $pdk libs.tech magic sky130A.magicrc] \
+                           [file join $root flow block magic.tcl] > [file join $out magic.log] 2>@1}
+                catch {exec tclsh [file join $root flow check.tcl] magicdrc [file join $out block.magic_drc] [file join $out magic_drc.res]}
+                catch {exec tclsh [file join $root flow check.tcl] klayout [file join $out block.gds] block [file join $out klayout_drc.res]}
+                set gm [expr {[file exists [file join $out magic_drc.res]] ? [gets [set ch [open [file join $out magic_drc.res]]]] : "none"}]; catch {close $ch}
+                set gk [expr {[file exists [file join $out klayout_drc.res]] ? [gets [set ch [open [file join $out klayout_drc.res]]]] : "none"}]; catch {close $ch}
+                # caught only when both tools fail it
+                set got [expr {[string match FAIL* $gm] && [string match FAIL* $gk] ? "FAIL" : "PASS"}]
+                set what "paint [lindex [dict get $c paint] 0]: magic: $gm; klayout: $gk"
+            }
+            default { result $res 0 "case $name: unknown check"; exit 0 }
+        }
+        set ok [expr {$got eq [lindex [dict get $c expect] 0]}]
+        result $res $ok "damaged case $name: $what -> [expr {$ok ? {caught} : {MISSED}}]"
+    }
+    default { puts stderr "usage: see the header of flow/block/res.tcl"; exit 2 }
+}

@@ -1,0 +1,16 @@
+# OpenSTA (sta -no_init -no_splash -exit flow/block/sta.tcl): the routed
+# block with parasitics extracted from it (OpenRCX SPEF), on our tt Liberty.
+#   ACRO_LIB ACRO_NETLIST ACRO_SPEF ACRO_SDC
+read_liberty $::env(ACRO_LIB)
+read_verilog $::env(ACRO_NETLIST)
+link_design block
+read_sdc $::env(ACRO_SDC)
+read_spef $::env(ACRO_SPEF)
+set_propagated_clock [all_clocks]
+report_parasitic_annotation -report_unannotated
+report_checks -path_delay max -fields {slew cap} -digits 3
+report_checks -path_delay min -fields {slew cap} -digits 3
+report_check_types -max_slew -max_capacitance -violators
+report_worst_slack -max -digits 3
+report_worst_slack -min -digits 3
+report_tns -digits 3
