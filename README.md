@@ -36,7 +36,21 @@ no coordinates (a lint checks both).
 
 tap, fill_1, fill_2, decap_4, tieh, tiel, inv_1, inv_4, buf_2, buf_8,
 clkbuf_4, nand2_1, nor2_1, and the level shifters lsclk_1 (clock) and lsbuf_1 (data, 30 fF) (A at 0..VDDL on
-NMOS gates, X at 0..VPWR; VDDL on a met2 pin on the strap track). Each folder `cells/<cell>/` holds the hand-written
+NMOS gates, X at 0..VPWR; VDDL on a met2 pin on the strap track).
+
+Level-converting flip-flops (D and CLK at 0..VDDL on NMOS gates only, Q at 0..VPWR, 30 fF):
+spff_se_1 (self-precharging, single-ended; no VDDL pin; conditional capture through
+two NOR2 of the output, a ratioed !D with a clocked pull-up for the reset side),
+spff_diff_1 (self-precharging, differential, D and DN), slls_1 (slave-latch level
+shifting, master on VDDL) and cssa_1 (sense-amplifier FF; its CKH comes from lsclk_1).
+Their `cell.tcl` says `kind ff`, `clock CLK`, `next Q {D}` (and `complement DN D`,
+`clockhv CKH` where they apply). `flow/pmos_gate_check.tcl` proves from each CDL
+that no VPWR-sourced PMOS gate sees a low-swing net.
+
+Layout kit extras: `acro::autowire` assigns every unwired net a met1 track (met1.2 between
+wires on a track, li.3 between the strips of one column; a deterministic search), and a
+`{t}` column puts a tap (as the tap cell) inside a long cell's gate matrix, so a flip-flop
+keeps every diffusion within the latch-up distance of its own taps. Each folder `cells/<cell>/` holds the hand-written
 CDL (`<cell>.cdl`), the layout script (`layout.tcl`), the Verilog model
 (`<cell>.v`, `USE_POWER_PINS` variant) and a one-line interface kind (`cell.tcl`).
 
@@ -81,6 +95,16 @@ A KLayout XOR of diffusion, tap, poly, met1 and HVI of every cell against every 
 the kit's standard-cell GDS under PDK_ROOT (hd, hdll), in four orientations with
 bounding boxes aligned, must find no cell equal.
 
-Tests by level (`tclsh tests/run.tcl 1|2|3` or `-case NAME`): 1 rule/layout/CDL
-lints, 2 damaged cells, 3 damaged arrays. Each damaged case in `tests/cases/`
-must be caught, or `make test` fails.
+Tests by level (`tclsh tests/run.tcl 1|2|3|g` or `-case NAME`): 1 rule/layout/CDL
+lints, 2 damaged cells, 3 damaged arrays, g damaged copies generated at run time from
+the good sources for one cell of each class (physical, tie, comb, level shifter; every
+flip-flop): a licon.2 spacing cut (DRC, both tools), the output's contact erased (LVS),
+two inputs swapped (D and CLK on a flip-flop: LVS and the post-layout simulation) or an
+inner node cut (LVS), a LEF pin moved a track (LEF check), a Liberty delay halved
+(off-grid re-simulation); a damage x cell table is printed. Each damaged case must be
+caught, or `make test` fails.
+
+Further stages live in `mk/*.mk` (each adds itself to `STAGES`; `make test` runs
+`stage-NAME` and counts its result files): `block` (a routed block of every row cell:
+Yosys `abc -liberty`, OpenROAD on our SITE, merged-GDS DRC and LVS, OpenSTA on extracted
+parasitics; an ORFS platform folder in `platform/acrosync_hv/`).
