@@ -15,7 +15,7 @@ KIT    := tech/rules.tcl tech/template.tcl tech/kit.tcl
 CHECK  := tclsh $(ROOT)/flow/check.tcl
 CORNERS := tt ss ff
 # cells characterised for Liberty timing/power (the rest: area, pg pins, dont_use)
-ARCCELLS  := inv_1 inv_4 buf_2 buf_8 clkbuf_4 nand2_1 nor2_1 lsclk_1 lsbuf_1
+ARCCELLS  := inv_1 inv_4 buf_2 buf_8 clkbuf_4 nand2_1 nor2_1 lsclk_1 lsbuf_1 spff_se_1 slls_1 cssa_1
 CHARCELLS := tieh tiel $(ARCCELLS)
 libname = $(shell echo 'source tech/corners.tcl; puts [acro::corner $(1) name]' | tclsh)
 VIEWS  := views
@@ -76,11 +76,11 @@ $(B)/$(1)/$(LIB)__$(1).lef: $(B)/$(1)/$(LIB)__$(1).gds $(SRC)/$(1)/cell.tcl flow
 	  || { cat $(B)/$(1)/lef.log; exit 1; }
 $(B)/$(1)/char/%.data: $(B)/$(1)/chk/tt_$(1).gds $(SRC)/$(1)/cell.tcl flow/char.tcl tech/charspec.tcl tech/corners.tcl
 	@ACRO_SRC=$(abspath $(SRC)) tclsh flow/char.tcl $(1) $$* $(abspath $(B))
-$(B)/$(1)/res/libcheck_%.res: $(B)/$(1)/chk/tt_$(1).gds flow/char.tcl
+$(B)/$(1)/res/libcheck_%.res: $(B)/$(1)/chk/tt_$(1).gds flow/char.tcl flow/libread.tcl flow/cellinfo.tcl
 	@ACRO_SRC=$(abspath $(SRC)) tclsh flow/char.tcl $(1) $$* $(abspath $(B)) check $$(LIBFILE_$$*)
 $(V)/datasheets/img/$(1).png: $(B)/$(1)/$(LIB)__$(1).gds flow/picture.py
 	@mkdir -p $$(@D) && klayout -zz -r flow/picture.py -rd gds=$$< -rd png=$$@ -rd w=320 > /dev/null
-$(V)/datasheets/$(1).md: $(foreach k,$(CORNERS),$(V)/$(LIB)__$(call libname,$(k)).lib) flow/datasheet.tcl $(SRC)/$(1)/$(1).cdl
+$(V)/datasheets/$(1).md: $(foreach k,$(CORNERS),$(V)/$(LIB)__$(call libname,$(k)).lib) flow/datasheet.tcl flow/libread.tcl $(SRC)/$(1)/$(1).cdl
 	@mkdir -p $$(@D) && ACRO_SRC=$(abspath $(SRC)) tclsh flow/datasheet.tcl $(1) $(abspath $(B)) $(V) $$@
 
 RESULTS += $(foreach r,magic_drc klayout_drc lvs sim_tt sim_ss arr_magic_drc arr_klayout_drc,$(B)/$(1)/res/$(r).res)
@@ -107,7 +107,7 @@ $(V)/$(LIB).lef: $(foreach c,$(CELLS),$(B)/$(c)/$(LIB)__$(c).lef) flow/views.tcl
 	@mkdir -p $(V) && tclsh flow/views.tcl lef $(B) $@ $(CELLS)
 $(V)/$(LIB).tlef: flow/views.tcl tech/template.tcl
 	@mkdir -p $(V) && tclsh flow/views.tcl tlef $@
-$(V)/$(LIB).v: $(V)/$(LIB)__$(call libname,tt).lib $(foreach c,$(CELLS),$(SRC)/$(c)/$(c).v) flow/views.tcl
+$(V)/$(LIB).v: $(V)/$(LIB)__$(call libname,tt).lib $(foreach c,$(CELLS),$(SRC)/$(c)/$(c).v) flow/views.tcl flow/libread.tcl
 	@ACRO_SRC=$(abspath $(SRC)) tclsh flow/views.tcl verilog $< $@ $(CELLS)
 
 viewfiles: $(VIEWFILES)

@@ -33,6 +33,392 @@ set tag [expr {$mode eq "check" ? "check_$corner" : $corner}]
 set data [file join $wd $tag.raw.txt]
 file delete -force $data
 
+# ---------------------------------------------------------------- kind ff
+# Sequential cells, ONE ngspice session per cell and corner; setup, hold and
+# minimum pulse widths by bisection in ngspice control loops.  Stated choices:
+#  * CLK->Q (and QN): rising_edge NLDM tables over CLK slew x load (the charspec
+#    index), D at the quoted slew with ample setup, every output loaded alike;
+#    CLK 50 % of its swing (0..VDDL for a low-swing clock) to the output at 50 % VPWR.
+#  * setup_rising / hold_rising: D slew x CLK slew on the 3x3 index cslews below
+#    (a subset of the charspec slews, as the kit's own 3x3 tables), load =
+#    quote load.  Criterion: CLK->Q pushout of 10 % -- Q must cross 50 % within
+#    1.10 x the ample-setup delay at that CLK slew and hold its new value to the
+#    end of the run; 8 bisection steps over a 10.5 ns bracket (41 ps), the
+#    passing end is quoted (setup -3.0..7.5 ns, hold -6.0..4.5 ns: at ss the
+#    master-slave slls_1 needs ~5 ns of setup and has a hold of -3.5 ns, the
+#    pulsed spff_se_1 a setup of -1.7 ns and a hold of +2.9 ns).  rise_constraint = D rising (setup: captured 1;
+#    hold: D rises after the edge that captured 0), fall_constraint likewise.
+#  * min_pulse_width high / low on CLK at the quoted slew, same criterion, both
+#    data polarities (the larger is quoted); bracket [full edge, 6 ns].
+#  * energies: a CLK cycle with no output change (D = Q held, 0 and 1) gives the
+#    CLK pin internal power (rise / fall, per CLK slew); the CLK->Q arcs carry the
+#    energy of a capturing CLK rise above that of a no-change rise (split evenly
+#    over the outputs, less C_load*VPWR^2 on the rising one); the D pin carries
+#    the energy of a D edge while CLK is low (quoted slew, a scalar).
+#  * complement pins (DN) are driven as !D by an ideal source; the clockhv pin
+#    (CKH) is CLK scaled to VPWR by an ideal source (same edge times);
+#    low-swing pins swing 0..VDDL of the corner.
+#  * leakage: static supply power (VPWR and VDDL) in the 8 states of CLK, D and
+#    the stored Q, averaged over 5 ns after 25 ns of settling in one transient.
+if {$kind eq "ff"} {
+    set cslews {0.05 0.40 1.50}   ;# constraint index (D slew x CLK slew), ns
+    set NIT 8                     ;# bisection steps
+    set SU {-3.0e-9 7.5e-9}       ;# setup bracket (fail, pass)
+    set HO {-6.0e-9 4.5e-9}       ;# hold bracket (fail, pass)
+    set PUSH 1.10                 ;# CLK->Q pushout criterion
+    set P 14e-9                   ;# clock period of the runs ...
+    set HI 5e-9                   ;# ... CLK high for 5 ns (50 %-50 %)
+    set TD 7.5e-9                 ;# D moves 7.5 ns after a CLK rise (6.5 ns before the next):
+                                  ;# slls_1 needs ~4 ns of setup at ss
+    set TA 2.5e-9                 ;# 50 % point of the first CLK rise
+    set TSF 20p                   ;# maximum time step of the table runs
+    set TSB 200p                  ;# ... and of the bisection runs (pass/fail only)
+    set clk [dict get $info clock]
+    set ckh [dict get $info clockhv]
+    set comp [dict get $info complement]
+    set dps {}
+    foreach p $ins { if {$p ne $clk && $p ne $ckh && ![dict exists $comp $p]} { lappend dps $p } }
+    if {$clk eq "" || $clk ni $ins || [llength $dps] != 1} {
+        puts stderr "char: $cell: kind ff needs a clock input and one data input (clock '$clk', data '$dps')"; exit 2
+    }
+    set dp [lindex $dps 0]
+    set pol {}
+    foreach o $outs {
+        if {![dict exists $info next $o]} { puts stderr "char: $cell: no 'next $o' in cell.tcl"; exit 2 }
+        set f1 [acro::evalfn [dict get $info next $o] [dict create $dp 1]]
+        set f0 [acro::evalfn [dict get $info next $o] [dict create $dp 0]]
+        if {$f1 == $f0} { puts stderr "char: $cell: next $o does not depend on $dp"; exit 2 }
+        dict set pol $o $f1
+    }
+    set q ""
+    foreach o $outs { if {[dict get $pol $o]} { set q $o; break } }
+    if {$q eq ""} { puts stderr "char: $cell: no output follows $dp"; exit 2 }
+    set haveL [expr {"VDDL" in [dict get $info ports]}]
+    set vc [amp $clk]; set vd [amp $dp]
+    set vh [expr {$vp/2.0}]
+    set v20 [expr {$vp*$::acro::slew_lo}]; set v80 [expr {$vp*$::acro::slew_hi}]
+    set cq $::acro::quote_load
+    set slews $::acro::slew_index; set loads $::acro::load_index
+    if {$mode eq "check"} { set slews [list $::acro::check_slew]; set loads [list $::acro::check_load] }
+    if {$mode ne "check" && ($cq ni $loads || $::acro::quote_slew ni $slews)} { puts stderr "char: quote load/slew must be on the table index"; exit 2 }
+    foreach s $cslews { if {$s ni $::acro::slew_index} { puts stderr "char: constraint slew $s not on the slew index"; exit 2 } }
+    proc ffull {s} { return [expr {$s*1e-9/($::acro::slew_hi - $::acro::slew_lo)}] }
+    proc g6 {x} { return [format %.6g $x] }
+    proc t50 {k} { global TA P; return [expr {$TA + $k*$P}] }
+    set df [ffull $::acro::quote_slew]
+    set d {}
+    # PWL of source V<src>: initial value v0, edges {t50 value} with full ramp f;
+    # a t50 that is not a number is an expression of control vectors (bisection)
+    set npa 0
+    proc pwl {src v0 edges f} {
+        global d npa
+        set pts [list 0 $v0]; set cur $v0
+        foreach e $edges {
+            lassign $e t v
+            foreach {dt vv} [list [expr {-$f/2}] $cur [expr {$f/2}] $v] {
+                if {[string is double -strict $t]} {
+                    lappend pts [g6 [expr {$t+$dt}]] $vv
+                } else {
+                    incr npa
+                    lappend d "let pa$npa = $t [expr {$dt < 0 ? "-" : "+"}] [g6 [expr {abs($dt)}]]"
+                    lappend pts "\$&pa$npa" $vv
+                }
+            }
+            set cur $v
+        }
+        lappend d "alter @V$src\[pwl\] = \[ [join $pts { }] \]"
+    }
+    # a regular clock: rises (50 %) at t50(k), k = 0..n-1, high for P/2
+    proc clkpwl {n f} {
+        global clk vc HI
+        set e {}
+        for {set k 0} {$k < $n} {incr k} { lappend e [list [t50 $k] $vc] [list [expr {[t50 $k]+$HI}] 0] }
+        pwl $clk 0 $e $f
+    }
+    proc loadall {c} { global d outs; foreach o $outs { lappend d "alter CL$o = [g6 [expr {$c*1e-12}]]" } }
+    # supply energy over [a,b]: meas lines, returns the echo tokens (VPWR, VDDL charge)
+    proc energy {name a b} {
+        global d haveL
+        lappend d "meas tran ${name}p INTEG i(VPWR) FROM=[g6 $a] TO=[g6 $b]"
+        if {$haveL} {
+            lappend d "meas tran ${name}l INTEG i(VVDDL) FROM=[g6 $a] TO=[g6 $b]"
+            return "\$&${name}p \$&${name}l"
+        }
+        return "\$&${name}p 0"
+    }
+    proc charge {name src a b} {
+        global d
+        lappend d "meas tran $name INTEG i(V$src) FROM=[g6 $a] TO=[g6 $b]"
+        return "\$&$name"
+    }
+    # windows of cycle k: R = CLK rise and capture, F = CLK fall, W = D edge while CLK low
+    proc win {w k} {
+        global P HI TD
+        set t [t50 $k]
+        switch $w {
+            R { return [list [expr {$t - 1.35e-9}] [expr {$t + $HI - 1.35e-9}]] }
+            F { return [list [expr {$t + $HI - 1.35e-9}] [expr {$t + $TD - 0.3e-9}]] }
+            W { return [list [expr {$t + $TD - 0.3e-9}] [expr {$t + $P - 1.35e-9}]] }
+        }
+    }
+    lappend d "* characterisation of $cell (flip-flop) at $corner" ".lib $models $lib" ".include $net" ".temp $temp" ".option noinit"
+    lappend d "VPWR VPWR 0 $vp" "VGND VGND 0 0"
+    if {$haveL} { lappend d "VVDDL VDDL 0 $vl" }
+    lappend d "V$dp $dp 0 PWL(0 0 1 0)" "V$clk $clk 0 PWL(0 0 1 0)"
+    # complement pins: ideal !D;  clockhv: ideal CLK scaled to its swing
+    dict for {p of} $comp {
+        lappend d "VREF$p ref$p 0 [amp $of]" "E$p x$p 0 ref$p $of [g6 [expr {double([amp $p])/[amp $of]}]]" "V$p x$p $p 0"
+    }
+    if {$ckh ne ""} { lappend d "E$ckh x$ckh 0 $clk 0 [g6 [expr {double([amp $ckh])/$vc}]]" "V$ckh x$ckh $ckh 0" }
+    foreach o $outs { lappend d "CL$o $o 0 1e-15" }
+    lappend d "XDUT [join [dict get $info ports] { }] tt_${cell}_flat"
+    set sv {}
+    foreach p $ins { lappend sv "v($p)" "i(V$p)" }
+    foreach o $outs { lappend sv "v($o)" }
+    if {$haveL} { lappend sv "i(VVDDL)" }
+    lappend d ".save [join $sv { }] i(VPWR)"
+    lappend d ".control" "set noaskquit"
+    # ---- CLK->Q tables: e0 captures 0, e1 captures 1, e2 captures 0
+    set tstop [lindex [win R 2] 1]
+    set si 0
+    foreach s $slews {
+        set cf [ffull $s]
+        foreach c $loads {
+            clkpwl 3 $cf
+            pwl $dp 0 [list [list [expr {[t50 0]+$TD}] $vd] [list [expr {[t50 1]+$TD}] 0]] $df
+            loadall $c
+            lappend d "tran $TSF [g6 $tstop]"
+            foreach o $outs {
+                foreach k {1 2} etag {a b} {
+                    set td [g6 [expr {[t50 $k] - 1.3e-9}]]
+                    set up [expr {[dict get $pol $o] == ($k == 1)}]
+                    set ed [expr {$up ? "RISE" : "FALL"}]
+                    lappend d "meas tran d$etag$o TRIG v($clk) VAL=[g6 [expr {$vc/2.0}]] TD=$td RISE=1 TARG v($o) VAL=[g6 $vh] TD=$td $ed=1"
+                    if {$up} {
+                        lappend d "meas tran t$etag$o TRIG v($o) VAL=[g6 $v20] TD=$td RISE=1 TARG v($o) VAL=[g6 $v80] TD=$td RISE=1"
+                    } else {
+                        lappend d "meas tran t$etag$o TRIG v($o) VAL=[g6 $v80] TD=$td FALL=1 TARG v($o) VAL=[g6 $v20] TD=$td FALL=1"
+                    }
+                }
+                lappend d "echo \"CKQ $s $c $o \$&da$o \$&ta$o \$&db$o \$&tb$o\" >> $data"
+            }
+            if {$mode ne "check"} {
+                set e1 [energy er1 {*}[win R 1]]
+                set e2 [energy er2 {*}[win R 2]]
+                lappend d "echo \"CKE $s $c $e1 $e2\" >> $data"
+                if {$c == $cq} { lappend d "set drefr$si = \"\$&da$q\"" "set dreff$si = \"\$&db$q\"" }
+                if {$s == $::acro::quote_slew && $c == [lindex $loads 0]} {
+                    # D (and complement) pin charge and the D-edge energy, CLK low
+                    set tk {}
+                    foreach p [concat $dp [dict keys $comp]] {
+                        lappend tk $p [charge qr$p $p {*}[win W 0]] [charge qf$p $p {*}[win W 1]]
+                    }
+                    lappend d "echo \"DCAP $tk\" >> $data"
+                    lappend d "echo \"DPOW [energy ed1 {*}[win W 0]] [energy ed2 {*}[win W 1]]\" >> $data"
+                }
+            }
+            lappend d "destroy"
+        }
+        incr si
+    }
+    if {$mode ne "check"} {
+        # ---- no-change cycles: e1 with D=0 held, e2 captures 1, e3 with D=1 held
+        foreach s $slews {
+            set cf [ffull $s]
+            clkpwl 4 $cf
+            pwl $dp 0 [list [list [expr {[t50 1]+$TD}] $vd]] $df
+            loadall [lindex $loads 0]
+            lappend d "tran $TSF [g6 [lindex [win F 3] 1]]"
+            lappend d "echo \"NC $s [energy n1r {*}[win R 1]] [energy n1f {*}[win F 1]] [energy n3r {*}[win R 3]] [energy n3f {*}[win F 3]]\" >> $data"
+            if {$s == $::acro::quote_slew} {
+                foreach p [concat $clk $ckh] {
+                    if {$p eq ""} continue
+                    lappend d "echo \"CCAP $p [charge cr$p $p {*}[win R 1]] [charge cf$p $p {*}[win F 1]]\" >> $data"
+                }
+            }
+            lappend d "destroy"
+        }
+        # ---- bisection: body makes the run for the control vector 'mid' and sets 'ok'
+        proc search {id lo hi body} {
+            global d NIT data
+            lappend d "set lo = [g6 $lo]" "set hi = [g6 $hi]" "set it = 0" "while \$it lt $NIT"
+            lappend d "let mid = (\$lo + \$hi)/2" "set mid = \"\$&mid\""
+            uplevel 1 $body
+            lappend d "echo \"BIS $id \$mid \$&ok\" >> $data"
+            lappend d "if ok" "set hi = \"\$mid\"" "else" "set lo = \"\$mid\"" "end"
+            lappend d "destroy" "let it1 = \$it + 1" "set it = \"\$&it1\"" "end"
+            lappend d "echo \"SRCH $id \$hi\" >> $data"
+        }
+        # Q past 50 % in the direction of 'up' at time vector expr tck and at tst
+        # (expressions of numbers and control variables: vectors do not outlive a run)
+        proc judge {up tck tse} {
+            global d q vh
+            set cmp [expr {$up ? "gt" : "lt"}]
+            lappend d "let tck = $tck" "let tse = $tse" "meas tran qa FIND v($q) AT=\$&tck" "meas tran qe FIND v($q) AT=\$&tse"
+            lappend d "let ok = (qa $cmp [g6 $vh]) and (qe $cmp [g6 $vh])"
+        }
+        # e0 at TA captures the old value, the test edge e1 at t1 = TA + 16 ns
+        set t1 [expr {$TA + 16e-9}]
+        proc clk2 {cf} {
+            global clk vc HI TA t1
+            pwl $clk 0 [list [list $TA $vc] [list [expr {$TA+$HI}] 0] [list $t1 $vc] [list [expr {$t1+$HI}] 0]] $cf
+        }
+        loadall $cq
+        set ci 0
+        foreach cs $cslews {
+            set cf [ffull $cs]
+            set k [lsearch $::acro::slew_index $cs]
+            foreach ds $cslews {
+                set dfs [ffull $ds]
+                # setup: D settles 'mid' before the CLK edge e1 (e0 captured the old value)
+                foreach dir {rise fall} up {1 0} {
+                    set ref [expr {$up ? "\$drefr$k" : "\$dreff$k"}]
+                    set v0 [expr {$up ? 0 : $vd}]; set v1 [expr {$up ? $vd : 0}]
+                    search "setup $dir $ds $cs" {*}$SU {
+                        clk2 $cf
+                        pwl $dp $v0 [list [list "[g6 $t1] - mid" $v1]] $dfs
+                        lappend d "let tst = [g6 $t1] + $PUSH*$ref + 0.6e-9" "set tst = \"\$&tst\"" "tran $TSB \$tst"
+                        judge $up "[g6 $t1] + $PUSH*$ref" "\$tst - 0.05e-9"
+                    }
+                }
+                # hold: D takes the new value 9 ns before e1 and leaves it 'mid' after
+                foreach dir {rise fall} up {0 1} {
+                    set ref [expr {$up ? "\$drefr$k" : "\$dreff$k"}]
+                    set v0 [expr {$up ? 0 : $vd}]; set v1 [expr {$up ? $vd : 0}]
+                    search "hold $dir $ds $cs" {*}$HO {
+                        clk2 $cf
+                        pwl $dp $v0 [list [list [g6 [expr {$t1 - 9.0e-9}]] $v1] [list "[g6 $t1] + mid" $v0]] $dfs
+                        lappend d "tran $TSB [g6 [expr {$t1 + 7.0e-9}]]"
+                        judge $up "[g6 $t1] + $PUSH*$ref" [g6 [expr {$t1 + 6.9e-9}]]
+                    }
+                }
+            }
+        }
+        # ---- minimum pulse widths at the quoted slew, both data polarities
+        set t1 [t50 1]
+        set cf [ffull $::acro::quote_slew]
+        set k [lsearch $::acro::slew_index $::acro::quote_slew]
+        foreach up {1 0} {
+            set ref [expr {$up ? "\$drefr$k" : "\$dreff$k"}]
+            set v0 [expr {$up ? 0 : $vd}]; set v1 [expr {$up ? $vd : 0}]
+            # high: e0 normal, e1 high for 'mid'; D changes between them
+            search "mpw high $up" [expr {$cf + 2e-12}] 6.0e-9 {
+                pwl $clk 0 [list [list [t50 0] $vc] [list [expr {[t50 0]+$HI}] 0] [list [g6 $t1] $vc] [list "[g6 $t1] + mid" 0]] $cf
+                pwl $dp $v0 [list [list [expr {[t50 0]+$TD}] $v1]] $df
+                lappend d "tran $TSB [g6 [expr {$t1 + 6.5e-9}]]"
+                judge $up "[g6 $t1] + $PUSH*$ref" [g6 [expr {$t1 + 6.4e-9}]]
+            }
+            # low: e0 high for HI, low for 'mid', e1; D changes 2.5 ns after e0
+            search "mpw low $up" [expr {$cf + 2e-12}] 6.0e-9 {
+                set tf [expr {[t50 0]+$HI}]
+                pwl $clk 0 [list [list [t50 0] $vc] [list $tf 0] [list "[g6 $tf] + mid" $vc]] $cf
+                pwl $dp $v0 [list [list [expr {[t50 0]+2.5e-9}] $v1]] $df
+                lappend d "let tst = [g6 $tf] + mid + 3.0e-9" "set tst = \"\$&tst\"" "tran $TSB \$tst"
+                judge $up "[g6 $tf] + \$mid + $PUSH*$ref" "\$tst - 0.1e-9"
+            }
+        }
+        # ---- leakage: 8 states (CLK, D, stored Q), 30 ns each (slow weak nodes settle)
+        set H 30e-9
+        set cf [ffull $::acro::quote_slew]
+        pwl $clk 0 [list [list 1.5e-9 $vc] [list [expr {2*$H}] 0] [list [expr {4*$H+2e-9}] $vc] [list [expr {6*$H}] 0]] $cf
+        pwl $dp 0 [list [list $H $vd] [list [expr {3*$H}] 0] [list [expr {4*$H}] $vd] [list [expr {5*$H}] 0] [list [expr {7*$H}] $vd]] $df
+        loadall [lindex $loads 0]
+        lappend d "tran 500p [g6 [expr {8*$H}]]"
+        set states {{1 0 0} {1 1 0} {0 1 0} {0 0 0} {1 1 1} {1 0 1} {0 0 1} {0 1 1}}
+        set k 1
+        foreach st $states {
+            set a [expr {$k*$H - 5e-9}]; set b [expr {$k*$H}]
+            lappend d "meas tran lp$k AVG i(VPWR) FROM=[g6 $a] TO=[g6 $b]"
+            if {$haveL} { lappend d "meas tran ll$k AVG i(VVDDL) FROM=[g6 $a] TO=[g6 $b]" } else { lappend d "let ll$k = 0" }
+            lappend d "meas tran lq$k FIND v($q) AT=[g6 $b]"
+            lappend d "echo \"LEAK $st \$&lp$k \$&ll$k \$&lq$k\" >> $data"
+            incr k
+        }
+    }
+    # cost in the log: Newton iterations, time points, analysis time
+    lappend d "rusage time totiter tranpoints" "quit" ".endc" ".end"
+    set deck [file join $wd $tag.sp]
+    set f [open $deck w]; puts $f [join $d \n]; close $f
+    set t0 [clock milliseconds]
+    catch {exec ngspice -b $deck > [file join $wd $tag.log] 2>@1}
+    set secs [expr {([clock milliseconds] - $t0)/1000.0}]
+    if {![file exists $data]} { puts stderr "char: ngspice wrote nothing (see [file join $wd $tag.log])"; exit 1 }
+    # ---- collect
+    proc bad {msg} { global cell corner wd tag; puts stderr "char: $cell $corner: $msg (see [file join $wd $tag.log])"; exit 1 }
+    proc num {v what} { if {![string is double -strict $v]} { bad "$what failed to measure" }; return $v }
+    proc en {qp ql} { global vp vl; return [list [expr {-$qp*$vp}] [expr {-$ql*$vl}]] }
+    set r [dict create cell $cell corner $corner kind ff vp $vp vl $vl clock $clk data $dp q $q pol $pol \
+               complement $comp clockhv $ckh slews $slews loads $loads cslews $cslews \
+               criterion "CLK->Q pushout [expr {round(($PUSH-1)*100)}] %" bisection "$NIT steps, [format %.0f [expr {([lindex $SU 1]-[lindex $SU 0])*1e12/(1<<$NIT)}]] ps" \
+               ckq {} cke {} nc {} cap {} leak {}]
+    set bis {}
+    set ch [open $data]
+    while {[gets $ch line] >= 0} {
+        switch -- [lindex $line 0] {
+            CKQ {
+                lassign $line - s c o da ta db tb
+                foreach v [list $da $ta $db $tb] tr {0 1 0 1} {
+                    if {![string is double -strict $v] || ($tr && $v <= 0)} { bad "$o at CLK slew $s load $c failed to measure" }
+                }
+                dict set r ckq $o $s $c [list $da $ta $db $tb]
+            }
+            CKE  { lassign $line - s c a b e f; dict set r cke $s $c [list {*}[en [num $a E] $b] {*}[en [num $e E] $f]] }
+            NC   { lassign $line - s a b e f g h i j
+                   dict set r nc $s [list {*}[en [num $a nc] $b] {*}[en [num $e nc] $f] {*}[en [num $g nc] $h] {*}[en [num $i nc] $j]] }
+            DCAP { foreach {p a b} [lrange $line 1 end] { dict set r cap $p [list [expr {abs([num $a cap])/[amp $p]}] [expr {abs([num $b cap])/[amp $p]}]] } }
+            CCAP { lassign $line - p a b; dict set r cap $p [list [expr {abs([num $a cap])/[amp $p]}] [expr {abs([num $b cap])/[amp $p]}]] }
+            DPOW { lassign $line - a b e f; dict set r dpow [list {*}[en [num $a E] $b] {*}[en [num $e E] $f]] }
+            BIS  { set id [lrange $line 1 end-2]; dict lappend bis $id [lindex $line end] }
+            SRCH { dict set r srch [lrange $line 1 end-1] [num [lindex $line end] search] }
+            LEAK {
+                lassign $line - ck dv qv ip il qq
+                set qq [num $qq "Q in leakage state"]
+                if {($qq > $vh) != $qv} { bad "stored Q is not $qv in leakage state CLK=$ck $dp=$dv" }
+                dict lappend r leak [list $ck $dv $qv [expr {-[num $ip leak]*$vp - [num $il leak]*$vl}]]
+            }
+        }
+    }
+    close $ch
+    if {$mode eq "check"} {
+        source [file join $root flow libread.tcl]
+        set s $::acro::check_slew; set c $::acro::check_load
+        lassign [dict get $r ckq $q $s $c] da ta db tb
+        set bad {}; set msgs {}
+        foreach {tab val} [list cell_rise $da rise_transition $ta cell_fall $db fall_transition $tb] {
+            set want [expr {[acro::lib_lookup $libfile $cell $q $clk $tab $s $c] * 1e-9}]
+            set err [expr {abs($val - $want) / $want}]
+            lappend msgs [format "%s %.1fps vs table %.1fps (%.1f%%)" $tab [expr {$val*1e12}] [expr {$want*1e12}] [expr {$err*100}]]
+            if {$err > 0.10} { lappend bad $tab }
+        }
+        set res [expr {[info exists env(ACRO_CHECK_OUT)] ? $env(ACRO_CHECK_OUT) : [file join $bdir res libcheck_$corner.res]}]
+        file mkdir [file dirname $res]
+        set ok [expr {$bad eq {}}]
+        set f [open $res w]; puts $f "[expr {$ok ? "PASS" : "FAIL"}] $clk->$q at slew $s ns, load $c pF: [join $msgs {; }]"; close $f
+        puts "libcheck $cell $corner: [expr {$ok ? "PASS" : "FAIL"}] [join $msgs {; }]"
+        exit 0
+    }
+    # every search must have seen a pass and a fail (else the bracket is wrong)
+    dict for {id oks} $bis {
+        if {"1" ni $oks} { bad "search '$id' never passed in its bracket" }
+        if {"0" ni $oks && ![string match mpw* $id]} { bad "search '$id' never failed in its bracket (raise the bracket)" }
+    }
+    set sx {}
+    foreach kind2 {setup hold} {
+        foreach dir {rise fall} {
+            set vals {}
+            foreach ds $cslews { foreach cs $cslews { lappend vals [dict get $r srch "$kind2 $dir $ds $cs"] } }
+            dict set r $kind2 $dir $vals
+        }
+    }
+    foreach hl {high low} {
+        dict set r mpw $hl [expr {max([dict get $r srch "mpw $hl 1"], [dict get $r srch "mpw $hl 0"])}]
+    }
+    dict set r cpu_s $secs
+    set f [open [file join $wd $corner.data] w]; puts $f $r; close $f
+    puts "char $cell $corner: flip-flop, [llength $outs] outputs, [llength [dict get $r leak]] leakage states, ngspice [format %.0f $secs] s"
+    exit 0
+}
+
 set T1 1e-9          ;# input edge 1 (rise)
 set T2 8e-9          ;# input edge 2 (fall)
 set TSTOP 15e-9

@@ -15,7 +15,8 @@ set lib [acro::t lib]
 set S $::acro::quote_slew; set C $::acro::quote_load
 # the kit's nearest cell (hd, 1.8 V thin oxide) -- comparison only
 set hdmap {tap tapvpwrvgnd_1 fill_1 fill_1 fill_2 fill_2 decap_4 decap_4 tieh conb_1 tiel conb_1
-    inv_1 inv_1 inv_4 inv_4 buf_2 buf_2 buf_8 buf_8 clkbuf_4 clkbuf_4 nand2_1 nand2_1 nor2_1 nor2_1}
+    inv_1 inv_1 inv_4 inv_4 buf_2 buf_2 buf_8 buf_8 clkbuf_4 clkbuf_4 nand2_1 nand2_1 nor2_1 nor2_1
+    spff_se_1 dfxtp_1 spff_diff_1 dfxtp_1 slls_1 dfxtp_1 cssa_1 dfxtp_1}
 set hdname [expr {[dict exists $hdmap $cell] ? [dict get $hdmap $cell] : ""}]
 set hdlib [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
 
@@ -80,6 +81,79 @@ if {$kind eq "comb"} {
     lappend L $row ""
     lappend L "Energy = (rise_power + fall_power)/2 + ½·C·VPWR² at the quoted point. hd figures are the kit's"
     lappend L "thin-oxide 1.8 V cell from its own Liberty, for scale only (different supply and oxide)."
+} elseif {$kind eq "ff"} {
+    # flip-flops: pin caps, CLK->Q, setup / hold (D and CLK at the quoted slew),
+    # minimum pulse widths, CLK energy, leakage -- beside the kit's dfxtp_1
+    set hdc sky130_fd_sc_hd__$hdname
+    lappend L "## Timing and energy (CLK and D slew $S ns, load [expr {$C*1000}] fF)" ""
+    lappend L "| | [join [lmap k $corners {acro::corner $k name}] { | }] | hd $hdname (tt 1.80 V) |"
+    lappend L "|---|[string repeat ---| [expr {[llength $corners]+1}]]"
+    set libs {}
+    foreach k $corners { dict set libs $k [file join $libdir ${lib}__[acro::corner $k name].lib] }
+    # one table row: label, format, scale, a script giving a value from file $f and cell $c
+    proc dsrow {label fmt scale script {hd 1}} {
+        global corners libs cell hdlib hdc L
+        set row "| $label |"
+        foreach k $corners {
+            set f [dict get $libs $k]; set c $cell
+            append row " [format $fmt [expr {$scale*[eval $script]}]] |"
+        }
+        set f $hdlib; set c $hdc
+        if {!$hd || [catch {append row " [format $fmt [expr {$scale*[eval $script]}]] |"}]} { append row " – |" }
+        lappend L $row
+    }
+    set clk [dict get $info clock]
+    foreach p [dict get $info ins] {
+        dsrow "$p capacitance (fF)" %.2f 1000 "acro::lib_pin_cap \$f \$c $p"
+    }
+    foreach o [dict get $info outs] {
+        foreach tab {cell_rise cell_fall} {
+            dsrow "$clk→$o [string map {cell_ {}} $tab] (ps)" %.0f 1000 "acro::lib_lookup \$f \$c $o $clk $tab $S $C"
+        }
+    }
+    foreach p [dict get $info ins] {
+        if {[catch {acro::lib_table [dict get $libs tt] $cell $p $clk rise_constraint setup_rising}]} continue
+        foreach tt {setup hold} {
+            foreach dir {rise fall} {
+                dsrow "$tt, $p $dir (ps)" %.0f 1000 "acro::lib_lookup \$f \$c $p $clk ${dir}_constraint $S $S ${tt}_rising"
+            }
+        }
+    }
+    # ours: pin attributes; the kit: a min_pulse_width timing group on CLK
+    foreach hl {high low} dir {rise fall} {
+        dsrow "minimum CLK pulse, $hl (ps)" %.0f 1000 \
+            "expr {\$c eq \"$hdc\" ? \[acro::lib_lookup \$f \$c $clk $clk ${dir}_constraint $S 0 min_pulse_width\] : \[acro::lib_pin_attr \$f \$c $clk min_pulse_width_$hl\]}"
+    }
+    # CLK energy of a cycle without output change (rise + fall internal power at S, VPWR and VDDL)
+    proc clkenergy {f c clk when} {
+        set e 0.0
+        foreach g [acro::lib_groups [acro::lib_find [acro::lib_cell $f $c] pin $clk]] {
+            lassign $g type - body
+            if {$type ne "internal_power" || [acro::lib_attr $body when] ne $when} continue
+            foreach tab {rise_power fall_power} {
+                set t [acro::lib_find $body $tab *]
+                regexp {index_1\s*\(([^)]*)\)} $t -> i1
+                regexp {values\s*\((.*)\)} $t -> vals
+                set i1 [acro::lib_numlist $i1]; set v [acro::lib_numlist $vals]
+                lassign [acro::interp1 $i1 $::acro::quote_slew] k f1
+                set e [expr {$e + (1-$f1)*[lindex $v $k] + $f1*[lindex $v [expr {$k+1}]]}]
+            }
+        }
+        return $e
+    }
+    set dp [lindex [dict keys [dict get $info next]] 0]
+    set dpin [string map {! {}} [dict get $info next $dp]]
+    foreach w [list "!$dpin" $dpin] {
+        set ww $w
+        dict for {cp of} [dict get $info complement] { append ww "&[expr {[string match !* $w] ? $cp : "!$cp"}]" }
+        dsrow "CLK energy per cycle, no output change, $w (fJ)" %.1f 1000 "clkenergy \$f \$c $clk $ww" 0
+    }
+    dsrow "leakage, average (nW)" %.3f 1 {acro::lib_attr [acro::lib_cell $f $c] cell_leakage_power}
+    lappend L ""
+    lappend L "Setup and hold: the D edge (50 % of its swing) before / after the CLK edge (50 %) at which"
+    lappend L "CLK→Q is pushed out by 10 %; negative values are allowed. Leakage includes any static current"
+    lappend L "of the design (ratioed stages) in each CLK / D / Q state. hd figures are the kit's thin-oxide"
+    lappend L "1.8 V dfxtp_1 from its own Liberty, for scale only (different supply and oxide)."
 } else {
     lappend L "## Electrical" ""
     switch $kind {

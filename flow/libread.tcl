@@ -66,21 +66,24 @@ namespace eval acro {
         return $c
     }
     # table values of an arc: pin OUT, related pin IN, table name (cell_rise ...)
-    proc lib_table {file cell out in tab} {
+    # (TT: only timing groups of that timing_type, e.g. setup_rising, hold_rising)
+    proc lib_table {file cell out in tab {tt ""}} {
         set c [lib_cell $file $cell]
         set p [lib_find $c pin $out]
         foreach g [lib_groups $p] {
             lassign $g type name body
             if {$type ne "timing" && $type ne "internal_power"} continue
             if {[lib_attr $body related_pin] ne $in} continue
+            if {$tt ne "" && [lib_attr $body timing_type] ne $tt} continue
             set t [lib_find $body $tab *]
             if {$t eq ""} continue
+            set i2 {}
             regexp {index_1\s*\(([^)]*)\)} $t -> i1
             regexp {index_2\s*\(([^)]*)\)} $t -> i2
             regexp {values\s*\((.*)\)} $t -> vals
             return [list [lib_numlist $i1] [lib_numlist $i2] [lib_numlist $vals]]
         }
-        error "no $tab for $in->$out in $cell ($file)"
+        error "no $tab[expr {$tt eq "" ? "" : " ($tt)"}] for $in->$out in $cell ($file)"
     }
     proc interp1 {idx x} {
         # segment k and fraction f (linear extrapolation at the ends)
@@ -90,8 +93,15 @@ namespace eval acro {
         set a [lindex $idx $k]; set b [lindex $idx [expr {$k+1}]]
         return [list $k [expr {($x - $a) / ($b - $a)}]]
     }
-    proc lib_lookup {file cell out in tab slew load} {
-        lassign [lib_table $file $cell $out $in $tab] i1 i2 v
+    # bilinear in (index_1, index_2): (slew, load) for delay tables; (constrained,
+    # related) pin slews for our con_3x3 constraint tables
+    proc lib_lookup {file cell out in tab slew load {tt ""}} {
+        lassign [lib_table $file $cell $out $in $tab $tt] i1 i2 v
+        if {$i2 eq {}} {
+            # one-dimensional table (index_1 only)
+            lassign [interp1 $i1 $slew] k1 f1
+            return [expr {(1-$f1)*[lindex $v $k1] + $f1*[lindex $v [expr {$k1+1}]]}]
+        }
         set n2 [llength $i2]
         lassign [interp1 $i1 $slew] k1 f1
         lassign [interp1 $i2 $load] k2 f2
@@ -100,6 +110,10 @@ namespace eval acro {
         set v10 [lindex $v [expr {($k1+1)*$n2 + $k2}]]
         set v11 [lindex $v [expr {($k1+1)*$n2 + $k2 + 1}]]
         return [expr {(1-$f1)*((1-$f2)*$v00 + $f2*$v01) + $f1*((1-$f2)*$v10 + $f2*$v11)}]
+    }
+    # a simple attribute of a pin (min_pulse_width_high ...)
+    proc lib_pin_attr {file cell pin attr} {
+        return [lib_attr [lib_find [lib_cell $file $cell] pin $pin] $attr]
     }
     proc lib_pin_cap {file cell pin} {
         set p [lib_find [lib_cell $file $cell] pin $pin]

@@ -83,6 +83,15 @@ switch -- [lindex $argv 0] {
         lappend L "// acrosync_hv -- functional models with specify blocks (library file)."
         lappend L "// Delays: tt Liberty at input slew $::acro::quote_slew ns and load $::acro::quote_load pF"
         lappend L "// (`ifdef USE_POWER_PINS adds VPWR/VGND ports).  Compile with iverilog -gspecify."
+        set anyff 0
+        foreach c [lrange $argv 3 end] {
+            if {![catch {acro::lib_cell $libf $c} cl] && [acro::lib_find $cl ff *] ne ""} { set anyff 1 }
+        }
+        if {$anyff} {
+            lappend L "// Flip-flops: (posedge CLK => (Q +: D)) at CLK slew $::acro::quote_slew ns and load $::acro::quote_load pF;"
+            lappend L "// \$setuphold limits: the larger of rise/fall constraint at D and CLK slew $::acro::quote_slew ns"
+            lappend L "// (a negative limit is kept: a simulator without negative timing checks takes it as 0)."
+        }
         lappend L "`timescale 1ns/1ps"
         foreach c [lrange $argv 3 end] {
             set v [slurp [file join [acro::srcdir] $c $c.v]]
@@ -91,20 +100,42 @@ switch -- [lindex $argv 0] {
             set spec {}
             set cl {}
             if {![catch {acro::lib_cell $libf $c} cl]} {
+                set ffg [acro::lib_find $cl ff *]
+                set checks {}
                 foreach g [acro::lib_groups $cl] {
                     lassign $g type pin body
-                    if {$type ne "pin" || [acro::lib_attr $body direction] ne "output"} continue
+                    if {$type ne "pin"} continue
+                    set dir [acro::lib_attr $body direction]
                     foreach tg [acro::lib_groups $body] {
                         lassign $tg tt - tb
                         if {$tt ne "timing"} continue
                         set rp [acro::lib_attr $tb related_pin]
-                        set sense [acro::lib_attr $tb timing_sense]
+                        set ttype [acro::lib_attr $tb timing_type]
+                        if {$dir eq "input" && $ttype eq "setup_rising"} {
+                            # flip-flop data pin: one $setuphold (hold from its hold_rising group)
+                            set S $::acro::quote_slew
+                            set lim {}
+                            foreach k {setup_rising hold_rising} {
+                                lappend lim [expr {max([acro::lib_lookup $libf $c $pin $rp rise_constraint $S $S $k], [acro::lib_lookup $libf $c $pin $rp fall_constraint $S $S $k])}]
+                            }
+                            lappend checks [format "        \$setuphold(posedge %s, %s, %.3f, %.3f);" $rp $pin {*}$lim]
+                        }
+                        if {$dir ne "output"} continue
                         set r [acro::lib_lookup $libf $c $pin $rp cell_rise $::acro::quote_slew $::acro::quote_load]
                         set fl [acro::lib_lookup $libf $c $pin $rp cell_fall $::acro::quote_slew $::acro::quote_load]
+                        if {$ttype eq "rising_edge"} {
+                            # edge-sensitive path: the output follows next_state (IQ) or its complement (IQN)
+                            set nd [acro::lib_attr $ffg next_state]
+                            set pol [expr {[acro::lib_attr $body function] eq "IQN" ? "-" : "+"}]
+                            lappend spec [format "        (posedge %s => (%s %s: %s)) = (%.3f, %.3f);" $rp $pin $pol $nd $r $fl]
+                            continue
+                        }
+                        set sense [acro::lib_attr $tb timing_sense]
                         set pol [expr {$sense eq "negative_unate" ? "-" : "+"}]
                         lappend spec [format "        (%s %s=> %s) = (%.3f, %.3f);" $rp $pol $pin $r $fl]
                     }
                 }
+                lappend spec {*}$checks
             }
             if {$spec ne {}} {
                 set blk "    specify\n[join $spec \n]\n    endspecify\n"

@@ -1,7 +1,7 @@
 # spff_se_1: single-ended self-precharging flip-flop.  Split-gate columns, in
 # groups left to right (a group is one diffusion run):
 #   clock front end (CLK NMOS, the CKD inverter with two N4-gated pull-up
-#   chains, the L=2 keepers and the weak L=4 pull-up) | CKD->N3->N4 |
+#   chains, the L=2 keepers and the weak L=2 pull-up) | CKD->N3->N4 |
 #   N4->N5->N6 (L=1) | tap | WS = NOR(N6,QI) | the two sampling chains
 #   X-D-CKD-WS with the precharge PMOS and the set PMOS above (X stays short) |
 #   X inverter, PD2->PRB | X keeper, clocked DB pull-up, DB pull-down, QI->QB
@@ -12,9 +12,9 @@
 #   Tracks are assigned by acro::autowire.
 acro::cell_begin spff_se_1 split
 acro::gm {
-    {d CKB .}  {g CLK 0.60 0}  {d VGND VPWR}  {g CKB 0.47 1.335}  {d CKD -}  {g N4 0 1.335}
+    {d CKB .}  {g CLK 0.60 0}  {d VGND VPWR}  {g CKB 0.75 1.335}  {d CKD -}  {g N4 0 1.335}
     {d . CKD}  {g N4 0 1.335}  {d . -}  {g CKB 0 1.335}  {d . VPWR}  {g N3 0 0.42 2}  {d . CKD}
-    {d . CKB}  {g VGND 0 0.42 4}  {d . VPWR}  {g CKD 0 0.42 2}  {d . CKB}
+    {d . CKB}  {g VGND 0 0.42 2}  {d . VPWR}  {g CKD 0 0.42 2}  {d . CKB}
     {d N3 N3}  {g CKD 0.47 0.84}  {d VGND VPWR}  {g N3 0.47 0.84}  {d N4 N4}
     {d N5 N5}  {g N4 0.47 0.84 1}  {d VGND VPWR}  {g N5 0.47 0.84 1}  {d N6 N6}  {t}
     {d WS VPWR}  {g N6 0.47 1.335}  {d VGND -}  {g QI 0.47 1.335}  {d WS WS}

@@ -20,13 +20,13 @@
 *.PININFO D:I CLK:I Q:O VPWR:B VGND:B
 *.LOWSWING D CLK
 * -- clock inverter without VDDL: CLK on an NMOS gate only; the pull-up is a
-*    weak always-on PMOS (L=4) plus a half-latch keeper gated by CKD
+*    weak always-on PMOS (L=2) plus a half-latch keeper gated by CKD
 XMCKN CKB CLK VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.60 L=0.5
-XMCKP CKB VGND VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4
+XMCKP CKB VGND VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2
 XMCKK CKB CKD VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2
 * -- CKD = !CKB (pull-up, two chains, gated off by N4 during the slow CKB
 *    rise; CKD is the window's opening edge and a long net), delay chain
-XMI1N CKD CKB VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.47 L=0.5
+XMI1N CKD CKB VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.75 L=0.5
 XMI1P1 ck1 CKB VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=1.335 L=0.5
 XMI1P2 CKD N4 ck1 VPWR sky130_fd_pr__pfet_g5v0d10v5 W=1.335 L=0.5
 XMI1P3 ck2 CKB VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=1.335 L=0.5
