@@ -6,9 +6,9 @@
 acro::cell_begin slls_1 split
 acro::gm {
     {d CKN CKN}     {g CLK 0.50 0.84}         {d VGND VDDL}
-    {g D 0.50 0.84} {d - -}                   {g {CKN CLK} 0.50 0.84}
-    {d MB MB}       {g {CLK CKN} 0.50 0.42}   {d - -}
-    {g M 0.50 0.42} {d VGND VDDL}             {g MB 0.50 0.84}
+    {g D 0.50 1.335} {d - -}                  {g {CKN CLK} 0.50 1.335}
+    {d MB MB}       {g {CLK CKN} 0.50 0.84}   {d - -}
+    {g M 0.50 0.84} {d VGND VDDL}             {g MB 0.50 0.84}
     {d M M}
     {d SQB .}       {g M 0.75 0}              {d ws .}
     {g CLK 0.75 0}  {d VGND .}                {g CLK 0.75 0}

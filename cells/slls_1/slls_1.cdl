@@ -15,17 +15,18 @@
 .SUBCKT acrosync_hv__slls_1 D CLK Q VPWR VGND VDDL
 *.PININFO D:I CLK:I Q:O VPWR:B VGND:B VDDL:B
 *.LOWSWING D CLK
-* -- VDDL domain: clock inverter and master latch, minimum-ish (NMOS 0.50, PMOS 0.84 / 0.42)
+* -- VDDL domain: clock inverter and master latch (NMOS 0.50; PMOS 0.84, input
+* stack 1.335 and feedback 0.84 so MB rises in time at ss: VDDL PMOS are body-biased)
 XMCIN CKN CLK VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.50 L=0.5
 XMCIP CKN CLK VDDL VPWR sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=0.5
-XMTP1 mt1 D VDDL VPWR sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=0.5
-XMTP2 MB CLK mt1 VPWR sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=0.5
+XMTP1 mt1 D VDDL VPWR sky130_fd_pr__pfet_g5v0d10v5 W=1.335 L=0.5
+XMTP2 MB CLK mt1 VPWR sky130_fd_pr__pfet_g5v0d10v5 W=1.335 L=0.5
 XMTN2 MB CKN mt2 VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.50 L=0.5
 XMTN1 mt2 D VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.50 L=0.5
 XMMN M MB VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.50 L=0.5
 XMMP M MB VDDL VPWR sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=0.5
-XMFP1 mf1 M VDDL VPWR sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
-XMFP2 MB CKN mf1 VPWR sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
+XMFP1 mf1 M VDDL VPWR sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=0.5
+XMFP2 MB CKN mf1 VPWR sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=0.5
 XMFN2 MB CLK mf2 VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.50 L=0.5
 XMFN1 mf2 M VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.50 L=0.5
 * -- slave write stacks (VDDL gates): 2 x 0.75 per device to beat the latch
