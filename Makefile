@@ -137,7 +137,7 @@ lint:
 	@tclsh tests/run.tcl 1
 
 damage: cells
-	@tclsh tests/run.tcl 2 3 g
+	@ACRO_CELLS="$(CELLS)" tclsh tests/run.tcl 2 3 g
 
 test: all
 	@rm -f $(B)/*.count
