@@ -66,9 +66,9 @@ if {$kind eq "ff"} {
     set SU {-3.0e-9 7.5e-9}       ;# setup bracket (fail, pass)
     set HO {-6.0e-9 4.5e-9}       ;# hold bracket (fail, pass)
     set PUSH 1.10                 ;# CLK->Q pushout criterion
-    set P 14e-9                   ;# clock period of the runs ...
-    set HI 5e-9                   ;# ... CLK high for 5 ns (50 %-50 %)
-    set TD 7.5e-9                 ;# D moves 7.5 ns after a CLK rise (6.5 ns before the next):
+    set P 16e-9                   ;# clock period of the runs ...
+    set HI 7e-9                   ;# ... CLK high for 7 ns (50 %-50 %; slls_1 at ss needs it)
+    set TD 9e-9                   ;# D moves 9 ns after a CLK rise (7 ns before the next):
                                   ;# slls_1 needs ~4 ns of setup at ss
     set TA 2.5e-9                 ;# 50 % point of the first CLK rise
     set TSF 20p                   ;# maximum time step of the table runs
