@@ -313,7 +313,7 @@ if {$kind eq "ff"} {
                 set tf [expr {[t50 0]+$HI}]
                 pwl $clk 0 [list [list [t50 0] $vc] [list $tf 0] [list "[g6 $tf] + mid" $vc]] $cf
                 pwl $dp $v0 [list [list [expr {[t50 0]+2.5e-9}] $v1]] $df
-                lappend d "let tst = [g6 $tf] + mid + 3.0e-9" "set tst = \"\$&tst\"" "tran $TSB \$tst"
+                lappend d "let tst = [g6 $tf] + mid + 6.0e-9" "set tst = \"\$&tst\"" "tran $TSB \$tst"
                 judge $up "[g6 $tf] + \$mid + $PUSH*$ref" "\$tst - 0.1e-9"
             }
         }
