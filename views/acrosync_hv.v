@@ -1,6 +1,9 @@
 // acrosync_hv -- functional models with specify blocks (library file).
 // Delays: tt Liberty at input slew 0.15 ns and load 0.012 pF
 // (`ifdef USE_POWER_PINS adds VPWR/VGND ports).  Compile with iverilog -gspecify.
+// Flip-flops: (posedge CLK => (Q +: D)) at CLK slew 0.15 ns and load 0.012 pF;
+// $setuphold limits: the larger of rise/fall constraint at D and CLK slew 0.15 ns
+// (a negative limit is kept: a simulator without negative timing checks takes it as 0).
 `timescale 1ns/1ps
 module acrosync_hv__tap (
 `ifdef USE_POWER_PINS
@@ -144,5 +147,44 @@ module acrosync_hv__lsbuf_1 (input A, output X
 assign X = A;
     specify
         (A +=> X) = (0.706, 0.843);
+    endspecify
+endmodule
+
+module acrosync_hv__spff_se_1 (input D, input CLK, output reg Q
+`ifdef USE_POWER_PINS
+    , inout VPWR, inout VGND
+`endif
+);
+always @(posedge CLK) Q <= D;
+    specify
+        (posedge CLK => (Q +: D)) = (2.192, 1.751);
+        $setuphold(posedge CLK, D, -0.055, 1.752);
+    endspecify
+endmodule
+
+module acrosync_hv__slls_1 (input D, input CLK, output reg Q
+`ifdef USE_POWER_PINS
+    , inout VPWR, inout VGND, inout VDDL
+`endif
+);
+always @(posedge CLK) Q <= D;
+    specify
+        (posedge CLK => (Q +: D)) = (0.830, 1.689);
+        $setuphold(posedge CLK, D, 2.335, 0.026);
+    endspecify
+endmodule
+
+module acrosync_hv__cssa_1 (input D, input DN, input CLK, input CKH, output reg Q, output QN
+`ifdef USE_POWER_PINS
+    , inout VPWR, inout VGND
+`endif
+);
+always @(posedge CLK) Q <= D;
+assign QN = ~Q;
+    specify
+        (posedge CLK => (Q +: D)) = (0.737, 0.879);
+        (posedge CLK => (QN -: D)) = (0.623, 0.992);
+        $setuphold(posedge CLK, D, -0.007, 0.478);
+        $setuphold(posedge CLK, DN, -0.007, 0.478);
     endspecify
 endmodule

@@ -1,0 +1,37 @@
+# acrosync_hv__spff_se_1
+
+single-ended self-precharging level-converting flip-flop (after the SPFF of the paper, Fig. 3), Q <= D on the rising CLK edge. D and CLK swing 0..VDDL (1.65..3.3 V) and drive NMOS gates only; every PMOS is sourced from VPWR and gated by a full-swing internal node.  No VDDL pin. Topology (node -> node): CLK --ratioed NMOS-input inverter--> CKB --> CKD --> N3 --> N4 --> N5 --> N6 implicit pulse window = CKD & !N6 (~0.5 ns at tt), gated by the output through two NOR2 (conditional capture): WS = NOR(N6, QI), WR = NOR(N6, QB) set:   X discharges through X-D-CKD-WS (D nearest X) only while Q=0; with Q already 1 a calm D=1 leaves X charged; X low --PMOS--> QI high reset: QI-DB-CKD-WR only while Q=1; DB = !D from a ratioed NMOS-input inverter whose pull-up is clocked (on only while CKD is low, so it draws current only in the CLK-low phase with D=1) QI --> QB --> Q (30 fF driver);  weak inverter QB --> QI keeps QI self-precharge: PR = NOR2(X, QB) --> 3 inverters --> PRB --> MP1 recharges X once the window is shut and the 1 is in the latch; with QB low the sampling path is already off, so precharge draws no crowbar current. Transistors: 52 logical (paper: 32), 59 X cards (fingers).
+
+| | |
+|---|---|
+| size | 47.52 × 4.07 µm (99 sites), 193.41 µm² |
+| transistors | 59 (thick oxide, g5v0d10v5) |
+| pins | D (input, signal), CLK (input, clock), Q (output, signal), VPWR (inout, power), VGND (inout, ground) |
+
+## Timing and energy (CLK and D slew 0.15 ns, load 12.0 fF)
+
+| | tt_025C_3v30_lv1v80 | ss_025C_3v00_lv1v60 | ff_025C_3v60_lv1v95 | hd dfxtp_1 (tt 1.80 V) |
+|---|---|---|---|---|
+| D capacitance (fF) | 6.23 | 6.20 | 6.25 | 1.68 |
+| CLK capacitance (fF) | 1.90 | 1.81 | 1.97 | 1.79 |
+| CLK→Q rise (ps) | 2192 | 3263 | 1721 | 397 |
+| CLK→Q fall (ps) | 1751 | 2495 | 1399 | 364 |
+| setup, D rise (ps) | -1076 | -1699 | -797 | 63 |
+| setup, D fall (ps) | -55 | -231 | -32 | 132 |
+| hold, D rise (ps) | 1752 | 2224 | 1424 | -39 |
+| hold, D fall (ps) | 1641 | 2555 | 1271 | -74 |
+| minimum CLK pulse, high (ps) | 858 | 1397 | 656 | 359 |
+| minimum CLK pulse, low (ps) | 1779 | 2205 | 1375 | 387 |
+| CLK energy per cycle, no output change, !D (fJ) | 1214.7 | 794.9 | 1775.8 | – |
+| CLK energy per cycle, no output change, D (fJ) | 1311.4 | 856.4 | 1940.4 | – |
+| leakage, average (nW) | 42393.323 | 25958.047 | 65300.975 | 0.008 |
+
+Setup and hold: the D edge (50 % of its swing) before / after the CLK edge (50 %) at which
+CLK→Q is pushed out by 10 %; negative values are allowed. Leakage includes any static current
+of the design (ratioed stages) in each CLK / D / Q state. hd figures are the kit's thin-oxide
+1.8 V dfxtp_1 from its own Liberty, for scale only (different supply and oxide).
+Area beside the kit: ours 193.41 µm²; hd dfxtp_1 14.72 µm² (1.8 V thin oxide).
+sky130_fd_sc_hvl (the kit's 3.3 V library) is not installed under PDK_ROOT; no hvl figure is quoted for this cell.
+
+![layout](img/spff_se_1.png)
+
