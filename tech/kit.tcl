@@ -319,7 +319,12 @@ namespace eval acro {
     # track keep met1.2 apart; in every column the stretched li strips keep
     # li.3 apart (a lower strip's net runs below an upper strip's net).
     # Depth-first search, most constrained net first; deterministic.
-    proc autowire {} {
+    # ACCESS: the cell's signal pins.  A block's router reaches a met1 pin with
+    # a via1 whose met1 pad (via.1a + via.4a/via.5a) is taller than the wire,
+    # so each pin keeps a stretch where both neighbouring tracks are free for
+    # met1.2 beside the pad (never beside a rail: tracks 1 and ntracks-2 are
+    # no pin tracks).
+    proc autowire {{access {}}} {
         variable C
         variable AW
         set hl [expr {max([t wire_min_len]/2.0, [rule mcon_size]/2.0 + [rule m1_enc_mcon_dir])}]
@@ -360,7 +365,8 @@ namespace eval acro {
             }
         }
         # candidate tracks per net, alone against fixed strips and wires
-        set AW [dict create span $span pairs $pairs m2 $m2 asg {}]
+        set AW [dict create span $span pairs $pairs m2 $m2 asg {} blocked $blocked \
+            access [lmap a $access { expr {[dict exists $span $a] ? $a : [continue]} }]]
         set cand {}
         dict for {net sp} $span {
             set ok {}
@@ -371,6 +377,7 @@ namespace eval acro {
                     lassign $b bk bx0 bx1
                     if {$bk == $k && $x0 < $bx1 + [rule m1_space] && $bx0 < $x1 + [rule m1_space]} { set bad 1; break }
                 }
+                if {$net in $access && ($k == 1 || $k == [t ntracks]-2)} { set bad 1 }
                 if {!$bad && [aw_fits $net $k]} { lappend ok $k }
             }
             if {$ok eq {}} { error "acro::autowire: net $net fits no track (its strips or a fixed wire block all)" }
@@ -428,10 +435,43 @@ namespace eval acro {
             }
             if {$bad || ![aw_fits $net $k]} continue
             dict set AW asg $net $k
+            if {![aw_access]} { dict unset AW asg $net; continue }
             if {[aw_search $order $cand n]} { return 1 }
             dict unset AW asg $net
         }
         return 0
+    }
+    # does every assigned pin net still have a via1 access point (a pad inside
+    # its wire, both neighbouring tracks free of met1 within met1.2 of it)?
+    proc aw_access {} {
+        variable AW
+        set asg [dict get $AW asg]
+        set px [expr {[rule via_size]/2.0 + [rule m1_enc_via_dir]}]
+        set clr [expr {$px + [rule m1_space]}]
+        foreach a [dict get $AW access] {
+            if {![dict exists $asg $a]} continue
+            set ka [dict get $asg $a]
+            lassign [dict get $AW span $a] x0 x1
+            set obs {}
+            foreach b [dict get $AW blocked] {
+                lassign $b bk bx0 bx1
+                if {abs($bk - $ka) == 1} { lappend obs [list [expr {$bx0 - $clr}] [expr {$bx1 + $clr}]] }
+            }
+            dict for {o ko} $asg {
+                if {abs($ko - $ka) != 1} continue
+                lassign [dict get $AW span $o] o0 o1
+                lappend obs [list [expr {$o0 - $clr}] [expr {$o1 + $clr}]]
+            }
+            # sweep the window [x0+px, x1-px] left to right past the obstacles
+            set x [expr {$x0 + $px}]; set xe [expr {$x1 - $px}]
+            foreach ob [lsort -real -index 0 $obs] {
+                lassign $ob b0 b1
+                if {$b0 > $x + 1e-9} break
+                if {$b1 > $x} { set x $b1 }
+            }
+            if {$x > $xe + 1e-9} { return 0 }
+        }
+        return 1
     }
     # remove the k-th mcon placed for NET (used by the damaged test cases)
     proc erase_wire_cut {net k} {

@@ -221,33 +221,39 @@ proc gencases {cells} {
             lassign $ins a b
             if {"D" in $ins && "CLK" in $ins} { set a D; set b CLK }
             set lay [read [set ch [open [file join $root cells $cell layout.tcl]]]]; close $ch
-            # swap the two nets wherever they name a gate (whole words inside {g ...})
-            set m {}
-            foreach g [regexp -all -inline {\{g (?:\{[^\}]*\}|\S+) [^\}]*\}} $lay] {
-                set n [regsub -all "\\m$a\\M" $g "\x01"]
-                set n [regsub -all "\\m$b\\M" $n $a]
-                set n [string map [list "\x01" $b] $n]
-                if {$n ne $g && ![dict exists $m $g]} { dict set m $g $n }
-            }
+            # swap the two nets wherever layout.tcl names them (gates, wires,
+            # pins): the same geometry with the two inputs exchanged
+            set n [regsub -all "\\m$a\\M" $lay "\x01"]
+            set n [regsub -all "\\m$b\\M" $n $a]
+            set n [string map [list "\x01" $b] $n]
+            set m [list $lay $n]
             set ex {lvs FAIL}
             if {$k eq "ff"} { lappend ex sim_tt FAIL }
             lappend out g_swap_$cell [dict merge $base [dict create damage "swap $a/$b" map [list layout.tcl $m] expect $ex]]
         } elseif {$inner ne {}} {
             lappend out g_cut_$cell [dict merge $base [dict create damage "cut [lindex $inner 0]" append [list layout.tcl "acro::erase_wire_cut [lindex $inner 0] 0"] expect {lvs FAIL}]]
         }
-        # LEF: the first signal pin's first met1 rect moved up one track
+        # LEF: every met1 rect of the first signal pin moved up one track (the
+        # pin's labelled shape is one of them, whichever it is)
         set pin [lindex [concat $ins $outs] 0]
         set mk [string first "MACRO acrosync_hv__$cell\n" $lt]
         set pk [string first "PIN $pin\n" $lt $mk]
-        if {$mk >= 0 && $pk >= 0 && [regexp -start $pk -indices {LAYER met1 ;\s+RECT ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ;} $lt all]} {
-            set old [string range $lt {*}$all]
-            regexp {RECT ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+)} $old -> x0 y0 x1 y1
+        set pe [string first "END $pin\n" $lt $pk]
+        if {$mk >= 0 && $pk >= 0 && $pe > $pk} {
+            set old [string range $lt $pk $pe]
             set d [acro::t track_pitch]
-            set new [regsub {RECT .*$} $old [format "RECT %.3f %.3f %.3f %.3f ;" $x0 [expr {$y0+$d}] $x1 [expr {$y1+$d}]]]
-            # the map key must be unique: take the text from the PIN line on
-            set key [string range $lt $pk [lindex $all 1]]
-            set val "[string range $lt $pk [expr {[lindex $all 0]-1}]]$new"
-            lappend out g_lefpin_$cell [dict merge $base [dict create damage "lefpin $pin" view $lef map [list x [list $key $val]] check lefcheck expect FAIL]]
+            set new ""; set inm1 0
+            foreach line [split $old \n] {
+                if {[regexp {LAYER (\S+)} $line -> ly]} { set inm1 [expr {$ly eq "met1"}] }
+                if {$inm1 && [regexp {^(\s*)RECT ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ;} $line -> sp x0 y0 x1 y1]} {
+                    set line [format "%sRECT %.3f %.3f %.3f %.3f ;" $sp $x0 [expr {$y0+$d}] $x1 [expr {$y1+$d}]]
+                }
+                lappend new $line
+            }
+            set new [join $new \n]
+            if {$new ne $old} {
+                lappend out g_lefpin_$cell [dict merge $base [dict create damage "lefpin $pin" view $lef map [list x [list $old $new]] check lefcheck expect FAIL]]
+            }
         }
         # Liberty: the first arc's cell_fall table halved (cells with arcs only)
         set ck [string first "cell (acrosync_hv__$cell)" $lbt]

@@ -30,7 +30,7 @@ acro::gm {
     {g WR 0.75 0}  {d VGND VPWR}  {g QB 0.75 1.335}  {d Q Q}  {g QB 0.75 1.335}
     {d VGND VPWR}  {g QB 0.47 0.42 1}  {d QI QI}
 }
-acro::autowire
+acro::autowire {D CLK Q}
 acro::pin D input signal
 acro::pin CLK input clock
 acro::pin Q output signal

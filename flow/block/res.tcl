@@ -40,29 +40,41 @@ switch -- [lindex $argv 0] {
     }
     place {
         # every row cell of the library in the block; taps <= 12 um apart in
-        # every row with one at each row end; signal pins on their layer's tracks
+        # every row with one at each row end, except where exactly one wide
+        # cell (the register column) fills the gap; signal pins on their
+        # layer's tracks
         lassign [lrange $argv 1 end] def lef orrep res
         need $def $res
         set d [slurp $def]
         set lib [regexp -all -inline {MACRO acrosync_hv__\w+} [slurp $lef]]
         set lib [lmap m $lib {lindex $m 1}]
+        set size [dict create]
+        foreach {- m w} [regexp -all -inline {MACRO (acrosync_hv__\w+)\s.*?SIZE ([0-9.]+) BY} [slurp $lef]] { dict set size $m $w }
         set used [dict create]
         set rows [dict create]
+        set at [dict create]
         foreach line [split $d \n] {
             if {![regexp {^\s*- \S+ (acrosync_hv__\w+) .*\m(?:PLACED|FIXED) \( (-?\d+) (-?\d+) \)} $line -> master x y]} continue
             dict incr used $master
-            if {$master eq "acrosync_hv__tap"} { dict lappend rows $y $x }
+            if {$master eq "acrosync_hv__tap"} { dict lappend rows $y $x } else { dict set at "$x $y" $master }
         }
         set missing [lmap m $lib { expr {[dict exists $used $m] ? [continue] : [string map {acrosync_hv__ {}} $m]} }]
         regexp {UNITS DISTANCE MICRONS (\d+)} $d -> dbu
         # row extents
-        set worst 0.0; set ends 1
+        set worst 0.0; set widest 0.0; set ends 1
         foreach {- rx ry n step} [regexp -all -inline {\nROW \S+ \S+ (\d+) (\d+) \S+ DO (\d+) BY 1 STEP (\d+)} $d] {
             set xs [lsort -integer [expr {[dict exists $rows $ry] ? [dict get $rows $ry] : {}}]]
             set tapw [expr {int(round(0.96 * $dbu))}]
             if {$xs eq {} || [lindex $xs 0] != $rx || [lindex $xs end] + $tapw != $rx + $n * $step} { set ends 0 }
             for {set i 1} {$i < [llength $xs]} {incr i} {
-                set g [expr {([lindex $xs $i] - [lindex $xs $i-1]) / double($dbu)}]
+                set xa [lindex $xs $i-1]; set xb [lindex $xs $i]
+                set g [expr {($xb - $xa) / double($dbu)}]
+                # a wide cell filling the gap between two taps exactly
+                set k "[expr {$xa + $tapw}] $ry"
+                if {[dict exists $at $k] && abs([dict get $size [dict get $at $k]] * $dbu - ($xb - $xa - $tapw)) < 1} {
+                    if {$g > $widest} { set widest $g }
+                    continue
+                }
                 if {$g > $worst} { set worst $g }
             }
         }
@@ -85,7 +97,7 @@ switch -- [lindex $argv 0] {
         set rep [slurp $orrep]
         regexp {utilisation (\S+)} $rep -> util
         regexp {core (\S+) x (\S+) um} $rep -> cw ch
-        result $res $ok "[llength $lib] of [llength $lib] row cells placed[expr {$missing ne {} ? " -- missing: $missing" : ""}]; taps at most [format %.2f $worst] um apart[expr {$ends ? ", one at each row end" : ", ROW ENDS WITHOUT TAP"}]; $npins signal pins[expr {$offgrid ne {} ? " OFF TRACK: $offgrid" : " on tracks"}]; core [format %.2f $cw] x [format %.2f $ch] um, utilisation $util %"
+        result $res $ok "[llength $lib] of [llength $lib] row cells placed[expr {$missing ne {} ? " -- missing: $missing" : ""}]; taps at most [format %.2f $worst] um apart[expr {$widest > 0 ? " (wide cells between taps up to [format %.2f $widest] um)" : ""}][expr {$ends ? ", one at each row end" : ", ROW ENDS WITHOUT TAP"}]; $npins signal pins[expr {$offgrid ne {} ? " OFF TRACK: $offgrid" : " on tracks"}]; core [format %.2f $cw] x [format %.2f $ch] um, utilisation $util %"
     }
     route {
         lassign [lrange $argv 1 end] log rpt res

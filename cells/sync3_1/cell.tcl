@@ -1,0 +1,5 @@
+kind ff
+clock CLK
+stages 3
+next Q {D}
+lowswing D CLK
