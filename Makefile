@@ -4,10 +4,12 @@
 #               tt/ss, abutment arrays, rule/lint tests, damaged cases, report
 # Parallel: make -j$(nproc).  One cell alone: make cell-inv_1 / check-inv_1.
 SHELL  := /bin/bash
-# ngspice (OpenMP) would start a thread per core in every one of the parallel
-# jobs and spin them against each other: one thread per process, make -j
-# gives the parallelism.  Results are the same either way.
+# ngspice runs its device models on 2 OpenMP threads by default; beside other
+# jobs the idle one spins and burns CPU.  Every deck says `set num_threads=1`
+# (make -j gives the parallelism; results are the same either way) and
+# OpenMP waits passively.
 export OMP_NUM_THREADS := 1
+export OMP_WAIT_POLICY := passive
 CELLS  := tap fill_1 fill_2 decap_4 tieh tiel inv_1 inv_4 buf_2 buf_8 clkbuf_4 nand2_1 nor2_1 lsclk_1 lsbuf_1 spff_se_1 spff_diff_1 slls_1 cssa_1
 LIB    := acrosync_hv
 B      ?= build

@@ -37,7 +37,8 @@ module block (
     output       gt,        // bank >  counter   (buf_2 driver)
     output       le,        // bank <= counter   (inv_4 of the gt term)
     output       ckh,       // 3.3 V copy of clk (lsclk_1 -> clkbuf_4)
-    output [1:0] id         // constant 2'b10 (tieh, tiel)
+    output [1:0] id,        // constant 2'b10 (tieh, tiel)
+    output [7:6] qn         // the differential flip-flops' complement outputs
 );
     // ---- the clock, 1.8 V -> 3.3 V
     wire clk_hv;
@@ -69,16 +70,16 @@ module block (
     end endgenerate
 `endif
 `ifdef ACRO_HAS_cssa_1
-    wire q6n;
-    acrosync_hv__cssa_1 u_sa (.D(d[6]), .DN(d6n), .CLK(clk_hv), .CKH(clk_hv), .Q(q[6]), .QN(q6n));
+    acrosync_hv__cssa_1 u_sa (.D(d[6]), .DN(d6n), .CLK(clk_hv), .CKH(clk_hv), .Q(q[6]), .QN(qn[6]));
 `else
     acrosync_hv__lsbuf_1 u_ls6 (.A(d[6]), .X(q[6]));
+    assign qn[6] = ~q[6];
 `endif
 `ifdef ACRO_HAS_spff_diff_1
-    wire q7n;
-    acrosync_hv__spff_diff_1 u_sd (.D(d[7]), .DN(d7n), .CLK(clk_hv), .Q(q[7]), .QN(q7n));
+    acrosync_hv__spff_diff_1 u_sd (.D(d[7]), .DN(d7n), .CLK(clk_hv), .Q(q[7]), .QN(qn[7]));
 `else
     acrosync_hv__lsbuf_1 u_ls7 (.A(d[7]), .X(q[7]));
+    assign qn[7] = ~q[7];
 `endif
 
     // ---- the 3.3 V counter

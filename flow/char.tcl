@@ -177,7 +177,7 @@ if {$kind eq "ff"} {
     foreach o $outs { lappend sv "v($o)" }
     if {$haveL} { lappend sv "i(VVDDL)" }
     lappend d ".save [join $sv { }] i(VPWR)"
-    lappend d ".control" "set noaskquit"
+    lappend d ".control" "set num_threads=1" "set noaskquit"
     # ---- CLK->Q tables: e0 captures 0, e1 captures 1, e2 captures 0
     set tstop [lindex [win R 2] 1]
     set si 0
@@ -464,7 +464,7 @@ foreach p $ins { lappend sv "v($p)" "i(V$p)" }
 foreach p $outs { lappend sv "v($p)" }
 if {"VDDL" in [dict get $info ports]} { lappend sv "i(VVDDL)" }
 lappend d ".save [join $sv { }] i(VPWR)"
-lappend d ".control" "set noaskquit"
+lappend d ".control" "set num_threads=1" "set noaskquit"
 set vh [expr {$vp/2.0}]
 set v20 [expr {$vp*$::acro::slew_lo}]; set v80 [expr {$vp*$::acro::slew_hi}]
 set slews $::acro::slew_index; set loads $::acro::load_index

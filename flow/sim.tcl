@@ -130,7 +130,7 @@ if {$kind eq "ff"} {
     set data [file join $wd wave.txt]
     file delete $data
     set vs [list v($clk)]; foreach o $outs { lappend vs "v($o)" }
-    lappend d ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=5"
+    lappend d ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=5"
     lappend d "tran $FF_STEP $tstop" "linearize [join $vs { }]" "wrdata $data [join $vs { }]" "quit" ".endc" ".end"
     set f [open [file join $wd deck.sp] w]; puts $f [join $d \n]; close $f
     # one thread: OpenMP spinning only burns CPU on a shared machine
@@ -280,7 +280,7 @@ switch $kind {
 }
 lappend d "XDUT [join $ports { }] tt_${cell}_flat"
 set data [file join $wd wave.txt]
-lappend d ".control" "set wr_singlescale" "set wr_vecnames"
+lappend d ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
 switch $kind {
     comb - tie {
         lappend d "tran 5p $tstop"

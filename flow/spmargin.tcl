@@ -217,7 +217,7 @@ proc deck {c} {
     lappend d "Vdm dm 0 PWL([datapwl $head])" "Vdc dc 0 PWL([datapwl $calmb])"
     lappend d "Bdn dnorm 0 V=v(dm)*(1-v(sel))+v(dc)*v(sel)" "Bd d 0 V=v(vl)*v(dnorm)"
     if {$diff} { lappend d "Bdb dn 0 V=v(vl)*(1-v(dnorm))" "CLQN qn 0 $CL" }
-    lappend d "CLQ q 0 $CL" $inst ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=7"
+    lappend d "CLQ q 0 $CL" $inst ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=7"
     set i 0
     foreach v [vddls $c] {
         set f [file join $wd $c.$i.txt]; file delete $f

@@ -13,6 +13,14 @@ proc ok {name good msg} {
     if {$good} { incr pass } else { incr fail }
     puts [format "%-34s %s %s" $name [expr {$good ? "PASS" : "FAIL"}] $msg]
 }
+# signal pins a cell's layout wrote (tap, fill, decap have none)
+proc acro::pincount {build c} {
+    set n 0
+    foreach line [split [read [set ch [open [file join $build $c [acro::t lib]__$c.pins]]]][close $ch] \n] {
+        if {[lindex $line 0] eq "pin" && [lindex $line 3] in {signal clock}} { incr n }
+    }
+    return $n
+}
 proc same {a b} {
     if {![file exists $a] || ![file exists $b]} { return 0 }
     set x [read [set ch [open $a rb]]]; close $ch
@@ -31,6 +39,18 @@ foreach c $cells {
 # 2. LEF pins on their layout shapes and tracks, SIZE on the site grid
 set r [catch {exec tclsh [file join $root flow views.tcl] lefcheck [file join $views $lib.lef] $build {*}$cells} msg]
 ok "lefcheck $lib.lef" [expr {$r == 0}] [lindex [split $msg \n] end]
+# 2b. the router reaches every signal pin with a via (OpenROAD pin_access)
+set pad [file join $build pinaccess]
+set tl [file join $pad sky130_kit_acrosync_site.tlef]
+set r [catch {
+    exec tclsh [file join $root flow block techlef.tcl] [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef] \
+        [file join $views $lib.tlef] $tl
+    set ::env(ACRO_TECHLEF) $tl; set ::env(ACRO_LEF) [file join $views $lib.lef]
+    set ::env(ACRO_OUT) $pad; set ::env(ACRO_CELLS) [lmap c $cells { expr {[acro::pincount $build $c] ? $c : [continue]} }]
+    exec openroad -exit -no_init [file join $root flow pinaccess.tcl] > [file join $pad pinaccess.log] 2>@1
+} msg]
+set l [expr {$r ? "pinaccess FAIL: $msg" : [lindex [split [string trim [read [set ch [open [file join $pad pinaccess.log]]]][close $ch]] \n] end]}]
+ok "pinaccess $lib.lef" [string match "pinaccess PASS*" $l] [string range $l [string first : $l] end]
 # 3. one arc per cell and corner re-simulated off the grid
 foreach f $libchecks {
     if {[file exists $f]} { set l [gets [set ch [open $f]]]; close $ch } else { set l "MISSING" }

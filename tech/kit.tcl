@@ -283,7 +283,9 @@ namespace eval acro {
     # -------------------------------------------------------------- wires
     # met1 wire of NET on a track, with mcons on every li strip of NET
     # (or only on the columns listed), li strips stretched to reach it.
-    proc wire {net track {only {}}} {
+    # REACH (a column index): the wire also runs on to that column, giving a
+    # pin a stretch where the router can drop its via1.
+    proc wire {net track {only {}} {reach {}}} {
         variable C
         set y [track_y $track]
         if {$track == 0 || $track == [t ntracks]-1} { error "acro::wire: track $track is under a rail" }
@@ -307,6 +309,10 @@ namespace eval acro {
         set hl [expr {max([t wire_min_len]/2.0, [rule mcon_size]/2.0 + [rule m1_enc_mcon_dir])}]
         set hl [expr {ceil($hl / [rule grid] - 1e-9) * [rule grid]}]
         set x0 [expr {[lindex $xs 0] - $hl}]; set x1 [expr {[lindex $xs end] + $hl}]
+        if {$reach ne {}} {
+            set xr [lindex [dict get $C xs] $reach]
+            set x0 [expr {min($x0, $xr - $hl)}]; set x1 [expr {max($x1, $xr + $hl)}]
+        }
         set hh [t wire_half_h]
         paint_rect metal1 $x0 [expr {$y-$hh}] $x1 [expr {$y+$hh}]
         set ws [dict get $C wires]
@@ -365,7 +371,16 @@ namespace eval acro {
             }
         }
         # candidate tracks per net, alone against fixed strips and wires
-        set AW [dict create span $span pairs $pairs m2 $m2 asg {} blocked $blocked \
+        # pins wired by hand keep their window too: {net {track x0 x1} ...}
+        set fixacc {}
+        foreach a $access {
+            if {[dict exists $span $a] || ![dict exists $C wires $a]} continue
+            foreach r [dict get $C wires $a] {
+                lassign $r x0 y0 x1 y1
+                dict lappend fixacc $a [list [expr {round((($y0+$y1)/2.0 - [track_y 0]) / [t track_pitch])}] $x0 $x1]
+            }
+        }
+        set AW [dict create span $span pairs $pairs m2 $m2 asg {} blocked $blocked fixacc $fixacc \
             access [lmap a $access { expr {[dict exists $span $a] ? $a : [continue]} }]]
         set cand {}
         dict for {net sp} $span {
@@ -442,34 +457,47 @@ namespace eval acro {
         return 0
     }
     # does every assigned pin net still have a via1 access point (a pad inside
-    # its wire, both neighbouring tracks free of met1 within met1.2 of it)?
+    # its wire on a met2 track, both neighbouring tracks free of met1 within
+    # met1.2 of it)?
     proc aw_access {} {
         variable AW
         set asg [dict get $AW asg]
         set px [expr {[rule via_size]/2.0 + [rule m1_enc_via_dir]}]
         set clr [expr {$px + [rule m1_space]}]
+        set todo {}
         foreach a [dict get $AW access] {
-            if {![dict exists $asg $a]} continue
-            set ka [dict get $asg $a]
-            lassign [dict get $AW span $a] x0 x1
+            if {[dict exists $asg $a]} { lappend todo [list $a [list [list [dict get $asg $a] {*}[dict get $AW span $a]]]] }
+        }
+        dict for {a ws} [dict get $AW fixacc] { lappend todo [list $a $ws] }
+        foreach item $todo {
+          lassign $item a ws
+          set any 0
+          foreach w $ws {
+            lassign $w ka x0 x1
+            if {$ka == 1 || $ka == [t ntracks]-2} continue
             set obs {}
             foreach b [dict get $AW blocked] {
                 lassign $b bk bx0 bx1
                 if {abs($bk - $ka) == 1} { lappend obs [list [expr {$bx0 - $clr}] [expr {$bx1 + $clr}]] }
             }
             dict for {o ko} $asg {
-                if {abs($ko - $ka) != 1} continue
+                if {abs($ko - $ka) != 1 || $o eq $a} continue
                 lassign [dict get $AW span $o] o0 o1
                 lappend obs [list [expr {$o0 - $clr}] [expr {$o1 + $clr}]]
             }
-            # sweep the window [x0+px, x1-px] left to right past the obstacles
-            set x [expr {$x0 + $px}]; set xe [expr {$x1 - $px}]
-            foreach ob [lsort -real -index 0 $obs] {
-                lassign $ob b0 b1
-                if {$b0 > $x + 1e-9} break
-                if {$b1 > $x} { set x $b1 }
+            # the router drops its via on a vertical (met2) track, x = site_w/2
+            # + k site_w: one such x in [x0+px, x1-px] clear of the obstacles
+            set sw [t site_w]
+            set found 0
+            for {set k [expr {int(ceil(($x0 + $px - $sw/2.0)/$sw - 1e-9))}]} {$k*$sw + $sw/2.0 <= $x1 - $px + 1e-9} {incr k} {
+                set x [expr {$k*$sw + $sw/2.0}]
+                set free 1
+                foreach ob $obs { if {$x > [lindex $ob 0] + 1e-9 && $x < [lindex $ob 1] - 1e-9} { set free 0; break } }
+                if {$free} { set found 1; break }
             }
-            if {$x > $xe + 1e-9} { return 0 }
+            if {$found} { set any 1; break }
+          }
+          if {!$any} { return 0 }
         }
         return 1
     }

@@ -89,6 +89,15 @@ proc viewdamage {name c} {
             unset env(ACRO_XOR_REF)
             set got [lindex [gets [set ch [open [file join $db xor.res]]]] 0]; close $ch
         }
+        pinaccess {
+            set tl [file join $db sky130_kit_acrosync_site.tlef]
+            exec tclsh [file join $root flow block techlef.tcl] [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef] \
+                [file join $root views acrosync_hv.tlef] $tl
+            set env(ACRO_TECHLEF) $tl; set env(ACRO_LEF) $dmg; set env(ACRO_OUT) $db; set env(ACRO_CELLS) [dict get $c input]
+            catch {exec openroad -exit -no_init [file join $root flow pinaccess.tcl] > [file join $db pinaccess.log] 2>@1}
+            set l [lindex [split [string trim [read [set ch [open [file join $db pinaccess.log]]]]] \n] end]; close $ch
+            set got [expr {[string match "pinaccess PASS*" $l] ? "PASS" : "FAIL"}]
+        }
         libcheck {
             lassign [dict get $c halve] cell - - -
             set env(ACRO_CHECK_OUT) [file join $db libcheck.res]

@@ -78,7 +78,7 @@ module acrosync_hv__buf_2 (input A, output X
 );
     assign X = A;
     specify
-        (A +=> X) = (0.249, 0.275);
+        (A +=> X) = (0.249, 0.276);
     endspecify
 endmodule
 
@@ -100,7 +100,7 @@ module acrosync_hv__clkbuf_4 (input A, output X
 );
     assign X = A;
     specify
-        (A +=> X) = (0.257, 0.275);
+        (A +=> X) = (0.258, 0.276);
     endspecify
 endmodule
 
@@ -124,7 +124,7 @@ module acrosync_hv__nor2_1 (input A, input B, output Y
     assign Y = ~(A | B);
     specify
         (A -=> Y) = (0.261, 0.169);
-        (B -=> Y) = (0.250, 0.154);
+        (B -=> Y) = (0.250, 0.153);
     endspecify
 endmodule
 
@@ -157,8 +157,23 @@ module acrosync_hv__spff_se_1 (input D, input CLK, output reg Q
 );
 always @(posedge CLK) Q <= D;
     specify
-        (posedge CLK => (Q +: D)) = (2.192, 1.751);
-        $setuphold(posedge CLK, D, -0.055, 1.752);
+        (posedge CLK => (Q +: D)) = (2.202, 1.774);
+        $setuphold(posedge CLK, D, -0.240, 1.699);
+    endspecify
+endmodule
+
+module acrosync_hv__spff_diff_1 (input D, input DN, input CLK, output reg Q, output QN
+`ifdef USE_POWER_PINS
+    , inout VPWR, inout VGND
+`endif
+);
+always @(posedge CLK) Q <= D;
+assign QN = ~Q;
+    specify
+        (posedge CLK => (Q +: D)) = (1.820, 1.976);
+        (posedge CLK => (QN -: D)) = (1.947, 1.832);
+        $setuphold(posedge CLK, D, -0.908, 1.682);
+        $setuphold(posedge CLK, DN, -0.908, 1.682);
     endspecify
 endmodule
 

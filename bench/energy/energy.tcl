@@ -193,7 +193,7 @@ proc maindeck {c} {
         lappend vecs v(d_c$n) v(q_c$n)
         incr n
     }
-    lappend d ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=7"
+    lappend d ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=7"
     lappend d "tran 10p $TSTOP 0 $TMAX" "wrdata $c.main.txt $vecs" "echo @@DONE" ".endc" ".end"
     return $d
 }
@@ -213,7 +213,7 @@ proc finedeck {c fine} {
         }
         incr n
     }
-    lappend d ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=7"
+    lappend d ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=7"
     lappend d "tran 10p [expr {($nc+1)*$T}] 0 $TMAX" "wrdata $c.fine.txt $vecs" "echo @@DONE" ".endc" ".end"
     return $d
 }

@@ -5,7 +5,7 @@ acro::gm {
     {d X X} {g n1 0.75 1.50} {d VGND VPWR}
 }
 acro::wire A 4
-acro::wire n1 5
+acro::wire n1 6
 acro::wire X 3
 acro::pin A input signal
 acro::pin X output signal

@@ -7,7 +7,7 @@ acro::gm {
     {g n1 0.75 1.70} {d VGND VPWR}
 }
 acro::wire A 4
-acro::wire n1 5
+acro::wire n1 6
 acro::wire X 3
 acro::pin A input signal
 acro::pin X output signal

@@ -5,7 +5,7 @@ acro::gm {
 }
 acro::wire A 4
 acro::wire B 4
-acro::wire Y 5
+acro::wire Y 6
 acro::pin A input signal
 acro::pin B input signal
 acro::pin Y output signal

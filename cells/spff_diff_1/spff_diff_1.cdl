@@ -5,7 +5,7 @@
 * driven by the 1.8 V core next to D (no VDDL inside this cell; an internal
 * NMOS-only DB would be ratioed and burn static current while D=1).
 * Topology (node -> node):
-*   CLK --ratioed NMOS-input inverter--> CKB --> CKD --> N3 --> N4 (L=2)
+*   CLK --ratioed NMOS-input inverter--> CKB --> CKD --> N3 --> N4 (L=3: a window wide enough at VDDL = 1.65 V after extraction)
 *   PUL = NOR(CKB, N4): implicit pulse window on the rising CLK edge; the weak
 *   CKB pull-up is gated by PUL (off during the window, on otherwise)
 *   GS = !Q, GR = !QN (high-gain inverters: conditional capture, and a
@@ -32,8 +32,8 @@ XMI1N CKD CKB VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.47 L=0.5
 XMI1P CKD CKB VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=1.335 L=0.5
 XMI2N N3 CKD VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.47 L=0.5
 XMI2P N3 CKD VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=0.5
-XMI3N N4 N3 VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.47 L=2
-XMI3P N4 N3 VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2
+XMI3N N4 N3 VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.47 L=3
+XMI3P N4 N3 VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=3
 * -- PUL = NOR(CKB, N4): high from the CLK rise until N4 rises
 XMPUN1 PUL CKB VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.47 L=0.5
 XMPUN2 PUL N4 VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.47 L=0.5

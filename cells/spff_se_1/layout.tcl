@@ -30,6 +30,10 @@ acro::gm {
     {g WR 0.75 0}  {d VGND VPWR}  {g QB 0.75 1.335}  {d Q Q}  {g QB 0.75 1.335}
     {d VGND VPWR}  {g QB 0.47 0.42 1}  {d QI QI}
 }
+# Q runs on past the output inverter to column 89, where the router finds
+# room for a via1; the other nets by acro::autowire (D and CLK with a via1
+# access window)
+acro::wire Q 2 {} 89
 acro::autowire {D CLK Q}
 acro::pin D input signal
 acro::pin CLK input clock

@@ -49,7 +49,10 @@ switch -- [lindex $argv 0] {
         set lib [regexp -all -inline {MACRO acrosync_hv__\w+} [slurp $lef]]
         set lib [lmap m $lib {lindex $m 1}]
         set size [dict create]
-        foreach {- m w} [regexp -all -inline {MACRO (acrosync_hv__\w+)\s.*?SIZE ([0-9.]+) BY} [slurp $lef]] { dict set size $m $w }
+        foreach line [split [slurp $lef] \n] {
+            if {[regexp {^MACRO (\S+)} $line -> m]} continue
+            if {[regexp {^\s*SIZE ([0-9.]+) BY} $line -> w]} { dict set size $m $w }
+        }
         set used [dict create]
         set rows [dict create]
         set at [dict create]
@@ -127,7 +130,9 @@ switch -- [lindex $argv 0] {
         if {$errs ne {}} { set ok 0; lappend why "errors/warnings: [lrange $errs 0 2]" }
         # drivers without parasitics (the supplies carry none)
         if {[regexp {Found (\d+) unannotated drivers\.\n((?:\s+\S+\n)*)} $l -> nu names]} {
-            set sig [lmap n $names { expr {$n in {VPWR VGND VDDL} ? [continue] : $n} }]
+            set open {}
+            regexp -line {^Open output pins: (.*)$} $l -> open
+            set sig [lmap n $names { expr {$n in {VPWR VGND VDDL} || $n in $open ? [continue] : $n} }]
             if {$sig ne {}} { set ok 0; lappend why "unannotated: [lrange $sig 0 4]" }
         } else { set ok 0; lappend why "no parasitic annotation report" }
         if {![regexp {worst slack max (-?[0-9.]+)} $l -> setup] || ![regexp {worst slack min (-?[0-9.]+)} $l -> hold]} {

@@ -47,8 +47,12 @@ Their `cell.tcl` says `kind ff`, `clock CLK`, `next Q {D}` (and `complement DN D
 `clockhv CKH` where they apply). `flow/pmos_gate_check.tcl` proves from each CDL
 that no VPWR-sourced PMOS gate sees a low-swing net.
 
-Layout kit extras: `acro::autowire` assigns every unwired net a met1 track (met1.2 between
-wires on a track, li.3 between the strips of one column; a deterministic search), and a
+Layout kit extras: `acro::autowire {PINS}` assigns every unwired net a met1 track (met1.2 between
+wires on a track, li.3 between the strips of one column; a deterministic search) and keeps,
+for each pin net named, a via1 access window: an x on a met2 track (0.24 + 0.48 k) where the
+kit's via pad (0.32 × 0.26 µm) clears the wires on both neighbouring tracks by met1.2 (never
+on tracks 1 and 9, beside the rails); `acro::wire NET TRACK COLS REACH` runs a wire on to
+column REACH where a pin needs room for such a via; and a
 `{t}` column puts a tap (as the tap cell) inside a long cell's gate matrix, so a flip-flop
 keeps every diffusion within the latch-up distance of its own taps. Each folder `cells/<cell>/` holds the hand-written
 CDL (`<cell>.cdl`), the layout script (`layout.tcl`), the Verilog model
@@ -91,6 +95,12 @@ and requires the table's interpolated value within 10 %. OpenSTA times a path th
 every logic cell (`tests/cases/views/sta_chain.*`, golden log), Yosys `abc -liberty` maps
 a small design onto our cells, Icarus `-gspecify` shows a specify delay taking effect.
 
+OpenROAD's own pin-access analysis (`flow/pinaccess.tcl`, one instance of each cell on the
+row template's tracks) must find a via access point on every signal pin of the committed LEF:
+a pin reached only sideways on met1 makes the detailed router jog through rails in a dense
+block. Its damaged case (`tests/cases/2_pin_unreachable`) lays nand2_1's output beside its
+B input and must fail.
+
 A KLayout XOR of diffusion, tap, poly, met1 and HVI of every cell against every cell of
 the kit's standard-cell GDS under PDK_ROOT (hd, hdll), in four orientations with
 bounding boxes aligned, must find no cell equal.
@@ -107,4 +117,13 @@ caught, or `make test` fails.
 Further stages live in `mk/*.mk` (each adds itself to `STAGES`; `make test` runs
 `stage-NAME` and counts its result files): `block` (a routed block of every row cell:
 Yosys `abc -liberty`, OpenROAD on our SITE, merged-GDS DRC and LVS, OpenSTA on extracted
-parasitics; an ORFS platform folder in `platform/acrosync_hv/`).
+parasitics; an ORFS platform folder in `platform/acrosync_hv/`). Cells wider than the gap
+between two taps (the flip-flops) are placed first, fixed, in a register column at the left
+of the core (`platform/acrosync_hv/tapcell.tcl`): tap | cell | tap | cell ... per row, each
+such cell between two taps (spff_se_1 carries tap columns of its own); the regular taps, at
+most 12 µm apart, follow. The place check allows a gap above 12 µm only where exactly one
+such cell fills it.
+
+ngspice runs its models on two OpenMP threads by default; next to other make jobs the idle
+thread spins and multiplies the CPU time, so every deck says `set num_threads=1` (results
+are identical) and make -j gives the parallelism.

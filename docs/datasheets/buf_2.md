@@ -13,10 +13,10 @@ buffer, 2x: X = A stage 1 (A -> n1): NMOS W=0.50, PMOS W=1.00 (small input load;
 
 | | tt_025C_3v30_lv1v80 | ss_025C_3v00_lv1v60 | ff_025C_3v60_lv1v95 | hd buf_2 (tt 1.80 V) |
 |---|---|---|---|---|
-| A capacitance (fF) | 3.46 | 3.37 | 3.55 | 1.73 |
-| A→X rise (ps) | 249 | 302 | 212 | 161 |
-| A→X fall (ps) | 275 | 333 | 236 | 186 |
-| A→X energy per output edge (fJ) | 150.8 | 121.2 | 187.0 | – |
+| A capacitance (fF) | 3.43 | 3.34 | 3.52 | 1.73 |
+| A→X rise (ps) | 249 | 303 | 213 | 161 |
+| A→X fall (ps) | 276 | 335 | 236 | 186 |
+| A→X energy per output edge (fJ) | 151.3 | 121.6 | 187.7 | – |
 | leakage, average (nW) | 0.050 | 0.031 | 0.109 | 0.004 |
 
 Energy = (rise_power + fall_power)/2 + ½·C·VPWR² at the quoted point. hd figures are the kit's

@@ -13,10 +13,10 @@ clock buffer, 4x: X = A, balanced rise/fall PMOS/NMOS = 1.70/0.75 (wider P than 
 
 | | tt_025C_3v30_lv1v80 | ss_025C_3v00_lv1v60 | ff_025C_3v60_lv1v95 | hd clkbuf_4 (tt 1.80 V) |
 |---|---|---|---|---|
-| A capacitance (fF) | 4.88 | 4.73 | 5.02 | 2.11 |
-| A→X rise (ps) | 257 | 306 | 224 | 175 |
-| A→X fall (ps) | 275 | 330 | 238 | 194 |
-| A→X energy per output edge (fJ) | 246.4 | 191.3 | 317.1 | – |
+| A capacitance (fF) | 4.83 | 4.68 | 4.98 | 2.11 |
+| A→X rise (ps) | 258 | 308 | 225 | 175 |
+| A→X fall (ps) | 276 | 331 | 239 | 194 |
+| A→X energy per output edge (fJ) | 247.9 | 192.4 | 319.1 | – |
 | leakage, average (nW) | 0.084 | 0.053 | 0.181 | 0.005 |
 
 Energy = (rise_power + fall_power)/2 + ½·C·VPWR² at the quoted point. hd figures are the kit's

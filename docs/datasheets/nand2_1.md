@@ -13,14 +13,14 @@ Y = !(A & B) NMOS series stack W=0.85 (widest the template allows), PMOS paralle
 
 | | tt_025C_3v30_lv1v80 | ss_025C_3v00_lv1v60 | ff_025C_3v60_lv1v95 | hd nand2_1 (tt 1.80 V) |
 |---|---|---|---|---|
-| A capacitance (fF) | 4.49 | 4.34 | 4.63 | 2.31 |
-| B capacitance (fF) | 4.66 | 4.52 | 4.80 | 2.32 |
-| A→Y rise (ps) | 186 | 222 | 160 | 158 |
-| A→Y fall (ps) | 185 | 228 | 155 | 126 |
-| A→Y energy per output edge (fJ) | 91.2 | 74.9 | 110.2 | – |
+| A capacitance (fF) | 4.50 | 4.35 | 4.64 | 2.31 |
+| B capacitance (fF) | 4.63 | 4.48 | 4.76 | 2.32 |
+| A→Y rise (ps) | 186 | 222 | 161 | 158 |
+| A→Y fall (ps) | 185 | 229 | 155 | 126 |
+| A→Y energy per output edge (fJ) | 91.3 | 75.0 | 110.3 | – |
 | B→Y rise (ps) | 176 | 209 | 152 | 165 |
 | B→Y fall (ps) | 188 | 227 | 162 | 127 |
-| B→Y energy per output edge (fJ) | 85.5 | 70.3 | 103.4 | – |
+| B→Y energy per output edge (fJ) | 85.6 | 70.3 | 103.5 | – |
 | leakage, average (nW) | 0.024 | 0.016 | 0.044 | 0.002 |
 
 Energy = (rise_power + fall_power)/2 + ½·C·VPWR² at the quoted point. hd figures are the kit's

@@ -13,13 +13,13 @@ Y = !(A | B) NMOS parallel W=0.75, PMOS series stack W=1.70 (widest the template
 
 | | tt_025C_3v30_lv1v80 | ss_025C_3v00_lv1v60 | ff_025C_3v60_lv1v95 | hd nor2_1 (tt 1.80 V) |
 |---|---|---|---|---|
-| A capacitance (fF) | 4.50 | 4.34 | 4.65 | 2.37 |
-| B capacitance (fF) | 4.77 | 4.62 | 4.92 | 2.35 |
+| A capacitance (fF) | 4.51 | 4.35 | 4.67 | 2.37 |
+| B capacitance (fF) | 4.74 | 4.59 | 4.88 | 2.35 |
 | A→Y rise (ps) | 261 | 325 | 216 | 248 |
-| A→Y fall (ps) | 169 | 198 | 147 | 107 |
+| A→Y fall (ps) | 169 | 199 | 147 | 107 |
 | A→Y energy per output edge (fJ) | 95.8 | 78.6 | 115.4 | – |
 | B→Y rise (ps) | 250 | 307 | 213 | 235 |
-| B→Y fall (ps) | 154 | 180 | 134 | 101 |
+| B→Y fall (ps) | 153 | 180 | 134 | 101 |
 | B→Y energy per output edge (fJ) | 85.5 | 70.2 | 103.4 | – |
 | leakage, average (nW) | 0.023 | 0.016 | 0.044 | 0.002 |
 
