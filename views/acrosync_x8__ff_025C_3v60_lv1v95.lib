@@ -1,0 +1,490 @@
+/* acrosync_x8 -- ff_025C_3v60_lv1v95
+   8-lane 1.8 V -> 3.3 V synchroniser bank (8 x acrosync_hv__sync2_1, Q[i] = D[i] two
+   rising CLK edges later), characterised with ngspice on the Magic-extracted macro (C to
+   ground and coupling, cthresh 0), one session per corner (flow/macro/char.tcl); sky130A
+   models, section 'ff'.  CLK and D[i] swing 0..VDDL (1.95 V), slew 0.15 ns (20-80 %).
+   CLK->Q[i]: rising_edge, 1-D tables over the load, CLK at 50 % of VDDL to Q at 50 % of VPWR,
+   transitions 20-80 %.  setup_rising / hold_rising of D[i]: the edge captures the intended
+   value (seen at Q one edge later), by bisection (7 steps, 66 ps / 62 ps, passing end quoted), load
+   0.012 pF.  Pin capacitance by charge over an edge (CLK: rise and fall; D: CLK low). */
+library (acrosync_x8__ff_025C_3v60_lv1v95) {
+  technology (cmos) ;
+  delay_model : table_lookup ;
+  time_unit : "1ns" ;
+  voltage_unit : "1V" ;
+  current_unit : "1mA" ;
+  pulling_resistance_unit : "1kohm" ;
+  leakage_power_unit : "1nW" ;
+  capacitive_load_unit (1, pf) ;
+  nom_process : 1.0 ;
+  nom_temperature : 25 ;
+  nom_voltage : 3.60 ;
+  operating_conditions (ff_025C_3v60_lv1v95) {
+    process : 1.0 ;
+    temperature : 25 ;
+    voltage : 3.60 ;
+    tree_type : balanced_tree ;
+  }
+  default_operating_conditions : ff_025C_3v60_lv1v95 ;
+  voltage_map (VPWR, 3.60) ;
+  voltage_map (VGND, 0.00) ;
+  input_threshold_pct_rise : 50 ;
+  input_threshold_pct_fall : 50 ;
+  output_threshold_pct_rise : 50 ;
+  output_threshold_pct_fall : 50 ;
+  slew_lower_threshold_pct_rise : 20 ;
+  slew_lower_threshold_pct_fall : 20 ;
+  slew_upper_threshold_pct_rise : 80 ;
+  slew_upper_threshold_pct_fall : 80 ;
+  slew_derate_from_library : 1.0 ;
+  default_max_transition : 1.50 ;
+  lu_table_template (ldacrosync_x8) {
+    variable_1 : total_output_net_capacitance ;
+    index_1 ("0.005, 0.012, 0.030") ;
+  }
+  type (bus8) {
+    base_type : array ;
+    data_type : bit ;
+    bit_width : 8 ;
+    bit_from : 7 ;
+    bit_to : 0 ;
+    downto : true ;
+  }
+  input_voltage (vddl_in) {
+    vil : 0.58 ;
+    vih : 1.36 ;
+    vimin : 0.00 ;
+    vimax : 1.95 ;
+  }
+  cell (acrosync_x8) {
+    area : 2016.1152 ;
+    is_macro_cell : true ;
+    pg_pin (VPWR) {
+      pg_type : primary_power ;
+      voltage_name : VPWR ;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground ;
+      voltage_name : VGND ;
+    }
+    pin (CLK) {
+      direction : input ;
+      clock : true ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+      input_voltage : vddl_in ;
+      capacitance : 0.02074 ;
+      rise_capacitance : 0.02074 ;
+      fall_capacitance : 0.02070 ;
+      max_transition : 1.50 ;
+    }
+    bus (D) {
+      bus_type : bus8 ;
+      direction : input ;
+      pin (D[0]) {
+        related_power_pin : VPWR ;
+        related_ground_pin : VGND ;
+        input_voltage : vddl_in ;
+        capacitance : 0.00950 ;
+        rise_capacitance : 0.00837 ;
+        fall_capacitance : 0.00950 ;
+        max_transition : 1.50 ;
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : setup_rising ;
+          rise_constraint (scalar) {
+            values ("-1.9102") ;
+          }
+          fall_constraint (scalar) {
+            values ("-0.2500") ;
+          }
+        }
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : hold_rising ;
+          rise_constraint (scalar) {
+            values ("1.9375") ;
+          }
+          fall_constraint (scalar) {
+            values ("1.3125") ;
+          }
+        }
+      }
+      pin (D[1]) {
+        related_power_pin : VPWR ;
+        related_ground_pin : VGND ;
+        input_voltage : vddl_in ;
+        capacitance : 0.00815 ;
+        rise_capacitance : 0.00701 ;
+        fall_capacitance : 0.00815 ;
+        max_transition : 1.50 ;
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : setup_rising ;
+          rise_constraint (scalar) {
+            values ("-1.9102") ;
+          }
+          fall_constraint (scalar) {
+            values ("-0.2500") ;
+          }
+        }
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : hold_rising ;
+          rise_constraint (scalar) {
+            values ("1.9375") ;
+          }
+          fall_constraint (scalar) {
+            values ("1.3125") ;
+          }
+        }
+      }
+      pin (D[2]) {
+        related_power_pin : VPWR ;
+        related_ground_pin : VGND ;
+        input_voltage : vddl_in ;
+        capacitance : 0.00816 ;
+        rise_capacitance : 0.00705 ;
+        fall_capacitance : 0.00816 ;
+        max_transition : 1.50 ;
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : setup_rising ;
+          rise_constraint (scalar) {
+            values ("-1.9102") ;
+          }
+          fall_constraint (scalar) {
+            values ("-0.2500") ;
+          }
+        }
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : hold_rising ;
+          rise_constraint (scalar) {
+            values ("1.9375") ;
+          }
+          fall_constraint (scalar) {
+            values ("1.3125") ;
+          }
+        }
+      }
+      pin (D[3]) {
+        related_power_pin : VPWR ;
+        related_ground_pin : VGND ;
+        input_voltage : vddl_in ;
+        capacitance : 0.00816 ;
+        rise_capacitance : 0.00705 ;
+        fall_capacitance : 0.00816 ;
+        max_transition : 1.50 ;
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : setup_rising ;
+          rise_constraint (scalar) {
+            values ("-1.9102") ;
+          }
+          fall_constraint (scalar) {
+            values ("-0.2500") ;
+          }
+        }
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : hold_rising ;
+          rise_constraint (scalar) {
+            values ("1.9375") ;
+          }
+          fall_constraint (scalar) {
+            values ("1.3125") ;
+          }
+        }
+      }
+      pin (D[4]) {
+        related_power_pin : VPWR ;
+        related_ground_pin : VGND ;
+        input_voltage : vddl_in ;
+        capacitance : 0.00816 ;
+        rise_capacitance : 0.00705 ;
+        fall_capacitance : 0.00816 ;
+        max_transition : 1.50 ;
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : setup_rising ;
+          rise_constraint (scalar) {
+            values ("-1.9102") ;
+          }
+          fall_constraint (scalar) {
+            values ("-0.2500") ;
+          }
+        }
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : hold_rising ;
+          rise_constraint (scalar) {
+            values ("1.9375") ;
+          }
+          fall_constraint (scalar) {
+            values ("1.3125") ;
+          }
+        }
+      }
+      pin (D[5]) {
+        related_power_pin : VPWR ;
+        related_ground_pin : VGND ;
+        input_voltage : vddl_in ;
+        capacitance : 0.00816 ;
+        rise_capacitance : 0.00705 ;
+        fall_capacitance : 0.00816 ;
+        max_transition : 1.50 ;
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : setup_rising ;
+          rise_constraint (scalar) {
+            values ("-1.9102") ;
+          }
+          fall_constraint (scalar) {
+            values ("-0.2500") ;
+          }
+        }
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : hold_rising ;
+          rise_constraint (scalar) {
+            values ("1.9375") ;
+          }
+          fall_constraint (scalar) {
+            values ("1.3125") ;
+          }
+        }
+      }
+      pin (D[6]) {
+        related_power_pin : VPWR ;
+        related_ground_pin : VGND ;
+        input_voltage : vddl_in ;
+        capacitance : 0.00816 ;
+        rise_capacitance : 0.00705 ;
+        fall_capacitance : 0.00816 ;
+        max_transition : 1.50 ;
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : setup_rising ;
+          rise_constraint (scalar) {
+            values ("-1.9102") ;
+          }
+          fall_constraint (scalar) {
+            values ("-0.2500") ;
+          }
+        }
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : hold_rising ;
+          rise_constraint (scalar) {
+            values ("1.9375") ;
+          }
+          fall_constraint (scalar) {
+            values ("1.3125") ;
+          }
+        }
+      }
+      pin (D[7]) {
+        related_power_pin : VPWR ;
+        related_ground_pin : VGND ;
+        input_voltage : vddl_in ;
+        capacitance : 0.00852 ;
+        rise_capacitance : 0.00740 ;
+        fall_capacitance : 0.00852 ;
+        max_transition : 1.50 ;
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : setup_rising ;
+          rise_constraint (scalar) {
+            values ("-1.9102") ;
+          }
+          fall_constraint (scalar) {
+            values ("-0.2500") ;
+          }
+        }
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : hold_rising ;
+          rise_constraint (scalar) {
+            values ("1.9375") ;
+          }
+          fall_constraint (scalar) {
+            values ("1.3125") ;
+          }
+        }
+      }
+    }
+    bus (Q) {
+      bus_type : bus8 ;
+      direction : output ;
+      pin (Q[0]) {
+        related_power_pin : VPWR ;
+        related_ground_pin : VGND ;
+        max_capacitance : 0.030 ;
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : rising_edge ;
+          cell_rise (ldacrosync_x8) {
+            values ("1.6249, 1.6477, 1.7281") ;
+          }
+          rise_transition (ldacrosync_x8) {
+            values ("0.1919, 0.2330, 0.3355") ;
+          }
+          cell_fall (ldacrosync_x8) {
+            values ("1.2926, 1.3312, 1.3794") ;
+          }
+          fall_transition (ldacrosync_x8) {
+            values ("0.3564, 0.2990, 0.2879") ;
+          }
+        }
+      }
+      pin (Q[1]) {
+        related_power_pin : VPWR ;
+        related_ground_pin : VGND ;
+        max_capacitance : 0.030 ;
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : rising_edge ;
+          cell_rise (ldacrosync_x8) {
+            values ("1.6224, 1.6449, 1.7227") ;
+          }
+          rise_transition (ldacrosync_x8) {
+            values ("0.1920, 0.2299, 0.3341") ;
+          }
+          cell_fall (ldacrosync_x8) {
+            values ("1.2743, 1.3217, 1.3745") ;
+          }
+          fall_transition (ldacrosync_x8) {
+            values ("0.3722, 0.3248, 0.2887") ;
+          }
+        }
+      }
+      pin (Q[2]) {
+        related_power_pin : VPWR ;
+        related_ground_pin : VGND ;
+        max_capacitance : 0.030 ;
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : rising_edge ;
+          cell_rise (ldacrosync_x8) {
+            values ("1.6247, 1.6475, 1.7279") ;
+          }
+          rise_transition (ldacrosync_x8) {
+            values ("0.1914, 0.2323, 0.3352") ;
+          }
+          cell_fall (ldacrosync_x8) {
+            values ("1.2925, 1.3312, 1.3794") ;
+          }
+          fall_transition (ldacrosync_x8) {
+            values ("0.3563, 0.2985, 0.2876") ;
+          }
+        }
+      }
+      pin (Q[3]) {
+        related_power_pin : VPWR ;
+        related_ground_pin : VGND ;
+        max_capacitance : 0.030 ;
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : rising_edge ;
+          cell_rise (ldacrosync_x8) {
+            values ("1.6247, 1.6475, 1.7279") ;
+          }
+          rise_transition (ldacrosync_x8) {
+            values ("0.1914, 0.2323, 0.3352") ;
+          }
+          cell_fall (ldacrosync_x8) {
+            values ("1.2927, 1.3313, 1.3794") ;
+          }
+          fall_transition (ldacrosync_x8) {
+            values ("0.3561, 0.2982, 0.2876") ;
+          }
+        }
+      }
+      pin (Q[4]) {
+        related_power_pin : VPWR ;
+        related_ground_pin : VGND ;
+        max_capacitance : 0.030 ;
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : rising_edge ;
+          cell_rise (ldacrosync_x8) {
+            values ("1.6247, 1.6475, 1.7279") ;
+          }
+          rise_transition (ldacrosync_x8) {
+            values ("0.1914, 0.2323, 0.3352") ;
+          }
+          cell_fall (ldacrosync_x8) {
+            values ("1.2927, 1.3313, 1.3794") ;
+          }
+          fall_transition (ldacrosync_x8) {
+            values ("0.3561, 0.2982, 0.2876") ;
+          }
+        }
+      }
+      pin (Q[5]) {
+        related_power_pin : VPWR ;
+        related_ground_pin : VGND ;
+        max_capacitance : 0.030 ;
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : rising_edge ;
+          cell_rise (ldacrosync_x8) {
+            values ("1.6247, 1.6475, 1.7279") ;
+          }
+          rise_transition (ldacrosync_x8) {
+            values ("0.1914, 0.2323, 0.3352") ;
+          }
+          cell_fall (ldacrosync_x8) {
+            values ("1.2927, 1.3313, 1.3794") ;
+          }
+          fall_transition (ldacrosync_x8) {
+            values ("0.3561, 0.2982, 0.2876") ;
+          }
+        }
+      }
+      pin (Q[6]) {
+        related_power_pin : VPWR ;
+        related_ground_pin : VGND ;
+        max_capacitance : 0.030 ;
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : rising_edge ;
+          cell_rise (ldacrosync_x8) {
+            values ("1.6247, 1.6475, 1.7279") ;
+          }
+          rise_transition (ldacrosync_x8) {
+            values ("0.1914, 0.2323, 0.3352") ;
+          }
+          cell_fall (ldacrosync_x8) {
+            values ("1.2927, 1.3313, 1.3794") ;
+          }
+          fall_transition (ldacrosync_x8) {
+            values ("0.3561, 0.2982, 0.2876") ;
+          }
+        }
+      }
+      pin (Q[7]) {
+        related_power_pin : VPWR ;
+        related_ground_pin : VGND ;
+        max_capacitance : 0.030 ;
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : rising_edge ;
+          cell_rise (ldacrosync_x8) {
+            values ("1.6249, 1.6477, 1.7280") ;
+          }
+          rise_transition (ldacrosync_x8) {
+            values ("0.1919, 0.2330, 0.3355") ;
+          }
+          cell_fall (ldacrosync_x8) {
+            values ("1.2923, 1.3310, 1.3794") ;
+          }
+          fall_transition (ldacrosync_x8) {
+            values ("0.3567, 0.2994, 0.2879") ;
+          }
+        }
+      }
+    }
+  }
+}

@@ -1,0 +1,490 @@
+/* acrosync_x8 -- tt_025C_3v30_lv1v80
+   8-lane 1.8 V -> 3.3 V synchroniser bank (8 x acrosync_hv__sync2_1, Q[i] = D[i] two
+   rising CLK edges later), characterised with ngspice on the Magic-extracted macro (C to
+   ground and coupling, cthresh 0), one session per corner (flow/macro/char.tcl); sky130A
+   models, section 'tt'.  CLK and D[i] swing 0..VDDL (1.80 V), slew 0.15 ns (20-80 %).
+   CLK->Q[i]: rising_edge, 1-D tables over the load, CLK at 50 % of VDDL to Q at 50 % of VPWR,
+   transitions 20-80 %.  setup_rising / hold_rising of D[i]: the edge captures the intended
+   value (seen at Q one edge later), by bisection (7 steps, 66 ps / 62 ps, passing end quoted), load
+   0.012 pF.  Pin capacitance by charge over an edge (CLK: rise and fall; D: CLK low). */
+library (acrosync_x8__tt_025C_3v30_lv1v80) {
+  technology (cmos) ;
+  delay_model : table_lookup ;
+  time_unit : "1ns" ;
+  voltage_unit : "1V" ;
+  current_unit : "1mA" ;
+  pulling_resistance_unit : "1kohm" ;
+  leakage_power_unit : "1nW" ;
+  capacitive_load_unit (1, pf) ;
+  nom_process : 1.0 ;
+  nom_temperature : 25 ;
+  nom_voltage : 3.30 ;
+  operating_conditions (tt_025C_3v30_lv1v80) {
+    process : 1.0 ;
+    temperature : 25 ;
+    voltage : 3.30 ;
+    tree_type : balanced_tree ;
+  }
+  default_operating_conditions : tt_025C_3v30_lv1v80 ;
+  voltage_map (VPWR, 3.30) ;
+  voltage_map (VGND, 0.00) ;
+  input_threshold_pct_rise : 50 ;
+  input_threshold_pct_fall : 50 ;
+  output_threshold_pct_rise : 50 ;
+  output_threshold_pct_fall : 50 ;
+  slew_lower_threshold_pct_rise : 20 ;
+  slew_lower_threshold_pct_fall : 20 ;
+  slew_upper_threshold_pct_rise : 80 ;
+  slew_upper_threshold_pct_fall : 80 ;
+  slew_derate_from_library : 1.0 ;
+  default_max_transition : 1.50 ;
+  lu_table_template (ldacrosync_x8) {
+    variable_1 : total_output_net_capacitance ;
+    index_1 ("0.005, 0.012, 0.030") ;
+  }
+  type (bus8) {
+    base_type : array ;
+    data_type : bit ;
+    bit_width : 8 ;
+    bit_from : 7 ;
+    bit_to : 0 ;
+    downto : true ;
+  }
+  input_voltage (vddl_in) {
+    vil : 0.54 ;
+    vih : 1.26 ;
+    vimin : 0.00 ;
+    vimax : 1.80 ;
+  }
+  cell (acrosync_x8) {
+    area : 2016.1152 ;
+    is_macro_cell : true ;
+    pg_pin (VPWR) {
+      pg_type : primary_power ;
+      voltage_name : VPWR ;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground ;
+      voltage_name : VGND ;
+    }
+    pin (CLK) {
+      direction : input ;
+      clock : true ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+      input_voltage : vddl_in ;
+      capacitance : 0.02036 ;
+      rise_capacitance : 0.02036 ;
+      fall_capacitance : 0.01958 ;
+      max_transition : 1.50 ;
+    }
+    bus (D) {
+      bus_type : bus8 ;
+      direction : input ;
+      pin (D[0]) {
+        related_power_pin : VPWR ;
+        related_ground_pin : VGND ;
+        input_voltage : vddl_in ;
+        capacitance : 0.00937 ;
+        rise_capacitance : 0.00849 ;
+        fall_capacitance : 0.00937 ;
+        max_transition : 1.50 ;
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : setup_rising ;
+          rise_constraint (scalar) {
+            values ("-2.3750") ;
+          }
+          fall_constraint (scalar) {
+            values ("-0.3164") ;
+          }
+        }
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : hold_rising ;
+          rise_constraint (scalar) {
+            values ("2.3125") ;
+          }
+          fall_constraint (scalar) {
+            values ("1.6250") ;
+          }
+        }
+      }
+      pin (D[1]) {
+        related_power_pin : VPWR ;
+        related_ground_pin : VGND ;
+        input_voltage : vddl_in ;
+        capacitance : 0.00800 ;
+        rise_capacitance : 0.00710 ;
+        fall_capacitance : 0.00800 ;
+        max_transition : 1.50 ;
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : setup_rising ;
+          rise_constraint (scalar) {
+            values ("-2.3750") ;
+          }
+          fall_constraint (scalar) {
+            values ("-0.3164") ;
+          }
+        }
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : hold_rising ;
+          rise_constraint (scalar) {
+            values ("2.3125") ;
+          }
+          fall_constraint (scalar) {
+            values ("1.6250") ;
+          }
+        }
+      }
+      pin (D[2]) {
+        related_power_pin : VPWR ;
+        related_ground_pin : VGND ;
+        input_voltage : vddl_in ;
+        capacitance : 0.00801 ;
+        rise_capacitance : 0.00722 ;
+        fall_capacitance : 0.00801 ;
+        max_transition : 1.50 ;
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : setup_rising ;
+          rise_constraint (scalar) {
+            values ("-2.3750") ;
+          }
+          fall_constraint (scalar) {
+            values ("-0.3164") ;
+          }
+        }
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : hold_rising ;
+          rise_constraint (scalar) {
+            values ("2.3125") ;
+          }
+          fall_constraint (scalar) {
+            values ("1.6250") ;
+          }
+        }
+      }
+      pin (D[3]) {
+        related_power_pin : VPWR ;
+        related_ground_pin : VGND ;
+        input_voltage : vddl_in ;
+        capacitance : 0.00801 ;
+        rise_capacitance : 0.00722 ;
+        fall_capacitance : 0.00801 ;
+        max_transition : 1.50 ;
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : setup_rising ;
+          rise_constraint (scalar) {
+            values ("-2.3750") ;
+          }
+          fall_constraint (scalar) {
+            values ("-0.3164") ;
+          }
+        }
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : hold_rising ;
+          rise_constraint (scalar) {
+            values ("2.3125") ;
+          }
+          fall_constraint (scalar) {
+            values ("1.6250") ;
+          }
+        }
+      }
+      pin (D[4]) {
+        related_power_pin : VPWR ;
+        related_ground_pin : VGND ;
+        input_voltage : vddl_in ;
+        capacitance : 0.00801 ;
+        rise_capacitance : 0.00722 ;
+        fall_capacitance : 0.00801 ;
+        max_transition : 1.50 ;
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : setup_rising ;
+          rise_constraint (scalar) {
+            values ("-2.3750") ;
+          }
+          fall_constraint (scalar) {
+            values ("-0.3164") ;
+          }
+        }
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : hold_rising ;
+          rise_constraint (scalar) {
+            values ("2.3125") ;
+          }
+          fall_constraint (scalar) {
+            values ("1.6250") ;
+          }
+        }
+      }
+      pin (D[5]) {
+        related_power_pin : VPWR ;
+        related_ground_pin : VGND ;
+        input_voltage : vddl_in ;
+        capacitance : 0.00801 ;
+        rise_capacitance : 0.00722 ;
+        fall_capacitance : 0.00801 ;
+        max_transition : 1.50 ;
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : setup_rising ;
+          rise_constraint (scalar) {
+            values ("-2.3750") ;
+          }
+          fall_constraint (scalar) {
+            values ("-0.3164") ;
+          }
+        }
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : hold_rising ;
+          rise_constraint (scalar) {
+            values ("2.3125") ;
+          }
+          fall_constraint (scalar) {
+            values ("1.6250") ;
+          }
+        }
+      }
+      pin (D[6]) {
+        related_power_pin : VPWR ;
+        related_ground_pin : VGND ;
+        input_voltage : vddl_in ;
+        capacitance : 0.00801 ;
+        rise_capacitance : 0.00722 ;
+        fall_capacitance : 0.00801 ;
+        max_transition : 1.50 ;
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : setup_rising ;
+          rise_constraint (scalar) {
+            values ("-2.3750") ;
+          }
+          fall_constraint (scalar) {
+            values ("-0.3164") ;
+          }
+        }
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : hold_rising ;
+          rise_constraint (scalar) {
+            values ("2.3125") ;
+          }
+          fall_constraint (scalar) {
+            values ("1.6250") ;
+          }
+        }
+      }
+      pin (D[7]) {
+        related_power_pin : VPWR ;
+        related_ground_pin : VGND ;
+        input_voltage : vddl_in ;
+        capacitance : 0.00840 ;
+        rise_capacitance : 0.00752 ;
+        fall_capacitance : 0.00840 ;
+        max_transition : 1.50 ;
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : setup_rising ;
+          rise_constraint (scalar) {
+            values ("-2.3750") ;
+          }
+          fall_constraint (scalar) {
+            values ("-0.3164") ;
+          }
+        }
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : hold_rising ;
+          rise_constraint (scalar) {
+            values ("2.3125") ;
+          }
+          fall_constraint (scalar) {
+            values ("1.6250") ;
+          }
+        }
+      }
+    }
+    bus (Q) {
+      bus_type : bus8 ;
+      direction : output ;
+      pin (Q[0]) {
+        related_power_pin : VPWR ;
+        related_ground_pin : VGND ;
+        max_capacitance : 0.030 ;
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : rising_edge ;
+          cell_rise (ldacrosync_x8) {
+            values ("2.0396, 2.0982, 2.1840") ;
+          }
+          rise_transition (ldacrosync_x8) {
+            values ("0.3951, 0.3554, 0.3915") ;
+          }
+          cell_fall (ldacrosync_x8) {
+            values ("1.5572, 1.5745, 1.6548") ;
+          }
+          fall_transition (ldacrosync_x8) {
+            values ("0.2617, 0.2826, 0.4226") ;
+          }
+        }
+      }
+      pin (Q[1]) {
+        related_power_pin : VPWR ;
+        related_ground_pin : VGND ;
+        max_capacitance : 0.030 ;
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : rising_edge ;
+          cell_rise (ldacrosync_x8) {
+            values ("2.0131, 2.0835, 2.1737") ;
+          }
+          rise_transition (ldacrosync_x8) {
+            values ("0.4012, 0.3753, 0.3866") ;
+          }
+          cell_fall (ldacrosync_x8) {
+            values ("1.5560, 1.5729, 1.6495") ;
+          }
+          fall_transition (ldacrosync_x8) {
+            values ("0.2612, 0.2816, 0.4181") ;
+          }
+        }
+      }
+      pin (Q[2]) {
+        related_power_pin : VPWR ;
+        related_ground_pin : VGND ;
+        max_capacitance : 0.030 ;
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : rising_edge ;
+          cell_rise (ldacrosync_x8) {
+            values ("2.0399, 2.0986, 2.1842") ;
+          }
+          rise_transition (ldacrosync_x8) {
+            values ("0.3949, 0.3544, 0.3912") ;
+          }
+          cell_fall (ldacrosync_x8) {
+            values ("1.5570, 1.5743, 1.6544") ;
+          }
+          fall_transition (ldacrosync_x8) {
+            values ("0.2614, 0.2823, 0.4221") ;
+          }
+        }
+      }
+      pin (Q[3]) {
+        related_power_pin : VPWR ;
+        related_ground_pin : VGND ;
+        max_capacitance : 0.030 ;
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : rising_edge ;
+          cell_rise (ldacrosync_x8) {
+            values ("2.0402, 2.0987, 2.1843") ;
+          }
+          rise_transition (ldacrosync_x8) {
+            values ("0.3947, 0.3540, 0.3912") ;
+          }
+          cell_fall (ldacrosync_x8) {
+            values ("1.5570, 1.5743, 1.6544") ;
+          }
+          fall_transition (ldacrosync_x8) {
+            values ("0.2614, 0.2823, 0.4222") ;
+          }
+        }
+      }
+      pin (Q[4]) {
+        related_power_pin : VPWR ;
+        related_ground_pin : VGND ;
+        max_capacitance : 0.030 ;
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : rising_edge ;
+          cell_rise (ldacrosync_x8) {
+            values ("2.0402, 2.0987, 2.1843") ;
+          }
+          rise_transition (ldacrosync_x8) {
+            values ("0.3947, 0.3540, 0.3912") ;
+          }
+          cell_fall (ldacrosync_x8) {
+            values ("1.5570, 1.5743, 1.6544") ;
+          }
+          fall_transition (ldacrosync_x8) {
+            values ("0.2614, 0.2823, 0.4222") ;
+          }
+        }
+      }
+      pin (Q[5]) {
+        related_power_pin : VPWR ;
+        related_ground_pin : VGND ;
+        max_capacitance : 0.030 ;
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : rising_edge ;
+          cell_rise (ldacrosync_x8) {
+            values ("2.0402, 2.0987, 2.1843") ;
+          }
+          rise_transition (ldacrosync_x8) {
+            values ("0.3947, 0.3540, 0.3912") ;
+          }
+          cell_fall (ldacrosync_x8) {
+            values ("1.5570, 1.5743, 1.6544") ;
+          }
+          fall_transition (ldacrosync_x8) {
+            values ("0.2614, 0.2823, 0.4222") ;
+          }
+        }
+      }
+      pin (Q[6]) {
+        related_power_pin : VPWR ;
+        related_ground_pin : VGND ;
+        max_capacitance : 0.030 ;
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : rising_edge ;
+          cell_rise (ldacrosync_x8) {
+            values ("2.0402, 2.0987, 2.1843") ;
+          }
+          rise_transition (ldacrosync_x8) {
+            values ("0.3947, 0.3541, 0.3912") ;
+          }
+          cell_fall (ldacrosync_x8) {
+            values ("1.5570, 1.5743, 1.6544") ;
+          }
+          fall_transition (ldacrosync_x8) {
+            values ("0.2614, 0.2823, 0.4222") ;
+          }
+        }
+      }
+      pin (Q[7]) {
+        related_power_pin : VPWR ;
+        related_ground_pin : VGND ;
+        max_capacitance : 0.030 ;
+        timing () {
+          related_pin : "CLK" ;
+          timing_type : rising_edge ;
+          cell_rise (ldacrosync_x8) {
+            values ("2.0396, 2.0982, 2.1840") ;
+          }
+          rise_transition (ldacrosync_x8) {
+            values ("0.3951, 0.3554, 0.3915") ;
+          }
+          cell_fall (ldacrosync_x8) {
+            values ("1.5572, 1.5745, 1.6548") ;
+          }
+          fall_transition (ldacrosync_x8) {
+            values ("0.2617, 0.2826, 0.4225") ;
+          }
+        }
+      }
+    }
+  }
+}

@@ -108,3 +108,29 @@ Further stages live in `mk/*.mk` (each adds itself to `STAGES`; `make test` runs
 `stage-NAME` and counts its result files): `block` (a routed block of every row cell:
 Yosys `abc -liberty`, OpenROAD on our SITE, merged-GDS DRC and LVS, OpenSTA on extracted
 parasitics; an ORFS platform folder in `platform/acrosync_hv/`).
+
+### Stage `macro` (issue 6): `acrosync_x8`, the 8-lane synchroniser bank (`mk/macro.mk`)
+
+`flow/macro/x8.tcl` holds `acro::macro::tile`, a Magic batch procedure that tiles 8
+lanes of `sync2_1` (its lane parameter selects `sync3_1`: `acrosync_x8_s3`) from the
+built cells: 8 rows of `tap | lane | tap` (odd rows MX, rails shared; rows padded with
+fill cells to the widest), a met2 CLK spine over the lanes' CLK pins, D[i]/Q[i] on met3
+to the left/right edge through via1+via2 stacks, VPWR/VGND met2 straps at both ends with
+via1 on every rail. No coordinate is typed: sizes and pins come from the cells' `.pins`,
+free via1 landings from the lane's `.mag` met1, every width and spacing from
+`tech/rules.tcl` (via2/met3 rules added there). The lanes need no VDDL, so the macro
+has none. `macro/acrosync_x8.cdl` (and `_s3`) is the hand-written LVS netlist.
+
+`make stage-macro`: Magic drc(full) and the kit's KLayout deck (zero) on both variants,
+a latch-up tap-distance check (KLayout), netgen LVS (both variants), the LEF pins on their
+layout shapes; the extracted macro (C to ground and coupling) against the Verilog model
+in one ngspice session per corner (tt, ss) on `tests/cases/macro_vectors/vectors.txt`
+(seeded, 201 cycles, all lanes; `flow/macro/vectors.tcl`), with a conditional-capture
+check on every lane's first-stage X, written to `reports/macro_x8.txt`; Liberty
+tt/ss/ff from one ngspice session per corner (`flow/macro/char.tcl`), Verilog, LEF,
+`docs/datasheets/acrosync_x8.md` and its picture, each compared byte-equal with the
+regenerated copy (`make macro-views` rewrites them); OpenSTA times a path through the
+macro. Damaged copies `tests/cases/macro_swap_d_clk` (D/CLK swapped on every lane's
+SPFF stage, a sync2_1 generated at run time by renaming nets) and
+`tests/cases/macro_feedback_cut` (the Q-to-NOR feedback cut) must each fail LVS and the
+simulation (`flow/macro/damage.tcl`).
