@@ -24,6 +24,6 @@ always @(posedge CLK) begin
 end
 specify
     (posedge CLK *> (Q +: s1)) = (2.099, 1.575);
-    $setuphold(posedge CLK, D, -0.316, 2.312);
+    $setuphold(posedge CLK, D, -0.311, 2.333);
 endspecify
 endmodule

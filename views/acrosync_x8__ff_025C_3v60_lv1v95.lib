@@ -5,7 +5,8 @@
    models, section 'ff'.  CLK and D[i] swing 0..VDDL (1.95 V), slew 0.15 ns (20-80 %).
    CLK->Q[i]: rising_edge, 1-D tables over the load, CLK at 50 % of VDDL to Q at 50 % of VPWR,
    transitions 20-80 %.  setup_rising / hold_rising of D[i]: the edge captures the intended
-   value (seen at Q one edge later), by bisection (7 steps, 66 ps / 62 ps, passing end quoted), load
+   value (seen at Q one edge later), searched over the 8 lanes (3 rounds of 8 points, 12 / 11 ps);
+   quoted: the passing end + 50 ps, checked on every lane at once; load
    0.012 pF.  Pin capacitance by charge over an edge (CLK: rise and fall; D: CLK low). */
 library (acrosync_x8__ff_025C_3v60_lv1v95) {
   technology (cmos) ;
@@ -93,20 +94,20 @@ library (acrosync_x8__ff_025C_3v60_lv1v95) {
           related_pin : "CLK" ;
           timing_type : setup_rising ;
           rise_constraint (scalar) {
-            values ("-1.9102") ;
+            values ("-1.8499") ;
           }
           fall_constraint (scalar) {
-            values ("-0.2500") ;
+            values ("-0.2525") ;
           }
         }
         timing () {
           related_pin : "CLK" ;
           timing_type : hold_rising ;
           rise_constraint (scalar) {
-            values ("1.9375") ;
+            values ("1.9162") ;
           }
           fall_constraint (scalar) {
-            values ("1.3125") ;
+            values ("1.3017") ;
           }
         }
       }
@@ -122,20 +123,20 @@ library (acrosync_x8__ff_025C_3v60_lv1v95) {
           related_pin : "CLK" ;
           timing_type : setup_rising ;
           rise_constraint (scalar) {
-            values ("-1.9102") ;
+            values ("-1.8499") ;
           }
           fall_constraint (scalar) {
-            values ("-0.2500") ;
+            values ("-0.2525") ;
           }
         }
         timing () {
           related_pin : "CLK" ;
           timing_type : hold_rising ;
           rise_constraint (scalar) {
-            values ("1.9375") ;
+            values ("1.9162") ;
           }
           fall_constraint (scalar) {
-            values ("1.3125") ;
+            values ("1.3017") ;
           }
         }
       }
@@ -151,20 +152,20 @@ library (acrosync_x8__ff_025C_3v60_lv1v95) {
           related_pin : "CLK" ;
           timing_type : setup_rising ;
           rise_constraint (scalar) {
-            values ("-1.9102") ;
+            values ("-1.8499") ;
           }
           fall_constraint (scalar) {
-            values ("-0.2500") ;
+            values ("-0.2525") ;
           }
         }
         timing () {
           related_pin : "CLK" ;
           timing_type : hold_rising ;
           rise_constraint (scalar) {
-            values ("1.9375") ;
+            values ("1.9162") ;
           }
           fall_constraint (scalar) {
-            values ("1.3125") ;
+            values ("1.3017") ;
           }
         }
       }
@@ -180,20 +181,20 @@ library (acrosync_x8__ff_025C_3v60_lv1v95) {
           related_pin : "CLK" ;
           timing_type : setup_rising ;
           rise_constraint (scalar) {
-            values ("-1.9102") ;
+            values ("-1.8499") ;
           }
           fall_constraint (scalar) {
-            values ("-0.2500") ;
+            values ("-0.2525") ;
           }
         }
         timing () {
           related_pin : "CLK" ;
           timing_type : hold_rising ;
           rise_constraint (scalar) {
-            values ("1.9375") ;
+            values ("1.9162") ;
           }
           fall_constraint (scalar) {
-            values ("1.3125") ;
+            values ("1.3017") ;
           }
         }
       }
@@ -209,20 +210,20 @@ library (acrosync_x8__ff_025C_3v60_lv1v95) {
           related_pin : "CLK" ;
           timing_type : setup_rising ;
           rise_constraint (scalar) {
-            values ("-1.9102") ;
+            values ("-1.8499") ;
           }
           fall_constraint (scalar) {
-            values ("-0.2500") ;
+            values ("-0.2525") ;
           }
         }
         timing () {
           related_pin : "CLK" ;
           timing_type : hold_rising ;
           rise_constraint (scalar) {
-            values ("1.9375") ;
+            values ("1.9162") ;
           }
           fall_constraint (scalar) {
-            values ("1.3125") ;
+            values ("1.3017") ;
           }
         }
       }
@@ -238,20 +239,20 @@ library (acrosync_x8__ff_025C_3v60_lv1v95) {
           related_pin : "CLK" ;
           timing_type : setup_rising ;
           rise_constraint (scalar) {
-            values ("-1.9102") ;
+            values ("-1.8499") ;
           }
           fall_constraint (scalar) {
-            values ("-0.2500") ;
+            values ("-0.2525") ;
           }
         }
         timing () {
           related_pin : "CLK" ;
           timing_type : hold_rising ;
           rise_constraint (scalar) {
-            values ("1.9375") ;
+            values ("1.9162") ;
           }
           fall_constraint (scalar) {
-            values ("1.3125") ;
+            values ("1.3017") ;
           }
         }
       }
@@ -267,20 +268,20 @@ library (acrosync_x8__ff_025C_3v60_lv1v95) {
           related_pin : "CLK" ;
           timing_type : setup_rising ;
           rise_constraint (scalar) {
-            values ("-1.9102") ;
+            values ("-1.8499") ;
           }
           fall_constraint (scalar) {
-            values ("-0.2500") ;
+            values ("-0.2525") ;
           }
         }
         timing () {
           related_pin : "CLK" ;
           timing_type : hold_rising ;
           rise_constraint (scalar) {
-            values ("1.9375") ;
+            values ("1.9162") ;
           }
           fall_constraint (scalar) {
-            values ("1.3125") ;
+            values ("1.3017") ;
           }
         }
       }
@@ -296,20 +297,20 @@ library (acrosync_x8__ff_025C_3v60_lv1v95) {
           related_pin : "CLK" ;
           timing_type : setup_rising ;
           rise_constraint (scalar) {
-            values ("-1.9102") ;
+            values ("-1.8499") ;
           }
           fall_constraint (scalar) {
-            values ("-0.2500") ;
+            values ("-0.2525") ;
           }
         }
         timing () {
           related_pin : "CLK" ;
           timing_type : hold_rising ;
           rise_constraint (scalar) {
-            values ("1.9375") ;
+            values ("1.9162") ;
           }
           fall_constraint (scalar) {
-            values ("1.3125") ;
+            values ("1.3017") ;
           }
         }
       }

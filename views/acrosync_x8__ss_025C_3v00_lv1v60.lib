@@ -5,7 +5,8 @@
    models, section 'ss'.  CLK and D[i] swing 0..VDDL (1.60 V), slew 0.15 ns (20-80 %).
    CLK->Q[i]: rising_edge, 1-D tables over the load, CLK at 50 % of VDDL to Q at 50 % of VPWR,
    transitions 20-80 %.  setup_rising / hold_rising of D[i]: the edge captures the intended
-   value (seen at Q one edge later), by bisection (7 steps, 66 ps / 62 ps, passing end quoted), load
+   value (seen at Q one edge later), searched over the 8 lanes (3 rounds of 8 points, 12 / 11 ps);
+   quoted: the passing end + 50 ps, checked on every lane at once; load
    0.012 pF.  Pin capacitance by charge over an edge (CLK: rise and fall; D: CLK low). */
 library (acrosync_x8__ss_025C_3v00_lv1v60) {
   technology (cmos) ;
@@ -93,20 +94,20 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
           related_pin : "CLK" ;
           timing_type : setup_rising ;
           rise_constraint (scalar) {
-            values ("-2.9727") ;
+            values ("-2.8759") ;
           }
           fall_constraint (scalar) {
-            values ("-0.5820") ;
+            values ("-0.5206") ;
           }
         }
         timing () {
           related_pin : "CLK" ;
           timing_type : hold_rising ;
           rise_constraint (scalar) {
-            values ("3.0625") ;
+            values ("3.0027") ;
           }
           fall_constraint (scalar) {
-            values ("2.3750") ;
+            values ("2.4869") ;
           }
         }
       }
@@ -122,20 +123,20 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
           related_pin : "CLK" ;
           timing_type : setup_rising ;
           rise_constraint (scalar) {
-            values ("-2.9727") ;
+            values ("-2.8759") ;
           }
           fall_constraint (scalar) {
-            values ("-0.5820") ;
+            values ("-0.5206") ;
           }
         }
         timing () {
           related_pin : "CLK" ;
           timing_type : hold_rising ;
           rise_constraint (scalar) {
-            values ("3.0625") ;
+            values ("3.0027") ;
           }
           fall_constraint (scalar) {
-            values ("2.3750") ;
+            values ("2.4869") ;
           }
         }
       }
@@ -151,20 +152,20 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
           related_pin : "CLK" ;
           timing_type : setup_rising ;
           rise_constraint (scalar) {
-            values ("-2.9727") ;
+            values ("-2.8759") ;
           }
           fall_constraint (scalar) {
-            values ("-0.5820") ;
+            values ("-0.5206") ;
           }
         }
         timing () {
           related_pin : "CLK" ;
           timing_type : hold_rising ;
           rise_constraint (scalar) {
-            values ("3.0625") ;
+            values ("3.0027") ;
           }
           fall_constraint (scalar) {
-            values ("2.3750") ;
+            values ("2.4869") ;
           }
         }
       }
@@ -180,20 +181,20 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
           related_pin : "CLK" ;
           timing_type : setup_rising ;
           rise_constraint (scalar) {
-            values ("-2.9727") ;
+            values ("-2.8759") ;
           }
           fall_constraint (scalar) {
-            values ("-0.5820") ;
+            values ("-0.5206") ;
           }
         }
         timing () {
           related_pin : "CLK" ;
           timing_type : hold_rising ;
           rise_constraint (scalar) {
-            values ("3.0625") ;
+            values ("3.0027") ;
           }
           fall_constraint (scalar) {
-            values ("2.3750") ;
+            values ("2.4869") ;
           }
         }
       }
@@ -209,20 +210,20 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
           related_pin : "CLK" ;
           timing_type : setup_rising ;
           rise_constraint (scalar) {
-            values ("-2.9727") ;
+            values ("-2.8759") ;
           }
           fall_constraint (scalar) {
-            values ("-0.5820") ;
+            values ("-0.5206") ;
           }
         }
         timing () {
           related_pin : "CLK" ;
           timing_type : hold_rising ;
           rise_constraint (scalar) {
-            values ("3.0625") ;
+            values ("3.0027") ;
           }
           fall_constraint (scalar) {
-            values ("2.3750") ;
+            values ("2.4869") ;
           }
         }
       }
@@ -238,20 +239,20 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
           related_pin : "CLK" ;
           timing_type : setup_rising ;
           rise_constraint (scalar) {
-            values ("-2.9727") ;
+            values ("-2.8759") ;
           }
           fall_constraint (scalar) {
-            values ("-0.5820") ;
+            values ("-0.5206") ;
           }
         }
         timing () {
           related_pin : "CLK" ;
           timing_type : hold_rising ;
           rise_constraint (scalar) {
-            values ("3.0625") ;
+            values ("3.0027") ;
           }
           fall_constraint (scalar) {
-            values ("2.3750") ;
+            values ("2.4869") ;
           }
         }
       }
@@ -267,20 +268,20 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
           related_pin : "CLK" ;
           timing_type : setup_rising ;
           rise_constraint (scalar) {
-            values ("-2.9727") ;
+            values ("-2.8759") ;
           }
           fall_constraint (scalar) {
-            values ("-0.5820") ;
+            values ("-0.5206") ;
           }
         }
         timing () {
           related_pin : "CLK" ;
           timing_type : hold_rising ;
           rise_constraint (scalar) {
-            values ("3.0625") ;
+            values ("3.0027") ;
           }
           fall_constraint (scalar) {
-            values ("2.3750") ;
+            values ("2.4869") ;
           }
         }
       }
@@ -296,20 +297,20 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
           related_pin : "CLK" ;
           timing_type : setup_rising ;
           rise_constraint (scalar) {
-            values ("-2.9727") ;
+            values ("-2.8759") ;
           }
           fall_constraint (scalar) {
-            values ("-0.5820") ;
+            values ("-0.5206") ;
           }
         }
         timing () {
           related_pin : "CLK" ;
           timing_type : hold_rising ;
           rise_constraint (scalar) {
-            values ("3.0625") ;
+            values ("3.0027") ;
           }
           fall_constraint (scalar) {
-            values ("2.3750") ;
+            values ("2.4869") ;
           }
         }
       }

@@ -5,7 +5,8 @@
    models, section 'tt'.  CLK and D[i] swing 0..VDDL (1.80 V), slew 0.15 ns (20-80 %).
    CLK->Q[i]: rising_edge, 1-D tables over the load, CLK at 50 % of VDDL to Q at 50 % of VPWR,
    transitions 20-80 %.  setup_rising / hold_rising of D[i]: the edge captures the intended
-   value (seen at Q one edge later), by bisection (7 steps, 66 ps / 62 ps, passing end quoted), load
+   value (seen at Q one edge later), searched over the 8 lanes (3 rounds of 8 points, 12 / 11 ps);
+   quoted: the passing end + 50 ps, checked on every lane at once; load
    0.012 pF.  Pin capacitance by charge over an edge (CLK: rise and fall; D: CLK low). */
 library (acrosync_x8__tt_025C_3v30_lv1v80) {
   technology (cmos) ;
@@ -93,20 +94,20 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
           related_pin : "CLK" ;
           timing_type : setup_rising ;
           rise_constraint (scalar) {
-            values ("-2.3750") ;
+            values ("-2.2929") ;
           }
           fall_constraint (scalar) {
-            values ("-0.3164") ;
+            values ("-0.3108") ;
           }
         }
         timing () {
           related_pin : "CLK" ;
           timing_type : hold_rising ;
           rise_constraint (scalar) {
-            values ("2.3125") ;
+            values ("2.3333") ;
           }
           fall_constraint (scalar) {
-            values ("1.6250") ;
+            values ("1.6529") ;
           }
         }
       }
@@ -122,20 +123,20 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
           related_pin : "CLK" ;
           timing_type : setup_rising ;
           rise_constraint (scalar) {
-            values ("-2.3750") ;
+            values ("-2.2929") ;
           }
           fall_constraint (scalar) {
-            values ("-0.3164") ;
+            values ("-0.3108") ;
           }
         }
         timing () {
           related_pin : "CLK" ;
           timing_type : hold_rising ;
           rise_constraint (scalar) {
-            values ("2.3125") ;
+            values ("2.3333") ;
           }
           fall_constraint (scalar) {
-            values ("1.6250") ;
+            values ("1.6529") ;
           }
         }
       }
@@ -151,20 +152,20 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
           related_pin : "CLK" ;
           timing_type : setup_rising ;
           rise_constraint (scalar) {
-            values ("-2.3750") ;
+            values ("-2.2929") ;
           }
           fall_constraint (scalar) {
-            values ("-0.3164") ;
+            values ("-0.3108") ;
           }
         }
         timing () {
           related_pin : "CLK" ;
           timing_type : hold_rising ;
           rise_constraint (scalar) {
-            values ("2.3125") ;
+            values ("2.3333") ;
           }
           fall_constraint (scalar) {
-            values ("1.6250") ;
+            values ("1.6529") ;
           }
         }
       }
@@ -180,20 +181,20 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
           related_pin : "CLK" ;
           timing_type : setup_rising ;
           rise_constraint (scalar) {
-            values ("-2.3750") ;
+            values ("-2.2929") ;
           }
           fall_constraint (scalar) {
-            values ("-0.3164") ;
+            values ("-0.3108") ;
           }
         }
         timing () {
           related_pin : "CLK" ;
           timing_type : hold_rising ;
           rise_constraint (scalar) {
-            values ("2.3125") ;
+            values ("2.3333") ;
           }
           fall_constraint (scalar) {
-            values ("1.6250") ;
+            values ("1.6529") ;
           }
         }
       }
@@ -209,20 +210,20 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
           related_pin : "CLK" ;
           timing_type : setup_rising ;
           rise_constraint (scalar) {
-            values ("-2.3750") ;
+            values ("-2.2929") ;
           }
           fall_constraint (scalar) {
-            values ("-0.3164") ;
+            values ("-0.3108") ;
           }
         }
         timing () {
           related_pin : "CLK" ;
           timing_type : hold_rising ;
           rise_constraint (scalar) {
-            values ("2.3125") ;
+            values ("2.3333") ;
           }
           fall_constraint (scalar) {
-            values ("1.6250") ;
+            values ("1.6529") ;
           }
         }
       }
@@ -238,20 +239,20 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
           related_pin : "CLK" ;
           timing_type : setup_rising ;
           rise_constraint (scalar) {
-            values ("-2.3750") ;
+            values ("-2.2929") ;
           }
           fall_constraint (scalar) {
-            values ("-0.3164") ;
+            values ("-0.3108") ;
           }
         }
         timing () {
           related_pin : "CLK" ;
           timing_type : hold_rising ;
           rise_constraint (scalar) {
-            values ("2.3125") ;
+            values ("2.3333") ;
           }
           fall_constraint (scalar) {
-            values ("1.6250") ;
+            values ("1.6529") ;
           }
         }
       }
@@ -267,20 +268,20 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
           related_pin : "CLK" ;
           timing_type : setup_rising ;
           rise_constraint (scalar) {
-            values ("-2.3750") ;
+            values ("-2.2929") ;
           }
           fall_constraint (scalar) {
-            values ("-0.3164") ;
+            values ("-0.3108") ;
           }
         }
         timing () {
           related_pin : "CLK" ;
           timing_type : hold_rising ;
           rise_constraint (scalar) {
-            values ("2.3125") ;
+            values ("2.3333") ;
           }
           fall_constraint (scalar) {
-            values ("1.6250") ;
+            values ("1.6529") ;
           }
         }
       }
@@ -296,20 +297,20 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
           related_pin : "CLK" ;
           timing_type : setup_rising ;
           rise_constraint (scalar) {
-            values ("-2.3750") ;
+            values ("-2.2929") ;
           }
           fall_constraint (scalar) {
-            values ("-0.3164") ;
+            values ("-0.3108") ;
           }
         }
         timing () {
           related_pin : "CLK" ;
           timing_type : hold_rising ;
           rise_constraint (scalar) {
-            values ("2.3125") ;
+            values ("2.3333") ;
           }
           fall_constraint (scalar) {
-            values ("1.6250") ;
+            values ("1.6529") ;
           }
         }
       }

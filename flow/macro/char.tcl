@@ -11,20 +11,23 @@
 #  * pin capacitance by charge: CLK over a rising and a falling CLK edge, D[i]
 #    over a D edge while CLK is low (quote load run; windows from 0.5 ns before
 #    to 2 ns after the edge), divided by VDDL.
-#  * setup/hold of D[i] to CLK rising: by bisection in ngspice control loops,
-#    all 8 lanes and the four constraints at once in each transient (edges
-#    e0..e8; every test edge captures the complement of the stored value:
-#    setup of a rising D at e1, hold of a falling D at e3, setup of a falling
-#    D at e5, hold of a rising D at e7).  Criterion: the edge captures
-#    the intended value (Q one edge later, sampled 0.3 ns before the next
-#    edge; Q of a synchroniser is the capture, two edges on, not a delayed
-#    copy of the first stage, so a CLK->Q pushout does not apply; setup and
-#    hold then bound one capture instant from both sides); 7 steps over the
-#    brackets SU / HO below (66 / 62 ps), the passing end is quoted.
-#    A search whose passing end never moved, or whose failing end never
-#    moved, is an error (the bound is outside the bracket).
-#  * ngspice: print step 20 ps, maximum internal step 1 ns (table runs) and
-#    1 ns (bisection runs, pass/fail only) -- the step control resolves edges.
+#  * setup/hold of D[i] to CLK rising, all 8 lanes and the four constraints
+#    in each transient (edges e0..e8; every test edge captures the
+#    complement of the stored value: setup of a rising D at e1, hold of a
+#    falling D at e3, setup of a falling D at e5, hold of a rising D at e7).
+#    Criterion: the edge captures the intended value (Q one edge later,
+#    sampled 0.3 ns before the next edge; Q of a synchroniser is the capture,
+#    two edges on, not a delayed copy of the first stage, so a CLK->Q
+#    pushout does not apply; setup and hold then bound one capture instant
+#    from both sides).  Search: the lanes are one cell on one spine, so they
+#    share it: in each of NIT rounds the 8 lanes take 8 points evenly inside
+#    the bracket (SU / HO below) and the bracket shrinks 9-fold (3 rounds:
+#    12 / 11 ps); the passing end plus a 50 ps guard is quoted, and a last
+#    run puts every lane and test at the quoted values, each of which must
+#    pass.  A bracket end that
+#    never moved is an error (the bound is outside the bracket).
+#  * ngspice: print step 20 ps, maximum internal step 1 ns (table and search
+#    runs) -- the step control resolves the edges.
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root tech corners.tcl]
 source [file join $root tech charspec.tcl]
@@ -35,7 +38,8 @@ set HI    5e-9
 set TA    2.5e-9          ;# 50 % point of edge e0
 set TD    7.5e-9          ;# D moves this long after a CLK rise (CLK low)
 set LOADS {0.005 0.012 0.030}
-set NIT   7
+set NIT   3                ;# search rounds (8 points each, 9-fold shrink)
+set GUARD 50e-12           ;# quoted setup/hold = passing end + GUARD
 set SU    {-4.5e-9 4.0e-9} ;# setup bracket (fail, pass)
 set HO    {-3.5e-9 4.5e-9} ;# hold bracket (fail, pass)
 set TSTEP 20e-12
@@ -154,40 +158,62 @@ foreach c $LOADS {
 # 0.3 ns before the next edge.
 for {set i 0} {$i < $NL} {incr i} { lappend d "alter CL$i = [g6 [expr {$::acro::quote_load * 1e-12}]]" }
 set tests {sr hf sf hr}
-for {set i 0} {$i < $NL} {incr i} {
-    foreach t $tests {
-        set br [expr {$t in {sr sf} ? $SU : $HO}]
-        lappend d "set lo_$t$i = [g6 [lindex $br 0]]" "set hi_$t$i = [g6 [lindex $br 1]]"
-    }
+foreach t $tests {
+    set br [expr {$t in {sr sf} ? $SU : $HO}]
+    lappend d "set lo_$t = [g6 [lindex $br 0]]" "set hi_$t = [g6 [lindex $br 1]]"
 }
+# one run: lane i of test t at offset m_$t$i; pass_$t$i set to 1 or 0
+proc srun {} {
+    global d NL tests vl TSTEP TMAX vh
+    clkpwl 9
+    for {set i 0} {$i < $NL} {incr i} {
+        pwl vd$i 0 [list \
+            [list "[g6 [tk 1]] - \$m_sr$i" $vl] [list [g6 [expr {[tk 1] + 6e-9}]] 0] \
+            [list [g6 [expr {[tk 2] + 5.5e-9}]] $vl] [list "[g6 [tk 3]] + \$m_hf$i" 0] \
+            [list [g6 [expr {[tk 3] + 6e-9}]] $vl] [list "[g6 [tk 5]] - \$m_sf$i" 0] \
+            [list [g6 [expr {[tk 5] + 6e-9}]] $vl] [list [g6 [expr {[tk 6] + 6e-9}]] 0] \
+            [list "[g6 [tk 7]] + \$m_hr$i" $vl]]
+    }
+    lappend d "tran $TSTEP [g6 [expr {[tk 9] - 0.2e-9}]] 0 $TMAX"
+    for {set i 0} {$i < $NL} {incr i} {
+        foreach t $tests k {3 5 7 9} up {1 1 0 0} {
+            lappend d "meas tran q$t$i FIND v(q$i) AT=[g6 [expr {[tk $k] - 0.3e-9}]]"
+            lappend d "if q$t$i [expr {$up ? "gt" : "lt"}] [g6 $vh]" "set pass_$t$i = 1" "else" "set pass_$t$i = 0" "end"
+        }
+    }
+    lappend d "destroy all"
+}
+# rounds: the 8 lanes take 8 points evenly inside the bracket of each test;
+# the new bracket is the highest failing point below the lowest point from
+# which every higher one passes (a 9-fold shrink per round)
 lappend d "set it = 0" "while \$it lt $NIT"
-clkpwl 9
 for {set i 0} {$i < $NL} {incr i} {
-    foreach t $tests {
-        lappend d "let m = (\$lo_$t$i + \$hi_$t$i)/2" "set m_$t$i = \"\$&m\""
-    }
-    pwl vd$i 0 [list \
-        [list "[g6 [tk 1]] - \$m_sr$i" $vl] [list [g6 [expr {[tk 1] + 6e-9}]] 0] \
-        [list [g6 [expr {[tk 2] + 5.5e-9}]] $vl] [list "[g6 [tk 3]] + \$m_hf$i" 0] \
-        [list [g6 [expr {[tk 3] + 6e-9}]] $vl] [list "[g6 [tk 5]] - \$m_sf$i" 0] \
-        [list [g6 [expr {[tk 5] + 6e-9}]] $vl] [list [g6 [expr {[tk 6] + 6e-9}]] 0] \
-        [list "[g6 [tk 7]] + \$m_hr$i" $vl]]
+    foreach t $tests { lappend d "let m = (\$lo_$t) + [expr {$i+1}]*((\$hi_$t) - (\$lo_$t))/[expr {$NL+1}]" "set m_$t$i = \"\$&m\"" }
 }
-lappend d "tran $TSTEP [g6 [expr {[tk 9] - 0.2e-9}]] 0 $TMAX"
-for {set i 0} {$i < $NL} {incr i} {
-    foreach t $tests k {3 5 7 9} up {1 1 0 0} {
-        lappend d "meas tran q$t$i FIND v(q$i) AT=[g6 [expr {[tk $k] - 0.3e-9}]]"
-        lappend d "if q$t$i [expr {$up ? "gt" : "lt"}] [g6 $vh]" "set hi_$t$i = \"\$m_$t$i\"" "else" "set lo_$t$i = \"\$m_$t$i\"" "end"
+srun
+foreach t $tests {
+    lappend d "set stop = 0" "set nlo = \"\$lo_$t\"" "set nhi = \"\$hi_$t\""
+    for {set i [expr {$NL-1}]} {$i >= 0} {incr i -1} {
+        lappend d "if \$stop eq 0" "if \$pass_$t$i eq 1" "set nhi = \"\$m_$t$i\"" "else" "set nlo = \"\$m_$t$i\"" "set stop = 1" "end" "end"
     }
+    lappend d "set lo_$t = \"\$nlo\"" "set hi_$t = \"\$nhi\""
 }
-lappend d "destroy all" "let it1 = \$it + 1" "set it = \"\$&it1\"" "end"
+lappend d "let it1 = \$it + 1" "set it = \"\$&it1\"" "end"
+# check run: every lane and every test at the quoted value, the passing end
+# plus GUARD (at the bare passing end, lanes that all move at once and
+# tests that all sit at their edges at once flipped some results at ss/ff)
+foreach t $tests { lappend d "let q = (\$hi_$t) + [g6 $GUARD]" "set q_$t = \"\$&q\"" }
+for {set i 0} {$i < $NL} {incr i} { foreach t $tests { lappend d "set m_$t$i = \"\$q_$t\"" } }
+srun
 for {set i 0} {$i < $NL} {incr i} {
-    foreach t $tests { lappend d "echo \"BIS $t $i \$lo_$t$i \$hi_$t$i\" >> $raw" }
+    foreach t $tests { lappend d "echo \"BIS $t $i \$lo_$t \$hi_$t \$q_$t \$pass_$t$i\" >> $raw" }
 }
 lappend d "quit" ".endc" ".end"
 set deck [file join $wd $corner.sp]
 set ch [open $deck w]; puts $ch [join $d \n]; close $ch
 set ::env(OMP_NUM_THREADS) 1
+# libgomp's idle thread spins otherwise (~20 % of the CPU of a run); results are the same
+set ::env(OMP_WAIT_POLICY) passive
 set t0 [clock milliseconds]
 catch {exec ngspice -b $deck > [file join $wd $corner.log] 2>@1}
 set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
@@ -199,16 +225,17 @@ set bad {}
 set out {}
 foreach line [split [string trim $txt] \n] {
     set k [lindex $line 0]
-    foreach v [lrange $line [expr {$k eq "BIS" ? 3 : 1}] end] {
+    foreach v [lrange $line [expr {$k eq "BIS" ? 3 : 1}] [expr {$k eq "BIS" ? 5 : "end"}]] {
         if {![string is double -strict $v]} { lappend bad "unmeasured value in '$line'" }
     }
     if {$k eq "BIS"} {
-        lassign $line - t i lo hi
+        lassign $line - t i lo hi q ok
+        if {$ok ne "1"} { lappend bad "$t lane $i: fails at the quoted value" }
         set br [expr {$t in {sr sf} ? $SU : $HO}]
         if {abs($hi - [lindex $br 1]) < 1e-15} { lappend bad "$t lane $i: never passed in the bracket" }
         if {abs($lo - [lindex $br 0]) < 1e-15} { lappend bad "$t lane $i: never failed in the bracket" }
     }
-    lappend out $line
+    lappend out [expr {$k eq "BIS" ? [lrange $line 0 5] : $line}]
 }
 set ch [open $data w]
 puts $ch "# acrosync_x8 $corner: vpwr $vp vddl $vl slew $::acro::quote_slew ns loads $LOADS pF"

@@ -79,7 +79,7 @@ proc datasheet {mb celllib out} {
         for {set i 0} {$i < $NL} {incr i} {
             lassign [dict get $D ckq [list $::acro::quote_load $i]] a b e g
             lappend dr $a; lappend tr $b; lappend df $e; lappend tf $g
-            foreach t {sr sf hr hf} { lappend $t [lindex [dict get $D bis [list $t $i]] 1] }
+            foreach t {sr sf hr hf} { lappend $t [lindex [dict get $D bis [list $t $i]] 2] }
         }
         set mx {{l} {expr {[tcl::mathfunc::max {*}$l]*1e9}}}
         set mn {{l} {expr {[tcl::mathfunc::min {*}$l]*1e9}}}

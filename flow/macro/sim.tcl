@@ -150,6 +150,8 @@ lappend d ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=6"
 lappend d "tran $TSTEP $tstop 0 $TMAX" "wrdata $data [join $vs { }]" "quit" ".endc" ".end"
 set f [open [file join $wd deck.sp] w]; puts $f [join $d \n]; close $f
 set ::env(OMP_NUM_THREADS) 1
+# libgomp's idle thread spins otherwise (~20 % of the CPU of a run); results are the same
+set ::env(OMP_WAIT_POLICY) passive
 set t0 [clock milliseconds]
 catch {exec ngspice -b [file join $wd deck.sp] > [file join $wd ngspice.log] 2>@1}
 set cpu [expr {([clock milliseconds] - $t0) / 1000.0}]

@@ -26,7 +26,7 @@ proc readdata {f} {
             CKQ  { lassign $line - c i a b e g; dict set D ckq [list $c $i] [list $a $b $e $g] }
             CCAP { dict set D ccap [lrange $line 1 2] }
             DCAP { dict set D dcap [lindex $line 1] [lrange $line 2 3] }
-            BIS  { lassign $line - t i lo hi; dict set D bis [list $t $i] [list $lo $hi] }
+            BIS  { lassign $line - t i lo hi q; dict set D bis [list $t $i] [list $lo $hi $q] }
         }
     }
     return $D
@@ -55,7 +55,8 @@ proc lib {corner data pins out} {
     lappend L "   models, section '[acro::corner $corner lib]'.  CLK and D\[i\] swing 0..VDDL ([format %.2f $vl] V), slew $s ns (20-80 %)."
     lappend L "   CLK->Q\[i\]: rising_edge, 1-D tables over the load, CLK at 50 % of VDDL to Q at 50 % of VPWR,"
     lappend L "   transitions 20-80 %.  setup_rising / hold_rising of D\[i\]: the edge captures the intended"
-    lappend L "   value (seen at Q one edge later), by bisection (7 steps, 66 ps / 62 ps, passing end quoted), load"
+    lappend L "   value (seen at Q one edge later), searched over the 8 lanes (3 rounds of 8 points, 12 / 11 ps);"
+    lappend L "   quoted: the passing end + 50 ps, checked on every lane at once; load"
     lappend L "   [format %.3f $::acro::quote_load] pF.  Pin capacitance by charge over an edge (CLK: rise and fall; D: CLK low). */"
     lappend L "library (${TOP}__$name) {"
     foreach a {
@@ -96,8 +97,8 @@ proc lib {corner data pins out} {
             "        rise_capacitance : $cr ;" "        fall_capacitance : $cf ;" "        max_transition : 1.50 ;"
         foreach tt {setup_rising hold_rising} r [list sr hr] fl [list sf hf] {
             lappend L "        timing () {" "          related_pin : \"CLK\" ;" "          timing_type : $tt ;"
-            lappend L "          rise_constraint (scalar) {" "            values (\"[ns [lindex [dict get $D bis [list $r $i]] 1]]\") ;" "          }"
-            lappend L "          fall_constraint (scalar) {" "            values (\"[ns [lindex [dict get $D bis [list $fl $i]] 1]]\") ;" "          }"
+            lappend L "          rise_constraint (scalar) {" "            values (\"[ns [lindex [dict get $D bis [list $r $i]] 2]]\") ;" "          }"
+            lappend L "          fall_constraint (scalar) {" "            values (\"[ns [lindex [dict get $D bis [list $fl $i]] 2]]\") ;" "          }"
             lappend L "        }"
         }
         lappend L "      }"
@@ -142,8 +143,8 @@ proc verilog {data out} {
     for {set i 0} {$i < $NL} {incr i} {
         set c [dict get $D ckq [list $::acro::quote_load $i]]
         set r [expr {max($r, [lindex $c 0])}]; set fl [expr {max($fl, [lindex $c 2])}]
-        foreach t {sr sf} { set su [expr {max($su, [lindex [dict get $D bis [list $t $i]] 1])}] }
-        foreach t {hr hf} { set ho [expr {max($ho, [lindex [dict get $D bis [list $t $i]] 1])}] }
+        foreach t {sr sf} { set su [expr {max($su, [lindex [dict get $D bis [list $t $i]] 2])}] }
+        foreach t {hr hf} { set ho [expr {max($ho, [lindex [dict get $D bis [list $t $i]] 2])}] }
     }
     lappend L "specify"
     lappend L [format "    (posedge CLK *> (Q +: s1)) = (%.3f, %.3f);" [expr {$r*1e9}] [expr {$fl*1e9}]]

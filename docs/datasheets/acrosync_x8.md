@@ -42,9 +42,9 @@ CLK and D at 0..VDDL with 0.15 ns slew; CLK->Q at 12 fF, worst lane; setup and h
 
 | corner | VPWR / VDDL | CLK->Q rise / fall | Q slew rise / fall | setup rise / fall | hold rise / fall | lanes' CLK->Q spread |
 |---|---|---|---|---|---|---|
-| tt | 3.30 / 1.80 V | 2.099 / 1.575 ns | 0.375 / 0.283 ns | -2.375 / -0.316 ns | 2.312 / 1.625 ns | 15 ps |
-| ss | 3.00 / 1.60 V | 2.831 / 2.142 ns | 0.622 / 0.412 ns | -2.973 / -0.582 ns | 3.062 / 2.375 ns | 43 ps |
-| ff | 3.60 / 1.95 V | 1.648 / 1.331 ns | 0.233 / 0.325 ns | -1.910 / -0.250 ns | 1.938 / 1.312 ns | 10 ps |
+| tt | 3.30 / 1.80 V | 2.099 / 1.575 ns | 0.375 / 0.283 ns | -2.293 / -0.311 ns | 2.333 / 1.653 ns | 15 ps |
+| ss | 3.00 / 1.60 V | 2.831 / 2.142 ns | 0.622 / 0.412 ns | -2.876 / -0.521 ns | 3.003 / 2.487 ns | 43 ps |
+| ff | 3.60 / 1.95 V | 1.648 / 1.331 ns | 0.233 / 0.325 ns | -1.850 / -0.252 ns | 1.916 / 1.302 ns | 10 ps |
 
 Criterion for setup and hold: the edge captures the new value over the complement stored before it (seen at Q one edge later). A synchroniser's Q does not move with a late first-stage decision, so no CLK->Q pushout criterion applies, and a rising D's setup and hold bound one capture instant: the end of the SPFF's sampling window, after the CLK edge (negative setup, setup + hold about zero). A falling D is captured through the reset path, whose instant lies between its setup and hold. Data that change at those instants are what the second stage resolves; the Verilog model's $setuphold takes the larger of rise and fall.
 
