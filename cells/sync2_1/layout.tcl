@@ -37,6 +37,9 @@ acro::gm {
     {g SB2 0.75 1.335}  {d Q Q}  {g SB2 0.75 1.335}  {d VGND VPWR}
     {g S2 0.47 0.84}  {d SB2 SB2}
 }
+# Q runs on past the output inverter to the last column, where the router
+# finds room for a via1 (D and CLK keep theirs through acro::autowire)
+acro::wire Q 2 {} 113
 acro::autowire {D CLK Q}
 acro::pin D input signal
 acro::pin CLK input clock

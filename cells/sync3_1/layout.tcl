@@ -41,6 +41,9 @@ acro::gm {
     {g SB3 0.75 1.335}  {d Q Q}  {g SB3 0.75 1.335}  {d VGND VPWR}
     {g S3 0.47 0.84}  {d SB3 SB3}
 }
+# Q runs on past the output inverter to the last column, where the router
+# finds room for a via1 (D and CLK keep theirs through acro::autowire)
+acro::wire Q 2 {} 136
 acro::autowire {D CLK Q}
 acro::pin D input signal
 acro::pin CLK input clock
