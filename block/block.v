@@ -76,7 +76,9 @@ module block (
     assign qn[6] = ~q[6];
 `endif
 `ifdef ACRO_HAS_spff_diff_1
-    acrosync_hv__spff_diff_1 u_sd (.D(d[7]), .DN(d7n), .CLK(clk_hv), .Q(q[7]), .QN(qn[7]));
+    // the complement output carries the bit: Q is left open
+    acrosync_hv__spff_diff_1 u_sd (.D(d[7]), .DN(d7n), .CLK(clk_hv), .Q(), .QN(qn[7]));
+    assign q[7] = ~qn[7];
 `else
     acrosync_hv__lsbuf_1 u_ls7 (.A(d[7]), .X(q[7]));
     assign qn[7] = ~q[7];

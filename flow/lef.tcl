@@ -21,7 +21,9 @@ if {[catch {
     property LEFclass $cls
     property LEFsite [acro::t site]
     property LEFsymmetry "X Y"
-    lef write [file join $env(ACRO_BUILDCELL) $name.lef]
+    # pins on their met1 only (-toplayer): the li1 under a pin is OBS, so a
+    # router never lands a via on it beside the cell's own contacts
+    lef write [file join $env(ACRO_BUILDCELL) $name.lef] -toplayer
 } err]} {
     puts stderr "lef: $err"
     exit 1

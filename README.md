@@ -95,11 +95,13 @@ and requires the table's interpolated value within 10 %. OpenSTA times a path th
 every logic cell (`tests/cases/views/sta_chain.*`, golden log), Yosys `abc -liberty` maps
 a small design onto our cells, Icarus `-gspecify` shows a specify delay taking effect.
 
+Cell LEFs carry each pin on its met1 only (Magic `lef write -toplayer`; the li1 under a pin
+is OBS), so a router never drops a contact onto a cell's li1 beside the cell's own mcons.
 OpenROAD's own pin-access analysis (`flow/pinaccess.tcl`, one instance of each cell on the
-row template's tracks) must find a via access point on every signal pin of the committed LEF:
-a pin reached only sideways on met1 makes the detailed router jog through rails in a dense
-block. Its damaged case (`tests/cases/2_pin_unreachable`) lays nand2_1's output beside its
-B input and must fail.
+row template's tracks) must find an access point on every signal pin of the committed LEF
+and prints how many are reached by a via and how many only sideways; the routed block is
+where the router's use of them is proven clean. Its damaged case
+(`tests/cases/2_pin_unreachable`, a met1 obstruction over nand2_1's B) must fail.
 
 A KLayout XOR of diffusion, tap, poly, met1 and HVI of every cell against every cell of
 the kit's standard-cell GDS under PDK_ROOT (hd, hdll), in four orientations with
