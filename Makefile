@@ -8,7 +8,7 @@ SHELL  := /bin/bash
 # jobs and spin them against each other: one thread per process, make -j
 # gives the parallelism.  Results are the same either way.
 export OMP_NUM_THREADS := 1
-CELLS  := tap fill_1 fill_2 decap_4 tieh tiel inv_1 inv_4 buf_2 buf_8 clkbuf_4 nand2_1 nor2_1 lsclk_1 lsbuf_1 spff_se_1 spff_diff_1 slls_1 cssa_1
+CELLS  := tap fill_1 fill_2 decap_4 tieh tiel inv_1 inv_4 buf_2 buf_8 clkbuf_4 nand2_1 nor2_1 lsclk_1 lsbuf_1 spff_se_1 spff_diff_1 slls_1 cssa_1 sync2_1 sync3_1
 LIB    := acrosync_hv
 B      ?= build
 SRC    ?= cells
@@ -19,7 +19,7 @@ KIT    := tech/rules.tcl tech/template.tcl tech/kit.tcl
 CHECK  := tclsh $(ROOT)/flow/check.tcl
 CORNERS := tt ss ff
 # cells characterised for Liberty timing/power (the rest: area, pg pins, dont_use)
-ARCCELLS  := inv_1 inv_4 buf_2 buf_8 clkbuf_4 nand2_1 nor2_1 lsclk_1 lsbuf_1 spff_se_1 spff_diff_1 slls_1 cssa_1
+ARCCELLS  := inv_1 inv_4 buf_2 buf_8 clkbuf_4 nand2_1 nor2_1 lsclk_1 lsbuf_1 spff_se_1 spff_diff_1 slls_1 cssa_1 sync2_1 sync3_1
 CHARCELLS := tieh tiel $(ARCCELLS)
 libname = $(shell echo 'source tech/corners.tcl; puts [acro::corner $(1) name]' | tclsh)
 VIEWS  := views

@@ -11,9 +11,10 @@ namespace eval acro {
         if {![file isdirectory $cdir]} { error "unknown cell '$cell' (no folder $cdir)" }
         # sequential cells (kind ff): clock PIN (rising edge samples), next OUT {fn of
         # inputs} (value after the edge), complement PIN OF (PIN driven as !OF),
-        # clockhv PIN (the clock level-shifted to VPWR, in phase)
+        # clockhv PIN (the clock level-shifted to VPWR, in phase), stages N
+        # (a synchroniser: each output is its next function N rising edges late)
         set d [dict create cell $cell cdir $cdir ins {} outs {} ports {} pins {} functions {} lowswing {} \
-                   clock {} next {} complement {} clockhv {}]
+                   clock {} next {} complement {} clockhv {} stages 1]
         set ch [open [file join $cdir cell.tcl]]
         foreach line [split [read $ch] \n] {
             switch -- [lindex $line 0] {
@@ -24,6 +25,7 @@ namespace eval acro {
                 next     { dict set d next [lindex $line 1] [lindex $line 2] }
                 complement { dict set d complement [lindex $line 1] [lindex $line 2] }
                 clockhv  { dict set d clockhv [lindex $line 1] }
+                stages   { dict set d stages [lindex $line 1] }
                 default  { if {[string trim $line] ne "" && ![string match #* [string trim $line]]} { dict lappend d extra $line } }
             }
         }

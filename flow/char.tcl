@@ -75,6 +75,23 @@ if {$kind eq "ff"} {
     set TSB 200p                  ;# ... and of the bisection runs (pass/fail only)
     set clk [dict get $info clock]
     set ckh [dict get $info clockhv]
+    # synchronisers (cell.tcl 'stages N'): Q follows D N rising edges late.
+    # CLK->Q is measured at the edge where Q changes (the N-th after D
+    # changes); setup, hold and the data-pin energy on the first (sampling)
+    # edge, judged on Q after the N-th; min pulse widths with every one of
+    # the N edges narrowed; leakage states with all N stages holding Q.
+    set N [dict get $info stages]
+    if {![string is integer -strict $N] || $N < 1} { puts stderr "char: $cell: stages '$N' is not a positive integer"; exit 2 }
+    set NP [expr {($N-1)*$P}]     ;# from the sampling edge to the edge where Q changes
+    if {$N > 1} {
+        # a late D is still captured when stage 1 resolves within the period (the
+        # next stage absorbs the push-out): the capture boundary lies beyond -3 ns
+        # at slow CLK edges
+        set SU {-6.0e-9 7.5e-9}
+        # ngspice aborts ('timestep too small') on sync3_1 at a CLK breakpoint
+        # with a 20 ps maximum step (CLK slew 0.15 ns); 19 ps does not
+        set TSF 19p
+    }
     set comp [dict get $info complement]
     set dps {}
     foreach p $ins { if {$p ne $clk && $p ne $ckh && ![dict exists $comp $p]} { lappend dps $p } }
@@ -146,6 +163,16 @@ if {$kind eq "ff"} {
         }
         return "\$&${name}p 0"
     }
+    # energy over the R windows of cycles ks (one window: as energy)
+    proc energyr {name ks} {
+        global d haveL
+        if {[llength $ks] == 1} { return [energy $name {*}[win R [lindex $ks 0]]] }
+        set sp {}; set sl {}
+        foreach k $ks { energy ${name}_$k {*}[win R $k]; lappend sp ${name}_${k}p; lappend sl ${name}_${k}l }
+        lappend d "let ${name}p = [join $sp +]"
+        if {$haveL} { lappend d "let ${name}l = [join $sl +]"; return "\$&${name}p \$&${name}l" }
+        return "\$&${name}p 0"
+    }
     proc charge {name src a b} {
         global d
         lappend d "meas tran $name INTEG i(V$src) FROM=[g6 $a] TO=[g6 $b]"
@@ -179,19 +206,20 @@ if {$kind eq "ff"} {
     lappend d ".save [join $sv { }] i(VPWR)"
     lappend d ".control" "set noaskquit"
     # ---- CLK->Q tables: e0 captures 0, e1 captures 1, e2 captures 0
-    set tstop [lindex [win R 2] 1]
+    # e0 .. e(2N): D rises after e0 and falls after eN; Q rises at eN, falls at e2N
+    set tstop [lindex [win R [expr {2*$N}]] 1]
     set si 0
     foreach s $slews {
         set cf [ffull $s]
         foreach c $loads {
-            clkpwl 3 $cf
-            pwl $dp 0 [list [list [expr {[t50 0]+$TD}] $vd] [list [expr {[t50 1]+$TD}] 0]] $df
+            clkpwl [expr {2*$N+1}] $cf
+            pwl $dp 0 [list [list [expr {[t50 0]+$TD}] $vd] [list [expr {[t50 $N]+$TD}] 0]] $df
             loadall $c
             lappend d "tran $TSF [g6 $tstop]"
             foreach o $outs {
-                foreach k {1 2} etag {a b} {
+                foreach k [list $N [expr {2*$N}]] etag {a b} {
                     set td [g6 [expr {[t50 $k] - 1.3e-9}]]
-                    set up [expr {[dict get $pol $o] == ($k == 1)}]
+                    set up [expr {[dict get $pol $o] == ($k == $N)}]
                     set ed [expr {$up ? "RISE" : "FALL"}]
                     lappend d "meas tran d$etag$o TRIG v($clk) VAL=[g6 [expr {$vc/2.0}]] TD=$td RISE=1 TARG v($o) VAL=[g6 $vh] TD=$td $ed=1"
                     if {$up} {
@@ -203,18 +231,21 @@ if {$kind eq "ff"} {
                 lappend d "echo \"CKQ $s $c $o \$&da$o \$&ta$o \$&db$o \$&tb$o\" >> $data"
             }
             if {$mode ne "check"} {
-                set e1 [energy er1 {*}[win R 1]]
-                set e2 [energy er2 {*}[win R 2]]
+                # every edge that moves the new value one stage on (N = 1: the capturing edge)
+                set ks1 {}; set ks2 {}
+                for {set k 1} {$k <= $N} {incr k} { lappend ks1 $k; lappend ks2 [expr {$N+$k}] }
+                set e1 [energyr er1 $ks1]
+                set e2 [energyr er2 $ks2]
                 lappend d "echo \"CKE $s $c $e1 $e2\" >> $data"
                 if {$c == $cq} { lappend d "set drefr$si = \"\$&da$q\"" "set dreff$si = \"\$&db$q\"" }
                 if {$s == $::acro::quote_slew && $c == [lindex $loads 0]} {
                     # D (and complement) pin charge and the D-edge energy, CLK low
                     set tk {}
                     foreach p [concat $dp [dict keys $comp]] {
-                        lappend tk $p [charge qr$p $p {*}[win W 0]] [charge qf$p $p {*}[win W 1]]
+                        lappend tk $p [charge qr$p $p {*}[win W 0]] [charge qf$p $p {*}[win W $N]]
                     }
                     lappend d "echo \"DCAP $tk\" >> $data"
-                    lappend d "echo \"DPOW [energy ed1 {*}[win W 0]] [energy ed2 {*}[win W 1]]\" >> $data"
+                    lappend d "echo \"DPOW [energy ed1 {*}[win W 0]] [energy ed2 {*}[win W $N]]\" >> $data"
                 }
             }
             lappend d "destroy"
@@ -222,18 +253,20 @@ if {$kind eq "ff"} {
         incr si
     }
     if {$mode ne "check"} {
-        # ---- no-change cycles: e1 with D=0 held, e2 captures 1, e3 with D=1 held
+        # ---- no-change cycles: eN with D=0 held (N edges of D=0 before), D rises
+        #      after eN, e(2N+1) with D=1 held (N = 1: e1, e2 captures 1, e3)
+        set n3 [expr {2*$N+1}]
         foreach s $slews {
             set cf [ffull $s]
-            clkpwl 4 $cf
-            pwl $dp 0 [list [list [expr {[t50 1]+$TD}] $vd]] $df
+            clkpwl [expr {2*$N+2}] $cf
+            pwl $dp 0 [list [list [expr {[t50 $N]+$TD}] $vd]] $df
             loadall [lindex $loads 0]
-            lappend d "tran $TSF [g6 [lindex [win F 3] 1]]"
-            lappend d "echo \"NC $s [energy n1r {*}[win R 1]] [energy n1f {*}[win F 1]] [energy n3r {*}[win R 3]] [energy n3f {*}[win F 3]]\" >> $data"
+            lappend d "tran $TSF [g6 [lindex [win F $n3] 1]]"
+            lappend d "echo \"NC $s [energy n1r {*}[win R $N]] [energy n1f {*}[win F $N]] [energy n3r {*}[win R $n3]] [energy n3f {*}[win F $n3]]\" >> $data"
             if {$s == $::acro::quote_slew} {
                 foreach p [concat $clk $ckh] {
                     if {$p eq ""} continue
-                    lappend d "echo \"CCAP $p [charge cr$p $p {*}[win R 1]] [charge cf$p $p {*}[win F 1]]\" >> $data"
+                    lappend d "echo \"CCAP $p [charge cr$p $p {*}[win R $N]] [charge cf$p $p {*}[win F $N]]\" >> $data"
                 }
             }
             lappend d "destroy"
@@ -258,10 +291,15 @@ if {$kind eq "ff"} {
             lappend d "let ok = (qa $cmp [g6 $vh]) and (qe $cmp [g6 $vh])"
         }
         # e0 at TA captures the old value, the test edge e1 at t1 = TA + 16 ns
+        # (stages N: N-1 more edges follow e1, one period apart; Q is judged after
+        # the last, at tq = t1 + (N-1) P)
         set t1 [expr {$TA + 16e-9}]
+        set tq [expr {$t1 + $NP}]
         proc clk2 {cf} {
-            global clk vc HI TA t1
-            pwl $clk 0 [list [list $TA $vc] [list [expr {$TA+$HI}] 0] [list $t1 $vc] [list [expr {$t1+$HI}] 0]] $cf
+            global clk vc HI TA t1 N P
+            set e [list [list $TA $vc] [list [expr {$TA+$HI}] 0] [list $t1 $vc] [list [expr {$t1+$HI}] 0]]
+            for {set j 1} {$j < $N} {incr j} { lappend e [list [expr {$t1+$j*$P}] $vc] [list [expr {$t1+$j*$P+$HI}] 0] }
+            pwl $clk 0 $e $cf
         }
         loadall $cq
         set ci 0
@@ -277,8 +315,8 @@ if {$kind eq "ff"} {
                     search "setup $dir $ds $cs" {*}$SU {
                         clk2 $cf
                         pwl $dp $v0 [list [list "[g6 $t1] - mid" $v1]] $dfs
-                        lappend d "let tst = [g6 $t1] + $PUSH*$ref + 0.6e-9" "set tst = \"\$&tst\"" "tran $TSB \$tst"
-                        judge $up "[g6 $t1] + $PUSH*$ref" "\$tst - 0.05e-9"
+                        lappend d "let tst = [g6 $tq] + $PUSH*$ref + 0.6e-9" "set tst = \"\$&tst\"" "tran $TSB \$tst"
+                        judge $up "[g6 $tq] + $PUSH*$ref" "\$tst - 0.05e-9"
                     }
                 }
                 # hold: D takes the new value 9 ns before e1 and leaves it 'mid' after
@@ -288,8 +326,8 @@ if {$kind eq "ff"} {
                     search "hold $dir $ds $cs" {*}$HO {
                         clk2 $cf
                         pwl $dp $v0 [list [list [g6 [expr {$t1 - 9.0e-9}]] $v1] [list "[g6 $t1] + mid" $v0]] $dfs
-                        lappend d "tran $TSB [g6 [expr {$t1 + 7.0e-9}]]"
-                        judge $up "[g6 $t1] + $PUSH*$ref" [g6 [expr {$t1 + 6.9e-9}]]
+                        lappend d "tran $TSB [g6 [expr {$tq + 7.0e-9}]]"
+                        judge $up "[g6 $tq] + $PUSH*$ref" [g6 [expr {$tq + 6.9e-9}]]
                     }
                 }
             }
@@ -301,33 +339,51 @@ if {$kind eq "ff"} {
         foreach up {1 0} {
             set ref [expr {$up ? "\$drefr$k" : "\$dreff$k"}]
             set v0 [expr {$up ? 0 : $vd}]; set v1 [expr {$up ? $vd : 0}]
-            # high: e0 normal, e1 high for 'mid'; D changes between them
+            # high: e0 normal, e1 (.. eN, one period apart) high for 'mid'; D changes between e0 and e1
             search "mpw high $up" [expr {$cf + 2e-12}] 6.0e-9 {
-                pwl $clk 0 [list [list [t50 0] $vc] [list [expr {[t50 0]+$HI}] 0] [list [g6 $t1] $vc] [list "[g6 $t1] + mid" 0]] $cf
+                set e [list [list [t50 0] $vc] [list [expr {[t50 0]+$HI}] 0]]
+                for {set j 1} {$j <= $N} {incr j} { lappend e [list [g6 [t50 $j]] $vc] [list "[g6 [t50 $j]] + mid" 0] }
+                pwl $clk 0 $e $cf
                 pwl $dp $v0 [list [list [expr {[t50 0]+$TD}] $v1]] $df
-                lappend d "tran $TSB [g6 [expr {$t1 + 6.5e-9}]]"
-                judge $up "[g6 $t1] + $PUSH*$ref" [g6 [expr {$t1 + 6.4e-9}]]
+                lappend d "tran $TSB [g6 [expr {[t50 $N] + 6.5e-9}]]"
+                judge $up "[g6 [t50 $N]] + $PUSH*$ref" [g6 [expr {[t50 $N] + 6.4e-9}]]
             }
-            # low: e0 high for HI, low for 'mid', e1; D changes 2.5 ns after e0
+            # low: e0 high for HI, low for 'mid', e1 (.. eN: each high for HI, low
+            # for 'mid' before it); D changes 2.5 ns after e0
             search "mpw low $up" [expr {$cf + 2e-12}] 6.0e-9 {
                 set tf [expr {[t50 0]+$HI}]
-                pwl $clk 0 [list [list [t50 0] $vc] [list $tf 0] [list "[g6 $tf] + mid" $vc]] $cf
+                set e [list [list [t50 0] $vc] [list $tf 0] [list "[g6 $tf] + mid" $vc]]
+                for {set j 2} {$j <= $N} {incr j} {
+                    lappend e [list "[g6 [expr {$tf+($j-1)*$HI}]] + [expr {$j-1}]*mid" 0] [list "[g6 [expr {$tf+($j-1)*$HI}]] + $j*mid" $vc]
+                }
+                pwl $clk 0 $e $cf
                 pwl $dp $v0 [list [list [expr {[t50 0]+2.5e-9}] $v1]] $df
-                lappend d "let tst = [g6 $tf] + mid + 6.0e-9" "set tst = \"\$&tst\"" "tran $TSB \$tst"
-                judge $up "[g6 $tf] + \$mid + $PUSH*$ref" "\$tst - 0.1e-9"
+                set tfn [expr {$tf+($N-1)*$HI}]
+                set nm [expr {$N == 1 ? "mid" : "$N*mid"}]
+                lappend d "let tst = [g6 $tfn] + $nm + 6.0e-9" "set tst = \"\$&tst\"" "tran $TSB \$tst"
+                judge $up "[g6 $tfn] + [expr {$N == 1 ? "" : "$N*"}]\$mid + $PUSH*$ref" "\$tst - 0.1e-9"
             }
         }
         # ---- leakage: 8 states (CLK, D, stored Q), 30 ns each (slow weak nodes settle)
+        #      (stages N: N-1 clock pulses, one period apart, fill every stage
+        #      with D before state 1 (D=0, for A = (N-1) P) and before state 5
+        #      (D=1, B = A), so the stored Q is held by all N stages)
         set H 30e-9
         set cf [ffull $::acro::quote_slew]
-        pwl $clk 0 [list [list 1.5e-9 $vc] [list [expr {2*$H}] 0] [list [expr {4*$H+2e-9}] $vc] [list [expr {6*$H}] 0]] $cf
-        pwl $dp 0 [list [list $H $vd] [list [expr {3*$H}] 0] [list [expr {4*$H}] $vd] [list [expr {5*$H}] 0] [list [expr {7*$H}] $vd]] $df
+        set A $NP; set B $NP
+        set ce {}
+        for {set j 0} {$j < $N-1} {incr j} { lappend ce [list [expr {1.5e-9+$j*$P}] $vc] [list [expr {1.5e-9+$j*$P+$HI}] 0] }
+        lappend ce [list [expr {1.5e-9+$A}] $vc] [list [expr {2*$H+$A}] 0]
+        for {set j 0} {$j < $N-1} {incr j} { lappend ce [list [expr {4*$H+2e-9+$A+$j*$P}] $vc] [list [expr {4*$H+2e-9+$A+$j*$P+$HI}] 0] }
+        lappend ce [list [expr {4*$H+2e-9+$A+$B}] $vc] [list [expr {6*$H+$A+$B}] 0]
+        pwl $clk 0 $ce $cf
+        pwl $dp 0 [list [list [expr {$H+$A}] $vd] [list [expr {3*$H+$A}] 0] [list [expr {4*$H+$A}] $vd] [list [expr {5*$H+$A+$B}] 0] [list [expr {7*$H+$A+$B}] $vd]] $df
         loadall [lindex $loads 0]
-        lappend d "tran 500p [g6 [expr {8*$H}]]"
+        lappend d "tran 500p [g6 [expr {8*$H+$A+$B}]]"
         set states {{1 0 0} {1 1 0} {0 1 0} {0 0 0} {1 1 1} {1 0 1} {0 0 1} {0 1 1}}
         set k 1
         foreach st $states {
-            set a [expr {$k*$H - 5e-9}]; set b [expr {$k*$H}]
+            set b [expr {$k*$H + $A + ($k > 4 ? $B : 0)}]; set a [expr {$b - 5e-9}]
             lappend d "meas tran lp$k AVG i(VPWR) FROM=[g6 $a] TO=[g6 $b]"
             if {$haveL} { lappend d "meas tran ll$k AVG i(VVDDL) FROM=[g6 $a] TO=[g6 $b]" } else { lappend d "let ll$k = 0" }
             lappend d "meas tran lq$k FIND v($q) AT=[g6 $b]"
@@ -347,7 +403,7 @@ if {$kind eq "ff"} {
     proc bad {msg} { global cell corner wd tag; puts stderr "char: $cell $corner: $msg (see [file join $wd $tag.log])"; exit 1 }
     proc num {v what} { if {![string is double -strict $v]} { bad "$what failed to measure" }; return $v }
     proc en {qp ql} { global vp vl; return [list [expr {-$qp*$vp}] [expr {-$ql*$vl}]] }
-    set r [dict create cell $cell corner $corner kind ff vp $vp vl $vl clock $clk data $dp q $q pol $pol \
+    set r [dict create cell $cell corner $corner kind ff vp $vp vl $vl clock $clk data $dp q $q pol $pol stages $N \
                complement $comp clockhv $ckh slews $slews loads $loads cslews $cslews \
                criterion "CLK->Q pushout [expr {round(($PUSH-1)*100)}] %" bisection "$NIT steps, [format %.0f [expr {([lindex $SU 1]-[lindex $SU 0])*1e12/(1<<$NIT)}]] ps" \
                ckq {} cke {} nc {} cap {} leak {}]

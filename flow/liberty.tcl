@@ -42,6 +42,11 @@ foreach cell $cells {
     dict set ffdata $cell [read [set ch [open $df]]]; close $ch
 }
 set ff1 [expr {[dict size $ffdata] ? [lindex [dict values $ffdata] 0] : {}}]
+# any synchroniser (stages > 1) among the flip-flops
+proc ffsync {} {
+    foreach r [dict values $::ffdata] { if {[dict exists $r stages] && [dict get $r stages] > 1} { return 1 } }
+    return 0
+}
 l "/* acrosync_hv -- $cname"
 l "   Characterised with ngspice on Magic-extracted netlists (C to ground and coupling, cthresh 0)"
 l "   of each cell placed between two tap cells; sky130A models, section '[acro::corner $corner lib]'."
@@ -56,7 +61,16 @@ if {$ff1 ne {}} {
     l "   level-shifted to VPWR by an ideal source (same edge times).  CLK pin internal power:"
     l "   cycles with no output change (when D / !D); CLK->Q internal power: the extra energy of a"
     l "   capturing edge, split evenly over the outputs.  Flip-flop leakage: static supply power"
-    l "   (VPWR and VDDL) per CLK / D / Q state. */"
+    l "   (VPWR and VDDL) per CLK / D / Q state.[expr {[ffsync] ? {} : { */}}]"
+    if {[ffsync]} {
+        l "   Synchronisers (sync<N>_1): Q is D delayed by N rising CLK edges, modelled as a chain of N ff"
+        l "   groups (IQ1 <= D, IQ2 <= IQ1, ..., IQ <= IQ<N-1>, all on CLK), which OpenSTA and Yosys read;"
+        l "   STA times D to the first stage only.  CLK->Q tables: at the edge where Q changes (the N-th"
+        l "   after D changes); setup / hold / D-pin energy: at the first (sampling) edge, judged on Q after"
+        l "   the N-th; min_pulse_width: every one of the N edges narrowed alike.  CLK->Q internal power:"
+        l "   the rising-edge windows of all N edges that move the value, less N no-change rising edges."
+        l "   Metastability (tau, MTBF): reports/meta.txt, not modelled here. */"
+    }
 } else {
 l "   Internal energy: supply energy per output edge, less C_load*VPWR^2 on rising outputs. */"
 }
@@ -196,10 +210,17 @@ proc ffcell {cell info r area} {
         l "      std_cell_main_rail : false ;"
         l "    \}"
     }
-    l "    ff (IQ,IQN) \{"
-    l "      clocked_on : \"$clk\" ;"
-    l "      next_state : \"$dp\" ;"
-    l "    \}"
+    # a synchroniser: one ff group per stage, IQ1 <= D, IQk <= IQ(k-1), IQ last
+    set N [expr {[dict exists $r stages] ? [dict get $r stages] : 1}]
+    set prev $dp
+    for {set k 1} {$k <= $N} {incr k} {
+        set iq [expr {$k == $N ? "IQ" : "IQ$k"}]
+        l "    ff ($iq,[string map {IQ IQN} $iq]) \{"
+        l "      clocked_on : \"$clk\" ;"
+        l "      next_state : \"$prev\" ;"
+        l "    \}"
+        set prev $iq
+    }
     set nc [dict get $r nc]
     foreach p [dict get $info ins] {
         lassign [dict get $r cap $p] cr cf
@@ -287,8 +308,9 @@ proc ffcell {cell info r area} {
                 set cv2 [expr {$c*1e-12*$vp*$vp}]
                 foreach pk {0 1} {
                     # energy above a no-change rising CLK edge with the same D
-                    set x1 [expr {([lindex $k $pk] - [lindex $e [expr {4 + $pk}]])/$nout}]
-                    set x2 [expr {([lindex $k [expr {2+$pk}]] - [lindex $e $pk])/$nout}]
+                    # (a synchroniser's CKE sums its N value-moving edges: less N no-change edges)
+                    set x1 [expr {([lindex $k $pk] - $N*[lindex $e [expr {4 + $pk}]])/$nout}]
+                    set x2 [expr {([lindex $k [expr {2+$pk}]] - $N*[lindex $e $pk])/$nout}]
                     set sub [expr {$pk ? 0 : $cv2}]
                     if {$pos} { lappend er$pk [expr {($x1-$sub)*1e12}]; lappend ef$pk [expr {$x2*1e12}] } else {
                         lappend er$pk [expr {($x2-$sub)*1e12}]; lappend ef$pk [expr {$x1*1e12}]

@@ -68,6 +68,10 @@ if {$kind eq "ff"} {
     set ckh   [dict get $info clockhv]
     set compl [dict get $info complement]
     set nextf [dict get $info next]
+    # synchronisers (stages N): each output is its next function of the data
+    # N-1 cycles earlier; the model's first N-1 samples are unknown (skipped)
+    set nst [dict get $info stages]
+    if {![string is integer -strict $nst] || $nst < 1} { finish 0 "cell.tcl: stages '$nst' is not a positive integer" }
     # clock pins may be written with class "clock" by the layout: inputs too
     set ins {}
     foreach p $ports {
@@ -203,14 +207,19 @@ if {$kind eq "ff"} {
     set exp [lsearch -all -inline -not -regexp $exp {finish|VCD}]
     if {[llength $exp] != $FF_CYCLES} { finish 0 "Icarus gave [llength $exp] samples for $FF_CYCLES cycles" }
     # compare, levels, CLK-to-Q
-    set bad 0; set msgs {}; set nmodel 0
+    set bad 0; set msgs {}; set nmodel 0; set nskip 0
     set whi ""; set wlo ""; set worst_d 0.0; set worst_do ""
     set vclk [dict get $W v($clk)]
     for {set k 0} {$k < $FF_CYCLES} {incr k} {
         set te [edge_t $k]
         set ts [expr {[edge_t [expr {$k+1}]] - $FF_SAMPLE}]
         set e [lindex $exp $k]
-        set vals [dict create]; foreach p [dict keys $seq] { dict set vals $p [lindex [dict get $seq $p] $k] }
+        if {$k < $nst - 1} {
+            # the pipeline is still filling: the model must say unknown here
+            foreach o $outs b $e { if {$b in {0 1}} { incr bad; lappend msgs "cycle $k $o model=$b (expected x: stages $nst)" } else { incr nskip } }
+            continue
+        }
+        set vals [dict create]; foreach p [dict keys $seq] { dict set vals $p [lindex [dict get $seq $p] [expr {$k - $nst + 1}]] }
         foreach o $outs b $e {
             if {$b ni {0 1}} { incr bad; lappend msgs "cycle $k $o model=$b"; continue }
             # the model must agree with cell.tcl's next function (catches a stale .v)
@@ -222,7 +231,7 @@ if {$kind eq "ff"} {
             if {$got != $b} { incr bad; lappend msgs [format "cycle %d %s=%d want %d (%.2fV)" $k $o $got $b $v]; continue }
             if {$b && $v < $HI_FRAC*$vp} { incr bad; lappend msgs [format "cycle %d %s high only %.3fV" $k $o $v]; continue }
             if {!$b && $v > $LO_FRAC*$vp} { incr bad; lappend msgs [format "cycle %d %s low at %.3fV" $k $o $v]; continue }
-            set pb [expr {$k ? [lindex $exp $k-1 [lsearch $outs $o]] : ""}]
+            set pb [expr {$k > $nst - 1 ? [lindex $exp $k-1 [lsearch $outs $o]] : ""}]
             if {$pb ne "" && $pb != $b} {
                 set tc [ffcross $w $te $ts [expr {$vp/2.0}]]
                 set tk [ffcross $vclk [expr {$te - $TRISE}] [expr {$te + 2*$TRISE}] [expr {[dict get $amp $clk]/2.0}]]
@@ -232,8 +241,8 @@ if {$kind eq "ff"} {
         }
     }
     if {$nmodel} { incr bad $nmodel; lappend msgs "Verilog model disagrees with cell.tcl next functions in $nmodel samples" }
-    set msg [format "%d cycles x %d outputs compared, %d mismatches, worst high %s, worst low %s, worst CLK-to-Q %.1f ps%s (100 MHz, %.0f fF, seed %s, levels %g/%g VPWR)" \
-        $FF_CYCLES [llength $outs] $bad \
+    set msg [format "%d cycles x %d outputs compared%s, %d mismatches, worst high %s, worst low %s, worst CLK-to-Q %.1f ps%s (100 MHz, %.0f fF, seed %s, levels %g/%g VPWR)" \
+        [expr {$FF_CYCLES - $nst + 1}] [llength $outs] [expr {$nst > 1 ? " (stages $nst: Q = D of $nst edges back, first [expr {$nst-1}] model samples x, skipped)" : ""}] $bad \
         [expr {$whi eq "" ? "-" : [format "%.3fV (%.1f%%)" $whi [expr {100.0*$whi/$vp}]]}] \
         [expr {$wlo eq "" ? "-" : [format "%.3fV (%.1f%%)" $wlo [expr {100.0*$wlo/$vp}]]}] \
         [expr {$worst_d*1e12}] [expr {$worst_do eq "" ? "" : " ($worst_do)"}] \
