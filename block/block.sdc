@@ -8,3 +8,5 @@ set_output_delay 2.0 -clock clk [all_outputs]
 set_load 0.010 [all_outputs]
 # ckh is the forwarded 3.3 V clock, not data
 set_false_path -to [get_ports ckh]
+# a2, a3: asynchronous inputs into the synchronisers (issue 5): not timed
+foreach p {a2 a3} { if {[llength [get_ports -quiet $p]]} { set_false_path -from [get_ports $p] } }

@@ -12,6 +12,8 @@
 // lsbuf_1 until then:
 //   d[1:0] lsbuf_1 (always)    d[3:2] spff_se_1    d[5:4] slls_1
 //   d[6]   cssa_1 (+ d6n)      d[7]   spff_diff_1 (+ d7n)
+// and two asynchronous 1.8 V inputs a2, a3 go through sync2_1 / sync3_1 to
+// y2, y3 once their Liberty lands.
 // Without flip-flops the counter state comes in on the 3.3 V bus c and the
 // block is combinational; with them the counter is a register (dfflibmap).
 // All flip-flop clocks are the 3.3 V clock clk_hv (lsclk_1, then the CTS tree
@@ -29,6 +31,14 @@ module block (
 `endif
 `ifndef ACRO_FLOPS
     input  [7:0] c,         // 3.3 V counter state (stands in for the counter register)
+`endif
+`ifdef ACRO_HAS_sync2_1
+    input        a2,        // 1.8 V asynchronous input, synchronised by sync2_1
+    output       y2,
+`endif
+`ifdef ACRO_HAS_sync3_1
+    input        a3,        // 1.8 V asynchronous input, synchronised by sync3_1
+    output       y3,
 `endif
     input        en,        // 3.3 V count enable
     output [7:0] cnt,       // counter (its next value without flip-flops)
@@ -79,6 +89,14 @@ module block (
     acrosync_hv__spff_diff_1 u_sd (.D(d[7]), .DN(d7n), .CLK(clk_hv), .Q(q[7]), .QN(q7n));
 `else
     acrosync_hv__lsbuf_1 u_ls7 (.A(d[7]), .X(q[7]));
+`endif
+
+    // ---- synchronisers for two asynchronous 1.8 V inputs (issue 5)
+`ifdef ACRO_HAS_sync2_1
+    acrosync_hv__sync2_1 u_sy2 (.D(a2), .CLK(clk_hv), .Q(y2));
+`endif
+`ifdef ACRO_HAS_sync3_1
+    acrosync_hv__sync3_1 u_sy3 (.D(a3), .CLK(clk_hv), .Q(y3));
 `endif
 
     // ---- the 3.3 V counter

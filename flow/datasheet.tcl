@@ -16,7 +16,7 @@ set S $::acro::quote_slew; set C $::acro::quote_load
 # the kit's nearest cell (hd, 1.8 V thin oxide) -- comparison only
 set hdmap {tap tapvpwrvgnd_1 fill_1 fill_1 fill_2 fill_2 decap_4 decap_4 tieh conb_1 tiel conb_1
     inv_1 inv_1 inv_4 inv_4 buf_2 buf_2 buf_8 buf_8 clkbuf_4 clkbuf_4 nand2_1 nand2_1 nor2_1 nor2_1
-    spff_se_1 dfxtp_1 spff_diff_1 dfxtp_1 slls_1 dfxtp_1 cssa_1 dfxtp_1}
+    spff_se_1 dfxtp_1 spff_diff_1 dfxtp_1 slls_1 dfxtp_1 cssa_1 dfxtp_1 sync2_1 dfxtp_1 sync3_1 dfxtp_1}
 set hdname [expr {[dict exists $hdmap $cell] ? [dict get $hdmap $cell] : ""}]
 set hdlib [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
 
@@ -150,6 +150,14 @@ if {$kind eq "comb"} {
     }
     dsrow "leakage, average (nW)" %.3f 1 {acro::lib_attr [acro::lib_cell $f $c] cell_leakage_power}
     lappend L ""
+    set nst [dict get $info stages]
+    if {$nst > 1} {
+        lappend L "Synchroniser: Q is D delayed by $nst rising CLK edges. CLK→Q is measured at the edge where Q changes"
+        lappend L "(edge $nst, counting the edge that samples D as edge 1); setup and hold on edge 1, judged on Q after edge $nst;"
+        lappend L "the Liberty models it as $nst chained ff groups. Metastability (tau, MTBF) and minimum D-to-Q:"
+        lappend L "reports/meta.txt. The hd column is the kit's single dfxtp_1 (the kit has no synchroniser)."
+        lappend L ""
+    }
     lappend L "Setup and hold: the D edge (50 % of its swing) before / after the CLK edge (50 %) at which"
     lappend L "CLK→Q is pushed out by 10 %; negative values are allowed. Leakage includes any static current"
     lappend L "of the design (ratioed stages) in each CLK / D / Q state. hd figures are the kit's thin-oxide"

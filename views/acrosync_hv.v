@@ -157,8 +157,23 @@ module acrosync_hv__spff_se_1 (input D, input CLK, output reg Q
 );
 always @(posedge CLK) Q <= D;
     specify
-        (posedge CLK => (Q +: D)) = (2.192, 1.751);
-        $setuphold(posedge CLK, D, -0.055, 1.752);
+        (posedge CLK => (Q +: D)) = (2.200, 1.771);
+        $setuphold(posedge CLK, D, -0.244, 1.708);
+    endspecify
+endmodule
+
+module acrosync_hv__spff_diff_1 (input D, input DN, input CLK, output reg Q, output QN
+`ifdef USE_POWER_PINS
+    , inout VPWR, inout VGND
+`endif
+);
+always @(posedge CLK) Q <= D;
+assign QN = ~Q;
+    specify
+        (posedge CLK => (Q +: D)) = (1.793, 1.956);
+        (posedge CLK => (QN -: D)) = (1.927, 1.805);
+        $setuphold(posedge CLK, D, -0.867, 1.641);
+        $setuphold(posedge CLK, DN, -0.867, 1.641);
     endspecify
 endmodule
 
@@ -186,5 +201,38 @@ assign QN = ~Q;
         (posedge CLK => (QN -: D)) = (0.623, 0.992);
         $setuphold(posedge CLK, D, -0.007, 0.478);
         $setuphold(posedge CLK, DN, -0.007, 0.478);
+    endspecify
+endmodule
+
+module acrosync_hv__sync2_1 (input D, input CLK, output reg Q
+`ifdef USE_POWER_PINS
+    , inout VPWR, inout VGND
+`endif
+);
+reg s1;
+always @(posedge CLK) begin
+    s1 <= D;
+    Q  <= s1;
+end
+    specify
+        (posedge CLK => (Q +: D)) = (2.034, 1.517);
+        $setuphold(posedge CLK, D, -0.312, 2.277);
+    endspecify
+endmodule
+
+module acrosync_hv__sync3_1 (input D, input CLK, output reg Q
+`ifdef USE_POWER_PINS
+    , inout VPWR, inout VGND
+`endif
+);
+reg s1, s2;
+always @(posedge CLK) begin
+    s1 <= D;
+    s2 <= s1;
+    Q  <= s2;
+end
+    specify
+        (posedge CLK => (Q +: D)) = (2.269, 1.595);
+        $setuphold(posedge CLK, D, -0.338, 2.531);
     endspecify
 endmodule

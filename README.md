@@ -47,6 +47,15 @@ Their `cell.tcl` says `kind ff`, `clock CLK`, `next Q {D}` (and `complement DN D
 `clockhv CKH` where they apply). `flow/pmos_gate_check.tcl` proves from each CDL
 that no VPWR-sourced PMOS gate sees a low-swing net.
 
+Synchronisers sync2_1 and sync3_1: the spff_se_1 devices as stage 1 (its output
+inverter left out) and one or two static master-slave stages clocked by the SPFF's
+internal full-swing clock pair (CKD, N3); `cell.tcl` adds `stages N` (Q is D delayed
+by N rising edges). The post-layout simulation compares Q with the model's D of N-1
+cycles earlier (the model's first N-1 samples are x and skipped); the Liberty models
+them as N chained ff groups (IQ1 <= D, ..., IQ <= IQ<N-1>, read by OpenSTA and Yosys),
+CLK->Q at the edge where Q changes, setup/hold on the sampling edge judged on Q after
+edge N. Their metastability is in `reports/meta.txt` (stage `meta`).
+
 Layout kit extras: `acro::autowire` assigns every unwired net a met1 track (met1.2 between
 wires on a track, li.3 between the strips of one column; a deterministic search), and a
 `{t}` column puts a tap (as the tap cell) inside a long cell's gate matrix, so a flip-flop
@@ -107,4 +116,10 @@ caught, or `make test` fails.
 Further stages live in `mk/*.mk` (each adds itself to `STAGES`; `make test` runs
 `stage-NAME` and counts its result files): `block` (a routed block of every row cell:
 Yosys `abc -liberty`, OpenROAD on our SITE, merged-GDS DRC and LVS, OpenSTA on extracted
-parasitics; an ORFS platform folder in `platform/acrosync_hv/`).
+parasitics; an ORFS platform folder in `platform/acrosync_hv/`); `meta` (`mk/meta.mk`,
+`bench/meta/`: one ngspice session per cell and corner bisects the D-to-CLK offset onto
+the metastable point to 6e-17 s, fits tau / T0 to the resolution time, MTBF of
+sync2_1/sync3_1 at 50/100/200 MHz, minimum D-to-Q of every flip-flop and of the kit's
+dfxtp_1; `reports/meta.txt` must equal the regenerated report, `make meta-bless`
+rewrites it; the assertion: with D at the worst offsets the synchronisers' Q is out of
+the 30..70 % band at its sampling edge; damaged cases `tests/cases/meta_*`).

@@ -12,19 +12,19 @@ single-ended self-precharging level-converting flip-flop (after the SPFF of the 
 
 | | tt_025C_3v30_lv1v80 | ss_025C_3v00_lv1v60 | ff_025C_3v60_lv1v95 | hd dfxtp_1 (tt 1.80 V) |
 |---|---|---|---|---|
-| D capacitance (fF) | 6.23 | 6.20 | 6.25 | 1.68 |
-| CLK capacitance (fF) | 1.90 | 1.81 | 1.97 | 1.79 |
-| CLK→Q rise (ps) | 2192 | 3263 | 1721 | 397 |
-| CLK→Q fall (ps) | 1751 | 2495 | 1399 | 364 |
-| setup, D rise (ps) | -1076 | -1699 | -797 | 63 |
-| setup, D fall (ps) | -55 | -231 | -32 | 132 |
-| hold, D rise (ps) | 1752 | 2224 | 1424 | -39 |
+| D capacitance (fF) | 5.77 | 5.79 | 5.83 | 1.68 |
+| CLK capacitance (fF) | 1.80 | 1.72 | 1.89 | 1.79 |
+| CLK→Q rise (ps) | 2200 | 3289 | 1723 | 397 |
+| CLK→Q fall (ps) | 1771 | 2511 | 1422 | 364 |
+| setup, D rise (ps) | -1010 | -1617 | -744 | 63 |
+| setup, D fall (ps) | -244 | -469 | -208 | 132 |
+| hold, D rise (ps) | 1708 | 1863 | 1383 | -39 |
 | hold, D fall (ps) | 1641 | 2555 | 1271 | -74 |
-| minimum CLK pulse, high (ps) | 858 | 1397 | 656 | 359 |
-| minimum CLK pulse, low (ps) | 1779 | 2205 | 1375 | 387 |
-| CLK energy per cycle, no output change, !D (fJ) | 1214.7 | 794.9 | 1775.8 | – |
-| CLK energy per cycle, no output change, D (fJ) | 1311.4 | 856.4 | 1940.4 | – |
-| leakage, average (nW) | 42393.323 | 25958.047 | 65300.975 | 0.008 |
+| minimum CLK pulse, high (ps) | 881 | 1464 | 701 | 359 |
+| minimum CLK pulse, low (ps) | 1779 | 2318 | 1375 | 387 |
+| CLK energy per cycle, no output change, !D (fJ) | 1183.8 | 766.4 | 1751.0 | – |
+| CLK energy per cycle, no output change, D (fJ) | 1305.7 | 842.0 | 1953.9 | – |
+| leakage, average (nW) | 42406.783 | 25959.685 | 65286.696 | 0.008 |
 
 Setup and hold: the D edge (50 % of its swing) before / after the CLK edge (50 %) at which
 CLK→Q is pushed out by 10 %; negative values are allowed. Leakage includes any static current

@@ -1,0 +1,42 @@
+# acrosync_hv__sync3_1
+
+three-stage level-converting synchroniser: an SPFF first stage and two static master-slave thick-oxide stages.  Q is D delayed by three rising CLK edges. D and CLK swing 0..VDDL (1.65..3.3 V) and drive NMOS gates only (in stage 1); no VDDL pin, no second clock pin. Stage 1 = the spff_se_1 devices (single-ended self-precharging conditional- capture flip-flop, see cells/spff_se_1/spff_se_1.cdl) without its 30 fF output inverter: its latch output QB (= !D sampled at the edge) feeds stage 2 directly. Full-swing clock for the static stages: internal level shifting at no extra pin.  The SPFF clock front end already makes CKD (~CLK, 0..VPWR) and N3 = !CKD (~!CLK, 0..VPWR); the static stages take that pair.  Their clock energy is the extra charge of CKD and N3 (gates of 4 NMOS + 4 PMOS per stage: CKD 2.81 um, N3 4.48 um of gate width), measured by the pre-layout bench as E(syncN, 0 % activity) - E(spff_se_1, 0 % activity). Static stage k (k = 2..N), input A (QB for stage 2, SB(k-1) after): TG1  A -> Mk      open while CLK low (NMOS gate N3, PMOS gate CKD) Mk -> MBk         forward inverter 0.75/1.335 MBk -> Mk         clocked (C2MOS) inverter, 2 fingers 0.75/1.335, on while CLK high: the master loop that resolves a metastable sample (pre-layout tau 49 ps tt, 59 ps ss) TG2  MBk -> Sk    open while CLK high (NMOS gate CKD 0.47, PMOS gate N3 1.335) Sk -> SBk         slave inverter 0.47/0.84; SBk -> Sk weak unclocked keeper (0.47/0.42, L=2) that TG2 overrides (jam latch: less clock load, and CKD/N3 never need to cross in a gate column the other way round).  No input inverter: the master node sees only TG1, and Sk carries no output load (the next stage and Q hang on SBk). Polarity: A = !x  ->  Mk = !x, MBk = x, Sk = x, SBk = !x: every stage takes and gives the complement; Q = inverter(SBN) (2 x 0.75/1.335, 30 fF).
+
+| | |
+|---|---|
+| size | 71.52 × 4.07 µm (149 sites), 291.09 µm² |
+| transistors | 95 (thick oxide, g5v0d10v5) |
+| pins | D (input, signal), CLK (input, clock), Q (output, signal), VPWR (inout, power), VGND (inout, ground) |
+
+## Timing and energy (CLK and D slew 0.15 ns, load 12.0 fF)
+
+| | tt_025C_3v30_lv1v80 | ss_025C_3v00_lv1v60 | ff_025C_3v60_lv1v95 | hd dfxtp_1 (tt 1.80 V) |
+|---|---|---|---|---|
+| D capacitance (fF) | 5.76 | 5.67 | 5.83 | 1.68 |
+| CLK capacitance (fF) | 1.79 | 1.71 | 1.88 | 1.79 |
+| CLK→Q rise (ps) | 2269 | 3200 | 1790 | 397 |
+| CLK→Q fall (ps) | 1595 | 2310 | 1257 | 364 |
+| setup, D rise (ps) | -2520 | -3300 | -2045 | 63 |
+| setup, D fall (ps) | -338 | -564 | -301 | 132 |
+| hold, D rise (ps) | 2531 | 3237 | 2039 | -39 |
+| hold, D fall (ps) | 1644 | 2587 | 1309 | -74 |
+| minimum CLK pulse, high (ps) | 993 | 1397 | 701 | 359 |
+| minimum CLK pulse, low (ps) | 1846 | 2205 | 1487 | 387 |
+| CLK energy per cycle, no output change, !D (fJ) | 1481.9 | 1015.3 | 2130.6 | – |
+| CLK energy per cycle, no output change, D (fJ) | 1663.0 | 1149.9 | 2372.4 | – |
+| leakage, average (nW) | 42407.983 | 25952.154 | 65299.428 | 0.008 |
+
+Synchroniser: Q is D delayed by 3 rising CLK edges. CLK→Q is measured at the edge where Q changes
+(edge 3, counting the edge that samples D as edge 1); setup and hold on edge 1, judged on Q after edge 3;
+the Liberty models it as 3 chained ff groups. Metastability (tau, MTBF) and minimum D-to-Q:
+reports/meta.txt. The hd column is the kit's single dfxtp_1 (the kit has no synchroniser).
+
+Setup and hold: the D edge (50 % of its swing) before / after the CLK edge (50 %) at which
+CLK→Q is pushed out by 10 %; negative values are allowed. Leakage includes any static current
+of the design (ratioed stages) in each CLK / D / Q state. hd figures are the kit's thin-oxide
+1.8 V dfxtp_1 from its own Liberty, for scale only (different supply and oxide).
+Area beside the kit: ours 291.09 µm²; hd dfxtp_1 14.72 µm² (1.8 V thin oxide).
+sky130_fd_sc_hvl (the kit's 3.3 V library) is not installed under PDK_ROOT; no hvl figure is quoted for this cell.
+
+![layout](img/sync3_1.png)
+
