@@ -90,6 +90,10 @@ lappend L "#   only there); t above 85 % of the window to the judging edge left 
 lappend L "#   Resolution time t: from the CLK edge where the observable changes (50 % of VDDL) to Q past 70 % / 30 % of"
 lappend L "#   VPWR (out of the band the assertion forbids) or an inner node (netmap.tcl: matched to the CDL) past 50 %."
 lappend L "# static: the static stage of sync2_1 alone, its input QB forced by an ideal 50 ps edge (0..VPWR)."
+lappend L "# Seen while setting up: with CLK low for only 2.5 ns (50 % duty at 200 MHz) at ss the SPFF clock front end"
+lappend L "#   (weak CKB pull-up) does not recover; stage 1 starts a capture before the next edge and the new QB races"
+lappend L "#   through stage 2 (sync3_1: D 3 ns after E1 came out one edge early) -- hence CLK high 1.8 ns here."
+lappend L "#   spff_diff_1 at ss: Q completes only after the CLK falling edge (rise D-to-Q 3.8 ns at CLK high 2.5 ns)."
 
 set mtbfpar [dict create]
 foreach c $CORNERS {
