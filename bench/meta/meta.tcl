@@ -1,6 +1,8 @@
 # Metastability / minimum D-to-Q bench (issue 5), one unit at one corner in
 # ONE ngspice session (driven through a pipe; every run an `alter` of the D
-# source and a `tran`).
+# source and a `tran`).  ngspice runs one thread: `set num_threads=1` (it
+# ignores OMP_NUM_THREADS and otherwise starts a second OpenMP thread that
+# doubles the CPU time for the same results).
 #   tclsh bench/meta/meta.tcl OUTDIR UNIT CORNER NETLIST [CDL]
 # UNIT: spff_se_1 spff_diff_1 slls_1 cssa_1 sync2_1 sync3_1 dfxtp_1 (the kit's
 # sky130_fd_sc_hd__dfxtp_1, NETLIST = the kit's hd spice file read where it
@@ -10,9 +12,10 @@
 #
 # Every run: CLK (0..VDDL, 50 ps edges) rises at E0 = 0.5 ns (it samples the
 # old data level: the cell starts from a known state), at E1 = E0 + G and
-# then every period T, high for H each time; the data input (0..VDDL) holds
-# its old level (0: a rising test 'r', 1: a falling test 'f') at E0 and
-# changes at E1 - s (s = setup offset, D before the edge > 0).  The outcome:
+# then every period T, high for H each time; the data input (0..VDDL) is 0
+# at E0; a rising test 'r' raises it at E1 - s, a falling test 'f' raises it
+# after E0, lets an extra edge Ea = E0 + G capture the 1 (E1 moves on by G)
+# and drops it at E1 - s (s = setup offset, D before the edge > 0).  The outcome:
 # Q past VPWR/2 in the new direction at the judging time -- for a flip-flop
 # just before E2 (the next edge), for a synchroniser of N stages just before
 # E(N+1), the edge a downstream flop samples it with.
