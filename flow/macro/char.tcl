@@ -105,7 +105,7 @@ lappend conn vpwr vgnd
 lappend d "XDUT [join $conn { }] $sub"
 set sv {v(clk) i(VCLK)}
 for {set i 0} {$i < $NL} {incr i} { lappend sv v(d$i) i(VD$i) v(q$i) }
-lappend d ".save [join $sv { }]" ".control" "set noaskquit"
+lappend d ".save [join $sv { }]" ".control" "set num_threads=1" "set noaskquit"
 
 # ---- CLK->Q tables (one run per load), pin charges in the quote-load run
 foreach c $LOADS {

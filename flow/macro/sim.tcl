@@ -146,7 +146,7 @@ foreach i $probes { lappend vs v(x$i) }
 lappend d ".save [join $vs { }]"
 set data [file join $wd wave.txt]
 file delete $data
-lappend d ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=6"
+lappend d ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=6"
 lappend d "tran $TSTEP $tstop 0 $TMAX" "wrdata $data [join $vs { }]" "quit" ".endc" ".end"
 set f [open [file join $wd deck.sp] w]; puts $f [join $d \n]; close $f
 set ::env(OMP_NUM_THREADS) 1
