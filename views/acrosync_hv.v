@@ -203,3 +203,36 @@ assign QN = ~Q;
         $setuphold(posedge CLK, DN, -0.007, 0.478);
     endspecify
 endmodule
+
+module acrosync_hv__sync2_1 (input D, input CLK, output reg Q
+`ifdef USE_POWER_PINS
+    , inout VPWR, inout VGND
+`endif
+);
+reg s1;
+always @(posedge CLK) begin
+    s1 <= D;
+    Q  <= s1;
+end
+    specify
+        (posedge CLK => (Q +: D)) = (2.038, 1.521);
+        $setuphold(posedge CLK, D, -0.312, 2.277);
+    endspecify
+endmodule
+
+module acrosync_hv__sync3_1 (input D, input CLK, output reg Q
+`ifdef USE_POWER_PINS
+    , inout VPWR, inout VGND
+`endif
+);
+reg s1, s2;
+always @(posedge CLK) begin
+    s1 <= D;
+    s2 <= s1;
+    Q  <= s2;
+end
+    specify
+        (posedge CLK => (Q +: D)) = (2.272, 1.599);
+        $setuphold(posedge CLK, D, -0.338, 2.531);
+    endspecify
+endmodule

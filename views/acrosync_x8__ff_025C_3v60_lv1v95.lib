@@ -76,7 +76,7 @@ library (acrosync_x8__ff_025C_3v60_lv1v95) {
       input_voltage : vddl_in ;
       capacitance : 0.02074 ;
       rise_capacitance : 0.02074 ;
-      fall_capacitance : 0.02070 ;
+      fall_capacitance : 0.02066 ;
       max_transition : 1.50 ;
     }
     bus (D) {
@@ -86,9 +86,9 @@ library (acrosync_x8__ff_025C_3v60_lv1v95) {
         related_power_pin : VPWR ;
         related_ground_pin : VGND ;
         input_voltage : vddl_in ;
-        capacitance : 0.00950 ;
+        capacitance : 0.00948 ;
         rise_capacitance : 0.00837 ;
-        fall_capacitance : 0.00950 ;
+        fall_capacitance : 0.00948 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -115,9 +115,9 @@ library (acrosync_x8__ff_025C_3v60_lv1v95) {
         related_power_pin : VPWR ;
         related_ground_pin : VGND ;
         input_voltage : vddl_in ;
-        capacitance : 0.00815 ;
+        capacitance : 0.00813 ;
         rise_capacitance : 0.00701 ;
-        fall_capacitance : 0.00815 ;
+        fall_capacitance : 0.00813 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -144,9 +144,9 @@ library (acrosync_x8__ff_025C_3v60_lv1v95) {
         related_power_pin : VPWR ;
         related_ground_pin : VGND ;
         input_voltage : vddl_in ;
-        capacitance : 0.00816 ;
+        capacitance : 0.00814 ;
         rise_capacitance : 0.00705 ;
-        fall_capacitance : 0.00816 ;
+        fall_capacitance : 0.00814 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -173,9 +173,9 @@ library (acrosync_x8__ff_025C_3v60_lv1v95) {
         related_power_pin : VPWR ;
         related_ground_pin : VGND ;
         input_voltage : vddl_in ;
-        capacitance : 0.00816 ;
+        capacitance : 0.00814 ;
         rise_capacitance : 0.00705 ;
-        fall_capacitance : 0.00816 ;
+        fall_capacitance : 0.00814 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -202,9 +202,9 @@ library (acrosync_x8__ff_025C_3v60_lv1v95) {
         related_power_pin : VPWR ;
         related_ground_pin : VGND ;
         input_voltage : vddl_in ;
-        capacitance : 0.00816 ;
+        capacitance : 0.00814 ;
         rise_capacitance : 0.00705 ;
-        fall_capacitance : 0.00816 ;
+        fall_capacitance : 0.00814 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -231,9 +231,9 @@ library (acrosync_x8__ff_025C_3v60_lv1v95) {
         related_power_pin : VPWR ;
         related_ground_pin : VGND ;
         input_voltage : vddl_in ;
-        capacitance : 0.00816 ;
+        capacitance : 0.00814 ;
         rise_capacitance : 0.00705 ;
-        fall_capacitance : 0.00816 ;
+        fall_capacitance : 0.00814 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -260,9 +260,9 @@ library (acrosync_x8__ff_025C_3v60_lv1v95) {
         related_power_pin : VPWR ;
         related_ground_pin : VGND ;
         input_voltage : vddl_in ;
-        capacitance : 0.00816 ;
+        capacitance : 0.00814 ;
         rise_capacitance : 0.00705 ;
-        fall_capacitance : 0.00816 ;
+        fall_capacitance : 0.00814 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -289,9 +289,9 @@ library (acrosync_x8__ff_025C_3v60_lv1v95) {
         related_power_pin : VPWR ;
         related_ground_pin : VGND ;
         input_voltage : vddl_in ;
-        capacitance : 0.00852 ;
+        capacitance : 0.00850 ;
         rise_capacitance : 0.00740 ;
-        fall_capacitance : 0.00852 ;
+        fall_capacitance : 0.00850 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -326,16 +326,16 @@ library (acrosync_x8__ff_025C_3v60_lv1v95) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("1.6249, 1.6477, 1.7281") ;
+            values ("1.6254, 1.6479, 1.7293") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.1919, 0.2330, 0.3355") ;
+            values ("0.1921, 0.2340, 0.3360") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("1.2926, 1.3312, 1.3794") ;
+            values ("1.2955, 1.3320, 1.3799") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.3564, 0.2990, 0.2879") ;
+            values ("0.3556, 0.2968, 0.2881") ;
           }
         }
       }
@@ -347,16 +347,16 @@ library (acrosync_x8__ff_025C_3v60_lv1v95) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("1.6224, 1.6449, 1.7227") ;
+            values ("1.6231, 1.6451, 1.7241") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.1920, 0.2299, 0.3341") ;
+            values ("0.1924, 0.2313, 0.3349") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("1.2743, 1.3217, 1.3745") ;
+            values ("1.2779, 1.3227, 1.3750") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.3722, 0.3248, 0.2887") ;
+            values ("0.3721, 0.3231, 0.2890") ;
           }
         }
       }
@@ -368,16 +368,16 @@ library (acrosync_x8__ff_025C_3v60_lv1v95) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("1.6247, 1.6475, 1.7279") ;
+            values ("1.6254, 1.6479, 1.7294") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.1914, 0.2323, 0.3352") ;
+            values ("0.1918, 0.2337, 0.3359") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("1.2925, 1.3312, 1.3794") ;
+            values ("1.2957, 1.3321, 1.3800") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.3563, 0.2985, 0.2876") ;
+            values ("0.3554, 0.2963, 0.2879") ;
           }
         }
       }
@@ -389,16 +389,16 @@ library (acrosync_x8__ff_025C_3v60_lv1v95) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("1.6247, 1.6475, 1.7279") ;
+            values ("1.6254, 1.6479, 1.7294") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.1914, 0.2323, 0.3352") ;
+            values ("0.1918, 0.2337, 0.3359") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("1.2927, 1.3313, 1.3794") ;
+            values ("1.2958, 1.3321, 1.3800") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.3561, 0.2982, 0.2876") ;
+            values ("0.3552, 0.2961, 0.2879") ;
           }
         }
       }
@@ -410,16 +410,16 @@ library (acrosync_x8__ff_025C_3v60_lv1v95) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("1.6247, 1.6475, 1.7279") ;
+            values ("1.6254, 1.6479, 1.7294") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.1914, 0.2323, 0.3352") ;
+            values ("0.1918, 0.2337, 0.3359") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("1.2927, 1.3313, 1.3794") ;
+            values ("1.2958, 1.3321, 1.3800") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.3561, 0.2982, 0.2876") ;
+            values ("0.3552, 0.2961, 0.2879") ;
           }
         }
       }
@@ -431,16 +431,16 @@ library (acrosync_x8__ff_025C_3v60_lv1v95) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("1.6247, 1.6475, 1.7279") ;
+            values ("1.6254, 1.6479, 1.7294") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.1914, 0.2323, 0.3352") ;
+            values ("0.1918, 0.2337, 0.3359") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("1.2927, 1.3313, 1.3794") ;
+            values ("1.2958, 1.3321, 1.3800") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.3561, 0.2982, 0.2876") ;
+            values ("0.3552, 0.2961, 0.2879") ;
           }
         }
       }
@@ -452,16 +452,16 @@ library (acrosync_x8__ff_025C_3v60_lv1v95) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("1.6247, 1.6475, 1.7279") ;
+            values ("1.6254, 1.6479, 1.7294") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.1914, 0.2323, 0.3352") ;
+            values ("0.1918, 0.2337, 0.3359") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("1.2927, 1.3313, 1.3794") ;
+            values ("1.2958, 1.3321, 1.3800") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.3561, 0.2982, 0.2876") ;
+            values ("0.3552, 0.2961, 0.2879") ;
           }
         }
       }
@@ -473,16 +473,16 @@ library (acrosync_x8__ff_025C_3v60_lv1v95) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("1.6249, 1.6477, 1.7280") ;
+            values ("1.6254, 1.6479, 1.7293") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.1919, 0.2330, 0.3355") ;
+            values ("0.1921, 0.2340, 0.3360") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("1.2923, 1.3310, 1.3794") ;
+            values ("1.2953, 1.3318, 1.3798") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.3567, 0.2994, 0.2879") ;
+            values ("0.3559, 0.2973, 0.2881") ;
           }
         }
       }

@@ -76,7 +76,7 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
       input_voltage : vddl_in ;
       capacitance : 0.02000 ;
       rise_capacitance : 0.02000 ;
-      fall_capacitance : 0.01842 ;
+      fall_capacitance : 0.01841 ;
       max_transition : 1.50 ;
     }
     bus (D) {
@@ -88,7 +88,7 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
         input_voltage : vddl_in ;
         capacitance : 0.00915 ;
         rise_capacitance : 0.00915 ;
-        fall_capacitance : 0.00888 ;
+        fall_capacitance : 0.00886 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -104,7 +104,7 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
           related_pin : "CLK" ;
           timing_type : hold_rising ;
           rise_constraint (scalar) {
-            values ("3.0027") ;
+            values ("3.0795") ;
           }
           fall_constraint (scalar) {
             values ("2.4869") ;
@@ -117,7 +117,7 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
         input_voltage : vddl_in ;
         capacitance : 0.00788 ;
         rise_capacitance : 0.00788 ;
-        fall_capacitance : 0.00749 ;
+        fall_capacitance : 0.00747 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -133,7 +133,7 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
           related_pin : "CLK" ;
           timing_type : hold_rising ;
           rise_constraint (scalar) {
-            values ("3.0027") ;
+            values ("3.0795") ;
           }
           fall_constraint (scalar) {
             values ("2.4869") ;
@@ -146,7 +146,7 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
         input_voltage : vddl_in ;
         capacitance : 0.00789 ;
         rise_capacitance : 0.00789 ;
-        fall_capacitance : 0.00749 ;
+        fall_capacitance : 0.00747 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -162,7 +162,7 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
           related_pin : "CLK" ;
           timing_type : hold_rising ;
           rise_constraint (scalar) {
-            values ("3.0027") ;
+            values ("3.0795") ;
           }
           fall_constraint (scalar) {
             values ("2.4869") ;
@@ -175,7 +175,7 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
         input_voltage : vddl_in ;
         capacitance : 0.00789 ;
         rise_capacitance : 0.00789 ;
-        fall_capacitance : 0.00749 ;
+        fall_capacitance : 0.00747 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -191,7 +191,7 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
           related_pin : "CLK" ;
           timing_type : hold_rising ;
           rise_constraint (scalar) {
-            values ("3.0027") ;
+            values ("3.0795") ;
           }
           fall_constraint (scalar) {
             values ("2.4869") ;
@@ -204,7 +204,7 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
         input_voltage : vddl_in ;
         capacitance : 0.00789 ;
         rise_capacitance : 0.00789 ;
-        fall_capacitance : 0.00749 ;
+        fall_capacitance : 0.00747 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -220,7 +220,7 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
           related_pin : "CLK" ;
           timing_type : hold_rising ;
           rise_constraint (scalar) {
-            values ("3.0027") ;
+            values ("3.0795") ;
           }
           fall_constraint (scalar) {
             values ("2.4869") ;
@@ -233,7 +233,7 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
         input_voltage : vddl_in ;
         capacitance : 0.00789 ;
         rise_capacitance : 0.00789 ;
-        fall_capacitance : 0.00749 ;
+        fall_capacitance : 0.00747 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -249,7 +249,7 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
           related_pin : "CLK" ;
           timing_type : hold_rising ;
           rise_constraint (scalar) {
-            values ("3.0027") ;
+            values ("3.0795") ;
           }
           fall_constraint (scalar) {
             values ("2.4869") ;
@@ -262,7 +262,7 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
         input_voltage : vddl_in ;
         capacitance : 0.00789 ;
         rise_capacitance : 0.00789 ;
-        fall_capacitance : 0.00749 ;
+        fall_capacitance : 0.00747 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -278,7 +278,7 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
           related_pin : "CLK" ;
           timing_type : hold_rising ;
           rise_constraint (scalar) {
-            values ("3.0027") ;
+            values ("3.0795") ;
           }
           fall_constraint (scalar) {
             values ("2.4869") ;
@@ -291,7 +291,7 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
         input_voltage : vddl_in ;
         capacitance : 0.00818 ;
         rise_capacitance : 0.00818 ;
-        fall_capacitance : 0.00791 ;
+        fall_capacitance : 0.00789 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -307,7 +307,7 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
           related_pin : "CLK" ;
           timing_type : hold_rising ;
           rise_constraint (scalar) {
-            values ("3.0027") ;
+            values ("3.0795") ;
           }
           fall_constraint (scalar) {
             values ("2.4869") ;
@@ -326,16 +326,16 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("2.6846, 2.8298, 3.0503") ;
+            values ("2.6895, 2.8371, 3.0524") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.4601, 0.6222, 0.6155") ;
+            values ("0.4702, 0.6240, 0.6123") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("2.1076, 2.1422, 2.3449") ;
+            values ("2.1084, 2.3094, 2.3476") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.3696, 0.4119, 0.6556") ;
+            values ("0.3703, 0.6563, 0.6559") ;
           }
         }
       }
@@ -347,16 +347,16 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("2.6667, 2.7879, 3.0304") ;
+            values ("2.6699, 2.7938, 3.0323") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.4124, 0.6047, 0.6282") ;
+            values ("0.4223, 0.6076, 0.6260") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("2.1053, 2.1363, 2.3198") ;
+            values ("2.1062, 2.2317, 2.3229") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.3665, 0.4044, 0.6484") ;
+            values ("0.3672, 0.6422, 0.6491") ;
           }
         }
       }
@@ -368,16 +368,16 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("2.6841, 2.8300, 3.0507") ;
+            values ("2.6898, 2.8382, 3.0530") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.4593, 0.6224, 0.6149") ;
+            values ("0.4708, 0.6244, 0.6116") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("2.1073, 2.1419, 2.3450") ;
+            values ("2.1082, 2.3109, 2.3480") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.3693, 0.4115, 0.6556") ;
+            values ("0.3701, 0.6564, 0.6560") ;
           }
         }
       }
@@ -389,16 +389,16 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("2.6844, 2.8306, 3.0509") ;
+            values ("2.6900, 2.8387, 3.0532") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.4598, 0.6225, 0.6147") ;
+            values ("0.4713, 0.6245, 0.6114") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("2.1073, 2.1419, 2.3452") ;
+            values ("2.1082, 2.3115, 2.3482") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.3693, 0.4116, 0.6557") ;
+            values ("0.3701, 0.6564, 0.6560") ;
           }
         }
       }
@@ -410,16 +410,16 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("2.6844, 2.8306, 3.0509") ;
+            values ("2.6900, 2.8387, 3.0532") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.4598, 0.6225, 0.6147") ;
+            values ("0.4713, 0.6245, 0.6114") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("2.1073, 2.1419, 2.3452") ;
+            values ("2.1082, 2.3115, 2.3482") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.3693, 0.4116, 0.6557") ;
+            values ("0.3701, 0.6564, 0.6560") ;
           }
         }
       }
@@ -431,16 +431,16 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("2.6844, 2.8306, 3.0509") ;
+            values ("2.6900, 2.8387, 3.0532") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.4598, 0.6225, 0.6147") ;
+            values ("0.4713, 0.6245, 0.6114") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("2.1073, 2.1419, 2.3452") ;
+            values ("2.1082, 2.3115, 2.3482") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.3693, 0.4116, 0.6557") ;
+            values ("0.3701, 0.6564, 0.6560") ;
           }
         }
       }
@@ -452,16 +452,16 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("2.6844, 2.8305, 3.0509") ;
+            values ("2.6900, 2.8387, 3.0532") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.4598, 0.6225, 0.6147") ;
+            values ("0.4712, 0.6245, 0.6114") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("2.1073, 2.1419, 2.3452") ;
+            values ("2.1082, 2.3114, 2.3481") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.3693, 0.4115, 0.6557") ;
+            values ("0.3701, 0.6564, 0.6560") ;
           }
         }
       }
@@ -473,16 +473,16 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("2.6847, 2.8300, 3.0503") ;
+            values ("2.6896, 2.8373, 3.0524") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.4603, 0.6223, 0.6154") ;
+            values ("0.4703, 0.6241, 0.6122") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("2.1076, 2.1422, 2.3447") ;
+            values ("2.1084, 2.3089, 2.3474") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.3696, 0.4118, 0.6555") ;
+            values ("0.3703, 0.6563, 0.6558") ;
           }
         }
       }

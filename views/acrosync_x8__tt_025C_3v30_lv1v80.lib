@@ -76,7 +76,7 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
       input_voltage : vddl_in ;
       capacitance : 0.02036 ;
       rise_capacitance : 0.02036 ;
-      fall_capacitance : 0.01958 ;
+      fall_capacitance : 0.01961 ;
       max_transition : 1.50 ;
     }
     bus (D) {
@@ -86,9 +86,9 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
         related_power_pin : VPWR ;
         related_ground_pin : VGND ;
         input_voltage : vddl_in ;
-        capacitance : 0.00937 ;
+        capacitance : 0.00935 ;
         rise_capacitance : 0.00849 ;
-        fall_capacitance : 0.00937 ;
+        fall_capacitance : 0.00935 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -115,9 +115,9 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
         related_power_pin : VPWR ;
         related_ground_pin : VGND ;
         input_voltage : vddl_in ;
-        capacitance : 0.00800 ;
+        capacitance : 0.00799 ;
         rise_capacitance : 0.00710 ;
-        fall_capacitance : 0.00800 ;
+        fall_capacitance : 0.00799 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -144,9 +144,9 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
         related_power_pin : VPWR ;
         related_ground_pin : VGND ;
         input_voltage : vddl_in ;
-        capacitance : 0.00801 ;
+        capacitance : 0.00799 ;
         rise_capacitance : 0.00722 ;
-        fall_capacitance : 0.00801 ;
+        fall_capacitance : 0.00799 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -173,9 +173,9 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
         related_power_pin : VPWR ;
         related_ground_pin : VGND ;
         input_voltage : vddl_in ;
-        capacitance : 0.00801 ;
+        capacitance : 0.00799 ;
         rise_capacitance : 0.00722 ;
-        fall_capacitance : 0.00801 ;
+        fall_capacitance : 0.00799 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -202,9 +202,9 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
         related_power_pin : VPWR ;
         related_ground_pin : VGND ;
         input_voltage : vddl_in ;
-        capacitance : 0.00801 ;
+        capacitance : 0.00799 ;
         rise_capacitance : 0.00722 ;
-        fall_capacitance : 0.00801 ;
+        fall_capacitance : 0.00799 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -231,9 +231,9 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
         related_power_pin : VPWR ;
         related_ground_pin : VGND ;
         input_voltage : vddl_in ;
-        capacitance : 0.00801 ;
+        capacitance : 0.00799 ;
         rise_capacitance : 0.00722 ;
-        fall_capacitance : 0.00801 ;
+        fall_capacitance : 0.00799 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -260,9 +260,9 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
         related_power_pin : VPWR ;
         related_ground_pin : VGND ;
         input_voltage : vddl_in ;
-        capacitance : 0.00801 ;
+        capacitance : 0.00799 ;
         rise_capacitance : 0.00722 ;
-        fall_capacitance : 0.00801 ;
+        fall_capacitance : 0.00799 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -289,9 +289,9 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
         related_power_pin : VPWR ;
         related_ground_pin : VGND ;
         input_voltage : vddl_in ;
-        capacitance : 0.00840 ;
+        capacitance : 0.00838 ;
         rise_capacitance : 0.00752 ;
-        fall_capacitance : 0.00840 ;
+        fall_capacitance : 0.00838 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -326,16 +326,16 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("2.0396, 2.0982, 2.1840") ;
+            values ("2.0444, 2.0996, 2.1852") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.3951, 0.3554, 0.3915") ;
+            values ("0.3930, 0.3557, 0.3924") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("1.5572, 1.5745, 1.6548") ;
+            values ("1.5576, 1.5751, 1.6566") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.2617, 0.2826, 0.4226") ;
+            values ("0.2620, 0.2831, 0.4241") ;
           }
         }
       }
@@ -347,16 +347,16 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("2.0131, 2.0835, 2.1737") ;
+            values ("2.0194, 2.0856, 2.1750") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.4012, 0.3753, 0.3866") ;
+            values ("0.4004, 0.3750, 0.3878") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("1.5560, 1.5729, 1.6495") ;
+            values ("1.5565, 1.5736, 1.6515") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.2612, 0.2816, 0.4181") ;
+            values ("0.2615, 0.2822, 0.4199") ;
           }
         }
       }
@@ -368,16 +368,16 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("2.0399, 2.0986, 2.1842") ;
+            values ("2.0451, 2.1001, 2.1856") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.3949, 0.3544, 0.3912") ;
+            values ("0.3926, 0.3546, 0.3923") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("1.5570, 1.5743, 1.6544") ;
+            values ("1.5575, 1.5750, 1.6564") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.2614, 0.2823, 0.4221") ;
+            values ("0.2618, 0.2829, 0.4239") ;
           }
         }
       }
@@ -389,16 +389,16 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("2.0402, 2.0987, 2.1843") ;
+            values ("2.0453, 2.1002, 2.1856") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.3947, 0.3540, 0.3912") ;
+            values ("0.3925, 0.3544, 0.3923") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("1.5570, 1.5743, 1.6544") ;
+            values ("1.5575, 1.5750, 1.6564") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.2614, 0.2823, 0.4222") ;
+            values ("0.2618, 0.2829, 0.4239") ;
           }
         }
       }
@@ -410,16 +410,16 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("2.0402, 2.0987, 2.1843") ;
+            values ("2.0453, 2.1002, 2.1856") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.3947, 0.3540, 0.3912") ;
+            values ("0.3925, 0.3544, 0.3923") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("1.5570, 1.5743, 1.6544") ;
+            values ("1.5575, 1.5750, 1.6564") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.2614, 0.2823, 0.4222") ;
+            values ("0.2618, 0.2829, 0.4239") ;
           }
         }
       }
@@ -431,16 +431,16 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("2.0402, 2.0987, 2.1843") ;
+            values ("2.0453, 2.1002, 2.1856") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.3947, 0.3540, 0.3912") ;
+            values ("0.3925, 0.3544, 0.3923") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("1.5570, 1.5743, 1.6544") ;
+            values ("1.5575, 1.5750, 1.6564") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.2614, 0.2823, 0.4222") ;
+            values ("0.2618, 0.2829, 0.4239") ;
           }
         }
       }
@@ -452,16 +452,16 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("2.0402, 2.0987, 2.1843") ;
+            values ("2.0453, 2.1002, 2.1856") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.3947, 0.3541, 0.3912") ;
+            values ("0.3925, 0.3544, 0.3923") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("1.5570, 1.5743, 1.6544") ;
+            values ("1.5575, 1.5750, 1.6564") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.2614, 0.2823, 0.4222") ;
+            values ("0.2618, 0.2829, 0.4239") ;
           }
         }
       }
@@ -473,16 +473,16 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("2.0396, 2.0982, 2.1840") ;
+            values ("2.0443, 2.0996, 2.1852") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.3951, 0.3554, 0.3915") ;
+            values ("0.3930, 0.3557, 0.3924") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("1.5572, 1.5745, 1.6548") ;
+            values ("1.5576, 1.5751, 1.6566") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.2617, 0.2826, 0.4225") ;
+            values ("0.2620, 0.2831, 0.4240") ;
           }
         }
       }

@@ -14,8 +14,8 @@ two-stage level-converting synchroniser: an SPFF first stage and one static mast
 |---|---|---|---|---|
 | D capacitance (fF) | 5.80 | 5.67 | 5.85 | 1.68 |
 | CLK capacitance (fF) | 1.79 | 1.71 | 1.89 | 1.79 |
-| CLK→Q rise (ps) | 2034 | 2882 | 1608 | 397 |
-| CLK→Q fall (ps) | 1517 | 2202 | 1197 | 364 |
+| CLK→Q rise (ps) | 2038 | 2886 | 1611 | 397 |
+| CLK→Q fall (ps) | 1521 | 2207 | 1200 | 364 |
 | setup, D rise (ps) | -2260 | -2952 | -1834 | 63 |
 | setup, D fall (ps) | -312 | -501 | -259 | 132 |
 | hold, D rise (ps) | 2277 | 2933 | 1834 | -39 |
@@ -24,7 +24,7 @@ two-stage level-converting synchroniser: an SPFF first stage and one static mast
 | minimum CLK pulse, low (ps) | 274 | 2116 | 1307 | 387 |
 | CLK energy per cycle, no output change, !D (fJ) | 1358.0 | 905.3 | 1982.7 | – |
 | CLK energy per cycle, no output change, D (fJ) | 1526.1 | 1029.0 | 2211.3 | – |
-| leakage, average (nW) | 42395.512 | 25957.866 | 65301.237 | 0.008 |
+| leakage, average (nW) | 42395.716 | 25958.241 | 65300.696 | 0.008 |
 
 Synchroniser: Q is D delayed by 2 rising CLK edges. CLK→Q is measured at the edge where Q changes
 (edge 2, counting the edge that samples D as edge 1); setup and hold on edge 1, judged on Q after edge 2;

@@ -14,8 +14,8 @@ three-stage level-converting synchroniser: an SPFF first stage and two static ma
 |---|---|---|---|---|
 | D capacitance (fF) | 5.76 | 5.67 | 5.83 | 1.68 |
 | CLK capacitance (fF) | 1.79 | 1.71 | 1.88 | 1.79 |
-| CLK→Q rise (ps) | 2269 | 3200 | 1790 | 397 |
-| CLK→Q fall (ps) | 1595 | 2310 | 1257 | 364 |
+| CLK→Q rise (ps) | 2272 | 3204 | 1793 | 397 |
+| CLK→Q fall (ps) | 1599 | 2315 | 1260 | 364 |
 | setup, D rise (ps) | -2520 | -3300 | -2045 | 63 |
 | setup, D fall (ps) | -338 | -564 | -301 | 132 |
 | hold, D rise (ps) | 2531 | 3237 | 2039 | -39 |
@@ -24,7 +24,7 @@ three-stage level-converting synchroniser: an SPFF first stage and two static ma
 | minimum CLK pulse, low (ps) | 1846 | 2205 | 1487 | 387 |
 | CLK energy per cycle, no output change, !D (fJ) | 1481.9 | 1015.3 | 2130.6 | – |
 | CLK energy per cycle, no output change, D (fJ) | 1663.0 | 1149.9 | 2372.4 | – |
-| leakage, average (nW) | 42407.983 | 25952.154 | 65299.428 | 0.008 |
+| leakage, average (nW) | 42408.024 | 25952.193 | 65299.383 | 0.008 |
 
 Synchroniser: Q is D delayed by 3 rising CLK edges. CLK→Q is measured at the edge where Q changes
 (edge 3, counting the edge that samples D as edge 1); setup and hold on edge 1, judged on Q after edge 3;
