@@ -100,11 +100,14 @@ $(MACV)/$(MAC_TOP).md: $(foreach k,$(MAC_CORN),$(MAC)/char/$(k).data) $(MAC)/rep
                        flow/macro/views.tcl flow/macro/datasheet.tcl $(VIEWS)/$(LIB)__$(call libname,tt).lib
 	@mkdir -p $(MACV) && tclsh flow/macro/views.tcl datasheet $(abspath $(MAC)) $(VIEWS)/$(LIB)__$(call libname,tt).lib $@
 
-$(MAC)/res/view_%.res: $(MACV)/% flow/macro/res.tcl
-	@$(MAC_RUN) same $(VIEWS)/$* $< $@
-$(MAC)/res/datasheet.res: $(MACV)/$(MAC_TOP).md
+define MAC_VIEW_RES
+$(MAC)/res/view_$(1).res: $(MACV)/$(1) $(wildcard $(VIEWS)/$(1)) flow/macro/res.tcl
+	@$$(MAC_RUN) same $(VIEWS)/$(1) $$< $$@
+endef
+$(foreach v,$(MAC_VIEWS),$(eval $(call MAC_VIEW_RES,$(v))))
+$(MAC)/res/datasheet.res: $(MACV)/$(MAC_TOP).md $(wildcard $(SHEETS)/$(MAC_TOP).md)
 	@$(MAC_RUN) same $(SHEETS)/$(MAC_TOP).md $< $@
-$(MAC)/res/picture.res: $(MACV)/$(MAC_TOP).png
+$(MAC)/res/picture.res: $(MACV)/$(MAC_TOP).png $(wildcard $(SHEETS)/img/$(MAC_TOP).png)
 	@$(MAC_RUN) same $(SHEETS)/img/$(MAC_TOP).png $< $@
 $(MAC)/res/lefpins.res: $(MAC)/x8/$(MAC_TOP).gds $(wildcard $(VIEWS)/$(MAC_TOP).lef) flow/macro/res.tcl
 	@$(MAC_RUN) lefpins $(VIEWS)/$(MAC_TOP).lef $(MAC)/x8/$(MAC_TOP).pins $@

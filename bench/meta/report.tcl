@@ -159,6 +159,7 @@ foreach c $CORNERS {
 }
 
 # ---------------------------------------------------------------- MTBF
+set RMIN 0.95   ;# below it a resolution fit is not one exponential
 lappend L "" "== MTBF =="
 lappend L "MTBF = 1 / (Tw fc fd).  Failure: the synchroniser's Q still in the 30..70 % band at the next edge after the"
 lappend L "one where Q changes (the downstream flop's own aperture not counted).  Tw from the fits above (T = 1/fc):"
@@ -167,6 +168,8 @@ lappend L "  sync3_1: Tw = T0_b exp(-(T - s*_s)/tau_b) / tau_b * T0_s exp(-T/tau
 lappend L "           (b: sync3_1's SB2 after E2; stage 3 = the static stage alone (s): it samples its input up to -s*_s"
 lappend L "           after the CLK edge).  Conservative: a period longer than the bench's 5 ns also gives stage 1 more"
 lappend L "           time to settle before E2, which is not credited (spff_se_1's resolution is not one exponential)."
+lappend L "  A fit with R^2 < $RMIN is not one exponential and gives no MTBF (\"-\", Tw blank): sync2_1's stage 1 then"
+lappend L "  moves QB by a jump across s*, so stage 2 never sees a marginal input in the bench's bisection."
 set fmt "%-7s %-7s %8s %8s %12s %12s"
 lappend L [format $fmt cell corner "fc MHz" "fd MHz" "MTBF years" "Tw s"]
 set targ {}
@@ -180,14 +183,14 @@ foreach u {sync2_1 sync3_1} {
             set T [expr {1.0/$fc}]
             set tw ""
             if {$u eq "sync2_1" && [dict exists $p sync2_1:tres]} {
-                lassign [dict get $p sync2_1:tres] tq aq T0q
-                set tw [expr {$T0q*exp(-$T/$tq)}]
+                lassign [dict get $p sync2_1:tres] tq aq T0q rq
+                if {$rq >= $RMIN} { set tw [expr {$T0q*exp(-$T/$tq)}] }
             }
             if {$u eq "sync3_1" && [dict exists $p sync3_1:n:sb2] && [dict exists $p static:tres]} {
-                lassign [dict get $p sync3_1:n:sb2] tb ab T0b
-                lassign [dict get $p static:tres] ts as T0s
+                lassign [dict get $p sync3_1:n:sb2] tb ab T0b rb
+                lassign [dict get $p static:tres] ts as T0s rs
                 set sss [sstar [dict get $D static $c] f]
-                set tw [expr {$T0b*exp(-($T-$sss)/$tb)/$tb * $T0s*exp(-$T/$ts)}]
+                if {$rb >= $RMIN && $rs >= $RMIN} { set tw [expr {$T0b*exp(-($T-$sss)/$tb)/$tb * $T0s*exp(-$T/$ts)}] }
             }
             set my [expr {$tw eq "" || $tw <= 0 ? "" : 1.0/($tw*$fc*$fd)/$YEAR}]
             lappend L [format $fmt $u $c [format %.0f [expr {$fc/1e6}]] [format %.0f [expr {$fd/1e6}]] [sci $my] [sci $tw]]

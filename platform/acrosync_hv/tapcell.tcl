@@ -70,11 +70,17 @@ proc acro_tap_plan {pitch} {
             {*}$put [odb::dbInst_create $block $tap TAP_[incr nt]] $x $y $o
             set x [expr {$x + $tw}]
         }
-        for {set t [expr {$last + $P}]} {$t + $tw <= $xe - $tw} {incr t $P} {
-            {*}$put [odb::dbInst_create $block $tap TAP_[incr nt]] $t $y $o
-            set last $t
-        }
-        if {$last + $tw <= $xe - $tw} {
+        # the rest of the row up to the end tap at xe - tw: n equal steps,
+        # each rounded up to the site, so no gap exceeds the pitch
+        set span [expr {$xe - $tw - $last}]
+        if {$span >= $tw} {
+            set site [$r getSpacing]
+            set n [expr {($span + $P - 1) / $P}]
+            set step [expr {(($span + $n - 1) / $n + $site - 1) / $site * $site}]
+            if {$span - ($n - 1) * $step < $tw} { error "tapcell: row [$r getName]: taps do not fit at a pitch of $pitch um" }
+            for {set i 1} {$i < $n} {incr i} {
+                {*}$put [odb::dbInst_create $block $tap TAP_[incr nt]] [expr {$last + $i * $step}] $y $o
+            }
             {*}$put [odb::dbInst_create $block $tap TAP_[incr nt]] [expr {$xe - $tw}] $y $o
         }
     }
