@@ -14,7 +14,7 @@
 #   make macro-views   copy the regenerated views/report over the committed ones
 STAGES      += macro
 MACRO_CELLS := sync2_1 sync3_1
-# the lane cells are built by the per-cell rules (not in CELLS yet: their rules here)
+# the lane cells are built by the per-cell rules (rules here for any not in CELLS)
 $(foreach c,$(filter-out $(CELLS),$(MACRO_CELLS)),$(eval $(call CELL_RULES,$(c))))
 
 MAC      := $(B)/macro
@@ -37,6 +37,8 @@ MAC_MAGIC = ACRO_BUILD=$(abspath $(B)) $(MAGIC) $(ROOT)/flow/macro/x8.tcl
 
 .PHONY: stage-macro macro macro-views
 macro: stage-macro
+# `make` builds the macro and its views too (the checks stay in make test)
+all: $(addprefix $(MACV)/,$(MAC_VIEWS))
 stage-macro: $(MAC_RES)
 	@tclsh flow/check.tcl tally $(B)/macro.count $(MAC_RES)
 

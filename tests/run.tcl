@@ -93,8 +93,11 @@ proc viewdamage {name c} {
             set tl [file join $db sky130_kit_acrosync_site.tlef]
             exec tclsh [file join $root flow block techlef.tcl] [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef] \
                 [file join $root views acrosync_hv.tlef] $tl
+            if {[info exists env(ACRO_CELLS)]} { set saved $env(ACRO_CELLS) }
             set env(ACRO_TECHLEF) $tl; set env(ACRO_LEF) $dmg; set env(ACRO_OUT) $db; set env(ACRO_CELLS) [dict get $c input]
             catch {exec openroad -exit -no_init [file join $root flow pinaccess.tcl] > [file join $db pinaccess.log] 2>@1}
+            # ACRO_CELLS also names the cells of the generated cases: restore it
+            if {[info exists saved]} { set env(ACRO_CELLS) $saved } else { unset env(ACRO_CELLS) }
             set l [lindex [split [string trim [read [set ch [open [file join $db pinaccess.log]]]]] \n] end]; close $ch
             set got [expr {[string match "pinaccess PASS*" $l] ? "PASS" : "FAIL"}]
         }
@@ -149,9 +152,38 @@ proc runcase {name c} {
     }
     set targets {}
     foreach {k v} [dict get $c expect] { lappend targets [file join $db $cell res $k.res] }
-    puts "case $name: building damaged copy ([llength $targets] checks)"
-    catch {exec make -k -j$jobs --no-print-directory B=$db SRC=[file join $db src] {*}$targets >& [file join $db make.log]}
+    puts "case $name: damaged copy prepared ([llength $targets] checks)"
+    # built later, all cases in one make under one job server (buildcases)
+    global pending
+    lappend pending $name $c $db $targets [expr {[info exists env(ACRO_RULES_DAMAGE)] ? $env(ACRO_RULES_DAMAGE) : ""}]
     unset -nocomplain env(ACRO_RULES_DAMAGE)
+}
+# Build every prepared damaged copy: one make over a generated makefile whose
+# targets are the cases (each a sub-make with its own B and SRC), so the cases
+# run side by side under make -j; then read each case's results.
+set pending {}
+proc buildcases {} {
+    global root jobs pending
+    if {$pending eq {}} return
+    set mf [file join $root build damage cases.mk]
+    set ch [open $mf w]
+    set all {}
+    foreach {name c db targets rd} $pending {
+        lappend all $name
+        puts $ch "$name:"
+        set envs [expr {$rd ne "" ? "ACRO_RULES_DAMAGE=$rd " : ""}]
+        puts $ch "\t-@${envs}\$(MAKE) -C $root -k --no-print-directory B=$db SRC=[file join $db src] [join $targets] > [file join $db make.log] 2>&1"
+    }
+    puts $ch ".PHONY: $all"
+    close $ch
+    puts "building [llength $all] damaged copies (make -j$jobs)"
+    catch {exec make -k -j$jobs --no-print-directory -f $mf {*}$all >@ stdout 2>@ stderr}
+    foreach {name c db targets rd} $pending { collectcase $name $c $db }
+    set pending {}
+}
+proc collectcase {name c db} {
+    set lvl [string index $name 0]
+    set cell [dict get $c cell]
     foreach {k v} [dict get $c expect] {
         set f [file join $db $cell res $k.res]
         if {[file exists $f]} { set got [gets [set ch [open $f]]]; close $ch } else { set got "NOT RUN (see $db/make.log)" }
@@ -313,6 +345,7 @@ foreach l $levels {
         damage $dir
     }
 }
+buildcases
 puts [format "%-3s %-28s %-40s %-8s" lvl case "damage -> check result" verdict]
 puts [join $rows \n]
 if {$GT ne {}} {
