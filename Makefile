@@ -31,7 +31,7 @@ V      := $(B)/views
 .PHONY: all env cells test checks damage lint report clean views viewfiles viewcheck xorcheck
 .DELETE_ON_ERROR:
 
-all: env cells viewfiles
+all: env charlong cells viewfiles
 
 env: $(B)/.env
 $(B)/.env: flow/check.tcl
@@ -118,6 +118,11 @@ $(V)/$(LIB).v: $(V)/$(LIB)__$(call libname,tt).lib $(foreach c,$(CELLS),$(SRC)/$
 
 viewfiles: $(VIEWFILES)
 
+# the longest characterisations first, so make -j packs the rest around them
+CHARLONG := sync3_1 sync2_1 spff_se_1 spff_diff_1 slls_1 cssa_1
+charlong: env $(foreach c,$(filter $(CHARCELLS),$(CHARLONG)),$(foreach k,$(CORNERS),$(B)/$(c)/char/$(k).data))
+.PHONY: charlong
+
 # no cell of ours is a kit cell: KLayout XOR against every kit standard-cell GDS
 $(B)/xor.res: $(foreach c,$(CELLS),$(B)/$(c)/$(LIB)__$(c).gds) flow/xor.py
 	@$(CHECK) xor $(abspath $@) $(foreach c,$(CELLS),$(abspath $(B)/$(c)/$(LIB)__$(c).gds))
@@ -145,16 +150,16 @@ lint:
 damage: cells
 	@ACRO_CELLS="$(CELLS)" tclsh tests/run.tcl 2 3 g
 
+# One make for the cell checks, the view checks, every stage and the XOR, so
+# they share the cores (the long macro runs start first); then the damaged
+# cases (their own make -j).  The summary prints when each part ended.
+LONGSTAGES := macro meta
 test: all
-	@rm -f $(B)/*.count
-	@t0=$$(date +%s); \
-	$(MAKE) --no-print-directory lint; t1=$$(date +%s); \
-	$(MAKE) --no-print-directory -k report; t2=$$(date +%s); \
-	$(MAKE) --no-print-directory -k viewcheck; \
-	for s in $(STAGES); do $(MAKE) --no-print-directory -k stage-$$s; done; \
-	$(MAKE) --no-print-directory xorcheck; \
-	$(MAKE) --no-print-directory damage; t3=$$(date +%s); \
-	echo "stage times: lint $$((t1-t0)) s, cell checks $$((t2-t1)) s, damaged cases $$((t3-t2)) s"; \
+	@rm -f $(B)/*.count; date +%s > $(B)/test.t0
+	@$(MAKE) --no-print-directory lint; \
+	$(MAKE) --no-print-directory -k $(addprefix stage-,$(filter $(LONGSTAGES),$(STAGES))) report viewcheck \
+	  $(addprefix stage-,$(filter-out $(LONGSTAGES),$(STAGES))) xorcheck; \
+	$(MAKE) --no-print-directory damage; \
 	tclsh flow/check.tcl summary $(B) $(STAGES)
 
 # further stages (bench, block, macro): one fragment each, included here.

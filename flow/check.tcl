@@ -196,6 +196,17 @@ switch -- [lindex $argv 0] {
             lassign [read [set ch [open $c]]] a b; close $ch
             incr p $a; incr f $b
         }
+        # when each part ended, from the start of make test's checks (make all before it)
+        set t0f [file join $build test.t0]
+        if {[file exists $t0f]} {
+            set t0 [string trim [read [set ch [open $t0f]]]]; close $ch
+            set ends {}
+            foreach c [concat [glob -nocomplain [file join $build *.count]] [glob -nocomplain $xr]] {
+                lappend ends [list [file rootname [file tail $c]] [expr {[file mtime $c] - $t0}]]
+            }
+            set ends [lsort -integer -index 1 $ends]
+            puts "stage times (ended, s after the checks began): [join [lmap e $ends {join $e " +"}] {, }]"
+        }
         puts "$p passed, $f failed"
         if {$f} { exit 1 }
     }

@@ -7,7 +7,8 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root flow lint.tcl]
 source [file join $root flow pmos_gate_check.tcl]
 cd $root
-set jobs [expr {[info exists env(JOBS)] ? $env(JOBS) : [exec nproc]}]
+# (nproc counts OMP_NUM_THREADS, which the Makefile sets to 1 for ngspice)
+set jobs [expr {[info exists env(JOBS)] ? $env(JOBS) : [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]}]
 
 proc readcase {dir} {
     set d [dict create map {} append {} rules "" cell "" input "" check "" view "" halve "" corner tt expect "" ours "" ref ""]
@@ -102,13 +103,18 @@ proc viewdamage {name c} {
             set got [expr {[string match "pinaccess PASS*" $l] ? "PASS" : "FAIL"}]
         }
         libcheck {
+            # one ngspice run: made with the built cases (buildcases), side by side
             lassign [dict get $c halve] cell - - -
-            set env(ACRO_CHECK_OUT) [file join $db libcheck.res]
-            catch {exec tclsh [file join $root flow char.tcl] $cell [dict get $c corner] [file join $root build] check $dmg}
-            unset env(ACRO_CHECK_OUT)
-            set got [lindex [gets [set ch [open [file join $db libcheck.res]]]] 0]; close $ch
+            global pending
+            set cmd "ACRO_CHECK_OUT=[file join $db libcheck.res] tclsh [file join $root flow char.tcl] $cell [dict get $c corner] [file join $root build] check $dmg > [file join $db libcheck.log] 2>&1"
+            lappend pending $name $c $db $cmd ""
+            puts "case $name: damaged view prepared"
+            return
         }
     }
+    viewrow $name $c $got
+}
+proc viewrow {name c got} {
     row 2 $name "[dict get $c view] [dict get $c check] -> $got" $got [string match [dict get $c expect]* $got]
     if {[dict get $c cell] ne ""} { gentab [dict get $c damage] [dict get $c cell] "[dict get $c check]:$got" [string match [dict get $c expect]* $got] }
 }
@@ -171,14 +177,28 @@ proc buildcases {} {
     foreach {name c db targets rd} $pending {
         lappend all $name
         puts $ch "$name:"
+        if {[dict get $c view] ne ""} {
+            puts $ch "\t-@$targets"
+            continue
+        }
         set envs [expr {$rd ne "" ? "ACRO_RULES_DAMAGE=$rd " : ""}]
         puts $ch "\t-@${envs}\$(MAKE) -C $root -k --no-print-directory B=$db SRC=[file join $db src] [join $targets] > [file join $db make.log] 2>&1"
     }
     puts $ch ".PHONY: $all"
     close $ch
     puts "building [llength $all] damaged copies (make -j$jobs)"
+    # a make of its own (not a client of a calling make's job server, which
+    # does not reach through tclsh: it would run the cases one by one)
+    foreach v {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES} { unset -nocomplain ::env($v) }
     catch {exec make -k -j$jobs --no-print-directory -f $mf {*}$all >@ stdout 2>@ stderr}
-    foreach {name c db targets rd} $pending { collectcase $name $c $db }
+    foreach {name c db targets rd} $pending {
+        if {[dict get $c view] ne ""} {
+            set f [file join $db libcheck.res]
+            set got [expr {[file exists $f] ? [lindex [gets [set ch [open $f]]] 0] : "NOT RUN (see $db/libcheck.log)"}]
+            if {[file exists $f]} { close $ch }
+            viewrow $name $c $got
+        } else { collectcase $name $c $db }
+    }
     set pending {}
 }
 proc collectcase {name c db} {
