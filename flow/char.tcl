@@ -188,7 +188,7 @@ if {$kind eq "ff"} {
             W { return [list [expr {$t + $TD - 0.3e-9}] [expr {$t + $P - 1.35e-9}]] }
         }
     }
-    lappend d "* characterisation of $cell (flip-flop) at $corner" ".lib $models $lib" ".include $net" ".temp $temp" ".option noinit"
+    lappend d "* characterisation of $cell (flip-flop) at $corner" {*}[acro::fetlib $corner] ".include $net" ".temp $temp" ".option noinit"
     lappend d "VPWR VPWR 0 $vp" "VGND VGND 0 0"
     if {$haveL} { lappend d "VVDDL VDDL 0 $vl" }
     lappend d "V$dp $dp 0 PWL(0 0 1 0)" "V$clk $clk 0 PWL(0 0 1 0)"
@@ -508,7 +508,7 @@ proc pulse {v0 v1 tr} {
     return "\[ $v0 $v1 $T1 $full $full [expr {$T2 - $T1 - $full}] 40e-9 \]"
 }
 set d {}
-lappend d "* characterisation of $cell at $corner" ".lib $models $lib" ".include $net" ".temp $temp" ".option noinit"
+lappend d "* characterisation of $cell at $corner" {*}[acro::fetlib $corner] ".include $net" ".temp $temp" ".option noinit"
 lappend d "VPWR VPWR 0 $vp" "VGND VGND 0 0"
 if {"VDDL" in [dict get $info ports]} { lappend d "VVDDL VDDL 0 $vl" }
 foreach p $ins { lappend d "V$p $p 0 PULSE(0 0 1n 1n 1n 1n 40n)" }

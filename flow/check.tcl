@@ -202,7 +202,8 @@ switch -- [lindex $argv 0] {
             set t0 [string trim [read [set ch [open $t0f]]]]; close $ch
             set ends {}
             foreach c [concat [glob -nocomplain [file join $build *.count]] [glob -nocomplain $xr]] {
-                lappend ends [list [file rootname [file tail $c]] [expr {[file mtime $c] - $t0}]]
+                # a result older than the checks (kept: its inputs did not change) shows as +0
+                lappend ends [list [file rootname [file tail $c]] [expr {max(0, [file mtime $c] - $t0)}]]
             }
             set ends [lsort -integer -index 1 $ends]
             puts "stage times (ended, s after the checks began): [join [lmap e $ends {join $e " +"}] {, }]"

@@ -108,7 +108,7 @@ if {$kind eq "ff"} {
     set tstop [expr {($FF_CYCLES + 1) * $P}]
     proc edge_t {k} { return [expr {($k + 1) * $::PERIOD}] }
     set d {}
-    lappend d "* $cell at $corner (sequential)" ".lib $models $lib" ".include $net" ".temp $temp" ".option noinit"
+    lappend d "* $cell at $corner (sequential)" {*}[acro::fetlib $corner] ".include $net" ".temp $temp" ".option noinit"
     lappend d "VPWR VPWR 0 $vp" "VGND VGND 0 0"
     if {"VDDL" in $ports} { lappend d "VVDDL VDDL 0 $vl" }
     foreach p $ins {
@@ -263,7 +263,7 @@ set tstop [expr {$nv * $PERIOD}]
 
 # --- deck
 set d {}
-lappend d "* $cell at $corner" ".lib $models $lib" ".include $net" ".temp $temp" ".option noinit"
+lappend d "* $cell at $corner" {*}[acro::fetlib $corner] ".include $net" ".temp $temp" ".option noinit"
 lappend d "VPWR VPWR 0 $vp" "VGND VGND 0 0"
 if {"VDDL" in $ports} { lappend d "VVDDL VDDL 0 $vl" }
 set i 0

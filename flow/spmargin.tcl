@@ -211,7 +211,7 @@ if {$extra ne {}} { set inst [join [concat $extra [list $inst]] \n] }
 proc deck {c} {
     global models net wd vecs inst head calmb nshort nlong T STEP TMAX TMAX_CALM CL diff
     set vp [acro::corner $c vpwr]; set vnom [format %.2f [acro::corner $c vddl]]
-    set d [list "* spmargin $c" ".lib $models [acro::corner $c lib]" ".include $net" ".temp [acro::corner $c temp]" ".option noinit"]
+    set d [list "* spmargin $c" {*}[acro::fetlib $c] ".include $net" ".temp [acro::corner $c temp]" ".option noinit"]
     lappend d "VPWR vpwr 0 $vp" "VGND vgnd 0 0" "VL vl 0 $vnom" "VSEL sel 0 0"
     lappend d "Vckn ckn 0 PWL([clkpwl $nlong])" "Bck clk 0 V=v(vl)*v(ckn)"
     lappend d "Vdm dm 0 PWL([datapwl $head])" "Vdc dc 0 PWL([datapwl $calmb])"

@@ -19,4 +19,30 @@ namespace eval acro {
         if {![file exists $f]} { error "no sky130A models at $f: check PDK_ROOT" }
         return $f
     }
+    # The deck lines that load corner C for our cells: the kit's section of
+    # sky130.lib.spice, FET part only -- its .param lines and parameter files,
+    # models_global and models_fet, read where they lie (every device of ours
+    # is a g5v0d10v5 FET).  The legacy discrete models (RF, vpp caps, SONOS,
+    # SRAM special FETs), BJT, diode, R and C files are left out: they cost
+    # ~4.3 s of parsing per ngspice session and nothing of ours uses them; the
+    # g5v0d10v5 models and parameters are the same (a deck of the kit's hd
+    # cells needs the whole section: ".lib [models] [corner C lib]").
+    proc fetlib {c} {
+        set lib [models]
+        set dir [file dirname $lib]
+        set f [open $lib]; set t [read $f]; close $f
+        set sec [corner $c lib]
+        if {![regexp "\\n\\.lib $sec\\n(.*?)\\n\\.endl" $t -> body]} { error "no section $sec in $lib: check PDK_ROOT" }
+        set d {}
+        foreach l [split $body \n] {
+            if {[string match .param* $l]} { lappend d $l }
+            if {[regexp {^\.include\s+(\S+)} $l -> inc]} {
+                if {[string match continuous/parameters_* $inc] || $inc in {continuous/models_global.spice continuous/models_fet.spice}} {
+                    lappend d ".include [file join $dir $inc]"
+                }
+            }
+        }
+        if {[llength [lsearch -all $d .include*]] != 5} { error "fetlib: unexpected section layout in $lib (sky130A changed?)" }
+        return $d
+    }
 }

@@ -74,29 +74,6 @@ set vp [acro::corner $corner vpwr]; set vl [acro::corner $corner vddl]
 set kit [expr {$unit eq "dfxtp_1"}]
 if {$kit} { set vp 1.8; set vl 1.8 }   ;# the kit's flip-flop at 1.8 V (VPWR = VPB = D, CLK swing)
 
-# ---------------------------------------------------------------- models
-# The kit's corner section of sky130.lib.spice, FET part only: its .param
-# lines and parameter files, models_global and models_fet (every device here
-# is a FET); the legacy discrete, BJT, diode, R and C files are left out:
-# they cost ~4.6 s per session to parse and nothing here uses them.
-proc fetlib {corner} {
-    set lib [acro::models]
-    set dir [file dirname $lib]
-    set f [open $lib]; set t [read $f]; close $f
-    if {![regexp "\\n\\.lib [acro::corner $corner lib]\\n(.*?)\\n\\.endl" $t -> sec]} { error "no section [acro::corner $corner lib] in $lib" }
-    set d {}
-    foreach l [split $sec \n] {
-        if {[string match .param* $l]} { lappend d $l }
-        if {[regexp {^\.include\s+(\S+)} $l -> inc]} {
-            if {[string match continuous/parameters_* $inc] || $inc in {continuous/models_global.spice continuous/models_fet.spice}} {
-                lappend d ".include [file join $dir $inc]"
-            }
-        }
-    }
-    if {[llength [lsearch -all $d .include*]] != 5} { error "fetlib: unexpected section layout in $lib" }
-    return $d
-}
-
 # ---------------------------------------------------------------- deck
 proc subckt_ports {file sub} {
     set f [open $file]; set t [read $f]; close $f
@@ -108,7 +85,7 @@ set sub [expr {$kit ? "sky130_fd_sc_hd__dfxtp_1" : "tt_${cellname}_flat"}]
 set ports [subckt_ports $net $sub]
 set d [list "* metastability bench: $unit at $corner"]
 # (the kit's hd cells use the legacy special_nfet models: the whole library)
-if {$kit} { lappend d ".lib [acro::models] [acro::corner $corner lib]" } else { lappend d {*}[fetlib $corner] }
+if {$kit} { lappend d ".lib [acro::models] [acro::corner $corner lib]" } else { lappend d {*}[acro::fetlib $corner] }
 lappend d ".include $net" ".temp [acro::corner $corner temp]" ".option noinit klu reltol=1e-4"
 lappend d "VPWR VPWR 0 $vp" "VGND VGND 0 0" "VVDDL VDDL 0 $vl"
 if {$kit} { lappend d "VVPB VPB 0 $vp" "VVNB VNB 0 0" }

@@ -96,7 +96,7 @@ proc clkpwl {n} {
     pwl vclk 0 $e
 }
 
-lappend d "* acrosync_x8 characterisation at $corner" ".lib $models $lib" ".include $netlist" ".temp $temp" ".option noinit"
+lappend d "* acrosync_x8 characterisation at $corner" {*}[acro::fetlib $corner] ".include $netlist" ".temp $temp" ".option noinit"
 lappend d "VPWR vpwr 0 $vp" "VGND vgnd 0 0" "VCLK clk 0 PWL(0 0 1 0)"
 set conn clk
 for {set i 0} {$i < $NL} {incr i} { lappend d "VD$i d$i 0 PWL(0 0 1 0)"; lappend conn d$i }

@@ -115,7 +115,7 @@ set f [open $net2 w]; puts $f [join $out \n]; close $f
 
 # ---- deck
 set d {}
-lappend d "* acrosync_x8 post-layout at $corner" ".lib $models $lib" ".include $net2" ".temp $temp" ".option noinit"
+lappend d "* acrosync_x8 post-layout at $corner" {*}[acro::fetlib $corner] ".include $net2" ".temp $temp" ".option noinit"
 lappend d "VPWR vpwr 0 $vp" "VGND vgnd 0 0"
 set pwl "0 0"
 for {set k 0} {$k < $N} {incr k} {

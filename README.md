@@ -123,7 +123,14 @@ flip-flop): a licon.2 spacing cut (DRC, both tools), the output's contact erased
 two inputs swapped (D and CLK on a flip-flop: LVS and the post-layout simulation) or an
 inner node cut (LVS), a LEF pin moved a track (LEF check), a Liberty delay halved
 (off-grid re-simulation); a damage x cell table is printed. Each damaged case must be
-caught, or `make test` fails.
+caught, or `make test` fails. The built damaged copies (and the damaged-view
+re-simulations) run side by side in one `make -j` over `build/damage/cases.mk`.
+
+Order and time: `make` builds the cells, the characterisations (the longest first), the
+views and the macro; `make test` then runs the cell checks, the view checks, every stage
+and the XOR in one `make -j` (the long stages, macro and meta, start first), then the
+damaged cases; its summary prints when each part ended. A clean clone on 2 cores:
+see "Time" below.
 
 Further stages live in `mk/*.mk` (each adds itself to `STAGES`; `make test` runs
 `stage-NAME` and counts its result files): `block` (a routed block of every row cell:
@@ -131,8 +138,8 @@ Yosys `abc -liberty`, OpenROAD on our SITE, merged-GDS DRC and LVS, OpenSTA on e
 parasitics; an ORFS platform folder in `platform/acrosync_hv/`). Cells wider than the gap
 between two taps (the flip-flops) are placed first, fixed, in a register column at the left
 of the core (`platform/acrosync_hv/tapcell.tcl`): tap | cell | tap | cell ... per row, each
-such cell between two taps (spff_se_1 carries tap columns of its own); the regular taps, at
-most 12 µm apart, follow. The place check allows a gap above 12 µm only where exactly one
+such cell between two taps (spff_se_1 carries tap columns of its own); the regular taps
+follow in equal steps, each rounded up to the site and at most 12 µm. The place check allows a gap above 12 µm only where exactly one
 such cell fills it.
 
 Stage `meta` (`mk/meta.mk`,
