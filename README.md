@@ -152,7 +152,12 @@ the 30..70 % band at its sampling edge; damaged cases `tests/cases/meta_*`).
 
 ngspice runs its models on two OpenMP threads by default; next to other make jobs the idle
 thread spins and multiplies the CPU time, so every deck says `set num_threads=1` (results
-are identical) and make -j gives the parallelism.
+are identical) and make -j gives the parallelism. Decks of our cells alone load the kit's
+corner section FET part only (`acro::fetlib` in `tech/corners.tcl`: the section's `.param`
+lines, parameter files, `models_global` and `models_fet`, read where they lie): the legacy
+discrete, BJT, diode, R and C files cost ~4.3 s of parsing per session and none of our
+devices uses them (every committed table came out byte-identical). Decks with a kit hd cell
+(the energy and metastability anchors) load the whole section.
 
 ### Stage `macro` (issue 6): `acrosync_x8`, the 8-lane synchroniser bank (`mk/macro.mk`)
 
