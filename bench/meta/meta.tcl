@@ -19,9 +19,11 @@
 # Q past VPWR/2 in the new direction at the judging time -- for a flip-flop
 # just before E2 (the next edge), for a synchroniser of N stages just before
 # E(N+1), the edge a downstream flop samples it with.
-#   deep units: the deep direction bisected NDEEP steps (the bracket of
-#   ~4 ns to 6e-17 s); the other direction NCOARSE steps.  Other units:
-#   NCOARSE steps in both.  Then D-to-Q on a grid above each passing end.
+#   deep directions (synchronisers and static: both; spff_se_1, dfxtp_1:
+#   rising) bisected NDEEP steps (the bracket of ~4 ns to 6e-17 s), then fit
+#   points above s*; other directions NCOARSE steps.  Then D-to-Q on a grid
+#   above each passing end, refined around its smallest value (NREFINE).
+#   spff_diff_1 also: the shortest steady clock period it captures at (minper).
 # Resolution time: from the CLK edge (50 %) where Q changes to its crossing
 # of 70 % VPWR (rising) / 30 % (falling), i.e. out of the band the assertion
 # forbids; internal nodes (netmap.tcl: stage 1's QB, sync3_1's SB2) from the
@@ -45,31 +47,39 @@ set TMAX 50e-12       ;# ngspice maximum time step (tran 50p ... 0 50p); the
 set NDEEP 26           ;# bisection steps of the deep direction (~4 ns -> 6e-17 s)
 set NCOARSE 7          ;# ... of the other direction and of the D-to-Q-only units (~30 ps)
 set GRID {50e-12 150e-12 400e-12 800e-12}  ;# D-to-Q runs above a boundary's passing end
+set NREFINE 2          ;# rounds of D-to-Q refinement around the smallest D-to-Q (2 runs each)
+set NPER 6             ;# bisection steps of the minimum clock period (minper units)
+set NCYC 6             ;# captures judged in a minimum-period run
 # unit: kind (ff|sync|static), gap G = E1-E0, period T, CLK high H, brackets
-# {fail pass} of s per direction, the deep direction ("": none), stages N,
+# {fail pass} of s per direction, the deep directions ("": none), stages N,
 # inner nodes {CDL name, the stage k whose edge E(k) moves them}, and the
 # offsets above the metastable point run after the bisection for the fit.  G and H respect each cell's hold after E0 and its
 # minimum pulse widths at ss (Liberty); T = 10 ns lets spff_se_1 resolve
 # (its metastable output takes up to ~8 ns; spff_diff_1 at ss needs more than
-# 5 ns at s = 1 ns); the synchronisers run at 200 MHz
+# 5 ns at s = 1 ns, and G = 10 ns: the 'r' run starts from the operating point
+# with Q = 1, E0 writes the 0 and Q falls only after CLK falls, ~4 ns); the
+# synchronisers run at 200 MHz
 # with CLK high 1.8 ns / low 3.2 ns: with 2.5 ns low at ss the SPFF clock
 # front end (its CKB pull-up is weak) does not recover, stage 1 starts a
 # capture before the next edge and the new QB races through stage 2.
 set UNITS {
     spff_se_1   {kind ff     G 5e-9  T 10e-9 H 2.5e-9 br {r {-3.0e-9 1.0e-9} f {-2.5e-9 1.0e-9}} deep r nodes {QB 1} fit {1e-11 1e-12 1e-13}}
-    spff_diff_1 {kind ff     G 5e-9  T 10e-9 H 2.5e-9 br {r {-2.5e-9 1.0e-9} f {-2.5e-9 1.0e-9}} deep "" nodes {}}
+    spff_diff_1 {kind ff     G 10e-9 T 10e-9 H 2.5e-9 br {r {-2.5e-9 1.0e-9} f {-2.5e-9 1.0e-9}} deep "" nodes {} minper {5e-9 10e-9}}
     slls_1      {kind ff     G 10e-9 T 10e-9 H 3.0e-9 br {r {-2.0e-9 8.0e-9} f {-2.0e-9 8.0e-9}} deep "" nodes {}}
     cssa_1      {kind ff     G 3e-9  T 5e-9  H 1.5e-9 br {r {-1.5e-9 2.0e-9} f {-1.5e-9 2.0e-9}} deep "" nodes {}}
-    dfxtp_1     {kind ff     G 3e-9  T 5e-9  H 1.5e-9 br {r {-1.0e-9 2.0e-9} f {-1.0e-9 2.0e-9}} deep "" nodes {}}
-    sync2_1     {kind sync   G 5e-9  T 5e-9  H 1.8e-9 br {r {-3.0e-9 1.0e-9} f {-2.5e-9 1.0e-9}} deep r nodes {QB 1} N 2 fit {1e-13 3e-14 1e-14 3e-15 1e-15}}
-    sync3_1     {kind sync   G 5e-9  T 5e-9  H 1.8e-9 br {r {-3.0e-9 1.0e-9} f {-2.5e-9 1.0e-9}} deep r nodes {QB 1 SB2 2} N 3 fit {1e-13 3e-14 1e-14 3e-15 1e-15}}
-    static      {kind static G 5e-9  T 5e-9  H 1.8e-9 br {f {-2.0e-9 2.0e-9}} deep f nodes {} cell sync2_1 fit {1e-12 1e-13 1e-14 1e-15}}
+    dfxtp_1     {kind ff     G 3e-9  T 5e-9  H 1.5e-9 br {r {-1.0e-9 2.0e-9} f {-1.0e-9 2.0e-9}} deep r nodes {} fit {1e-11 1e-12 1e-13 1e-14 1e-15}}
+    sync2_1     {kind sync   G 5e-9  T 5e-9  H 1.8e-9 br {r {-3.0e-9 1.0e-9} f {-2.5e-9 1.0e-9}} deep {r f} nodes {QB 1} N 2 fit {1e-13 3e-14 1e-14 3e-15 1e-15}}
+    sync3_1     {kind sync   G 5e-9  T 5e-9  H 1.8e-9 br {r {-3.0e-9 1.0e-9} f {-2.5e-9 1.0e-9}} deep {r f} nodes {QB 1 SB2 2} N 3 fit {1e-13 3e-14 1e-14 3e-15 1e-15}}
+    static      {kind static G 5e-9  T 5e-9  H 1.8e-9 br {f {-2.0e-9 2.0e-9} r {-2.0e-9 2.0e-9}} deep {f r} nodes {} cell sync2_1 fit {1e-12 1e-13 1e-14 1e-15}}
 }
 if {![dict exists $UNITS $unit]} { error "meta.tcl: unknown unit $unit" }
 set U [dict get $UNITS $unit]
 dict with U {}
 if {![info exists N]} { set N 1 }
 if {![info exists fit]} { set fit {} }
+# the test edge of the stimulated input (0-100 %): TR, or the unit's trin
+set TRI [expr {[info exists trin] ? $trin : $TR}]
+if {[info exists env(META_TRIN)]} { set TRI $env(META_TRIN) }
 set vp [acro::corner $corner vpwr]; set vl [acro::corner $corner vddl]
 set kit [expr {$unit eq "dfxtp_1"}]
 if {$kit} { set vp 1.8; set vl 1.8 }   ;# the kit's flip-flop at 1.8 V (VPWR = VPB = D, CLK swing)
@@ -150,16 +160,16 @@ if {$unit eq "static"} { set vecs [concat v(CLK) v([dict get $map qb]) [lmap o $
 # SPFF's reset path does not work at ss) -- and it falls at E1 - s.
 set nrun 0
 proc run {dir s} {
-    global src amp TR TSTOP TJ TMAX wd vecs nrun X G E0 Nq
+    global src amp TR TRI TSTOP TJ TMAX wd vecs nrun X G E0 Nq
     set X [expr {$dir eq "r" ? 0 : $G}]
     set TJ [expr {[E [expr {$Nq+1}]] - 1e-12}]
     set TSTOP [expr {$TJ + 20e-12}]
     set a [expr {[E 1] - $s}]
     if {$dir eq "r"} {
-        set pw [format "0 0 %.17g 0 %.17g %g" [expr {$a-$TR/2}] [expr {$a+$TR/2}] $amp]
+        set pw [format "0 0 %.17g 0 %.17g %g" [expr {$a-$TRI/2}] [expr {$a+$TRI/2}] $amp]
     } else {
         set b [expr {$E0 + 0.6*$G}]
-        set pw [format "0 0 %.17g 0 %.17g %g %.17g %g %.17g 0" [expr {$b-$TR/2}] [expr {$b+$TR/2}] $amp [expr {$a-$TR/2}] $amp [expr {$a+$TR/2}]]
+        set pw [format "0 0 %.17g 0 %.17g %g %.17g %g %.17g 0" [expr {$b-$TR/2}] [expr {$b+$TR/2}] $amp [expr {$a-$TRI/2}] $amp [expr {$a+$TRI/2}]]
     }
     set file [file join $wd run[incr nrun].txt]
     ng::cmd "alter @VCLK\[pwl\] = \[ [clkpwl] \]" "alter @$src\[pwl\] = \[ $pw \]" "tran $TMAX [format %.6e $TSTOP] 0 $TMAX" \
@@ -237,6 +247,50 @@ proc measure {w dir s} {
     return $r
 }
 
+# a steady clock of period P (50 % duty) from E0, D toggling 0 1 0 1 ...
+# 3P/4 after each edge (setup P/4, hold 3P/4); pass: Q past VPWR/2 on the
+# level D had at each of the NCYC edges after E0, judged just before the
+# next edge.  Returns 1 if every capture holds.
+proc perrun {P} {
+    global E0 TR vl vp TMAX wd nrun NCYC
+    set pwl "0 0"
+    for {set k 0} {$k <= $NCYC + 1} {incr k} {
+        set t [expr {$E0 + $k*$P}]
+        append pwl [format " %.6e 0 %.6e %g %.6e %g %.6e 0" [expr {$t-$TR/2}] [expr {$t+$TR/2}] $vl [expr {$t+$P/2-$TR/2}] $vl [expr {$t+$P/2+$TR/2}]]
+    }
+    set dp "0 0"; set lev 0
+    for {set k 0} {$k <= $NCYC} {incr k} {
+        set t [expr {$E0 + $k*$P + 0.75*$P}]
+        set nl [expr {1 - $lev}]
+        append dp [format " %.6e %g %.6e %g" [expr {$t-$TR/2}] [expr {$lev*$vl}] [expr {$t+$TR/2}] [expr {$nl*$vl}]]
+        set lev $nl
+    }
+    set ts [expr {$E0 + ($NCYC+1)*$P}]
+    set file [file join $wd run[incr nrun].txt]
+    ng::cmd "alter @VCLK\[pwl\] = \[ $pwl \]" "alter @VD\[pwl\] = \[ $dp \]" "tran $TMAX [format %.6e [expr {$ts + 20e-12}]] 0 $TMAX" \
+        "wrdata $file v(CLK) v(D) v(Q)" "destroy all"
+    set w [wload $file]
+    # edge k (k = 1..NCYC) captures the level D got after edge k-1: (k-1) even -> 1
+    for {set k 1} {$k <= $NCYC} {incr k} {
+        set want [expr {($k-1) % 2 == 0}]
+        set v [at $w q [expr {$E0 + ($k+1)*$P - 1e-12}]]
+        if {($want && $v < $vp/2.0) || (!$want && $v > $vp/2.0)} { return 0 }
+    }
+    return 1
+}
+# bisect the period between lo (fails) and hi (captures): {fail pass};
+# {"" lo} when it already captures at lo; {} when it fails at hi
+proc minperiod {lo hi} {
+    global NPER
+    if {![perrun $hi]} { return {} }
+    if {[perrun $lo]} { return [list "" $lo] }
+    for {set i 0} {$i < $NPER} {incr i} {
+        set p [expr {($lo+$hi)/2.0}]
+        if {[perrun $p]} { set hi $p } else { set lo $p }
+    }
+    return [list $lo $hi]
+}
+
 # ---------------------------------------------------------------- session
 set t0 [clock milliseconds]
 # (ngspice writes its model check notes, e.g. bsim4v5.out, into the working folder)
@@ -247,9 +301,9 @@ set rec {}   ;# {dir s result}
 set worst {}
 foreach dir [dict keys $br] {
     lassign [dict get $br $dir] lo hi
-    set steps [expr {$dir eq $deep ? $NDEEP : $NCOARSE}]
+    set steps [expr {$dir in $deep ? $NDEEP : $NCOARSE}]
     # META_STEPS: fewer steps (the damaged case of the assertion)
-    if {$dir eq $deep && [info exists env(META_STEPS)]} { set steps $env(META_STEPS) }
+    if {$dir in $deep && [info exists env(META_STEPS)]} { set steps $env(META_STEPS) }
     # the bracket must hold: 'hi' captures, 'lo' does not
     foreach which {hi lo} {
         set s [set $which]
@@ -271,7 +325,7 @@ foreach dir [dict keys $br] {
     }
     set bl($dir) $lo; set bh($dir) $hi
     # fit points: log-spaced offsets above the metastable point (passing side)
-    if {$dir eq $deep && ![info exists env(META_STEPS)]} {
+    if {$dir in $deep && ![info exists env(META_STEPS)]} {
         foreach x $fit { set s [expr {($lo+$hi)/2.0 + $x}]; lappend rec [list $dir $s [dict merge [measure [run $dir $s] $dir $s] {fitpt 1}]] }
     }
     # the worst offsets: both ends of the final bracket (Q at the judging edge)
@@ -283,11 +337,35 @@ foreach dir [dict keys $br] {
     # D-to-Q above the passing end
     if {$unit ne "static"} {
         foreach g $GRID { set s [expr {$hi+$g}]; lappend rec [list $dir $s [measure [run $dir $s] $dir $s]] }
+        # then refine around the smallest D-to-Q so far: NREFINE rounds, each
+        # trying the midpoints between the best offset and its neighbours
+        for {set i 0} {$i < $NREFINE} {incr i} {
+            set pts [lsort -real -unique [lmap x $rec {expr {[lindex $x 0] eq $dir && [dict get [lindex $x 2] ok] ? [lindex $x 1] : [continue]}}]]
+            set best ""; set bs ""
+            foreach x $rec {
+                lassign $x dd ss m
+                if {$dd ne $dir || ![dict get $m ok] || ![dict exists $m dq] || [dict get $m dq] eq ""} continue
+                if {$best eq "" || [dict get $m dq] < $best} { set best [dict get $m dq]; set bs $ss }
+            }
+            if {$bs eq ""} break
+            set k [lsearch -real $pts $bs]
+            set try {}
+            if {$k > 0} { lappend try [expr {([lindex $pts $k-1] + $bs)/2.0}] }
+            if {$k+1 < [llength $pts]} { lappend try [expr {([lindex $pts $k+1] + $bs)/2.0}] }
+            foreach s $try { if {abs($s - $bs) > 2e-12} { lappend rec [list $dir $s [measure [run $dir $s] $dir $s]] } }
+        }
     }
+}
+# spff_diff_1 (minper {lo hi}): the shortest steady clock period (50 % duty)
+# at which the cell still captures a toggling D, bisected NPER steps
+set pmin {}
+if {[info exists minper]} {
+    lassign $minper plo phi
+    set pmin [minperiod $plo $phi]
 }
 ng::stop
 set secs [expr {([clock milliseconds]-$t0)/1000.0}]
 set r [dict create unit $unit corner $corner vp $vp vl $vl G $G T $T H $H N $N kind $kind deep $deep runs $nrun \
-    lo [array get bl] hi [array get bh] rec $rec worst $worst wall_s $secs map $map nodes $nodes]
+    lo [array get bl] hi [array get bh] rec $rec worst $worst wall_s $secs map $map nodes $nodes pmin $pmin ncyc $NCYC]
 set f [open [file join $out ${unit}_$corner.dat] w]; puts $f $r; close $f
-puts "meta $unit $corner: $nrun runs, [format %.1f $secs] s[join [lmap d [array names bl] {format ", s*_%s in \[%.6g, %.6g\]" $d $bl($d) $bh($d)}] {}]"
+puts "meta $unit $corner: $nrun runs, [format %.1f $secs] s[join [lmap d [array names bl] {format ", s*_%s in \[%.6g, %.6g\]" $d $bl($d) $bh($d)}] {}][expr {$pmin eq {} ? "" : ", min period [lindex $pmin 0]..[lindex $pmin 1]"}]"
