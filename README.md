@@ -144,11 +144,18 @@ such cell fills it.
 
 Stage `meta` (`mk/meta.mk`,
 `bench/meta/`: one ngspice session per cell and corner bisects the D-to-CLK offset onto
-the metastable point to 6e-17 s, fits tau / T0 to the resolution time, MTBF of
-sync2_1/sync3_1 at 50/100/200 MHz, minimum D-to-Q of every flip-flop and of the kit's
-dfxtp_1; `reports/meta.txt` must equal the regenerated report, `make meta-bless`
-rewrites it; the assertion: with D at the worst offsets the synchronisers' Q is out of
-the 30..70 % band at its sampling edge; damaged cases `tests/cases/meta_*`).
+the metastable point to 6e-17 s (synchronisers and the static stage in both data
+directions), fits tau / T0 to the resolution time (also of the kit's dfxtp_1 at 1.8 V, the
+anchor), minimum D-to-Q of every flip-flop and of dfxtp_1 (grid above each boundary, refined
+around the smallest value), spff_diff_1's shortest steady clock period. MTBF of
+sync2_1/sync3_1 at 50/100/200 MHz is a cascade of measured parts, both data directions
+averaged: stage 1's rate |ds/dt_QB| of delivering QB late (from the synchroniser's own
+runs) times the window of the static stage alone (QB forced) -- the synchronisers' own
+fits are shown but not used, as stage 1 amplifies a step of s ~100..1000 times in QB's
+timing; `reports/meta.txt` must equal the regenerated report, `make meta-bless`
+rewrites it; the assertion: with D at the worst offsets (both directions) the
+synchronisers' Q is out of the 30..70 % band at its sampling edge; damaged cases
+`tests/cases/meta_*`).
 
 ngspice runs its models on two OpenMP threads by default; next to other make jobs the idle
 thread spins and multiplies the CPU time, so every deck says `set num_threads=1` (results
