@@ -81,7 +81,7 @@ $(B)/$(1)/$(LIB)__$(1).lef: $(B)/$(1)/$(LIB)__$(1).gds $(SRC)/$(1)/cell.tcl flow
 	@ACRO_CELLDIR=$(abspath $(SRC)/$(1)) ACRO_BUILDCELL=$(abspath $(B)/$(1)) $(MAGIC) $(ROOT)/flow/lef.tcl > $(B)/$(1)/lef.log 2>&1 \
 	  || { cat $(B)/$(1)/lef.log; exit 1; }
 $(B)/$(1)/char/%.data: $(B)/$(1)/chk/tt_$(1).gds $(SRC)/$(1)/cell.tcl flow/char.tcl tech/charspec.tcl tech/corners.tcl
-	@ACRO_SRC=$(abspath $(SRC)) tclsh flow/char.tcl $(1) $$* $(abspath $(B))
+	@ACRO_SRC=$(abspath $(SRC)) ACRO_CHARCELLS="$(CHARCELLS)" ACRO_CHARCORNERS="$(CORNERS)" tclsh flow/char.tcl $(1) $$* $(abspath $(B))
 $(B)/$(1)/res/libcheck_%.res: $(B)/$(1)/chk/tt_$(1).gds flow/char.tcl flow/libread.tcl flow/cellinfo.tcl
 	@ACRO_SRC=$(abspath $(SRC)) tclsh flow/char.tcl $(1) $$* $(abspath $(B)) check $$(LIBFILE_$$*)
 $(V)/datasheets/img/$(1).png: $(B)/$(1)/$(LIB)__$(1).gds flow/picture.py
@@ -118,6 +118,11 @@ $(V)/$(LIB).v: $(V)/$(LIB)__$(call libname,tt).lib $(foreach c,$(CELLS),$(SRC)/$
 
 viewfiles: $(VIEWFILES)
 
+# the issues' targets beside our numbers (reports/targets.txt, compared in make test)
+$(V)/targets.txt: $(V)/$(LIB)__$(call libname,tt).lib $(wildcard reports/energy_tt.txt reports/meta.txt) tests/fixtures/paper_table1.txt \
+  $(B)/lsbuf_1/res/sim_ss.res $(foreach c,spff_se_1 spff_diff_1 slls_1 cssa_1,$(SRC)/$(c)/$(c).cdl) flow/targets.tcl
+	@mkdir -p $(V) && tclsh flow/targets.tcl $(abspath $(B)) $(V) reports $@
+
 # the longest characterisations first, so make -j packs the rest around them
 CHARLONG := sync3_1 sync2_1 spff_se_1 spff_diff_1 slls_1 cssa_1
 charlong: env $(foreach c,$(filter $(CHARCELLS),$(CHARLONG)),$(foreach k,$(CORNERS),$(B)/$(c)/char/$(k).data))
@@ -129,16 +134,17 @@ $(B)/xor.res: $(foreach c,$(CELLS),$(B)/$(c)/$(LIB)__$(c).gds) flow/xor.py
 xorcheck: $(B)/xor.res
 
 # make views: regenerate the committed views from the build
-views: viewfiles
+views: viewfiles $(V)/targets.txt
 	@mkdir -p $(VIEWS) $(SHEETS)/img
 	@cp $(V)/*.lib $(V)/$(LIB).lef $(V)/$(LIB).tlef $(V)/$(LIB).v $(VIEWS)/
+	@cp $(V)/targets.txt reports/targets.txt
 	@cp $(V)/datasheets/*.md $(SHEETS)/ && cp $(V)/datasheets/img/*.png $(SHEETS)/img/
 	@echo "views: written to $(VIEWS)/ and $(SHEETS)/"
 
 # the committed views equal the regenerated ones; LEF pins on their shapes;
 # one arc per cell re-simulated off the table grid within 10 %
 LIBCHECKS := $(foreach c,$(ARCCELLS),$(foreach k,$(CORNERS),$(B)/$(c)/res/libcheck_$(k).res))
-viewcheck: viewfiles $(LIBCHECKS)
+viewcheck: viewfiles $(LIBCHECKS) $(V)/targets.txt
 	@tclsh flow/viewcheck.tcl $(B) $(V) $(VIEWS) $(SHEETS) $(CELLS) -- $(LIBCHECKS)
 
 report: checks
@@ -154,13 +160,15 @@ damage: cells
 # they share the cores (the long macro runs start first); then the damaged
 # cases (their own make -j).  The summary prints when each part ended.
 LONGSTAGES := macro meta
-test: all
+test:
+	@mkdir -p $(B); date +%s > $(B)/test.tall
+	@$(MAKE) --no-print-directory all
 	@rm -f $(B)/*.count; date +%s > $(B)/test.t0
 	@$(MAKE) --no-print-directory lint; \
 	$(MAKE) --no-print-directory -k $(addprefix stage-,$(filter $(LONGSTAGES),$(STAGES))) report viewcheck \
 	  $(addprefix stage-,$(filter-out $(LONGSTAGES),$(STAGES))) xorcheck; \
 	$(MAKE) --no-print-directory damage; \
-	tclsh flow/check.tcl summary $(B) $(STAGES)
+	tclsh flow/check.tcl summary $(B) $(STAGES) -- $(CELLS)
 
 # further stages (bench, block, macro): one fragment each, included here.
 # A fragment adds its name to STAGES and defines stage-NAME, which must end

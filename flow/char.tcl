@@ -32,6 +32,14 @@ file mkdir $wd
 set tag [expr {$mode eq "check" ? "check_$corner" : $corner}]
 set data [file join $wd $tag.raw.txt]
 file delete -force $data
+# progress: this unit's place among all cell x corner units of the run
+# (ACRO_CHARCELLS / ACRO_CHARCORNERS from the Makefile)
+if {$mode ne "check" && [info exists env(ACRO_CHARCELLS)] && [info exists env(ACRO_CHARCORNERS)]} {
+    set pc [lsearch $env(ACRO_CHARCELLS) $cell]; set pk [lsearch $env(ACRO_CHARCORNERS) $corner]
+    if {$pc >= 0 && $pk >= 0} {
+        puts "char: cell [expr {$pc*[llength $env(ACRO_CHARCORNERS)] + $pk + 1}] of [expr {[llength $env(ACRO_CHARCELLS)]*[llength $env(ACRO_CHARCORNERS)]}]: $cell $corner started"
+    }
+}
 
 # ---------------------------------------------------------------- kind ff
 # Sequential cells, ONE ngspice session per cell and corner; setup, hold and
@@ -284,11 +292,20 @@ if {$kind eq "ff"} {
         }
         # Q past 50 % in the direction of 'up' at time vector expr tck and at tst
         # (expressions of numbers and control variables: vectors do not outlive a run)
-        proc judge {up tck tse} {
+        # pass: Q in the new state at tck and at tse; with tpre, Q also still in
+        # the old state at tpre (before the edge that must move it: a run whose
+        # earlier edges failed cannot pass on a Q left over from the start)
+        proc judge {up tck tse {tpre {}}} {
             global d q vh
             set cmp [expr {$up ? "gt" : "lt"}]
             lappend d "let tck = $tck" "let tse = $tse" "meas tran qa FIND v($q) AT=\$&tck" "meas tran qe FIND v($q) AT=\$&tse"
-            lappend d "let ok = (qa $cmp [g6 $vh]) and (qe $cmp [g6 $vh])"
+            if {$tpre eq {}} {
+                lappend d "let ok = (qa $cmp [g6 $vh]) and (qe $cmp [g6 $vh])"
+            } else {
+                set old [expr {$up ? "lt" : "gt"}]
+                lappend d "let tpr = $tpre" "meas tran qp FIND v($q) AT=\$&tpr"
+                lappend d "let ok = (qa $cmp [g6 $vh]) and (qe $cmp [g6 $vh]) and (qp $old [g6 $vh])"
+            }
         }
         # e0 at TA captures the old value, the test edge e1 at t1 = TA + 16 ns
         # (stages N: N-1 more edges follow e1, one period apart; Q is judged after
@@ -346,10 +363,13 @@ if {$kind eq "ff"} {
                 pwl $clk 0 $e $cf
                 pwl $dp $v0 [list [list [expr {[t50 0]+$TD}] $v1]] $df
                 lappend d "tran $TSB [g6 [expr {[t50 $N] + 6.5e-9}]]"
-                judge $up "[g6 [t50 $N]] + $PUSH*$ref" [g6 [expr {[t50 $N] + 6.4e-9}]]
+                judge $up "[g6 [t50 $N]] + $PUSH*$ref" [g6 [expr {[t50 $N] + 6.4e-9}]] [g6 [expr {[t50 $N] - 0.1e-9}]]
             }
             # low: e0 high for HI, low for 'mid', e1 (.. eN: each high for HI, low
-            # for 'mid' before it); D changes 2.5 ns after e0
+            # for 'mid' before it); D changes HI/2 (3.5 ns) after e0: past the
+            # longest hold (spff_se_1 at ss, ~2.6 ns) and before the longest
+            # setup ahead of e1 (slls_1 at ss, ~3 ns); at 2.5 ns a hold miss at e0
+            # passed the test on a Q that e0 had already set (now judged too)
             search "mpw low $up" [expr {$cf + 2e-12}] 6.0e-9 {
                 set tf [expr {[t50 0]+$HI}]
                 set e [list [list [t50 0] $vc] [list $tf 0] [list "[g6 $tf] + mid" $vc]]
@@ -357,11 +377,12 @@ if {$kind eq "ff"} {
                     lappend e [list "[g6 [expr {$tf+($j-1)*$HI}]] + [expr {$j-1}]*mid" 0] [list "[g6 [expr {$tf+($j-1)*$HI}]] + $j*mid" $vc]
                 }
                 pwl $clk 0 $e $cf
-                pwl $dp $v0 [list [list [expr {[t50 0]+2.5e-9}] $v1]] $df
+                pwl $dp $v0 [list [list [expr {[t50 0]+$HI/2.0}] $v1]] $df
                 set tfn [expr {$tf+($N-1)*$HI}]
                 set nm [expr {$N == 1 ? "mid" : "$N*mid"}]
                 lappend d "let tst = [g6 $tfn] + $nm + 6.0e-9" "set tst = \"\$&tst\"" "tran $TSB \$tst"
-                judge $up "[g6 $tfn] + [expr {$N == 1 ? "" : "$N*"}]\$mid + $PUSH*$ref" "\$tst - 0.1e-9"
+                judge $up "[g6 $tfn] + [expr {$N == 1 ? "" : "$N*"}]\$mid + $PUSH*$ref" "\$tst - 0.1e-9" \
+                    "[g6 $tfn] + [expr {$N - 1}]*\$mid"
             }
         }
         # ---- leakage: 8 states (CLK, D, stored Q), 30 ns each (slow weak nodes settle)
@@ -379,11 +400,14 @@ if {$kind eq "ff"} {
         pwl $clk 0 $ce $cf
         pwl $dp 0 [list [list [expr {$H+$A}] $vd] [list [expr {3*$H+$A}] 0] [list [expr {4*$H+$A}] $vd] [list [expr {5*$H+$A+$B}] 0] [list [expr {7*$H+$A+$B}] $vd]] $df
         loadall [lindex $loads 0]
-        lappend d "tran 500p [g6 [expr {8*$H+$A+$B}]]"
+        # Gear integration here: the trapezoidal rule rings by +-0.3 uA on the
+        # quiet supply at this step, which swamps nA leakage (and gave negative
+        # values); the window ends 1 ns before the next input edge.
+        lappend d "option method=gear" "tran 500p [g6 [expr {8*$H+$A+$B}]]"
         set states {{1 0 0} {1 1 0} {0 1 0} {0 0 0} {1 1 1} {1 0 1} {0 0 1} {0 1 1}}
         set k 1
         foreach st $states {
-            set b [expr {$k*$H + $A + ($k > 4 ? $B : 0)}]; set a [expr {$b - 5e-9}]
+            set b [expr {$k*$H + $A + ($k > 4 ? $B : 0) - 1e-9}]; set a [expr {$b - 5e-9}]
             lappend d "meas tran lp$k AVG i(VPWR) FROM=[g6 $a] TO=[g6 $b]"
             if {$haveL} { lappend d "meas tran ll$k AVG i(VVDDL) FROM=[g6 $a] TO=[g6 $b]" } else { lappend d "let ll$k = 0" }
             lappend d "meas tran lq$k FIND v($q) AT=[g6 $b]"

@@ -7,7 +7,7 @@
 #   tclsh flow/check.tcl rows      CELL CELLS...      (abutment array rows)
 #   tclsh flow/check.tcl report    BUILD CELLS...
 #   tclsh flow/check.tcl tally     OUT.count RES...   (a stage of mk/*.mk)
-#   tclsh flow/check.tcl summary   BUILD ?STAGE...?
+#   tclsh flow/check.tcl summary   BUILD ?STAGE...? -- CELL...
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tech template.tcl]
 
@@ -23,6 +23,49 @@ proc need_pdk {} {
         exit 2
     }
     return [file join $env(PDK_ROOT) sky130A]
+}
+
+# cells x checks: one line per cell -- area, Magic/KLayout DRC counts between
+# taps, LVS, post-layout tt/ss, the abutment arrays' DRC counts, worst
+# delay; with views, the cell's view checks (BUILD/CELL/res/views.res, written
+# by flow/viewcheck.tcl).  Returns {lines fails total} over the cell checks.
+proc cnt {l} { if {[regexp {(\d+) (errors|items)} $l -> n]} { return $n } ; return [lindex $l 0] }
+proc dly {l} {
+    if {[regexp {worst delay ([0-9.]+) ps} $l -> d]} { return ${d}ps }
+    if {[regexp {worst CLK-to-Q ([0-9.]+) ps} $l -> d]} { return ${d}ps }
+    return "-"
+}
+proc firstline {f} {
+    if {![file exists $f]} { return MISSING }
+    set l [gets [set ch [open $f]]]; close $ch
+    return $l
+}
+proc cell_table {build cells views} {
+    set checks {magic_drc klayout_drc lvs sim_tt sim_ss arr_magic_drc arr_klayout_drc}
+    set fails 0
+    set fmt "%-11s %8s %-9s %-9s %-5s %-5s %-5s %-6s %-6s %-18s"
+    set head [list cell area_um2 drc_magic drc_klay lvs tt ss arr_mg arr_kl "worst dly tt/ss"]
+    if {$views} { append fmt " %s"; lappend head views }
+    set lines [list [string trimright [format $fmt {*}$head]]]
+    foreach c $cells {
+        set r {}
+        foreach k $checks {
+            set l [firstline [file join $build $c res $k.res]]
+            dict set r $k $l
+            if {![string match PASS* $l]} { incr fails }
+        }
+        set pf [file join $build $c acrosync_hv__$c.pins]
+        set area "-"
+        if {[file exists $pf]} { set l [firstline $pf]; set area [format %.2f [expr {[lindex $l 1]*[lindex $l 2]}]] }
+        set row [list $c $area \
+            [cnt [dict get $r magic_drc]] [cnt [dict get $r klayout_drc]] \
+            [lindex [dict get $r lvs] 0] [lindex [dict get $r sim_tt] 0] [lindex [dict get $r sim_ss] 0] \
+            [cnt [dict get $r arr_magic_drc]] [cnt [dict get $r arr_klayout_drc]] \
+            "[dly [dict get $r sim_tt]]/[dly [dict get $r sim_ss]]"]
+        if {$views} { lappend row [lrange [firstline [file join $build $c res views.res]] 0 1] }
+        lappend lines [string trimright [format $fmt {*}$row]]
+    }
+    return [list $lines $fails [expr {[llength $cells] * [llength $checks]}]]
 }
 
 switch -- [lindex $argv 0] {
@@ -130,32 +173,9 @@ switch -- [lindex $argv 0] {
     report {
         set build [lindex $argv 1]
         set cells [lrange $argv 2 end]
-        set checks {magic_drc klayout_drc lvs sim_tt sim_ss arr_magic_drc arr_klayout_drc}
-        set fails 0
-        set lines {}
-        lappend lines [format "%-10s %7s %-9s %-9s %-5s %-5s %-5s %-6s %-6s %s" cell area_um2 drc_magic drc_klay lvs tt ss arr_mg arr_kl "worst delay tt/ss"]
-        foreach c $cells {
-            set r {}
-            foreach k $checks {
-                set f [file join $build $c res $k.res]
-                if {[file exists $f]} { set l [gets [set ch [open $f]]]; close $ch } else { set l "MISSING" }
-                dict set r $k $l
-                if {![string match PASS* $l]} { incr fails }
-            }
-            set pf [file join $build $c acrosync_hv__$c.pins]
-            set area "-"
-            if {[file exists $pf]} { set l [gets [set ch [open $pf]]]; close $ch; set area [format %.2f [expr {[lindex $l 1]*[lindex $l 2]}]] }
-            proc cnt {l} { if {[regexp {(\d+) (errors|items)} $l -> n]} { return $n } ; return [lindex $l 0] }
-            proc dly {l} { if {[regexp {worst delay ([0-9.]+) ps} $l -> d]} { return ${d}ps } ; return "-" }
-            lappend lines [format "%-10s %7s %-9s %-9s %-5s %-5s %-5s %-6s %-6s %s" $c $area \
-                [cnt [dict get $r magic_drc]] [cnt [dict get $r klayout_drc]] \
-                [lindex [dict get $r lvs] 0] [lindex [dict get $r sim_tt] 0] [lindex [dict get $r sim_ss] 0] \
-                [cnt [dict get $r arr_magic_drc]] [cnt [dict get $r arr_klayout_drc]] \
-                "[dly [dict get $r sim_tt]]/[dly [dict get $r sim_ss]]"]
-        }
+        lassign [cell_table $build $cells 0] lines fails total
         set f [open [file join $build report.txt] w]; puts $f [join $lines \n]; close $f
         puts [join $lines \n]
-        set total [expr {[llength $cells] * [llength $checks]}]
         set ch [open [file join $build checks.count] w]; puts $ch "[expr {$total - $fails}] $fails"; close $ch
         puts "checks: [expr {$total - $fails}] passed, $fails failed"
         if {$fails} { exit 1 }
@@ -182,22 +202,49 @@ switch -- [lindex $argv 0] {
         result $res [expr {$neq == 0}] "$head[expr {$neq ? " -- [join [lrange $l 1 3] {; }]" : ""}] (kit: [join [lmap k $kit {file tail $k}] {, }])"
     }
     summary {
-        # the closing line of make test: every cell check and every test case
+        # the closing lines of make test: cells x checks (with the views), the
+        # damaged cases, the XOR, when each part ended, the count
+        #   tclsh flow/check.tcl summary BUILD ?STAGE...? -- CELL...
         set build [lindex $argv 1]
+        set i [lsearch $argv --]
+        if {$i < 0} { set i [llength $argv] }
+        set stages [lrange $argv 2 [expr {$i-1}]]
+        set cells [lrange $argv [expr {$i+1}] end]
         set p 0; set f 0
-        foreach need [concat {checks views tests_1 tests_23g} [lrange $argv 2 end]] {
+        if {$cells ne {}} {
+            puts "\n== summary: cells x checks (DRC counts between taps and in abutment arrays; views: the cell's view checks passed/failed) =="
+            puts [join [lindex [cell_table $build $cells 1] 0] \n]
+        }
+        foreach need [concat {checks views tests_1 tests_23g} $stages] {
             if {![file exists [file join $build $need.count]]} { puts "stage '$need' did not finish"; incr f }
+        }
+        foreach {t what} {tests_1 "lint cases (level 1)" tests_23g "damaged cells, arrays and generated damages (levels 2, 3, g)"} {
+            set cf [file join $build $t.count]
+            if {[file exists $cf]} {
+                lassign [read [set ch [open $cf]]] a b; close $ch
+                puts [format "damaged cases, %s: %d caught, %d missed" $what $a $b]
+            }
         }
         # the XOR check's result file (kept while its inputs are unchanged)
         set xr [file join $build xor.res]
         if {![file exists $xr]} { puts "stage 'xor' did not finish"; incr f
-        } elseif {[string match PASS* [gets [set ch [open $xr]]]]} { close $ch; incr p } else { close $ch; incr f }
+        } else {
+            set l [firstline $xr]
+            puts "XOR against the kit's cells: $l"
+            if {[string match PASS* $l]} { incr p } else { incr f }
+        }
         foreach c [glob -nocomplain [file join $build *.count]] {
             lassign [read [set ch [open $c]]] a b; close $ch
             incr p $a; incr f $b
         }
-        # when each part ended, from the start of make test's checks (make all before it)
-        set t0f [file join $build test.t0]
+        # when each part ended: the build (make all) from its start, the rest
+        # from the start of the checks
+        set tb [file join $build test.tall]; set t0f [file join $build test.t0]
+        if {[file exists $tb] && [file exists $t0f]} {
+            set ta [string trim [read [set ch [open $tb]]]]; close $ch
+            set t0 [string trim [read [set ch [open $t0f]]]]; close $ch
+            puts "build (make all: cells, characterisation, views, macro): [expr {$t0 - $ta}] s"
+        }
         if {[file exists $t0f]} {
             set t0 [string trim [read [set ch [open $t0f]]]]; close $ch
             set ends {}
@@ -206,7 +253,8 @@ switch -- [lindex $argv 0] {
                 lappend ends [list [file rootname [file tail $c]] [expr {max(0, [file mtime $c] - $t0)}]]
             }
             set ends [lsort -integer -index 1 $ends]
-            puts "stage times (ended, s after the checks began): [join [lmap e $ends {join $e " +"}] {, }]"
+            puts "stage times (ended, s after the checks began; the stages run side by side): [join [lmap e $ends {join $e " +"}] {, }]"
+            if {[info exists ta]} { puts "make test total: [expr {[clock seconds] - $ta}] s" }
         }
         puts "$p passed, $f failed"
         if {$f} { exit 1 }

@@ -16,6 +16,7 @@ set S $::acro::quote_slew; set C $::acro::quote_load
 # the kit's nearest cell (hd, 1.8 V thin oxide) -- comparison only
 set hdmap {tap tapvpwrvgnd_1 fill_1 fill_1 fill_2 fill_2 decap_4 decap_4 tieh conb_1 tiel conb_1
     inv_1 inv_1 inv_4 inv_4 buf_2 buf_2 buf_8 buf_8 clkbuf_4 clkbuf_4 nand2_1 nand2_1 nor2_1 nor2_1
+    lsbuf_1 lpflow_lsbuf_lh_isowell_4 lsclk_1 lpflow_lsbuf_lh_isowell_4
     spff_se_1 dfxtp_1 spff_diff_1 dfxtp_1 slls_1 dfxtp_1 cssa_1 dfxtp_1 sync2_1 dfxtp_1 sync3_1 dfxtp_1}
 set hdname [expr {[dict exists $hdmap $cell] ? [dict get $hdmap $cell] : ""}]
 set hdlib [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
@@ -38,6 +39,10 @@ lappend L "| size | [format %.2f [dict get $info w]] × [format %.2f [dict get $
 lappend L "| transistors | $ntr (thick oxide, g5v0d10v5) |"
 set fns {}
 dict for {o f} [dict get $info functions] { lappend fns "$o = $f" }
+dict for {o f} [dict get $info next] {
+    set n [dict get $info stages]
+    lappend fns "$o = $f sampled at the rising [dict get $info clock] edge[expr {$n > 1 ? ", $n edges late (synchroniser)" : ""}]"
+}
 if {$fns ne {}} { lappend L "| function | [join $fns {; }] |" }
 set pl {}
 dict for {p d} [dict get $info pins] { lappend pl "$p ([lindex $d 0], [lindex $d 1])" }
@@ -147,6 +152,11 @@ if {$kind eq "comb"} {
         set ww $w
         dict for {cp of} [dict get $info complement] { append ww "&[expr {[string match !* $w] ? $cp : "!$cp"}]" }
         dsrow "CLK energy per cycle, no output change, $w (fJ)" %.1f 1000 "clkenergy \$f \$c $clk $ww" 0
+    }
+    # a capturing edge: CLK->Q internal energy (rise and fall averaged) at the quoted point
+    foreach o [dict get $info outs] {
+        dsrow "CLK→$o energy per capturing edge, internal (fJ)" %.1f 1000 \
+            "expr {(\[acro::lib_lookup \$f \$c $o $clk rise_power $S $C\] + \[acro::lib_lookup \$f \$c $o $clk fall_power $S $C\])/2.0}"
     }
     dsrow "leakage, average (nW)" %.3f 1 {acro::lib_attr [acro::lib_cell $f $c] cell_leakage_power}
     lappend L ""

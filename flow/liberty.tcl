@@ -187,11 +187,11 @@ proc ffcell {cell info r area} {
         lappend lw [list [join $t &] [expr {$w*1e9}]]
     }
     set avg [expr {[tcl::mathop::+ {*}[lmap x $lw {lindex $x 1}]] / [llength $lw]}]
-    l "    cell_leakage_power : [format %.5f $avg] ;"
+    l "    cell_leakage_power : [fnum $avg %.5f] ;"
     foreach x $lw {
         l "    leakage_power () \{"
         l "      when : \"[lindex $x 0]\" ;"
-        l "      value : [format %.5f [lindex $x 1]] ;"
+        l "      value : [fnum [lindex $x 1] %.5f] ;"
         l "      related_pg_pin : VPWR ;"
         l "    \}"
     }
@@ -358,7 +358,9 @@ foreach cell $cells {
     if {$ls} {
         l "    is_level_shifter : true ;"
         l "    level_shifter_type : LH ;"
-        l "    input_voltage_range ([format %.2f [expr {[acro::t vddl_min]}]], [format %.2f $vp]) ;"
+        # the range reaches down to this corner's VDDL where it lies below the
+        # specified minimum (the ss corner runs VDDL = 1.60 V)
+        l "    input_voltage_range ([format %.2f [expr {min([acro::t vddl_min], $vl)}]], [format %.2f $vp]) ;"
         l "    output_voltage_range ([format %.2f $vp], [format %.2f $vp]) ;"
     }
     if {$kind eq "tap"} { l "    is_physical_only : true ;" }
@@ -368,14 +370,14 @@ foreach cell $cells {
         set ls {}
         dict for {st v} [dict get $r leak] { lappend ls [expr {$v * 1e9}] }
         set avg [expr {[tcl::mathop::+ {*}$ls] / [llength $ls]}]
-        l "    cell_leakage_power : [format %.5f $avg] ;"
+        l "    cell_leakage_power : [fnum $avg %.5f] ;"
         set ins [dict get $info ins]
         dict for {st v} [dict get $r leak] {
             set w {}
             foreach p $ins b [split [string range $st 1 end] {}] { lappend w [expr {$b ? $p : "!$p"}] }
             l "    leakage_power () \{"
             if {$w ne {}} { l "      when : \"[join $w &]\" ;" }
-            l "      value : [format %.5f [expr {$v*1e9}]] ;"
+            l "      value : [fnum [expr {$v*1e9}] %.5f] ;"
             l "      related_pg_pin : VPWR ;"
             l "    \}"
         }

@@ -1,13 +1,14 @@
 # pmos_gate_check.tcl -- low-swing gate check for hand-written CDL (tclsh).
 #
 #   tclsh flow/pmos_gate_check.tcl FILE.cdl     -> "PASS ..." exit 0, or
+#                                                  (cell.tcl beside it: its lowswing nets)
 #                                                  "FAIL: ..." lines, exit 1
-#   source flow/pmos_gate_check.tcl; lint_pmosgate $txt  -> list of findings
+#   source flow/pmos_gate_check.tcl; lint_pmosgate $txt ?CELLLOW? -> list of findings
 #                                                  (same shape as flow/lint.tcl's lint_*)
 #
 # What it proves (and only this), per .SUBCKT, from the netlist topology:
 #   1. Low-swing set L.  Seeds: every net named on a `*.LOWSWING a b ...`
-#      comment line, plus every supply pin other than VPWR/VGND (a `:B` pin in
+#      comment line (which must equal the cell.tcl `lowswing` nets), plus every supply pin other than VPWR/VGND (a `:B` pin in
 #      *.PININFO, e.g. VDDL).  Then, to a fixpoint, a net joins L when it has NO
 #      channel path to VPWR through PMOS devices (so nothing can pull it to
 #      VPWR) but it IS channel-connected (source/drain, through any device) to
@@ -120,19 +121,42 @@ proc pgc_check_sub {sub} {
     return $bad
 }
 
-proc lint_pmosgate {txt} {
+# celllow: the cell's interface (cells/CELL/cell.tcl `lowswing` line), when
+# known.  Its nets seed L too, and the CDL's *.LOWSWING must name exactly the
+# same nets: a CDL that drops its *.LOWSWING line cannot pass unchecked.
+proc lint_pmosgate {txt {celllow -}} {
     set bad {}
     set subs [pgc_parse $txt]
     if {$subs eq {}} { return [list "no .SUBCKT found"] }
-    foreach sub $subs { lappend bad {*}[pgc_check_sub $sub] }
+    foreach sub $subs {
+        if {$celllow ne "-"} {
+            set want [lsort -unique [string tolower $celllow]]
+            set have [lsort -unique [dict get $sub low]]
+            if {$want ne $have} {
+                lappend bad "[dict get $sub name]: *.LOWSWING {$have} differs from cell.tcl lowswing {$want}"
+            }
+            foreach n $want { if {$n ni [dict get $sub low]} { dict lappend sub low $n } }
+        }
+        lappend bad {*}[pgc_check_sub $sub]
+    }
     return $bad
+}
+# the lowswing nets a cell.tcl declares (a cell folder's interface file)
+proc pgc_celllow {celltcl} {
+    set low {}
+    foreach line [split [read [set ch [open $celltcl]]][close $ch] \n] {
+        if {[lindex $line 0] eq "lowswing"} { set low [lrange $line 1 end] }
+    }
+    return $low
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "pmos_gate_check.tcl"} {
     set file [lindex $argv 0]
     if {$file eq "" || ![file exists $file]} { puts stderr "usage: tclsh flow/pmos_gate_check.tcl FILE.cdl"; exit 2 }
     set f [open $file]; set txt [read $f]; close $f
-    set bad [lint_pmosgate $txt]
+    # the interface file beside the CDL, when there is one
+    set ct [file join [file dirname $file] cell.tcl]
+    set bad [lint_pmosgate $txt [expr {[file exists $ct] ? [pgc_celllow $ct] : "-"}]]
     if {$bad ne {}} { foreach b $bad { puts "FAIL: $b" }; exit 1 }
     set subs [pgc_parse $txt]
     set np 0; foreach s $subs { foreach d [dict get $s dev] { if {[lindex $d 1] eq "p"} { incr np } } }

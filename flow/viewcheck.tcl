@@ -8,9 +8,17 @@ lassign $argv build v views sheets
 set cells [lrange $argv 4 [expr {$i-1}]]
 set libchecks [lrange $argv [expr {$i+1}] end]
 set pass 0; set fail 0
-proc ok {name good msg} {
-    global pass fail
+# percell: per cell, {passed failed} of its own view checks (datasheet,
+# picture, libcheck per corner) -> BUILD/CELL/res/views.res for the summary
+set percell {}
+proc ok {name good msg {cell {}}} {
+    global pass fail percell
     if {$good} { incr pass } else { incr fail }
+    if {$cell ne {}} {
+        if {![dict exists $percell $cell]} { dict set percell $cell {0 0} }
+        lassign [dict get $percell $cell] a b
+        dict set percell $cell [expr {$good ? [list [incr a] $b] : [list $a [incr b]]}]
+    }
     puts [format "%-34s %s %s" $name [expr {$good ? "PASS" : "FAIL"}] $msg]
 }
 # signal pins a cell's layout wrote (tap, fill, decap have none)
@@ -31,10 +39,11 @@ proc same {a b} {
 foreach f [glob -nocomplain -tails -directory $v *.lib *.lef *.tlef *.v] {
     ok "committed $f" [same [file join $v $f] [file join $views $f]] "(regenerated in $v; run make views after a change)"
 }
+ok "committed reports/targets.txt" [same [file join $v targets.txt] [file join $root reports targets.txt]] "(the issues' targets beside our numbers; make views)"
 foreach c $cells {
-    ok "datasheet $c.md" [same [file join $v datasheets $c.md] [file join $sheets $c.md]] ""
+    ok "datasheet $c.md" [same [file join $v datasheets $c.md] [file join $sheets $c.md]] "" $c
     set png [file join $sheets img $c.png]
-    ok "picture $c.png" [expr {[file exists $png] && [file size $png] < 100000}] "(< 100 KB)"
+    ok "picture $c.png" [expr {[file exists $png] && [file size $png] < 100000}] "(< 100 KB)" $c
 }
 # 2. LEF pins on their layout shapes and tracks, SIZE on the site grid
 set r [catch {exec tclsh [file join $root flow views.tcl] lefcheck [file join $views $lib.lef] $build {*}$cells} msg]
@@ -54,12 +63,20 @@ ok "pinaccess $lib.lef" [string match "pinaccess PASS*" $l] [string range $l [st
 # 3. one arc per cell and corner re-simulated off the grid
 foreach f $libchecks {
     if {[file exists $f]} { set l [gets [set ch [open $f]]]; close $ch } else { set l "MISSING" }
-    ok "libcheck [file tail [file dirname [file dirname $f]]] [file rootname [file tail $f]]" [string match PASS* $l] [lrange $l 1 2]
+    set c [file tail [file dirname [file dirname $f]]]
+    ok "libcheck $c [file rootname [file tail $f]]" [string match PASS* $l] [lrange $l 1 2] $c
 }
 # 4. tools read the views: OpenSTA, Yosys abc, Icarus -gspecify
 foreach t {sta yosys specify} {
     set r [catch {exec tclsh [file join $root tests views run_$t.tcl] $views $build} msg]
     ok "views $t" [expr {$r == 0}] [lindex [split [string trim $msg] \n] end]
+}
+dict for {c pf} $percell {
+    lassign $pf a b
+    file mkdir [file join $build $c res]
+    set ch [open [file join $build $c res views.res] w]
+    puts $ch "[expr {$b ? "FAIL" : "PASS"}] $a/[expr {$a+$b}] (datasheet, picture[expr {$a+$b > 2 ? ", libcheck per corner" : ""}])"
+    close $ch
 }
 set ch [open [file join $build views.count] w]; puts $ch "$pass $fail"; close $ch
 puts "views: $pass passed, $fail failed"

@@ -56,7 +56,7 @@ for name, dbu, regs in ours:
             xors += 1
             if all((mine[l] ^ kr[l]).is_empty() for l in LAYERS):
                 equal.append(f"{name} {oname} == {kname}")
-lines.append(f"ours {len(ours)} cells, kit {len(kit)} cells, {pairs} oriented pairs, {xors} XORed (same bounding box), {len(equal)} equal")
+lines.append(f"ours {len(ours)} cells, kit {len(kit)} cells, {pairs} oriented pairs, {xors} XORed (same bounding box; a pair whose boxes differ cannot XOR empty), {len(equal)} equal")
 lines += equal
 with open(out, "w") as f:
     f.write("\n".join(lines) + "\n")

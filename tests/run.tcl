@@ -47,7 +47,11 @@ proc level1 {only} {
         foreach g $good {
             lassign $g what f
             set txt [read [set ch [open $f]]]; close $ch
-            set bad [lint_$what $txt]
+            if {$what eq "pmosgate"} {
+                set bad [lint_pmosgate $txt [pgc_celllow [file join [file dirname $f] cell.tcl]]]
+            } else {
+                set bad [lint_$what $txt]
+            }
             if {$bad ne {}} { incr nbad; puts "lint $what $f: [join $bad {; }]" }
         }
         lappend rows [format "%-3s %-28s %-40s %-8s" 1 "good sources" "[llength $good] files linted" [expr {$nbad ? "FAIL" : "clean"}]]
@@ -58,7 +62,12 @@ proc level1 {only} {
         if {$only ne "" && $only ne $name} continue
         set c [readcase $dir]
         set txt [read [set ch [open [file join $dir [dict get $c input]]]]]; close $ch
-        set bad [lint_[dict get $c check] $txt]
+        if {[dict get $c check] eq "pmosgate" && [dict get $c cell] ne ""} {
+            # judged against the named cell's interface (its cell.tcl lowswing)
+            set bad [lint_pmosgate $txt [pgc_celllow [file join $root cells [dict get $c cell] cell.tcl]]]
+        } else {
+            set bad [lint_[dict get $c check] $txt]
+        }
         row 1 $name "lint [dict get $c check]: [llength $bad] finding(s)" {} [expr {$bad ne {}}]
     }
 }

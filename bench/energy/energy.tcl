@@ -539,6 +539,12 @@ proc report {c res} {
     lappend L "" "Target: spff_se_1 VDDL-side energy per cycle at 0% activity <= 1/3 of dfxtp_1's clock energy"
     lappend L "  (dfxtp_1 at 0% activity, at [format %.2f $vl] V: all it draws from its supply and its CLK and D sources):"
     lappend L "  $a fJ vs $b fJ / 3 = [format %.2f [expr {$b/3.0}]] fJ (ratio [format %.3f [expr {$a/$b}]])[expr {$ne ? ", but with $ne capture error(s)" : ""}]: [expr {$ok ? "met" : "NOT met"}]"
+    # not a target, but the whole picture: both supplies at 0 %
+    lassign [dict get $res spff_se_1 E 0] sl sh
+    set tb [fj [expr {[lindex [dict get $res dfxtp_1 E 0] 0] + [lindex [dict get $res dfxtp_1 E 0] 1]}]]
+    set ta [fj [expr {$sl + $sh}]]
+    lappend L "  Beside it (not a target): the total, VDDL + VDDH side, at 0 %: spff_se_1 $ta fJ vs dfxtp_1 $tb fJ\
+ (x[format %.0f [expr {$ta/$tb}]]): the SPFF's full-swing internal clock chain and its ratioed stages run from VDDH every cycle."
     return [list [join $L \n] $ok $a $b]
 }
 

@@ -43,8 +43,8 @@ proc datasheet {mb celllib out} {
     set kls 86.0; set kff 48.8
     set kit [expr {$NL * ($kls + 2*$kff)}]
     lappend L "Area against the kit's thick-oxide way of doing it, 8 x (hvl \`lsbuflv2hv_1\` $kls um^2 +" \
-        "2 x hvl \`dfxtp_1\` $kff um^2) = [format %.1f $kit] um^2 (kit areas as quoted in issue 6; the hvl" \
-        "library is not installed here): this macro is [format %.1f $area] um^2, [format %.2f [expr {$area/$kit}]] x." \
+        "2 x hvl \`dfxtp_1\` $kff um^2) = [format %.1f $kit] um^2 (kit areas as quoted in issue 4; the hvl library is" \
+        "not installed here, so they are numbers only): this macro is [format %.1f $area] um^2, [format %.2f [expr {$area/$kit}]] x." \
         "Per lane [format %.1f [expr {$area/$NL}]] um^2 against [format %.1f [expr {$kls + 2*$kff}]] um^2." ""
     # pins
     lappend L "## Pins" ""

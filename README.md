@@ -45,7 +45,9 @@ spff_diff_1 (self-precharging, differential, D and DN), slls_1 (slave-latch leve
 shifting, master on VDDL) and cssa_1 (sense-amplifier FF; its CKH comes from lsclk_1).
 Their `cell.tcl` says `kind ff`, `clock CLK`, `next Q {D}` (and `complement DN D`,
 `clockhv CKH` where they apply). `flow/pmos_gate_check.tcl` proves from each CDL
-that no VPWR-sourced PMOS gate sees a low-swing net.
+that no VPWR-sourced PMOS gate sees a low-swing net; its seeds are the CDL's `*.LOWSWING`
+nets, which must equal the `lowswing` nets of the cell's `cell.tcl` (a CDL that drops the
+line is caught: `tests/cases/1_pmos_lowswing_unlisted`).
 
 Synchronisers sync2_1 and sync3_1: the spff_se_1 devices as stage 1 (its output
 inverter left out) and one or two static master-slave stages clocked by the SPFF's
@@ -97,8 +99,15 @@ Liberty comes from our own ngspice runs on the Magic-extracted netlists (one ngs
 session per cell and corner, parallel across cells): 5×5 NLDM tables, input slew
 0.05/0.15/0.40/0.90/1.50 ns (20–80 %) × load 1/5/12/30/60 fF, delays 50–50 %;
 internal energy per output edge (supply energy, less C·VPWR² on rising outputs);
-input capacitance by charge; leakage per input state; `pg_pin` groups; area from the
+input capacitance by charge; leakage per input state (combinational: `.op`; flip-flops:
+the supply current averaged over 5 ns ending 1 ns before the next input edge, Gear
+integration, after 30 ns in the state; it includes the static current of ratioed stages);
+flip-flop minimum pulse widths judge Q in its old state before the narrowed edge as well
+as in the new one after it; level shifters' `input_voltage_range` reaches down to the
+corner's VDDL; `pg_pin` groups; area from the
 layout; `dont_use` on tap, fill and decap (`tech/charspec.tcl` states the choices).
+`reports/targets.txt` (written by `flow/targets.tcl` in `make views`, compared in `make test`)
+sets every numeric target of the issues beside our post-layout number, met or NOT met.
 `make test` re-simulates one arc per cell and corner at 0.27 ns / 20 fF (off the grid)
 and requires the table's interpolated value within 10 %. OpenSTA times a path through
 every logic cell (`tests/cases/views/sta_chain.*`, golden log), Yosys `abc -liberty` maps
@@ -191,3 +200,11 @@ macro. Damaged copies `tests/cases/macro_swap_d_clk` (D/CLK swapped on every lan
 SPFF stage, a sync2_1 generated at run time by renaming nets) and
 `tests/cases/macro_feedback_cut` (the Q-to-NOR feedback cut) must each fail LVS and the
 simulation (`flow/macro/damage.tcl`).
+
+## Time
+
+A clean clone on 2 cores (`taskset -c 6,7 bash .ci/run`, 2026-12-16, before the stream
+abutment stage and the NMOS edge margins): 35 min wall, 3,830 CPU-s; `make all` (cells,
+characterisation, views, macro) took about 16 min of it, the checks and stages side by side
+about 13 min, the damaged cases 4.5 min. On 8 cores the same run takes about 10 min. The
+closing summary of `make test` prints the build time, when each stage ended and the total.

@@ -6,6 +6,7 @@ clock-level-shifted sense-amplifier flip-flop (CSSA, paper Fig. 1b, after Montan
 |---|---|
 | size | 12.48 × 4.07 µm (26 sites), 50.79 µm² |
 | transistors | 21 (thick oxide, g5v0d10v5) |
+| function | Q = D sampled at the rising CLK edge; QN = !D sampled at the rising CLK edge |
 | pins | D (input, signal), DN (input, signal), CLK (input, clock), CKH (input, clock), Q (output, signal), QN (output, signal), VPWR (inout, power), VGND (inout, ground) |
 
 ## Timing and energy (CLK and D slew 0.15 ns, load 12.0 fF)
@@ -32,7 +33,9 @@ clock-level-shifted sense-amplifier flip-flop (CSSA, paper Fig. 1b, after Montan
 | minimum CLK pulse, low (ps) | 589 | 701 | 499 | 387 |
 | CLK energy per cycle, no output change, !D (fJ) | 161.4 | 130.3 | 195.0 | – |
 | CLK energy per cycle, no output change, D (fJ) | 189.8 | 152.7 | 230.4 | – |
-| leakage, average (nW) | 453.526 | 363.521 | 569.626 | 0.008 |
+| CLK→Q energy per capturing edge, internal (fJ) | 56.8 | 44.4 | 71.8 | 19.3 |
+| CLK→QN energy per capturing edge, internal (fJ) | 56.8 | 44.4 | 71.8 | – |
+| leakage, average (nW) | 8.191 | 7.060 | 7.899 | 0.008 |
 
 Setup and hold: the D edge (50 % of its swing) before / after the CLK edge (50 %) at which
 CLK→Q is pushed out by 10 %; negative values are allowed. Leakage includes any static current

@@ -6,6 +6,7 @@ slave-latch level-shifting flip-flop (SLLS, paper Fig. 1a).  Q <= D on the risin
 |---|---|
 | size | 16.80 × 4.07 µm (35 sites), 68.38 µm² |
 | transistors | 28 (thick oxide, g5v0d10v5) |
+| function | Q = D sampled at the rising CLK edge |
 | pins | D (input, signal), CLK (input, signal), Q (output, signal), VPWR (inout, power), VGND (inout, ground), VDDL (inout, power) |
 
 ## Timing and energy (CLK and D slew 0.15 ns, load 12.0 fF)
@@ -24,7 +25,8 @@ slave-latch level-shifting flip-flop (SLLS, paper Fig. 1a).  Q <= D on the risin
 | minimum CLK pulse, low (ps) | 2183 | 5326 | 1442 | 387 |
 | CLK energy per cycle, no output change, !D (fJ) | 18.2 | 14.3 | 20.8 | – |
 | CLK energy per cycle, no output change, D (fJ) | 18.1 | 14.0 | 20.7 | – |
-| leakage, average (nW) | 140.247 | 137.732 | 100.143 | 0.008 |
+| CLK→Q energy per capturing edge, internal (fJ) | 340.4 | 291.5 | 432.5 | 19.3 |
+| leakage, average (nW) | 5.019 | 5.580 | 5.004 | 0.008 |
 
 Setup and hold: the D edge (50 % of its swing) before / after the CLK edge (50 %) at which
 CLK→Q is pushed out by 10 %; negative values are allowed. Leakage includes any static current

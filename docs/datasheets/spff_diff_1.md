@@ -6,6 +6,7 @@ differential self-precharging level-converting flip-flop (after Mahmoodi/Roy SPF
 |---|---|
 | size | 32.16 × 4.07 µm (67 sites), 130.89 µm² |
 | transistors | 54 (thick oxide, g5v0d10v5) |
+| function | Q = D sampled at the rising CLK edge; QN = !D sampled at the rising CLK edge |
 | pins | D (input, signal), DN (input, signal), CLK (input, clock), Q (output, signal), QN (output, signal), VPWR (inout, power), VGND (inout, ground) |
 
 ## Timing and energy (CLK and D slew 0.15 ns, load 12.0 fF)
@@ -31,7 +32,9 @@ differential self-precharging level-converting flip-flop (after Mahmoodi/Roy SPF
 | minimum CLK pulse, low (ps) | 1105 | 1420 | 881 | 387 |
 | CLK energy per cycle, no output change, !D (fJ) | 950.5 | 612.4 | 1380.0 | – |
 | CLK energy per cycle, no output change, D (fJ) | 950.4 | 613.1 | 1380.0 | – |
-| leakage, average (nW) | 37557.827 | 23045.778 | 57507.254 | 0.008 |
+| CLK→Q energy per capturing edge, internal (fJ) | 523.2 | 419.7 | 652.5 | 19.3 |
+| CLK→QN energy per capturing edge, internal (fJ) | 523.2 | 419.7 | 652.5 | – |
+| leakage, average (nW) | 37577.704 | 23057.408 | 57527.664 | 0.008 |
 
 Setup and hold: the D edge (50 % of its swing) before / after the CLK edge (50 %) at which
 CLK→Q is pushed out by 10 %; negative values are allowed. Leakage includes any static current

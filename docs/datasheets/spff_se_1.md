@@ -6,6 +6,7 @@ single-ended self-precharging level-converting flip-flop (after the SPFF of the 
 |---|---|
 | size | 47.52 × 4.07 µm (99 sites), 193.41 µm² |
 | transistors | 59 (thick oxide, g5v0d10v5) |
+| function | Q = D sampled at the rising CLK edge |
 | pins | D (input, signal), CLK (input, clock), Q (output, signal), VPWR (inout, power), VGND (inout, ground) |
 
 ## Timing and energy (CLK and D slew 0.15 ns, load 12.0 fF)
@@ -24,7 +25,8 @@ single-ended self-precharging level-converting flip-flop (after the SPFF of the 
 | minimum CLK pulse, low (ps) | 1779 | 2318 | 1375 | 387 |
 | CLK energy per cycle, no output change, !D (fJ) | 1183.8 | 766.4 | 1751.0 | – |
 | CLK energy per cycle, no output change, D (fJ) | 1305.8 | 842.0 | 1953.9 | – |
-| leakage, average (nW) | 42406.487 | 25959.872 | 65286.638 | 0.008 |
+| CLK→Q energy per capturing edge, internal (fJ) | 762.5 | 571.6 | 962.4 | 19.3 |
+| leakage, average (nW) | 42472.429 | 26006.507 | 65385.504 | 0.008 |
 
 Setup and hold: the D edge (50 % of its swing) before / after the CLK edge (50 %) at which
 CLK→Q is pushed out by 10 %; negative values are allowed. Leakage includes any static current

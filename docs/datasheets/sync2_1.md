@@ -6,6 +6,7 @@ two-stage level-converting synchroniser: an SPFF first stage and one static mast
 |---|---|
 | size | 60.00 × 4.07 µm (125 sites), 244.20 µm² |
 | transistors | 77 (thick oxide, g5v0d10v5) |
+| function | Q = D sampled at the rising CLK edge, 2 edges late (synchroniser) |
 | pins | D (input, signal), CLK (input, clock), Q (output, signal), VPWR (inout, power), VGND (inout, ground) |
 
 ## Timing and energy (CLK and D slew 0.15 ns, load 12.0 fF)
@@ -20,11 +21,12 @@ two-stage level-converting synchroniser: an SPFF first stage and one static mast
 | setup, D fall (ps) | -312 | -501 | -259 | 132 |
 | hold, D rise (ps) | 2277 | 2933 | 1834 | -39 |
 | hold, D fall (ps) | 1600 | 2502 | 1251 | -74 |
-| minimum CLK pulse, high (ps) | 274 | 1352 | 679 | 359 |
-| minimum CLK pulse, low (ps) | 274 | 2116 | 1307 | 387 |
+| minimum CLK pulse, high (ps) | 903 | 1420 | 724 | 359 |
+| minimum CLK pulse, low (ps) | 1846 | 2318 | 1330 | 387 |
 | CLK energy per cycle, no output change, !D (fJ) | 1358.0 | 905.3 | 1982.7 | – |
 | CLK energy per cycle, no output change, D (fJ) | 1526.1 | 1029.0 | 2211.3 | – |
-| leakage, average (nW) | 42395.716 | 25958.241 | 65300.696 | 0.008 |
+| CLK→Q energy per capturing edge, internal (fJ) | 1041.9 | 789.9 | 1312.3 | 19.3 |
+| leakage, average (nW) | 42467.547 | 26001.867 | 65378.738 | 0.008 |
 
 Synchroniser: Q is D delayed by 2 rising CLK edges. CLK→Q is measured at the edge where Q changes
 (edge 2, counting the edge that samples D as edge 1); setup and hold on edge 1, judged on Q after edge 2;

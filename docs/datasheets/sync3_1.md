@@ -6,6 +6,7 @@ three-stage level-converting synchroniser: an SPFF first stage and two static ma
 |---|---|
 | size | 71.52 × 4.07 µm (149 sites), 291.09 µm² |
 | transistors | 95 (thick oxide, g5v0d10v5) |
+| function | Q = D sampled at the rising CLK edge, 3 edges late (synchroniser) |
 | pins | D (input, signal), CLK (input, clock), Q (output, signal), VPWR (inout, power), VGND (inout, ground) |
 
 ## Timing and energy (CLK and D slew 0.15 ns, load 12.0 fF)
@@ -20,11 +21,12 @@ three-stage level-converting synchroniser: an SPFF first stage and two static ma
 | setup, D fall (ps) | -338 | -564 | -301 | 132 |
 | hold, D rise (ps) | 2531 | 3237 | 2039 | -39 |
 | hold, D fall (ps) | 1644 | 2587 | 1309 | -74 |
-| minimum CLK pulse, high (ps) | 993 | 1397 | 701 | 359 |
+| minimum CLK pulse, high (ps) | 993 | 1532 | 791 | 359 |
 | minimum CLK pulse, low (ps) | 1846 | 2205 | 1487 | 387 |
 | CLK energy per cycle, no output change, !D (fJ) | 1481.9 | 1015.3 | 2130.6 | – |
 | CLK energy per cycle, no output change, D (fJ) | 1663.0 | 1149.9 | 2372.4 | – |
-| leakage, average (nW) | 42408.024 | 25952.193 | 65299.383 | 0.008 |
+| CLK→Q energy per capturing edge, internal (fJ) | 1296.6 | 1075.4 | 1776.3 | 19.3 |
+| leakage, average (nW) | 42469.026 | 26000.666 | 65381.098 | 0.008 |
 
 Synchroniser: Q is D delayed by 3 rising CLK edges. CLK→Q is measured at the edge where Q changes
 (edge 3, counting the edge that samples D as edge 1); setup and hold on edge 1, judged on Q after edge 3;
