@@ -67,7 +67,7 @@ switch -- [lindex $argv 0] {
         set txt [read [set ch [open $rep]]]; close $ch
         set n [regexp -all {<item>} $txt]
         set bad {}
-        foreach {- c} [regexp -all -inline {<item>.*?<category>'?([^<']+)} $txt] { lappend bad $c }
+        foreach {- c} [regexp -all -inline {<item>.*?<category>'?([^<']+)'?</category>} $txt] { lappend bad $c }
         result $res [expr {$n == 0}] "klayout sky130A_mr.drc (feol beol offgrid) $n items[expr {$n ? " -- [lsort -unique $bad]" : ""}]"
     }
     lvs {
