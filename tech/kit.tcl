@@ -19,9 +19,14 @@ namespace eval acro {
         foreach x $args { iu $x; lappend r [format %.3f $x] }
         return $r
     }
+    # diffusion and tap rectangles are kept: the layers Magic generates from
+    # them (implants) get mask hints at the cell edges (edge_hints)
+    variable DIFFS {mvndiff mvpdiff mvnsubdiff mvpsubdiff}
     proc paint_rect {layer x0 y0 x1 y1} {
+        variable C; variable DIFFS
         box values {*}[um $x0 $y0 $x1 $y1]
         paint $layer
+        if {$layer in $DIFFS} { dict lappend C diffs [list $layer $x0 $y0 $x1 $y1] }
     }
     proc rect_c {layer xc yc hw hh} {
         paint_rect $layer [expr {$xc-$hw}] [expr {$yc-$hh}] [expr {$xc+$hw}] [expr {$yc+$hh}]
@@ -616,6 +621,69 @@ namespace eval acro {
     }
     proc fill_body {nsites} { frame [expr {$nsites * [t site_w]}] }
 
+    # ------------------------------------------------- stream-level edges
+    # Magic generates HVI, NSDM, PSDM and HVNTM from each cell's own paint.
+    # A generated shape that ends just inside the cell edge (a diffusion
+    # edge_margin in, grown by its enclosure) leaves a gap below the layer's
+    # spacing to the same shape of the neighbour (hvi.2a, nsd.2/psd.2,
+    # hvntm.2).  Magic fills such gaps in the parent when it writes a
+    # hierarchy; a GDS merged by KLayout or def2stream has no such parent.
+    # So each cell carries them to its own edge, as Magic mask hints
+    # (MASKHINTS_<layer>, OR-ed into the generated layer):
+    #   HVI         the whole cell width, from hvi_bot (hvi.2a/2 above the
+    #               VGND edge, as the generated HVI) to the nwell top: HVI
+    #               abuts in every orientation and covers every nwell it
+    #               touches (nwell.9), fill cells included;
+    #   NSDM PSDM   every shape Magic grows from a diffusion/tap that ends
+    #               less than nsd.2/psd.2 from a vertical cell edge reaches
+    #               that edge, over the grown height (shapes further in stay
+    #               a full spacing from any neighbour's).
+    # Not HVNTM: a fill_1 (one site, 0.48 um < hvntm.2) between two cells
+    # whose HVNTM reached their edges would leave a gap that no context-free
+    # fill can close (HVNTM in fill_1 would stand alone, below hvntm.1,
+    # between two taps); Magic's own arrays bridge it in the parent only
+    # while the cells' HVNTM stops short of the edge.  See README (stream
+    # abutment): HVNTM needs NMOS diffusion hvntm.2/2 + hvntm.3 from the
+    # vertical cell edges, a template change.
+    proc edge_hints {} {
+        variable C
+        set w [dict get $C w]
+        set gen [list \
+            NSDM  mvndiff    implant_enc_diff  implant_space \
+            NSDM  mvnsubdiff implant_enc_tap   implant_space \
+            PSDM  mvpdiff    implant_enc_diff  implant_space \
+            PSDM  mvpsubdiff implant_enc_tap   implant_space]
+        set h [dict create HVI [list [list 0 [t hvi_bot] $w [t nwell_top]]]]
+        foreach {cif layer enc sp} $gen {
+            set e [rule $enc]; set s [rule $sp]
+            foreach r [expr {[dict exists $C diffs] ? [dict get $C diffs] : {}}] {
+                lassign $r l x0 y0 x1 y1
+                if {$l ne $layer} continue
+                if {$x0 - $e < $s - 1e-9} { dict lappend h $cif [list 0 [expr {$y0-$e}] $x0 [expr {$y1+$e}]] }
+                if {$w - $x1 - $e < $s - 1e-9} { dict lappend h $cif [list $x1 [expr {$y0-$e}] $w [expr {$y1+$e}]] }
+            }
+        }
+        dict for {cif rs} $h {
+            property MASKHINTS_$cif [um {*}[concat {*}$rs]]
+        }
+        return $h
+    }
+    # Magic (8.3.629) saves a mask-hint property as an empty line but reads
+    # it back from "string MASKHINTS_<layer> x0 y0 x1 y1 ..." in the file's
+    # units: write the values in, scaled as the file's FIXED_BBOX
+    proc mag_hints {file h} {
+        variable C
+        set txt [read [set ch [open $file]]]; close $ch
+        if {![regexp -line {^string FIXED_BBOX 0 0 (\S+) \S+$} $txt -> wf]} { error "acro: $file holds no FIXED_BBOX" }
+        set k [expr {$wf / [dict get $C w]}]
+        dict for {cif rs} $h {
+            set v [lmap x [concat {*}$rs] { expr {round($x * $k)} }]
+            set n [regsub -line "^string MASKHINTS_$cif\[ \t\]*\$" $txt "string MASKHINTS_$cif $v" txt]
+            if {!$n && ![regexp -line "^string MASKHINTS_$cif " $txt]} { error "acro: $file lacks MASKHINTS_$cif" }
+        }
+        set ch [open $file w]; puts -nonewline $ch $txt; close $ch
+    }
+
     # --------------------------------------------------------------- end
     proc cell_end {outdir} {
         variable C
@@ -624,12 +692,14 @@ namespace eval acro {
         strips_paint
         box values {*}[um 0 0 $w [t row_h]]
         property FIXED_BBOX [box values]
+        set hints [edge_hints]
         select top cell
         # save from inside the folder: a path given to `save` becomes part of
         # the cell's name (and the GDS structure name)
         set here [pwd]
         cd $outdir
         save $name
+        mag_hints $name.mag $hints
         gds write $name.gds
         cd $here
         # interface record: size and pins (read by the check flow and views)

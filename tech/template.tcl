@@ -43,7 +43,8 @@ namespace eval acro {
     # diffusion regions.  Everything Magic grows from MV N diffusion and the
     # ptap (HVI, HVNTM) stays hvi.2a/2 (= hvntm.2/2) clear of the VGND row
     # edge, so MX rows never merge into sub-minimum slivers (hvntm.1, hvi.2a).
-    dict set T ndiff_bot     [expr {[rule hvi_space] / 2.0 + [rule hvi_enc_mvdiff]}]
+    dict set T hvi_bot       [expr {[rule hvi_space] / 2.0}]
+    dict set T ndiff_bot     [expr {[t hvi_bot] + [rule hvi_enc_mvdiff]}]
     # Likewise the generated P/N implants around PMOS and ntap keep nsd.2/psd.2
     # half-spacing from the VPWR row edge.
     dict set T pdiff_edge    [expr {[rule implant_space] / 2.0 + [rule implant_enc_diff]}]
