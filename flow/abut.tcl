@@ -55,7 +55,7 @@ switch -- [lindex $argv 0] {
     good {
         lassign [lrange $argv 1 2] dir res
         lassign [run $dir [lrange $argv 3 end]] line n pairs
-        set why [expr {$n > 0 ? " -- at [join [lmap p [lrange $pairs 0 2] {string trim $p}] {; }] (all in $dir/pairs.txt)" : ""}]
+        set why [expr {$n > 0 ? " -- at [join [lmap p [lrange $pairs 0 2] {regsub -all {\s+} [string trim $p] " "}] {; }] (all in $dir/pairs.txt)" : ""}]
         result $res [expr {$n == 0}] "stream abutment: $line$why"
     }
     damage {

@@ -100,9 +100,9 @@ NSDM/PSDM to the edge where they end within nsd.2/psd.2 of it. HVNTM is not hint
 fill_1 (0.48 µm < hvntm.2) between two cells whose HVNTM reached their edges would leave
 a gap no context-free fill closes; it needs NMOS diffusion hvntm.2/2 + hvntm.3 = 0.535 µm
 from the side edges (a template change that widens most cells by one or two sites), and
-until then the stage reports hvntm.2. Damaged case `tests/cases/abut_tap_hvi_pulled_in`:
-the tap's HVI cut back 0.035 µm from its side edges (as before the hints) must fail with
-hvi.2a, while the same cells undamaged pass.
+until then the stage reports hvntm.2. Damaged cases `tests/cases/abut_tap_*_pulled_in`:
+the tap's HVI cut back 0.035 µm (PSDM 0.095 µm) from its side edges, as Magic wrote them
+before the hints, must fail with hvi.2a (psdm.1), while the same cells undamaged pass.
 
 ## Views (`make views` regenerates the committed copies; `make test` fails if they differ)
 
