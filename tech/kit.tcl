@@ -109,11 +109,20 @@ namespace eval acro {
             lappend xs $x; set prev $k; set pc $c; incr ci
         }
         if {$prev ne "d"} { error "acro::gm: last column must be a diffusion column" }
-        set span [expr {$x + 2*([t cont_ext] + [t edge_margin])}]
+        # side margins, from the extreme column to the cell edge: any
+        # diffusion edge_margin from the edge; NMOS diffusion nmos_edge_margin
+        # (hvntm.2/2 + hvntm.3), so the HVNTM Magic grows from it keeps hvntm.2
+        # to whatever abuts (HVNTM cannot be hinted to the edge: a fill_1 is
+        # narrower than hvntm.2)
+        set ce [t cont_ext]
+        lassign [ndiff_reach $cols $xs] rl rr
+        set mL [expr {max($ce + [t edge_margin], [t nmos_edge_margin] + $rl)}]
+        set mR [expr {max($ce + [t edge_margin], [t nmos_edge_margin] + $rr)}]
+        set span [expr {$x + $mL + $mR}]
         set w [width_for [expr {max($span, $minw)}]]
         set g [rule grid]
-        set q [t diff_quantum]; set ce [t cont_ext]
-        set off [expr {$ce + round((($w - $x) / 2.0 - $ce) / $q) * $q}]
+        set q [t diff_quantum]
+        set off [expr {$mL + floor(($w - $span) / 2.0 / $q + 1e-9) * $q}]
         set xs2 {}
         foreach x $xs { lappend xs2 [expr {round(($x + $off)/$g)*$g}] }
         frame $w
@@ -124,6 +133,38 @@ namespace eval acro {
             if {[lindex $c 0] eq "t"} { tap_paint [expr {$x - [t tap_w]/2.0}] }
         }
         return $w
+    }
+    # how far the NMOS diffusion of a gate matrix reaches past its first and
+    # last columns (xs not yet offset), as gm_paint draws it: a contacted end
+    # cont_ext past its column (or up to poly.4 short of a narrower gate
+    # beyond it), an uncontacted end at its column.  Negative: it stops
+    # inside; no NMOS at all: -inf on both sides.
+    proc ndiff_reach {cols xs} {
+        set L0 [device nfet lmin]; set ce [t cont_ext]
+        set n [llength $cols]
+        set lo Inf; set hi -Inf
+        for {set i 0} {$i < $n} {incr i} {
+            set c [lindex $cols $i]
+            if {[lindex $c 0] ne "g" || [lindex $c 2] == 0} continue
+            set W [lindex $c 2]
+            foreach end {l r} k [list [expr {$i-1}] [expr {$i+1}]] j [list [expr {$i-2}] [expr {$i+2}]] {
+                set xc [lindex $xs $k]; set sgn [expr {$end eq "l" ? -1 : 1}]
+                set e $xc
+                if {[lindex $cols $k 1] ne "-"} {
+                    set e [expr {$xc + $sgn*$ce}]
+                    if {$j >= 0 && $j < $n && [lindex $cols $j 0] eq "g"} {
+                        set wo [lindex $cols $j 2]
+                        set Lo [expr {[llength [lindex $cols $j]] > 4 ? [lindex $cols $j 4] : $L0}]
+                        if {$wo > 0 && $wo < $W} {
+                            set lim [expr {abs([lindex $xs $j] - $xc) - $Lo/2.0 - [rule poly_diff_space]}]
+                            set e [expr {$xc + $sgn*max($ce, $lim)}]
+                        }
+                    }
+                }
+                set lo [expr {min($lo, $e)}]; set hi [expr {max($hi, $e)}]
+            }
+        }
+        return [list [expr {[lindex $xs 0] - $lo}] [expr {$hi - [lindex $xs end]}]]
     }
     # extra distance between contacted column dc and gate gi when the gate
     # across the column is wider on some side: the wider diffusion must

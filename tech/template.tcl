@@ -69,9 +69,14 @@ namespace eval acro {
     # columns: diffusion-contact column to gate centre, and diff edge beyond a contact
     dict set T cont_ext      [expr {$lic / 2.0 + [rule diff_enc_licon]}]
     dict set T edge_margin   [expr {[rule mvdiff_space] / 2.0}]
-    # diffusion edges sit on this grid from the cell edge, so the gaps between
-    # generated HVI/HVNTM of neighbours never fall in [2*0.345, 0.70) um,
-    # where Magic's grow/shrink does not close them but hvi.2a/hvntm.2 fire
+    # NMOS diffusion from a side edge: the HVNTM Magic grows from it
+    # (hvntm.3) then stays hvntm.2/2 inside, so neighbours keep hvntm.2
+    dict set T nmos_edge_margin [expr {[rule hvntm_space] / 2.0 + [rule hvntm_enc_mvndiff]}]
+    # a gate matrix sits on this grid past its side margin (edge_margin, or
+    # nmos_edge_margin where NMOS diffusion ends the matrix), so the gaps
+    # between generated HVI/HVNTM of neighbours never fall in
+    # [2*0.345, 0.70) um, where Magic's grow/shrink does not close them but
+    # hvi.2a/hvntm.2 fire
     dict set T diff_quantum  0.01
     dict set T dd_pitch      [expr {2 * [t cont_ext] + [rule mvdiff_space]}]
     # taps (separate cell): ptap/ntap a tap-to-tap clearance inside the row edge
