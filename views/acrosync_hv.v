@@ -157,7 +157,7 @@ module acrosync_hv__spff_se_1 (input D, input CLK, output reg Q
 );
 always @(posedge CLK) Q <= D;
     specify
-        (posedge CLK => (Q +: D)) = (2.202, 1.774);
+        (posedge CLK => (Q +: D)) = (2.202, 1.773);
         $setuphold(posedge CLK, D, -0.240, 1.699);
     endspecify
 endmodule
@@ -197,7 +197,7 @@ module acrosync_hv__cssa_1 (input D, input DN, input CLK, input CKH, output reg 
 always @(posedge CLK) Q <= D;
 assign QN = ~Q;
     specify
-        (posedge CLK => (Q +: D)) = (0.737, 0.879);
+        (posedge CLK => (Q +: D)) = (0.737, 0.878);
         (posedge CLK => (QN -: D)) = (0.623, 0.992);
         $setuphold(posedge CLK, D, -0.007, 0.478);
         $setuphold(posedge CLK, DN, -0.007, 0.478);
@@ -232,7 +232,7 @@ always @(posedge CLK) begin
     Q  <= s2;
 end
     specify
-        (posedge CLK => (Q +: D)) = (2.272, 1.599);
+        (posedge CLK => (Q +: D)) = (2.272, 1.598);
         $setuphold(posedge CLK, D, -0.338, 2.531);
     endspecify
 endmodule

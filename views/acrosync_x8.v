@@ -23,7 +23,7 @@ always @(posedge CLK) begin
     Q <= s1;
 end
 specify
-    (posedge CLK *> (Q +: s1)) = (2.100, 1.575);
-    $setuphold(posedge CLK, D, -0.311, 2.333);
+    (posedge CLK *> (Q +: s1)) = (2.101, 1.574);
+    $setuphold(posedge CLK, D, -0.311, 2.322);
 endspecify
 endmodule

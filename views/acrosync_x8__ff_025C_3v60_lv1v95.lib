@@ -58,7 +58,7 @@ library (acrosync_x8__ff_025C_3v60_lv1v95) {
     vimax : 1.95 ;
   }
   cell (acrosync_x8) {
-    area : 2016.1152 ;
+    area : 2047.3728 ;
     is_macro_cell : true ;
     pg_pin (VPWR) {
       pg_type : primary_power ;
@@ -74,9 +74,9 @@ library (acrosync_x8__ff_025C_3v60_lv1v95) {
       related_power_pin : VPWR ;
       related_ground_pin : VGND ;
       input_voltage : vddl_in ;
-      capacitance : 0.02074 ;
-      rise_capacitance : 0.02074 ;
-      fall_capacitance : 0.02066 ;
+      capacitance : 0.02042 ;
+      rise_capacitance : 0.02042 ;
+      fall_capacitance : 0.02001 ;
       max_transition : 1.50 ;
     }
     bus (D) {
@@ -86,9 +86,9 @@ library (acrosync_x8__ff_025C_3v60_lv1v95) {
         related_power_pin : VPWR ;
         related_ground_pin : VGND ;
         input_voltage : vddl_in ;
-        capacitance : 0.00948 ;
-        rise_capacitance : 0.00837 ;
-        fall_capacitance : 0.00948 ;
+        capacitance : 0.00940 ;
+        rise_capacitance : 0.00841 ;
+        fall_capacitance : 0.00940 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -115,9 +115,9 @@ library (acrosync_x8__ff_025C_3v60_lv1v95) {
         related_power_pin : VPWR ;
         related_ground_pin : VGND ;
         input_voltage : vddl_in ;
-        capacitance : 0.00813 ;
-        rise_capacitance : 0.00701 ;
-        fall_capacitance : 0.00813 ;
+        capacitance : 0.00806 ;
+        rise_capacitance : 0.00704 ;
+        fall_capacitance : 0.00806 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -144,9 +144,9 @@ library (acrosync_x8__ff_025C_3v60_lv1v95) {
         related_power_pin : VPWR ;
         related_ground_pin : VGND ;
         input_voltage : vddl_in ;
-        capacitance : 0.00814 ;
-        rise_capacitance : 0.00705 ;
-        fall_capacitance : 0.00814 ;
+        capacitance : 0.00807 ;
+        rise_capacitance : 0.00707 ;
+        fall_capacitance : 0.00807 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -173,9 +173,9 @@ library (acrosync_x8__ff_025C_3v60_lv1v95) {
         related_power_pin : VPWR ;
         related_ground_pin : VGND ;
         input_voltage : vddl_in ;
-        capacitance : 0.00814 ;
-        rise_capacitance : 0.00705 ;
-        fall_capacitance : 0.00814 ;
+        capacitance : 0.00806 ;
+        rise_capacitance : 0.00707 ;
+        fall_capacitance : 0.00806 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -202,9 +202,9 @@ library (acrosync_x8__ff_025C_3v60_lv1v95) {
         related_power_pin : VPWR ;
         related_ground_pin : VGND ;
         input_voltage : vddl_in ;
-        capacitance : 0.00814 ;
-        rise_capacitance : 0.00705 ;
-        fall_capacitance : 0.00814 ;
+        capacitance : 0.00806 ;
+        rise_capacitance : 0.00707 ;
+        fall_capacitance : 0.00806 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -231,9 +231,9 @@ library (acrosync_x8__ff_025C_3v60_lv1v95) {
         related_power_pin : VPWR ;
         related_ground_pin : VGND ;
         input_voltage : vddl_in ;
-        capacitance : 0.00814 ;
-        rise_capacitance : 0.00705 ;
-        fall_capacitance : 0.00814 ;
+        capacitance : 0.00806 ;
+        rise_capacitance : 0.00707 ;
+        fall_capacitance : 0.00806 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -260,9 +260,9 @@ library (acrosync_x8__ff_025C_3v60_lv1v95) {
         related_power_pin : VPWR ;
         related_ground_pin : VGND ;
         input_voltage : vddl_in ;
-        capacitance : 0.00814 ;
-        rise_capacitance : 0.00705 ;
-        fall_capacitance : 0.00814 ;
+        capacitance : 0.00807 ;
+        rise_capacitance : 0.00707 ;
+        fall_capacitance : 0.00807 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -289,9 +289,9 @@ library (acrosync_x8__ff_025C_3v60_lv1v95) {
         related_power_pin : VPWR ;
         related_ground_pin : VGND ;
         input_voltage : vddl_in ;
-        capacitance : 0.00850 ;
-        rise_capacitance : 0.00740 ;
-        fall_capacitance : 0.00850 ;
+        capacitance : 0.00844 ;
+        rise_capacitance : 0.00744 ;
+        fall_capacitance : 0.00844 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -326,16 +326,16 @@ library (acrosync_x8__ff_025C_3v60_lv1v95) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("1.6254, 1.6479, 1.7293") ;
+            values ("1.6246, 1.6475, 1.7291") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.1921, 0.2340, 0.3360") ;
+            values ("0.1920, 0.2340, 0.3360") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("1.2955, 1.3320, 1.3799") ;
+            values ("1.2943, 1.3322, 1.3800") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.3556, 0.2968, 0.2881") ;
+            values ("0.3503, 0.2958, 0.2880") ;
           }
         }
       }
@@ -347,16 +347,16 @@ library (acrosync_x8__ff_025C_3v60_lv1v95) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("1.6231, 1.6451, 1.7241") ;
+            values ("1.6219, 1.6443, 1.7230") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.1924, 0.2313, 0.3349") ;
+            values ("0.1924, 0.2309, 0.3347") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("1.2779, 1.3227, 1.3750") ;
+            values ("1.2702, 1.3193, 1.3732") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.3721, 0.3231, 0.2890") ;
+            values ("0.3715, 0.3303, 0.2895") ;
           }
         }
       }
@@ -368,16 +368,16 @@ library (acrosync_x8__ff_025C_3v60_lv1v95) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("1.6254, 1.6479, 1.7294") ;
+            values ("1.6245, 1.6474, 1.7291") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.1918, 0.2337, 0.3359") ;
+            values ("0.1917, 0.2335, 0.3358") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("1.2957, 1.3321, 1.3800") ;
+            values ("1.2943, 1.3323, 1.3800") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.3554, 0.2963, 0.2879") ;
+            values ("0.3502, 0.2952, 0.2878") ;
           }
         }
       }
@@ -389,16 +389,16 @@ library (acrosync_x8__ff_025C_3v60_lv1v95) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("1.6254, 1.6479, 1.7294") ;
+            values ("1.6246, 1.6474, 1.7291") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.1918, 0.2337, 0.3359") ;
+            values ("0.1917, 0.2335, 0.3358") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("1.2958, 1.3321, 1.3800") ;
+            values ("1.2945, 1.3324, 1.3800") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.3552, 0.2961, 0.2879") ;
+            values ("0.3499, 0.2949, 0.2878") ;
           }
         }
       }
@@ -410,16 +410,16 @@ library (acrosync_x8__ff_025C_3v60_lv1v95) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("1.6254, 1.6479, 1.7294") ;
+            values ("1.6246, 1.6474, 1.7291") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.1918, 0.2337, 0.3359") ;
+            values ("0.1917, 0.2335, 0.3358") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("1.2958, 1.3321, 1.3800") ;
+            values ("1.2945, 1.3324, 1.3800") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.3552, 0.2961, 0.2879") ;
+            values ("0.3499, 0.2949, 0.2878") ;
           }
         }
       }
@@ -431,16 +431,16 @@ library (acrosync_x8__ff_025C_3v60_lv1v95) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("1.6254, 1.6479, 1.7294") ;
+            values ("1.6246, 1.6474, 1.7291") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.1918, 0.2337, 0.3359") ;
+            values ("0.1917, 0.2335, 0.3358") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("1.2958, 1.3321, 1.3800") ;
+            values ("1.2945, 1.3324, 1.3800") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.3552, 0.2961, 0.2879") ;
+            values ("0.3499, 0.2949, 0.2878") ;
           }
         }
       }
@@ -452,16 +452,16 @@ library (acrosync_x8__ff_025C_3v60_lv1v95) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("1.6254, 1.6479, 1.7294") ;
+            values ("1.6246, 1.6474, 1.7291") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.1918, 0.2337, 0.3359") ;
+            values ("0.1917, 0.2335, 0.3358") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("1.2958, 1.3321, 1.3800") ;
+            values ("1.2945, 1.3324, 1.3800") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.3552, 0.2961, 0.2879") ;
+            values ("0.3499, 0.2950, 0.2878") ;
           }
         }
       }
@@ -473,16 +473,16 @@ library (acrosync_x8__ff_025C_3v60_lv1v95) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("1.6254, 1.6479, 1.7293") ;
+            values ("1.6246, 1.6475, 1.7291") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.1921, 0.2340, 0.3360") ;
+            values ("0.1920, 0.2340, 0.3360") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("1.2953, 1.3318, 1.3798") ;
+            values ("1.2941, 1.3321, 1.3799") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.3559, 0.2973, 0.2881") ;
+            values ("0.3506, 0.2961, 0.2880") ;
           }
         }
       }

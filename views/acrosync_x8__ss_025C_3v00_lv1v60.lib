@@ -58,7 +58,7 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
     vimax : 1.60 ;
   }
   cell (acrosync_x8) {
-    area : 2016.1152 ;
+    area : 2047.3728 ;
     is_macro_cell : true ;
     pg_pin (VPWR) {
       pg_type : primary_power ;
@@ -74,9 +74,9 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
       related_power_pin : VPWR ;
       related_ground_pin : VGND ;
       input_voltage : vddl_in ;
-      capacitance : 0.02000 ;
-      rise_capacitance : 0.02000 ;
-      fall_capacitance : 0.01841 ;
+      capacitance : 0.01968 ;
+      rise_capacitance : 0.01968 ;
+      fall_capacitance : 0.01800 ;
       max_transition : 1.50 ;
     }
     bus (D) {
@@ -86,9 +86,9 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
         related_power_pin : VPWR ;
         related_ground_pin : VGND ;
         input_voltage : vddl_in ;
-        capacitance : 0.00915 ;
-        rise_capacitance : 0.00915 ;
-        fall_capacitance : 0.00886 ;
+        capacitance : 0.00911 ;
+        rise_capacitance : 0.00911 ;
+        fall_capacitance : 0.00893 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -97,7 +97,7 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
             values ("-2.8759") ;
           }
           fall_constraint (scalar) {
-            values ("-0.5206") ;
+            values ("-0.5323") ;
           }
         }
         timing () {
@@ -107,7 +107,7 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
             values ("3.0795") ;
           }
           fall_constraint (scalar) {
-            values ("2.4869") ;
+            values ("2.4979") ;
           }
         }
       }
@@ -115,9 +115,9 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
         related_power_pin : VPWR ;
         related_ground_pin : VGND ;
         input_voltage : vddl_in ;
-        capacitance : 0.00788 ;
-        rise_capacitance : 0.00788 ;
-        fall_capacitance : 0.00747 ;
+        capacitance : 0.00777 ;
+        rise_capacitance : 0.00777 ;
+        fall_capacitance : 0.00753 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -126,7 +126,7 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
             values ("-2.8759") ;
           }
           fall_constraint (scalar) {
-            values ("-0.5206") ;
+            values ("-0.5323") ;
           }
         }
         timing () {
@@ -136,7 +136,7 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
             values ("3.0795") ;
           }
           fall_constraint (scalar) {
-            values ("2.4869") ;
+            values ("2.4979") ;
           }
         }
       }
@@ -144,9 +144,9 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
         related_power_pin : VPWR ;
         related_ground_pin : VGND ;
         input_voltage : vddl_in ;
-        capacitance : 0.00789 ;
-        rise_capacitance : 0.00789 ;
-        fall_capacitance : 0.00747 ;
+        capacitance : 0.00783 ;
+        rise_capacitance : 0.00783 ;
+        fall_capacitance : 0.00752 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -155,7 +155,7 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
             values ("-2.8759") ;
           }
           fall_constraint (scalar) {
-            values ("-0.5206") ;
+            values ("-0.5323") ;
           }
         }
         timing () {
@@ -165,7 +165,7 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
             values ("3.0795") ;
           }
           fall_constraint (scalar) {
-            values ("2.4869") ;
+            values ("2.4979") ;
           }
         }
       }
@@ -173,9 +173,9 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
         related_power_pin : VPWR ;
         related_ground_pin : VGND ;
         input_voltage : vddl_in ;
-        capacitance : 0.00789 ;
-        rise_capacitance : 0.00789 ;
-        fall_capacitance : 0.00747 ;
+        capacitance : 0.00783 ;
+        rise_capacitance : 0.00783 ;
+        fall_capacitance : 0.00752 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -184,7 +184,7 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
             values ("-2.8759") ;
           }
           fall_constraint (scalar) {
-            values ("-0.5206") ;
+            values ("-0.5323") ;
           }
         }
         timing () {
@@ -194,7 +194,7 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
             values ("3.0795") ;
           }
           fall_constraint (scalar) {
-            values ("2.4869") ;
+            values ("2.4979") ;
           }
         }
       }
@@ -202,9 +202,9 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
         related_power_pin : VPWR ;
         related_ground_pin : VGND ;
         input_voltage : vddl_in ;
-        capacitance : 0.00789 ;
-        rise_capacitance : 0.00789 ;
-        fall_capacitance : 0.00747 ;
+        capacitance : 0.00783 ;
+        rise_capacitance : 0.00783 ;
+        fall_capacitance : 0.00752 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -213,7 +213,7 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
             values ("-2.8759") ;
           }
           fall_constraint (scalar) {
-            values ("-0.5206") ;
+            values ("-0.5323") ;
           }
         }
         timing () {
@@ -223,7 +223,7 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
             values ("3.0795") ;
           }
           fall_constraint (scalar) {
-            values ("2.4869") ;
+            values ("2.4979") ;
           }
         }
       }
@@ -231,9 +231,9 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
         related_power_pin : VPWR ;
         related_ground_pin : VGND ;
         input_voltage : vddl_in ;
-        capacitance : 0.00789 ;
-        rise_capacitance : 0.00789 ;
-        fall_capacitance : 0.00747 ;
+        capacitance : 0.00783 ;
+        rise_capacitance : 0.00783 ;
+        fall_capacitance : 0.00752 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -242,7 +242,7 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
             values ("-2.8759") ;
           }
           fall_constraint (scalar) {
-            values ("-0.5206") ;
+            values ("-0.5323") ;
           }
         }
         timing () {
@@ -252,7 +252,7 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
             values ("3.0795") ;
           }
           fall_constraint (scalar) {
-            values ("2.4869") ;
+            values ("2.4979") ;
           }
         }
       }
@@ -260,9 +260,9 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
         related_power_pin : VPWR ;
         related_ground_pin : VGND ;
         input_voltage : vddl_in ;
-        capacitance : 0.00789 ;
-        rise_capacitance : 0.00789 ;
-        fall_capacitance : 0.00747 ;
+        capacitance : 0.00783 ;
+        rise_capacitance : 0.00783 ;
+        fall_capacitance : 0.00752 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -271,7 +271,7 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
             values ("-2.8759") ;
           }
           fall_constraint (scalar) {
-            values ("-0.5206") ;
+            values ("-0.5323") ;
           }
         }
         timing () {
@@ -281,7 +281,7 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
             values ("3.0795") ;
           }
           fall_constraint (scalar) {
-            values ("2.4869") ;
+            values ("2.4979") ;
           }
         }
       }
@@ -289,9 +289,9 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
         related_power_pin : VPWR ;
         related_ground_pin : VGND ;
         input_voltage : vddl_in ;
-        capacitance : 0.00818 ;
-        rise_capacitance : 0.00818 ;
-        fall_capacitance : 0.00789 ;
+        capacitance : 0.00814 ;
+        rise_capacitance : 0.00814 ;
+        fall_capacitance : 0.00796 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -300,7 +300,7 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
             values ("-2.8759") ;
           }
           fall_constraint (scalar) {
-            values ("-0.5206") ;
+            values ("-0.5323") ;
           }
         }
         timing () {
@@ -310,7 +310,7 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
             values ("3.0795") ;
           }
           fall_constraint (scalar) {
-            values ("2.4869") ;
+            values ("2.4979") ;
           }
         }
       }
@@ -326,16 +326,16 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("2.6895, 2.8371, 3.0524") ;
+            values ("2.6909, 2.8370, 3.0528") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.4702, 0.6240, 0.6123") ;
+            values ("0.4745, 0.5989, 0.6114") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("2.1084, 2.3094, 2.3476") ;
+            values ("2.1077, 2.1444, 2.3535") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.3703, 0.6563, 0.6559") ;
+            values ("0.3708, 0.4146, 0.6569") ;
           }
         }
       }
@@ -347,16 +347,16 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("2.6699, 2.7938, 3.0323") ;
+            values ("2.6677, 2.7867, 3.0290") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.4223, 0.6076, 0.6260") ;
+            values ("0.4184, 0.5818, 0.6275") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("2.1062, 2.2317, 2.3229") ;
+            values ("2.1049, 2.1366, 2.3198") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.3672, 0.6422, 0.6491") ;
+            values ("0.3669, 0.4048, 0.6480") ;
           }
         }
       }
@@ -368,16 +368,16 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("2.6898, 2.8382, 3.0530") ;
+            values ("2.6909, 2.8375, 3.0533") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.4708, 0.6244, 0.6116") ;
+            values ("0.4745, 0.5991, 0.6108") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("2.1082, 2.3109, 2.3480") ;
+            values ("2.1075, 2.1442, 2.3537") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.3701, 0.6564, 0.6560") ;
+            values ("0.3706, 0.4144, 0.6570") ;
           }
         }
       }
@@ -389,16 +389,16 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("2.6900, 2.8387, 3.0532") ;
+            values ("2.6912, 2.8381, 3.0535") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.4713, 0.6245, 0.6114") ;
+            values ("0.4750, 0.5992, 0.6106") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("2.1082, 2.3115, 2.3482") ;
+            values ("2.1075, 2.1442, 2.3540") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.3701, 0.6564, 0.6560") ;
+            values ("0.3706, 0.4145, 0.6570") ;
           }
         }
       }
@@ -410,16 +410,16 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("2.6900, 2.8387, 3.0532") ;
+            values ("2.6912, 2.8381, 3.0535") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.4713, 0.6245, 0.6114") ;
+            values ("0.4750, 0.5992, 0.6106") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("2.1082, 2.3115, 2.3482") ;
+            values ("2.1075, 2.1442, 2.3540") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.3701, 0.6564, 0.6560") ;
+            values ("0.3706, 0.4145, 0.6570") ;
           }
         }
       }
@@ -431,16 +431,16 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("2.6900, 2.8387, 3.0532") ;
+            values ("2.6912, 2.8381, 3.0535") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.4713, 0.6245, 0.6114") ;
+            values ("0.4750, 0.5992, 0.6106") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("2.1082, 2.3115, 2.3482") ;
+            values ("2.1075, 2.1442, 2.3540") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.3701, 0.6564, 0.6560") ;
+            values ("0.3706, 0.4145, 0.6570") ;
           }
         }
       }
@@ -452,16 +452,16 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("2.6900, 2.8387, 3.0532") ;
+            values ("2.6912, 2.8380, 3.0535") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.4712, 0.6245, 0.6114") ;
+            values ("0.4750, 0.5992, 0.6106") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("2.1082, 2.3114, 2.3481") ;
+            values ("2.1075, 2.1442, 2.3539") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.3701, 0.6564, 0.6560") ;
+            values ("0.3706, 0.4145, 0.6570") ;
           }
         }
       }
@@ -473,16 +473,16 @@ library (acrosync_x8__ss_025C_3v00_lv1v60) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("2.6896, 2.8373, 3.0524") ;
+            values ("2.6909, 2.8370, 3.0528") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.4703, 0.6241, 0.6122") ;
+            values ("0.4745, 0.5989, 0.6114") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("2.1084, 2.3089, 2.3474") ;
+            values ("2.1077, 2.1443, 2.3533") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.3703, 0.6563, 0.6558") ;
+            values ("0.3708, 0.4146, 0.6568") ;
           }
         }
       }

@@ -58,7 +58,7 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
     vimax : 1.80 ;
   }
   cell (acrosync_x8) {
-    area : 2016.1152 ;
+    area : 2047.3728 ;
     is_macro_cell : true ;
     pg_pin (VPWR) {
       pg_type : primary_power ;
@@ -74,9 +74,9 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
       related_power_pin : VPWR ;
       related_ground_pin : VGND ;
       input_voltage : vddl_in ;
-      capacitance : 0.02036 ;
-      rise_capacitance : 0.02036 ;
-      fall_capacitance : 0.01961 ;
+      capacitance : 0.02003 ;
+      rise_capacitance : 0.02003 ;
+      fall_capacitance : 0.01928 ;
       max_transition : 1.50 ;
     }
     bus (D) {
@@ -86,9 +86,9 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
         related_power_pin : VPWR ;
         related_ground_pin : VGND ;
         input_voltage : vddl_in ;
-        capacitance : 0.00935 ;
-        rise_capacitance : 0.00849 ;
-        fall_capacitance : 0.00935 ;
+        capacitance : 0.00940 ;
+        rise_capacitance : 0.00857 ;
+        fall_capacitance : 0.00940 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -104,7 +104,7 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
           related_pin : "CLK" ;
           timing_type : hold_rising ;
           rise_constraint (scalar) {
-            values ("2.3333") ;
+            values ("2.3223") ;
           }
           fall_constraint (scalar) {
             values ("1.6529") ;
@@ -115,9 +115,9 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
         related_power_pin : VPWR ;
         related_ground_pin : VGND ;
         input_voltage : vddl_in ;
-        capacitance : 0.00799 ;
-        rise_capacitance : 0.00710 ;
-        fall_capacitance : 0.00799 ;
+        capacitance : 0.00801 ;
+        rise_capacitance : 0.00718 ;
+        fall_capacitance : 0.00801 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -133,7 +133,7 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
           related_pin : "CLK" ;
           timing_type : hold_rising ;
           rise_constraint (scalar) {
-            values ("2.3333") ;
+            values ("2.3223") ;
           }
           fall_constraint (scalar) {
             values ("1.6529") ;
@@ -144,9 +144,9 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
         related_power_pin : VPWR ;
         related_ground_pin : VGND ;
         input_voltage : vddl_in ;
-        capacitance : 0.00799 ;
-        rise_capacitance : 0.00722 ;
-        fall_capacitance : 0.00799 ;
+        capacitance : 0.00802 ;
+        rise_capacitance : 0.00728 ;
+        fall_capacitance : 0.00802 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -162,7 +162,7 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
           related_pin : "CLK" ;
           timing_type : hold_rising ;
           rise_constraint (scalar) {
-            values ("2.3333") ;
+            values ("2.3223") ;
           }
           fall_constraint (scalar) {
             values ("1.6529") ;
@@ -173,9 +173,9 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
         related_power_pin : VPWR ;
         related_ground_pin : VGND ;
         input_voltage : vddl_in ;
-        capacitance : 0.00799 ;
-        rise_capacitance : 0.00722 ;
-        fall_capacitance : 0.00799 ;
+        capacitance : 0.00802 ;
+        rise_capacitance : 0.00728 ;
+        fall_capacitance : 0.00802 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -191,7 +191,7 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
           related_pin : "CLK" ;
           timing_type : hold_rising ;
           rise_constraint (scalar) {
-            values ("2.3333") ;
+            values ("2.3223") ;
           }
           fall_constraint (scalar) {
             values ("1.6529") ;
@@ -202,9 +202,9 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
         related_power_pin : VPWR ;
         related_ground_pin : VGND ;
         input_voltage : vddl_in ;
-        capacitance : 0.00799 ;
-        rise_capacitance : 0.00722 ;
-        fall_capacitance : 0.00799 ;
+        capacitance : 0.00802 ;
+        rise_capacitance : 0.00728 ;
+        fall_capacitance : 0.00802 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -220,7 +220,7 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
           related_pin : "CLK" ;
           timing_type : hold_rising ;
           rise_constraint (scalar) {
-            values ("2.3333") ;
+            values ("2.3223") ;
           }
           fall_constraint (scalar) {
             values ("1.6529") ;
@@ -231,9 +231,9 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
         related_power_pin : VPWR ;
         related_ground_pin : VGND ;
         input_voltage : vddl_in ;
-        capacitance : 0.00799 ;
-        rise_capacitance : 0.00722 ;
-        fall_capacitance : 0.00799 ;
+        capacitance : 0.00802 ;
+        rise_capacitance : 0.00728 ;
+        fall_capacitance : 0.00802 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -249,7 +249,7 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
           related_pin : "CLK" ;
           timing_type : hold_rising ;
           rise_constraint (scalar) {
-            values ("2.3333") ;
+            values ("2.3223") ;
           }
           fall_constraint (scalar) {
             values ("1.6529") ;
@@ -260,9 +260,9 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
         related_power_pin : VPWR ;
         related_ground_pin : VGND ;
         input_voltage : vddl_in ;
-        capacitance : 0.00799 ;
-        rise_capacitance : 0.00722 ;
-        fall_capacitance : 0.00799 ;
+        capacitance : 0.00802 ;
+        rise_capacitance : 0.00728 ;
+        fall_capacitance : 0.00802 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -278,7 +278,7 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
           related_pin : "CLK" ;
           timing_type : hold_rising ;
           rise_constraint (scalar) {
-            values ("2.3333") ;
+            values ("2.3223") ;
           }
           fall_constraint (scalar) {
             values ("1.6529") ;
@@ -289,9 +289,9 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
         related_power_pin : VPWR ;
         related_ground_pin : VGND ;
         input_voltage : vddl_in ;
-        capacitance : 0.00838 ;
-        rise_capacitance : 0.00752 ;
-        fall_capacitance : 0.00838 ;
+        capacitance : 0.00843 ;
+        rise_capacitance : 0.00760 ;
+        fall_capacitance : 0.00843 ;
         max_transition : 1.50 ;
         timing () {
           related_pin : "CLK" ;
@@ -307,7 +307,7 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
           related_pin : "CLK" ;
           timing_type : hold_rising ;
           rise_constraint (scalar) {
-            values ("2.3333") ;
+            values ("2.3223") ;
           }
           fall_constraint (scalar) {
             values ("1.6529") ;
@@ -326,16 +326,16 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("2.0444, 2.0996, 2.1852") ;
+            values ("2.0459, 2.1001, 2.1853") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.3930, 0.3557, 0.3924") ;
+            values ("0.3918, 0.3534, 0.3930") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("1.5576, 1.5751, 1.6566") ;
+            values ("1.5563, 1.5739, 1.6569") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.2620, 0.2831, 0.4241") ;
+            values ("0.2620, 0.2833, 0.4241") ;
           }
         }
       }
@@ -347,16 +347,16 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("2.0194, 2.0856, 2.1750") ;
+            values ("2.0158, 2.0832, 2.1730") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.4004, 0.3750, 0.3878") ;
+            values ("0.4008, 0.3766, 0.3874") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("1.5565, 1.5736, 1.6515") ;
+            values ("1.5549, 1.5720, 1.6502") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.2615, 0.2822, 0.4199") ;
+            values ("0.2616, 0.2822, 0.4187") ;
           }
         }
       }
@@ -368,16 +368,16 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("2.0451, 2.1001, 2.1856") ;
+            values ("2.0463, 2.1004, 2.1855") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.3926, 0.3546, 0.3923") ;
+            values ("0.3915, 0.3525, 0.3928") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("1.5575, 1.5750, 1.6564") ;
+            values ("1.5561, 1.5737, 1.6566") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.2618, 0.2829, 0.4239") ;
+            values ("0.2618, 0.2831, 0.4238") ;
           }
         }
       }
@@ -389,16 +389,16 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("2.0453, 2.1002, 2.1856") ;
+            values ("2.0465, 2.1005, 2.1856") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.3925, 0.3544, 0.3923") ;
+            values ("0.3913, 0.3522, 0.3928") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("1.5575, 1.5750, 1.6564") ;
+            values ("1.5561, 1.5737, 1.6566") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.2618, 0.2829, 0.4239") ;
+            values ("0.2618, 0.2831, 0.4238") ;
           }
         }
       }
@@ -410,16 +410,16 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("2.0453, 2.1002, 2.1856") ;
+            values ("2.0465, 2.1005, 2.1856") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.3925, 0.3544, 0.3923") ;
+            values ("0.3913, 0.3522, 0.3928") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("1.5575, 1.5750, 1.6564") ;
+            values ("1.5561, 1.5737, 1.6566") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.2618, 0.2829, 0.4239") ;
+            values ("0.2618, 0.2831, 0.4238") ;
           }
         }
       }
@@ -431,16 +431,16 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("2.0453, 2.1002, 2.1856") ;
+            values ("2.0465, 2.1005, 2.1856") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.3925, 0.3544, 0.3923") ;
+            values ("0.3913, 0.3522, 0.3928") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("1.5575, 1.5750, 1.6564") ;
+            values ("1.5561, 1.5737, 1.6566") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.2618, 0.2829, 0.4239") ;
+            values ("0.2618, 0.2831, 0.4238") ;
           }
         }
       }
@@ -452,16 +452,16 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("2.0453, 2.1002, 2.1856") ;
+            values ("2.0465, 2.1005, 2.1856") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.3925, 0.3544, 0.3923") ;
+            values ("0.3914, 0.3523, 0.3928") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("1.5575, 1.5750, 1.6564") ;
+            values ("1.5561, 1.5737, 1.6566") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.2618, 0.2829, 0.4239") ;
+            values ("0.2618, 0.2831, 0.4238") ;
           }
         }
       }
@@ -473,16 +473,16 @@ library (acrosync_x8__tt_025C_3v30_lv1v80) {
           related_pin : "CLK" ;
           timing_type : rising_edge ;
           cell_rise (ldacrosync_x8) {
-            values ("2.0443, 2.0996, 2.1852") ;
+            values ("2.0457, 2.1000, 2.1852") ;
           }
           rise_transition (ldacrosync_x8) {
-            values ("0.3930, 0.3557, 0.3924") ;
+            values ("0.3919, 0.3536, 0.3929") ;
           }
           cell_fall (ldacrosync_x8) {
-            values ("1.5576, 1.5751, 1.6566") ;
+            values ("1.5563, 1.5739, 1.6568") ;
           }
           fall_transition (ldacrosync_x8) {
-            values ("0.2620, 0.2831, 0.4240") ;
+            values ("0.2620, 0.2833, 0.4240") ;
           }
         }
       }

@@ -4,7 +4,7 @@ buffer, 2x: X = A stage 1 (A -> n1): NMOS W=0.50, PMOS W=1.00 (small input load;
 
 | | |
 |---|---|
-| size | 3.36 × 4.07 µm (7 sites), 13.68 µm² |
+| size | 3.84 × 4.07 µm (8 sites), 15.63 µm² |
 | transistors | 6 (thick oxide, g5v0d10v5) |
 | function | X = A |
 | pins | A (input, signal), X (output, signal), VPWR (inout, power), VGND (inout, ground) |
@@ -15,13 +15,13 @@ buffer, 2x: X = A stage 1 (A -> n1): NMOS W=0.50, PMOS W=1.00 (small input load;
 |---|---|---|---|---|
 | A capacitance (fF) | 3.43 | 3.34 | 3.52 | 1.73 |
 | A→X rise (ps) | 249 | 303 | 213 | 161 |
-| A→X fall (ps) | 276 | 335 | 236 | 186 |
+| A→X fall (ps) | 276 | 334 | 236 | 186 |
 | A→X energy per output edge (fJ) | 151.3 | 121.6 | 187.7 | – |
 | leakage, average (nW) | 0.050 | 0.031 | 0.109 | 0.004 |
 
 Energy = (rise_power + fall_power)/2 + ½·C·VPWR² at the quoted point. hd figures are the kit's
 thin-oxide 1.8 V cell from its own Liberty, for scale only (different supply and oxide).
-Area beside the kit: ours 13.68 µm²; hd buf_2 3.68 µm² (1.8 V thin oxide).
+Area beside the kit: ours 15.63 µm²; hd buf_2 3.68 µm² (1.8 V thin oxide).
 sky130_fd_sc_hvl (the kit's 3.3 V library) is not installed under PDK_ROOT; no hvl figure is quoted for this cell.
 
 ![layout](img/buf_2.png)

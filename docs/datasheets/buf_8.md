@@ -4,7 +4,7 @@ buffer, 8x: X = A stage 1 (A -> n1): two fingers NMOS W=0.75, PMOS W=1.50 (fan-o
 
 | | |
 |---|---|
-| size | 8.64 × 4.07 µm (18 sites), 35.16 µm² |
+| size | 9.12 × 4.07 µm (19 sites), 37.12 µm² |
 | transistors | 20 (thick oxide, g5v0d10v5) |
 | function | X = A |
 | pins | A (input, signal), X (output, signal), VPWR (inout, power), VGND (inout, ground) |
@@ -21,7 +21,7 @@ buffer, 8x: X = A stage 1 (A -> n1): two fingers NMOS W=0.75, PMOS W=1.50 (fan-o
 
 Energy = (rise_power + fall_power)/2 + ½·C·VPWR² at the quoted point. hd figures are the kit's
 thin-oxide 1.8 V cell from its own Liberty, for scale only (different supply and oxide).
-Area beside the kit: ours 35.16 µm²; hd buf_8 11.04 µm² (1.8 V thin oxide).
+Area beside the kit: ours 37.12 µm²; hd buf_8 11.04 µm² (1.8 V thin oxide).
 sky130_fd_sc_hvl (the kit's 3.3 V library) is not installed under PDK_ROOT; no hvl figure is quoted for this cell.
 
 ![layout](img/buf_8.png)

@@ -4,7 +4,7 @@ clock buffer, 4x: X = A, balanced rise/fall PMOS/NMOS = 1.70/0.75 (wider P than 
 
 | | |
 |---|---|
-| size | 4.80 × 4.07 µm (10 sites), 19.54 µm² |
+| size | 5.28 × 4.07 µm (11 sites), 21.49 µm² |
 | transistors | 10 (thick oxide, g5v0d10v5) |
 | function | X = A |
 | pins | A (input, signal), X (output, signal), VPWR (inout, power), VGND (inout, ground) |
@@ -16,12 +16,12 @@ clock buffer, 4x: X = A, balanced rise/fall PMOS/NMOS = 1.70/0.75 (wider P than 
 | A capacitance (fF) | 4.83 | 4.68 | 4.98 | 2.11 |
 | A→X rise (ps) | 258 | 308 | 225 | 175 |
 | A→X fall (ps) | 276 | 331 | 239 | 194 |
-| A→X energy per output edge (fJ) | 247.9 | 192.4 | 319.1 | – |
+| A→X energy per output edge (fJ) | 247.8 | 192.4 | 319.1 | – |
 | leakage, average (nW) | 0.084 | 0.053 | 0.181 | 0.005 |
 
 Energy = (rise_power + fall_power)/2 + ½·C·VPWR² at the quoted point. hd figures are the kit's
 thin-oxide 1.8 V cell from its own Liberty, for scale only (different supply and oxide).
-Area beside the kit: ours 19.54 µm²; hd clkbuf_4 5.52 µm² (1.8 V thin oxide).
+Area beside the kit: ours 21.49 µm²; hd clkbuf_4 5.52 µm² (1.8 V thin oxide).
 sky130_fd_sc_hvl (the kit's 3.3 V library) is not installed under PDK_ROOT; no hvl figure is quoted for this cell.
 
 ![layout](img/clkbuf_4.png)

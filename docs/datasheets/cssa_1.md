@@ -4,7 +4,7 @@ clock-level-shifted sense-amplifier flip-flop (CSSA, paper Fig. 1b, after Montan
 
 | | |
 |---|---|
-| size | 12.48 × 4.07 µm (26 sites), 50.79 µm² |
+| size | 12.96 × 4.07 µm (27 sites), 52.75 µm² |
 | transistors | 21 (thick oxide, g5v0d10v5) |
 | function | Q = D sampled at the rising CLK edge; QN = !D sampled at the rising CLK edge |
 | pins | D (input, signal), DN (input, signal), CLK (input, clock), CKH (input, clock), Q (output, signal), QN (output, signal), VPWR (inout, power), VGND (inout, ground) |
@@ -18,9 +18,9 @@ clock-level-shifted sense-amplifier flip-flop (CSSA, paper Fig. 1b, after Montan
 | CLK capacitance (fF) | 4.21 | 4.01 | 4.37 | 1.79 |
 | CKH capacitance (fF) | 6.19 | 6.08 | 6.28 | – |
 | CLK→Q rise (ps) | 737 | 1071 | 582 | 397 |
-| CLK→Q fall (ps) | 879 | 1235 | 698 | 364 |
+| CLK→Q fall (ps) | 878 | 1235 | 698 | 364 |
 | CLK→QN rise (ps) | 623 | 909 | 488 | – |
-| CLK→QN fall (ps) | 992 | 1397 | 791 | – |
+| CLK→QN fall (ps) | 992 | 1396 | 791 | – |
 | setup, D rise (ps) | -7 | -71 | 8 | 63 |
 | setup, D fall (ps) | -68 | -141 | -27 | 132 |
 | hold, D rise (ps) | 442 | 507 | 369 | -39 |
@@ -35,13 +35,13 @@ clock-level-shifted sense-amplifier flip-flop (CSSA, paper Fig. 1b, after Montan
 | CLK energy per cycle, no output change, D (fJ) | 189.8 | 152.7 | 230.4 | – |
 | CLK→Q energy per capturing edge, internal (fJ) | 56.8 | 44.4 | 71.8 | 19.3 |
 | CLK→QN energy per capturing edge, internal (fJ) | 56.8 | 44.4 | 71.8 | – |
-| leakage, average (nW) | 8.191 | 7.060 | 7.899 | 0.008 |
+| leakage, average (nW) | 8.190 | 7.060 | 7.900 | 0.008 |
 
 Setup and hold: the D edge (50 % of its swing) before / after the CLK edge (50 %) at which
 CLK→Q is pushed out by 10 %; negative values are allowed. Leakage includes any static current
 of the design (ratioed stages) in each CLK / D / Q state. hd figures are the kit's thin-oxide
 1.8 V dfxtp_1 from its own Liberty, for scale only (different supply and oxide).
-Area beside the kit: ours 50.79 µm²; hd dfxtp_1 14.72 µm² (1.8 V thin oxide).
+Area beside the kit: ours 52.75 µm²; hd dfxtp_1 14.72 µm² (1.8 V thin oxide).
 sky130_fd_sc_hvl (the kit's 3.3 V library) is not installed under PDK_ROOT; no hvl figure is quoted for this cell.
 
 ![layout](img/cssa_1.png)

@@ -4,7 +4,7 @@ inverter, Y = !A NMOS W=0.75 L=0.5 ; PMOS W=1.50 L=0.5 (PMOS 2x for the thick-ox
 
 | | |
 |---|---|
-| size | 1.44 × 4.07 µm (3 sites), 5.86 µm² |
+| size | 2.40 × 4.07 µm (5 sites), 9.77 µm² |
 | transistors | 2 (thick oxide, g5v0d10v5) |
 | function | Y = !A |
 | pins | A (input, signal), Y (output, signal), VPWR (inout, power), VGND (inout, ground) |
@@ -21,7 +21,7 @@ inverter, Y = !A NMOS W=0.75 L=0.5 ; PMOS W=1.50 L=0.5 (PMOS 2x for the thick-ox
 
 Energy = (rise_power + fall_power)/2 + ½·C·VPWR² at the quoted point. hd figures are the kit's
 thin-oxide 1.8 V cell from its own Liberty, for scale only (different supply and oxide).
-Area beside the kit: ours 5.86 µm²; hd inv_1 2.76 µm² (1.8 V thin oxide).
+Area beside the kit: ours 9.77 µm²; hd inv_1 2.76 µm² (1.8 V thin oxide).
 sky130_fd_sc_hvl (the kit's 3.3 V library) is not installed under PDK_ROOT; no hvl figure is quoted for this cell.
 
 ![layout](img/inv_1.png)

@@ -4,7 +4,7 @@ inverter, 4x: Y = !A four fingers NMOS W=0.75 L=0.5 and PMOS W=1.50 L=0.5 (drawn
 
 | | |
 |---|---|
-| size | 3.84 × 4.07 µm (8 sites), 15.63 µm² |
+| size | 4.80 × 4.07 µm (10 sites), 19.54 µm² |
 | transistors | 8 (thick oxide, g5v0d10v5) |
 | function | Y = !A |
 | pins | A (input, signal), Y (output, signal), VPWR (inout, power), VGND (inout, ground) |
@@ -21,7 +21,7 @@ inverter, 4x: Y = !A four fingers NMOS W=0.75 L=0.5 and PMOS W=1.50 L=0.5 (drawn
 
 Energy = (rise_power + fall_power)/2 + ½·C·VPWR² at the quoted point. hd figures are the kit's
 thin-oxide 1.8 V cell from its own Liberty, for scale only (different supply and oxide).
-Area beside the kit: ours 15.63 µm²; hd inv_4 4.60 µm² (1.8 V thin oxide).
+Area beside the kit: ours 19.54 µm²; hd inv_4 4.60 µm² (1.8 V thin oxide).
 sky130_fd_sc_hvl (the kit's 3.3 V library) is not installed under PDK_ROOT; no hvl figure is quoted for this cell.
 
 ![layout](img/inv_4.png)

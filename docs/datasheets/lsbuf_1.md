@@ -4,7 +4,7 @@ data level shifter 0..VDDL -> 0..VPWR, X = A, for 30 fF.  Cross-coupled PMOS-loa
 
 | | |
 |---|---|
-| size | 9.12 × 4.07 µm (19 sites), 37.12 µm² |
+| size | 9.60 × 4.07 µm (20 sites), 39.07 µm² |
 | transistors | 15 (thick oxide, g5v0d10v5) |
 | function | X = A |
 | pins | A (input, signal), X (output, signal), VPWR (inout, power), VGND (inout, ground), VDDL (inout, power) |
@@ -21,7 +21,7 @@ data level shifter 0..VDDL -> 0..VPWR, X = A, for 30 fF.  Cross-coupled PMOS-loa
 
 Energy = (rise_power + fall_power)/2 + ½·C·VPWR² at the quoted point. hd figures are the kit's
 thin-oxide 1.8 V cell from its own Liberty, for scale only (different supply and oxide).
-Area beside the kit: ours 37.12 µm²; hd lpflow_lsbuf_lh_isowell_4 36.80 µm² (1.8 V thin oxide).
+Area beside the kit: ours 39.07 µm²; hd lpflow_lsbuf_lh_isowell_4 36.80 µm² (1.8 V thin oxide).
 Quoted for comparison: hvl lsbuflv2hv_1: 86 µm² (double height), 1.50 ns rise / 0.64 ns fall at 30 fF.
 
 ![layout](img/lsbuf_1.png)

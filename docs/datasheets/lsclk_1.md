@@ -4,7 +4,7 @@ clock level shifter 0..VDDL -> 0..VPWR, X = A, for ~10 fF of clock load (CKH of 
 
 | | |
 |---|---|
-| size | 8.16 × 4.07 µm (17 sites), 33.21 µm² |
+| size | 9.12 × 4.07 µm (19 sites), 37.12 µm² |
 | transistors | 13 (thick oxide, g5v0d10v5) |
 | function | X = A |
 | pins | A (input, signal), X (output, signal), VPWR (inout, power), VGND (inout, ground), VDDL (inout, power) |
@@ -16,12 +16,12 @@ clock level shifter 0..VDDL -> 0..VPWR, X = A, for ~10 fF of clock load (CKH of 
 | A capacitance (fF) | 10.51 | 10.06 | 10.91 | 6.01 |
 | A→X rise (ps) | 704 | 936 | 572 | 292 |
 | A→X fall (ps) | 827 | 1527 | 607 | 286 |
-| A→X energy per output edge (fJ) | 258.2 | 225.4 | 307.4 | – |
+| A→X energy per output edge (fJ) | 258.2 | 225.3 | 307.4 | – |
 | leakage, average (nW) | 0.111 | 0.070 | 0.235 | 0.011 |
 
 Energy = (rise_power + fall_power)/2 + ½·C·VPWR² at the quoted point. hd figures are the kit's
 thin-oxide 1.8 V cell from its own Liberty, for scale only (different supply and oxide).
-Area beside the kit: ours 33.21 µm²; hd lpflow_lsbuf_lh_isowell_4 36.80 µm² (1.8 V thin oxide).
+Area beside the kit: ours 37.12 µm²; hd lpflow_lsbuf_lh_isowell_4 36.80 µm² (1.8 V thin oxide).
 Quoted for comparison: hvl lsbuflv2hv_1: 86 µm² (double height), 1.50 ns rise / 0.64 ns fall.
 
 ![layout](img/lsclk_1.png)

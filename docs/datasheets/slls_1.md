@@ -4,7 +4,7 @@ slave-latch level-shifting flip-flop (SLLS, paper Fig. 1a).  Q <= D on the risin
 
 | | |
 |---|---|
-| size | 16.80 × 4.07 µm (35 sites), 68.38 µm² |
+| size | 17.28 × 4.07 µm (36 sites), 70.33 µm² |
 | transistors | 28 (thick oxide, g5v0d10v5) |
 | function | Q = D sampled at the rising CLK edge |
 | pins | D (input, signal), CLK (input, signal), Q (output, signal), VPWR (inout, power), VGND (inout, ground), VDDL (inout, power) |
@@ -23,16 +23,16 @@ slave-latch level-shifting flip-flop (SLLS, paper Fig. 1a).  Q <= D on the risin
 | hold, D fall (ps) | -1143 | -2666 | -732 | -74 |
 | minimum CLK pulse, high (ps) | 1015 | 1824 | 746 | 359 |
 | minimum CLK pulse, low (ps) | 2183 | 5326 | 1442 | 387 |
-| CLK energy per cycle, no output change, !D (fJ) | 18.2 | 14.3 | 20.8 | – |
+| CLK energy per cycle, no output change, !D (fJ) | 18.1 | 14.3 | 20.8 | – |
 | CLK energy per cycle, no output change, D (fJ) | 18.1 | 14.0 | 20.7 | – |
 | CLK→Q energy per capturing edge, internal (fJ) | 340.4 | 291.5 | 432.5 | 19.3 |
-| leakage, average (nW) | 5.019 | 5.580 | 5.004 | 0.008 |
+| leakage, average (nW) | 5.019 | 5.579 | 5.024 | 0.008 |
 
 Setup and hold: the D edge (50 % of its swing) before / after the CLK edge (50 %) at which
 CLK→Q is pushed out by 10 %; negative values are allowed. Leakage includes any static current
 of the design (ratioed stages) in each CLK / D / Q state. hd figures are the kit's thin-oxide
 1.8 V dfxtp_1 from its own Liberty, for scale only (different supply and oxide).
-Area beside the kit: ours 68.38 µm²; hd dfxtp_1 14.72 µm² (1.8 V thin oxide).
+Area beside the kit: ours 70.33 µm²; hd dfxtp_1 14.72 µm² (1.8 V thin oxide).
 sky130_fd_sc_hvl (the kit's 3.3 V library) is not installed under PDK_ROOT; no hvl figure is quoted for this cell.
 
 ![layout](img/slls_1.png)

@@ -4,7 +4,7 @@ single-ended self-precharging level-converting flip-flop (after the SPFF of the 
 
 | | |
 |---|---|
-| size | 47.52 × 4.07 µm (99 sites), 193.41 µm² |
+| size | 48.48 × 4.07 µm (101 sites), 197.31 µm² |
 | transistors | 59 (thick oxide, g5v0d10v5) |
 | function | Q = D sampled at the rising CLK edge |
 | pins | D (input, signal), CLK (input, clock), Q (output, signal), VPWR (inout, power), VGND (inout, ground) |
@@ -16,23 +16,23 @@ single-ended self-precharging level-converting flip-flop (after the SPFF of the 
 | D capacitance (fF) | 5.77 | 5.79 | 5.83 | 1.68 |
 | CLK capacitance (fF) | 1.80 | 1.72 | 1.89 | 1.79 |
 | CLK→Q rise (ps) | 2202 | 3292 | 1725 | 397 |
-| CLK→Q fall (ps) | 1774 | 2514 | 1424 | 364 |
+| CLK→Q fall (ps) | 1773 | 2514 | 1424 | 364 |
 | setup, D rise (ps) | -1010 | -1617 | -744 | 63 |
 | setup, D fall (ps) | -240 | -469 | -208 | 132 |
 | hold, D rise (ps) | 1699 | 1863 | 1383 | -39 |
 | hold, D fall (ps) | 1641 | 2555 | 1271 | -74 |
 | minimum CLK pulse, high (ps) | 881 | 1464 | 701 | 359 |
 | minimum CLK pulse, low (ps) | 1779 | 2318 | 1375 | 387 |
-| CLK energy per cycle, no output change, !D (fJ) | 1183.8 | 766.4 | 1751.0 | – |
-| CLK energy per cycle, no output change, D (fJ) | 1305.8 | 842.0 | 1953.9 | – |
-| CLK→Q energy per capturing edge, internal (fJ) | 762.5 | 571.6 | 962.4 | 19.3 |
-| leakage, average (nW) | 42472.429 | 26006.507 | 65385.504 | 0.008 |
+| CLK energy per cycle, no output change, !D (fJ) | 1183.9 | 766.4 | 1751.0 | – |
+| CLK energy per cycle, no output change, D (fJ) | 1305.9 | 842.1 | 1953.9 | – |
+| CLK→Q energy per capturing edge, internal (fJ) | 762.4 | 571.6 | 962.3 | 19.3 |
+| leakage, average (nW) | 42472.429 | 26006.507 | 65385.503 | 0.008 |
 
 Setup and hold: the D edge (50 % of its swing) before / after the CLK edge (50 %) at which
 CLK→Q is pushed out by 10 %; negative values are allowed. Leakage includes any static current
 of the design (ratioed stages) in each CLK / D / Q state. hd figures are the kit's thin-oxide
 1.8 V dfxtp_1 from its own Liberty, for scale only (different supply and oxide).
-Area beside the kit: ours 193.41 µm²; hd dfxtp_1 14.72 µm² (1.8 V thin oxide).
+Area beside the kit: ours 197.31 µm²; hd dfxtp_1 14.72 µm² (1.8 V thin oxide).
 sky130_fd_sc_hvl (the kit's 3.3 V library) is not installed under PDK_ROOT; no hvl figure is quoted for this cell.
 
 ![layout](img/spff_se_1.png)

@@ -4,7 +4,7 @@ two-stage level-converting synchroniser: an SPFF first stage and one static mast
 
 | | |
 |---|---|
-| size | 60.00 × 4.07 µm (125 sites), 244.20 µm² |
+| size | 60.96 × 4.07 µm (127 sites), 248.11 µm² |
 | transistors | 77 (thick oxide, g5v0d10v5) |
 | function | Q = D sampled at the rising CLK edge, 2 edges late (synchroniser) |
 | pins | D (input, signal), CLK (input, clock), Q (output, signal), VPWR (inout, power), VGND (inout, ground) |
@@ -14,7 +14,7 @@ two-stage level-converting synchroniser: an SPFF first stage and one static mast
 | | tt_025C_3v30_lv1v80 | ss_025C_3v00_lv1v60 | ff_025C_3v60_lv1v95 | hd dfxtp_1 (tt 1.80 V) |
 |---|---|---|---|---|
 | D capacitance (fF) | 5.80 | 5.67 | 5.85 | 1.68 |
-| CLK capacitance (fF) | 1.79 | 1.71 | 1.89 | 1.79 |
+| CLK capacitance (fF) | 1.79 | 1.71 | 1.88 | 1.79 |
 | CLK→Q rise (ps) | 2038 | 2886 | 1611 | 397 |
 | CLK→Q fall (ps) | 1521 | 2207 | 1200 | 364 |
 | setup, D rise (ps) | -2260 | -2952 | -1834 | 63 |
@@ -24,9 +24,9 @@ two-stage level-converting synchroniser: an SPFF first stage and one static mast
 | minimum CLK pulse, high (ps) | 903 | 1420 | 724 | 359 |
 | minimum CLK pulse, low (ps) | 1846 | 2318 | 1330 | 387 |
 | CLK energy per cycle, no output change, !D (fJ) | 1358.0 | 905.3 | 1982.7 | – |
-| CLK energy per cycle, no output change, D (fJ) | 1526.1 | 1029.0 | 2211.3 | – |
-| CLK→Q energy per capturing edge, internal (fJ) | 1041.9 | 789.9 | 1312.3 | 19.3 |
-| leakage, average (nW) | 42467.547 | 26001.867 | 65378.738 | 0.008 |
+| CLK energy per cycle, no output change, D (fJ) | 1526.2 | 1029.1 | 2211.3 | – |
+| CLK→Q energy per capturing edge, internal (fJ) | 1041.8 | 789.8 | 1312.2 | 19.3 |
+| leakage, average (nW) | 42467.547 | 26001.568 | 65378.737 | 0.008 |
 
 Synchroniser: Q is D delayed by 2 rising CLK edges. CLK→Q is measured at the edge where Q changes
 (edge 2, counting the edge that samples D as edge 1); setup and hold on edge 1, judged on Q after edge 2;
@@ -37,7 +37,7 @@ Setup and hold: the D edge (50 % of its swing) before / after the CLK edge (50 %
 CLK→Q is pushed out by 10 %; negative values are allowed. Leakage includes any static current
 of the design (ratioed stages) in each CLK / D / Q state. hd figures are the kit's thin-oxide
 1.8 V dfxtp_1 from its own Liberty, for scale only (different supply and oxide).
-Area beside the kit: ours 244.20 µm²; hd dfxtp_1 14.72 µm² (1.8 V thin oxide).
+Area beside the kit: ours 248.11 µm²; hd dfxtp_1 14.72 µm² (1.8 V thin oxide).
 sky130_fd_sc_hvl (the kit's 3.3 V library) is not installed under PDK_ROOT; no hvl figure is quoted for this cell.
 
 ![layout](img/sync2_1.png)

@@ -4,7 +4,7 @@ three-stage level-converting synchroniser: an SPFF first stage and two static ma
 
 | | |
 |---|---|
-| size | 71.52 × 4.07 µm (149 sites), 291.09 µm² |
+| size | 72.48 × 4.07 µm (151 sites), 294.99 µm² |
 | transistors | 95 (thick oxide, g5v0d10v5) |
 | function | Q = D sampled at the rising CLK edge, 3 edges late (synchroniser) |
 | pins | D (input, signal), CLK (input, clock), Q (output, signal), VPWR (inout, power), VGND (inout, ground) |
@@ -16,17 +16,17 @@ three-stage level-converting synchroniser: an SPFF first stage and two static ma
 | D capacitance (fF) | 5.76 | 5.67 | 5.83 | 1.68 |
 | CLK capacitance (fF) | 1.79 | 1.71 | 1.88 | 1.79 |
 | CLK→Q rise (ps) | 2272 | 3204 | 1793 | 397 |
-| CLK→Q fall (ps) | 1599 | 2315 | 1260 | 364 |
+| CLK→Q fall (ps) | 1598 | 2314 | 1260 | 364 |
 | setup, D rise (ps) | -2520 | -3300 | -2045 | 63 |
 | setup, D fall (ps) | -338 | -564 | -301 | 132 |
 | hold, D rise (ps) | 2531 | 3237 | 2039 | -39 |
 | hold, D fall (ps) | 1644 | 2587 | 1309 | -74 |
 | minimum CLK pulse, high (ps) | 993 | 1532 | 791 | 359 |
 | minimum CLK pulse, low (ps) | 1846 | 2205 | 1487 | 387 |
-| CLK energy per cycle, no output change, !D (fJ) | 1481.9 | 1015.3 | 2130.6 | – |
-| CLK energy per cycle, no output change, D (fJ) | 1663.0 | 1149.9 | 2372.4 | – |
-| CLK→Q energy per capturing edge, internal (fJ) | 1296.6 | 1075.4 | 1776.3 | 19.3 |
-| leakage, average (nW) | 42469.026 | 26000.666 | 65381.098 | 0.008 |
+| CLK energy per cycle, no output change, !D (fJ) | 1482.0 | 1015.3 | 2130.7 | – |
+| CLK energy per cycle, no output change, D (fJ) | 1663.0 | 1149.9 | 2372.5 | – |
+| CLK→Q energy per capturing edge, internal (fJ) | 1296.5 | 1075.3 | 1776.2 | 19.3 |
+| leakage, average (nW) | 42469.026 | 26000.667 | 65381.098 | 0.008 |
 
 Synchroniser: Q is D delayed by 3 rising CLK edges. CLK→Q is measured at the edge where Q changes
 (edge 3, counting the edge that samples D as edge 1); setup and hold on edge 1, judged on Q after edge 3;
@@ -37,7 +37,7 @@ Setup and hold: the D edge (50 % of its swing) before / after the CLK edge (50 %
 CLK→Q is pushed out by 10 %; negative values are allowed. Leakage includes any static current
 of the design (ratioed stages) in each CLK / D / Q state. hd figures are the kit's thin-oxide
 1.8 V dfxtp_1 from its own Liberty, for scale only (different supply and oxide).
-Area beside the kit: ours 291.09 µm²; hd dfxtp_1 14.72 µm² (1.8 V thin oxide).
+Area beside the kit: ours 294.99 µm²; hd dfxtp_1 14.72 µm² (1.8 V thin oxide).
 sky130_fd_sc_hvl (the kit's 3.3 V library) is not installed under PDK_ROOT; no hvl figure is quoted for this cell.
 
 ![layout](img/sync3_1.png)
