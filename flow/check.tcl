@@ -11,11 +11,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tech template.tcl]
 
-proc result {file ok msg} {
-    file mkdir [file dirname $file]
-    set f [open $file w]; puts $f "[expr {$ok ? {PASS} : {FAIL}}] $msg"; close $f
-    puts "[file rootname [file tail $file]] [expr {$ok ? {PASS} : {FAIL}}] $msg"
-}
+source [file join $root flow result.tcl]
 proc need_pdk {} {
     global env
     if {![info exists env(PDK_ROOT)] || ![file isdirectory [file join $env(PDK_ROOT) sky130A]]} {

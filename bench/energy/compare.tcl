@@ -9,11 +9,7 @@ proc slurp {f {bin 0}} {
     set ch [open $f]; if {$bin} { fconfigure $ch -translation binary }
     set t [read $ch]; close $ch; return $t
 }
-proc result {res ok msg} {
-    file mkdir [file dirname $res]
-    set ch [open $res w]; puts $ch "[expr {$ok ? "PASS" : "FAIL"}] $msg"; close $ch
-    puts "[file rootname [file tail $res]] [expr {$ok ? "PASS" : "FAIL"}] $msg"
-}
+source [file join [file dirname [file normalize [info script]]] .. .. flow result.tcl]
 # line numbers (1-based) where the two texts differ
 proc difflines {a b} {
     set la [split $a \n]; set lb [split $b \n]

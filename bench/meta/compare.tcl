@@ -4,11 +4,7 @@
 #       report changed (tests/cases/<case>/case.tcl: report / line / field / delta /
 #       expect) must fail the compare at that line
 proc slurp {f} { set ch [open $f]; set t [read $ch]; close $ch; return $t }
-proc result {res ok msg} {
-    file mkdir [file dirname $res]
-    set ch [open $res w]; puts $ch "[expr {$ok ? "PASS" : "FAIL"}] $msg"; close $ch
-    puts "[file rootname [file tail $res]] [expr {$ok ? "PASS" : "FAIL"}] $msg"
-}
+source [file join [file dirname [file normalize [info script]]] .. .. flow result.tcl]
 proc textcmp {name a b} {
     set la [split $a \n]; set lb [split $b \n]; set d {}
     for {set i 0} {$i < max([llength $la],[llength $lb])} {incr i} { if {[lindex $la $i] ne [lindex $lb $i]} { lappend d [expr {$i+1}] } }

@@ -51,10 +51,16 @@ pdngen
 global_placement -density 0.60 -pad_left 1 -pad_right 1
 estimate_parasitics -placement
 repair_design
-# one site either side for pin access; the level shifters (8-9 um) go
-# without, so they fit between taps 12 um apart
+# one site either side for pin access; cells wider than half the tap pitch
+# (buf_8, the level shifters: 9-10 um) go without, so they fit between taps
 set_placement_padding -global -left 1 -right 1
-set_placement_padding -masters [list ${lib}__lsbuf_1 ${lib}__lsclk_1] -left 0 -right 0
+set wide {}
+foreach l [[ord::get_db] getLibs] {
+    foreach m [$l getMasters] {
+        if {[$m getType] eq "CORE" && [$m getWidth] > [acro::dbu [expr {$_tap_pitch / 2.0}]]} { lappend wide [$m getName] }
+    }
+}
+set_placement_padding -masters $wide -left 0 -right 0
 detailed_placement
 set nff [llength [all_registers]]
 if {$nff > 0} {

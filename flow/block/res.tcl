@@ -8,11 +8,7 @@
 #   tclsh flow/block/res.tcl damage CASEDIR BLOCKDIR RES   (env: ACRO_CDL, ACRO_ROOT)
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 
-proc result {file ok msg} {
-    file mkdir [file dirname $file]
-    set f [open $file w]; puts $f "[expr {$ok ? {PASS} : {FAIL}}] $msg"; close $f
-    puts "[file rootname [file tail $file]] [expr {$ok ? {PASS} : {FAIL}}] $msg"
-}
+source [file join $root flow result.tcl]
 proc slurp {f} { set ch [open $f]; set t [read $ch]; close $ch; return $t }
 proc need {f res} { if {![file exists $f]} { result $res 0 "not produced: $f"; exit 0 } }
 

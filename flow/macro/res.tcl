@@ -4,11 +4,7 @@
 #   tclsh flow/macro/res.tcl report  OUT SUMMARY...   the short report from the sim summaries
 #   tclsh flow/macro/res.tcl sta     LIB LEF RES      OpenSTA reads the Liberty and times a path
 set root [file normalize [file join [file dirname [info script]] .. ..]]
-proc result {file ok msg} {
-    file mkdir [file dirname $file]
-    set f [open $file w]; puts $f "[expr {$ok ? {PASS} : {FAIL}}] $msg"; close $f
-    puts "[file rootname [file tail $file]] [expr {$ok ? {PASS} : {FAIL}}] $msg"
-}
+source [file join $root flow result.tcl]
 proc slurp {f} { set ch [open $f rb]; set t [read $ch]; close $ch; return $t }
 
 switch -- [lindex $argv 0] {
