@@ -54,6 +54,10 @@ export MAKE_TRACKS = $(PLATFORM_DIR)/make_tracks.tcl
 export IO_PLACER_H ?= met3
 export IO_PLACER_V ?= met2
 export PDN_TCL ?= $(PLATFORM_DIR)/pdn.tcl
+# instances named by ACRO_DONT_TOUCH (glob patterns, set by the design
+# config) are dont_touch before ORFS's remove_buffers / resizing
+export ACRO_DONT_TOUCH ?=
+export PRE_FLOORPLAN_TCL ?= $(PLATFORM_DIR)/keep.tcl
 export TAP_CELL_NAME = $(ACRO_LIB)__tap
 export TAPCELL_TCL ?= $(PLATFORM_DIR)/tapcell.tcl
 # the PDN ring and the IO pins need a die margin of at least 16 sites x 2 rows

@@ -173,6 +173,34 @@ such cell between two taps (spff_se_1 carries tap columns of its own); the regul
 follow in equal steps, each rounded up to the site and at most 12 µm. The place check allows a gap above 12 µm only where exactly one
 such cell fills it.
 
+ORFS on our platform (issue 8). After `make` (the platform reads the cells' built GDS
+from `build/`, our views from `views/`, the kit's and ORFS's files where they lie):
+
+    make -C $FLOW_HOME DESIGN_CONFIG=$PWD/block/orfs.mk    # PDK_ROOT set
+
+`block/orfs.mk` sets `PLATFORM_DIR` to `platform/acrosync_hv` (outside `$FLOW_HOME`) and
+`WORK_HOME` to `build/orfs`; the platform writes its tech LEF (the kit's hd tech LEF plus
+our SITE) to `build/platform/`, nothing else outside `build/`. A design of your own copies
+`block/orfs.mk`, changing the design variables. Cells the RTL instantiates on purpose
+can be kept from ORFS's `remove_buffers`/resizer by glob patterns in `ACRO_DONT_TOUCH`
+(`platform/acrosync_hv/keep.tcl`, run as `PRE_FLOORPLAN_TCL`; never a CTS sink, whose
+clock pin CTS must reconnect): `block/orfs.mk` keeps `u_match u_gt u_le *.u_ls`, without
+which ORFS drops the buf_8 output driver.
+
+Stage `orfs` (`mk/orfs.mk`, `flow/orfs.tcl`) runs exactly that, from a clean
+`build/orfs`, on one thread (`OR_CORES`), and checks: `flow` 6_final.gds/.odb/.def written
+and def2stream found every LEF cell's GDS (no abstract left); `route` zero detailed-route
+violations; `drc` the kit's `sky130A_mr.drc` (feol, beol, offgrid) on 6_final.gds finds
+nothing; `drc_pins` the same on a copy with every pin shape also on its drawing layer
+(ORFS writes the DEF pins on datatype 16 only, and the IO pin stubs reach past the drawn
+route to the die edge; the deck reads datatype 20); `cells` every row cell of the library
+(all 21) in 6_final.def. Damaged cases `tests/cases/orfs_*`: a met1 sliver in a copy of
+6_final.gds (m1.1), buf_8 resized to buf_2 in a copy of 6_final.def, a route log ending
+with violations; each must fail. About 2 min wall and 130 CPU-s (the ORFS run ~115 s, half
+of it the router's pin access). Before the stream-level abutment fixes (stage `abut`) the
+same 6_final.gds had 3585 items (hvi.2a, hvntm.2, nsdm.1, nwell.9, psdm.1, hvi.1, all at
+cell abutments); now zero, with and without the pin copy.
+
 Stage `meta` (`mk/meta.mk`,
 `bench/meta/`: one ngspice session per cell and corner bisects the D-to-CLK offset onto
 the metastable point to 6e-17 s (synchronisers and the static stage in both data
