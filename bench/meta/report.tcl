@@ -44,6 +44,7 @@ foreach c $CORNERS {
 }
 proc sstar {r dir} { expr {([dict get $r lo $dir] + [dict get $r hi $dir])/2.0} }
 proc width {r dir} { expr {[dict get $r hi $dir] - [dict get $r lo $dir]} }
+set RMIN 0.95   ;# below it a resolution fit is not one exponential (no T0, no MTBF)
 # least squares t = a - tau ln(dt): {tau a T0 R2 n dtmin dtmax}, or {} (fewer than 4 points)
 proc fit {r key dtmax edge dir} {
     set ss [sstar $r $dir]; set w [width $r $dir]
@@ -153,7 +154,10 @@ foreach c $CORNERS {
                 lappend L [format $fmt $u $lab flat - - $n "[format %.0e $d0] .. [format %.0e $d1]" $sx]
                 continue
             }
-            lappend L [format $fmt $u $lab [ps1 $tau] [sci $T0] [format %.4f $r2] $n "[format %.0e $d0] .. [format %.0e $d1]" $sx]
+            # T0 = 2 exp(a/tau) of a fit that is not one exponential (R^2 < RMIN)
+            # means nothing and swings with the last digits of the runs: not printed
+            if {$r2 >= $::RMIN} { set T0s [sci $T0] } else { set T0s - }
+            lappend L [format $fmt $u $lab [ps1 $tau] $T0s [format %.4f $r2] $n "[format %.0e $d0] .. [format %.0e $d1]" $sx]
             dict set mtbfpar $c $u:$key:$dir [list $tau $a $T0 $r2]
         }
     }
@@ -228,7 +232,6 @@ foreach c $CORNERS {
 }
 
 # ---------------------------------------------------------------- MTBF
-set RMIN 0.95   ;# below it a resolution fit is not one exponential
 lappend L "" "== MTBF =="
 lappend L "MTBF = 1 / (Tw fc fd), fd data transitions per second, rising and falling in turn: Tw = (Tw_r + Tw_f) / 2."
 lappend L "Failure: the synchroniser's Q still in the 30..70 % band at the next edge after the one where Q changes (the"
