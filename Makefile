@@ -50,7 +50,7 @@ $(B)/$(1)/$(LIB)__$(1).gds: $(SRC)/$(1)/layout.tcl $(KIT) flow/build.tcl | $(B)/
 	@echo "built $(1)"
 
 # the cell between two taps: Magic DRC, GDS, LVS and parasitic netlists
-$(B)/$(1)/chk/tt_$(1).gds: $(B)/$(1)/$(LIB)__$(1).gds $(B)/tap/$(LIB)__tap.gds flow/assemble.tcl
+$(B)/$(1)/chk/tt_$(1).gds: $(B)/$(1)/$(LIB)__$(1).gds $(B)/tap/$(LIB)__tap.gds flow/assemble.tcl flow/canon.tcl
 	@rm -rf $(B)/$(1)/chk && mkdir -p $(B)/$(1)/chk
 	@ACRO_BUILD=$(abspath $(B)) ACRO_TOP=tt_$(1) ACRO_OUT=$(abspath $(B)/$(1)/chk) ACRO_ROWS="{tap $(1) tap}" \
 	  ACRO_LABEL="0 1" ACRO_DO="drc gds lvs sim" $(MAGIC) $(ROOT)/flow/assemble.tcl > $(B)/$(1)/chk/magic.log 2>&1 \

@@ -7,6 +7,7 @@
 #   ACRO_DO     any of: drc gds lvs sim
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tech template.tcl]
+source [file join $root flow canon.tcl]
 
 proc readpins {cell} {
     global env
@@ -97,6 +98,7 @@ if {[catch {
             ext2spice cthresh 0
             ext2spice subcircuit top on
             ext2spice -p $out -o [file join $out $top.pex.spice]
+            acro::canon_spice [file join $out $top.pex.spice]
         }
     }
 } err]} {

@@ -22,6 +22,7 @@
 #   VDDL    none: sync2_1/sync3_1 have no VDDL pin (internal level shifting)
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root tech kit.tcl]
+source [file join $root flow canon.tcl]
 
 namespace eval acro::macro {
     proc rule {n} { return [::acro::rule $n] }
@@ -122,30 +123,6 @@ namespace eval acro::macro {
                 }
             }
         }
-    }
-
-    # Magic writes the flat netlist of a hierarchical extraction in hash
-    # order (it changes from run to run); the simulations read a canonical
-    # copy: devices and capacitors sorted (a capacitor's two nodes in name
-    # order), renumbered.  Same circuit, same numbers on every run.
-    proc canon_spice {f} {
-        set lines {}
-        foreach l [split [slurp $f] \n] {
-            if {[string match +* $l] && $lines ne {}} { lset lines end "[lindex $lines end] [string trim [string range $l 1 end]]" } else { lappend lines $l }
-        }
-        set head {}; set devs {}; set caps {}; set tail {}; set state head
-        foreach l $lines {
-            if {[regexp {^X\S*\s+(.*)$} $l -> rest]} { lappend devs $rest; set state body; continue }
-            if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+(.*)$} $l -> a b rest]} {
-                if {[string compare $a $b] > 0} { lassign [list $b $a] a b }
-                lappend caps "$a $b $rest"; set state body; continue
-            }
-            if {$state eq "head"} { if {![string match "\* NGSPICE*" $l]} { lappend head $l } } else { lappend tail $l }
-        }
-        set o $head
-        set n 0; foreach d [lsort $devs] { lappend o "X$n $d"; incr n }
-        set n 0; foreach c [lsort $caps] { lappend o "C$n $c"; incr n }
-        set ch [open $f w]; puts $ch [join [concat $o $tail] \n]; close $ch
     }
 
     # ------------------------------------------------------------ the tiler
@@ -327,7 +304,7 @@ if {[catch {
             ext2spice cthresh 0
             ext2spice subcircuit top on
             ext2spice -p $out -o [file join $out $top.pex.spice]
-            acro::macro::canon_spice [file join $out $top.pex.spice]
+            acro::canon_spice [file join $out $top.pex.spice]
         }
     }
     if {"drc" in $do} {

@@ -79,7 +79,9 @@ Per cell (`make check-<cell>`; outputs in `build/<cell>/res/*.res`):
    the cell beside itself and every row cell) — zero in both tools;
 3. LVS: netgen with the kit's setup, flat extraction vs the CDL; pass only on
    "Circuits match uniquely" without property errors;
-4. post-layout simulation (Magic extraction, cthresh 0) at tt (25 C, 3.3 V) and
+4. post-layout simulation (Magic extraction, cthresh 0, the flat netlist made canonical by
+   `flow/canon.tcl`: Magic lists devices and capacitors in an order that changes from run to
+   run, which moved the last digits of the results between clean builds) at tt (25 C, 3.3 V) and
    ss (25 C, 3.0 V): every ordered pair of input states, 10 fF load, compared with
    the Verilog model in Icarus; a 1 must reach 95 % of VPWR, a 0 stay below 5 %.
    Ties: output within 20 mV of its rail at 1 µA; decap: capacitance ≥ 1 fF
