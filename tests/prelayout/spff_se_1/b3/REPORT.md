@@ -129,3 +129,32 @@ Where the tt energy goes (per-PMOS charge × VPWR, calm cycles, D=1 / D=0; `brk_
 3. **Weak bleeders with half-latch keepers** (idea 3). This is used in B3 for P. For DB it hurt speed.
 4. **Current-starved / minimum delay chain** (idea 4). This became a single slow inverter (PN) plus the NOR.
    For the self-precharge, the existing 3-inverter chain already gives +140…+290 ps of margin.
+
+## Post-layout (session 3, not adopted)
+
+`spff_se_1_b3.cdl` and `layout_b3.tcl` are B3 as laid out (the CDL as above with both set
+fingers and the PN pull-down at 0.75, the split-gate NMOS maximum). To try it, copy them over
+`cells/spff_se_1/spff_se_1.cdl` and `cells/spff_se_1/layout.tcl`, and
+`feedback_cut_case_b3.tcl` over `tests/cases/2_spff_feedback_cut/case.tcl` (the cut then ties
+the QB gates of both set fingers to VPWR: tied to VGND the flop could never set, and the
+calm-data check could not see redundant X transitions). The synchronisers keep the old front
+end. With it, every check passed: DRC (both tools, between taps, arrays, stream abutment), LVS,
+post-layout sims at tt and ss (100 MHz), the self-precharge table (margins 0.6..1.1 ns), the
+calm-data check, the damaged cases, the Liberty searches at tt/ss/ff.
+
+Energy bench (200 MHz, 30 fF, load excluded), beside the adopted cell:
+
+| | adopted cell | B3 laid out, DB far right | B3, DB beside the reset stack (layout_b3.tcl) |
+|---|---|---|---|
+| area | 197.3 um2 | 154.3 um2 | 152.4 um2 |
+| CLK pin tt / ss | 1.84 / 1.70 fF | 1.56 / 1.47 fF | 1.57 / 1.46 fF |
+| D-Q rise / fall, tt | 1802 / 1773 ps | 1154 / 2423 ps | 1176 / 1292 ps |
+| total energy at 0 %, tt | 1316.7 fJ | 587.8 fJ | 529.7 fJ |
+| capture errors at 200 MHz, ss | 0 | 6 | 19 |
+
+Why it was not adopted: at ss with CLK low for 2.5 ns, P (= !CLK) rises only through its L=4
+bleeder until PN falls and turns the keeper on; in the layout P and PN settle mid-rail
+(1.42 / 1.35 V), the window CKW peaks at 0.82 V and Q stops following D. The schematic
+reaches 2.87 V on P in the same time. Next step: a stronger P pull-up (a shorter bleeder, or a
+keeper that turns on earlier), which costs some of the CLK-high ratio current, then the
+200 MHz ss energy bench must show 0 capture errors before the cell replaces the adopted one.
