@@ -255,9 +255,8 @@ simulation (`flow/macro/damage.tcl`).
 
 ## Time
 
-A clean clone on 2 cores (`taskset -c 0,1 bash .ci/run`, 2026-12-16, with every stage but
-`orfs`, which adds about 130 CPU-s): 34 min wall, 3,875 CPU-s. `make all` (cells,
-characterisation, views, macro) took 16 min of it, the checks and stages side by side
-about 14 min (meta, energy, macro and block the longest), the damaged cases 3 min. On 6
-cores the same run takes about 15 min. The closing summary of `make test` prints the build
-time, when each stage ended and the total.
+A clean clone on 2 cores (`taskset -c 0,1 bash .ci/run`, 2026-12-16, every stage): 32 min
+wall, 3,680 CPU-s, 380 passed. `make all` (cells, characterisation, views, macro) took
+14 min of it, the checks and stages side by side 15 min (meta, energy, macro, block and
+orfs the longest), the damaged cases 3 min. On 6 cores the same run takes 13 min. The
+closing summary of `make test` prints the build time, when each stage ended and the total.
