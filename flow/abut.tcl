@@ -25,7 +25,7 @@ proc run {dir gds {damage ""}} {
     set build [lindex [split [string trim $log] \n] end]
     set res [file join $dir drc.res]
     exec tclsh [file join $root flow check.tcl] klayout [file join $dir abut.gds] abut $res
-    set line [gets [set ch [open $res]]]; close $ch
+    set line [firstline $res]
     regexp {(\d+) items} $line -> n
     set pairs {}
     if {$n > 0} {

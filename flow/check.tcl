@@ -31,11 +31,6 @@ proc dly {l} {
     if {[regexp {worst CLK-to-Q ([0-9.]+) ps} $l -> d]} { return ${d}ps }
     return "-"
 }
-proc firstline {f} {
-    if {![file exists $f]} { return MISSING }
-    set l [gets [set ch [open $f]]]; close $ch
-    return $l
-}
 proc cell_table {build cells views} {
     set checks {magic_drc klayout_drc lvs sim_tt sim_ss arr_magic_drc arr_klayout_drc}
     set fails 0
@@ -260,10 +255,9 @@ switch -- [lindex $argv 0] {
         lassign $argv - out
         set p 0; set f 0
         foreach r [lrange $argv 2 end] {
-            if {[file exists $r] && [string match PASS* [gets [set ch [open $r]]]]} { close $ch; incr p; continue }
-            catch {close $ch}
-            puts "FAIL $r: [expr {[file exists $r] ? [gets [set ch [open $r]]] : {not produced}}]"
-            catch {close $ch}
+            set l [firstline $r {not produced}]
+            if {[string match PASS* $l]} { incr p; continue }
+            puts "FAIL $r: $l"
             incr f
         }
         set ch [open $out w]; puts $ch "$p $f"; close $ch

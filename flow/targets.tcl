@@ -11,6 +11,7 @@ source [file join $root tech template.tcl]
 source [file join $root tech corners.tcl]
 source [file join $root tech charspec.tcl]
 source [file join $root flow libread.tcl]
+source [file join $root flow result.tcl]
 lassign $argv build libdir reports out
 set lib [acro::t lib]
 set tt [file join $libdir ${lib}__[acro::corner tt name].lib]
@@ -48,8 +49,7 @@ foreach {tab edge} {cell_rise rise cell_fall fall} {
     row "lsbuf_1 A->X $edge delay, 30 fF" "<= 600 ps" [format "%.0f ps" $d] [expr {$d <= 600}]
 }
 set ss [file join $build lsbuf_1 res sim_ss.res]
-set sl [expr {[file exists $ss] ? [gets [set ch [open $ss]]] : "MISSING"}]
-catch {close $ch}
+set sl [firstline $ss]
 row "lsbuf_1 works at VDDL 1.65 V, ss" "works" "ss sim at [format %.2f [acro::corner ss vddl]] V: [lindex $sl 0]" [string match PASS* $sl]
 # transistor counts beside the paper's (Table 1, cut from the paper's text)
 lappend L "" "Transistor counts of our CDL (X cards; logical: parallel fingers on the same nets merged) beside the paper's Table 1"

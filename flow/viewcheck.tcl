@@ -2,6 +2,7 @@
 #   tclsh flow/viewcheck.tcl BUILD V VIEWS SHEETS CELL... -- LIBCHECK.res...
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tech template.tcl]
+source [file join $root flow result.tcl]
 set lib [acro::t lib]
 set i [lsearch $argv --]
 lassign $argv build v views sheets
@@ -62,7 +63,7 @@ set l [expr {$r ? "pinaccess FAIL: $msg" : [lindex [split [string trim [read [se
 ok "pinaccess $lib.lef" [string match "pinaccess PASS*" $l] [string range $l [string first : $l] end]
 # 3. one arc per cell and corner re-simulated off the grid
 foreach f $libchecks {
-    if {[file exists $f]} { set l [gets [set ch [open $f]]]; close $ch } else { set l "MISSING" }
+    set l [firstline $f]
     set c [file tail [file dirname [file dirname $f]]]
     ok "libcheck $c [file rootname [file tail $f]]" [string match PASS* $l] [lrange $l 1 2] $c
 }

@@ -683,9 +683,9 @@ namespace eval acro {
     # whose HVNTM reached their edges would leave a gap that no context-free
     # fill can close (HVNTM in fill_1 would stand alone, below hvntm.1,
     # between two taps); Magic's own arrays bridge it in the parent only
-    # while the cells' HVNTM stops short of the edge.  See README (stream
-    # abutment): HVNTM needs NMOS diffusion hvntm.2/2 + hvntm.3 from the
-    # vertical cell edges, a template change.
+    # while the cells' HVNTM stops short of the edge.  HVNTM is kept clear
+    # instead: acro::gm keeps NMOS diffusion nmos_edge_margin (hvntm.2/2 +
+    # hvntm.3) from the vertical cell edges.
     proc edge_hints {} {
         variable C
         set w [dict get $C w]

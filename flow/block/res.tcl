@@ -182,8 +182,8 @@ switch -- [lindex $argv 0] {
                            [file join $root flow block magic.tcl] > [file join $out magic.log] 2>@1}
                 catch {exec tclsh [file join $root flow check.tcl] magicdrc [file join $out block.magic_drc] [file join $out magic_drc.res]}
                 catch {exec tclsh [file join $root flow check.tcl] klayout [file join $out block.gds] block [file join $out klayout_drc.res]}
-                set gm [expr {[file exists [file join $out magic_drc.res]] ? [gets [set ch [open [file join $out magic_drc.res]]]] : "none"}]; catch {close $ch}
-                set gk [expr {[file exists [file join $out klayout_drc.res]] ? [gets [set ch [open [file join $out klayout_drc.res]]]] : "none"}]; catch {close $ch}
+                set gm [firstline [file join $out magic_drc.res] none]
+                set gk [firstline [file join $out klayout_drc.res] none]
                 # caught only when both tools fail it
                 set got [expr {[string match FAIL* $gm] && [string match FAIL* $gk] ? "FAIL" : "PASS"}]
                 set what "paint [lindex [dict get $c paint] 0]: magic: $gm; klayout: $gk"
