@@ -19,6 +19,9 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC   = magic -dnull -noconsole -rcfile $(MAGICRC)
 KIT    := tech/rules.tcl tech/template.tcl tech/kit.tcl
 CHECK  := tclsh $(ROOT)/flow/check.tcl
+# the kit's sign-off decks: a result is judged again when its deck changes
+KDECK   = $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
+NSETUP  = $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
 CORNERS := tt ss ff
 # cells characterised for Liberty timing/power (the rest: area, pg pins, dont_use)
 ARCCELLS  := inv_1 inv_4 buf_2 buf_8 clkbuf_4 nand2_1 nor2_1 lsclk_1 lsbuf_1 spff_se_1 spff_diff_1 slls_1 cssa_1 sync2_1 sync3_1
@@ -28,8 +31,27 @@ VIEWS  := views
 SHEETS := docs/datasheets
 V      := $(B)/views
 
-.PHONY: all env cells test checks damage lint report clean views viewfiles viewcheck xorcheck
+.PHONY: all env cells test checks damage lint report clean views viewfiles viewcheck xorcheck release unmet-bless
 .DELETE_ON_ERROR:
+
+# Bad input stops here, before anything is written under $(B): a tool missing
+# from PATH or a PDK_ROOT that holds no sky130A (flow/check.tcl env names the
+# fix).  Goals that need neither skip it; a sub-make was checked by its parent.
+KITFREE := clean release unmet-bless
+ifneq ($(filter-out $(KITFREE),$(or $(MAKECMDGOALS),all)),)
+ifeq ($(MAKELEVEL),0)
+$(if $(shell command -v tclsh),,$(error tclsh is not on PATH: install Debian's tcl (apt-get install tcl)))
+ENVERR := $(shell tclsh flow/check.tcl env 2>&1 >/dev/null)
+ifneq ($(.SHELLSTATUS),0)
+$(error $(or $(ENVERR),flow/check.tcl env failed))
+endif
+endif
+endif
+# make test ignores the knobs that let a bench re-use old waveforms or skip
+# corners, steps or the kit set (they serve hand runs of single stages)
+ifneq ($(filter test,$(MAKECMDGOALS)),)
+unexport NOSIM ENERGY_CORNERS META_STEPS ACRO_BLESS ACRO_XOR_REF ACRO_SPICE_NET ACRO_CHECK_OUT
+endif
 
 all: env charlong cells viewfiles
 
@@ -56,11 +78,11 @@ $(B)/$(1)/chk/tt_$(1).gds: $(B)/$(1)/$(LIB)__$(1).gds $(B)/tap/$(LIB)__tap.gds f
 	  ACRO_LABEL="0 1" ACRO_DO="drc gds lvs sim" $(MAGIC) $(ROOT)/flow/assemble.tcl > $(B)/$(1)/chk/magic.log 2>&1 \
 	  || { tail -5 $(B)/$(1)/chk/magic.log; exit 1; }
 
-$(B)/$(1)/res/magic_drc.res: $(B)/$(1)/chk/tt_$(1).gds
+$(B)/$(1)/res/magic_drc.res: $(B)/$(1)/chk/tt_$(1).gds flow/check.tcl
 	@$(CHECK) magicdrc $(B)/$(1)/chk/tt_$(1).magic_drc $$@
-$(B)/$(1)/res/klayout_drc.res: $(B)/$(1)/chk/tt_$(1).gds
+$(B)/$(1)/res/klayout_drc.res: $(B)/$(1)/chk/tt_$(1).gds flow/check.tcl $(KDECK)
 	@$(CHECK) klayout $$< tt_$(1) $$@
-$(B)/$(1)/res/lvs.res: $(B)/$(1)/chk/tt_$(1).gds $(SRC)/$(1)/$(1).cdl
+$(B)/$(1)/res/lvs.res: $(B)/$(1)/chk/tt_$(1).gds $(SRC)/$(1)/$(1).cdl flow/check.tcl $(NSETUP)
 	@$(CHECK) lvs $(B)/$(1)/chk/tt_$(1)_flat.lvs.spice tt_$(1)_flat $(SRC)/$(1)/$(1).cdl $(LIB)__$(1) $$@
 $(B)/$(1)/res/sim_%.res: $(B)/$(1)/chk/tt_$(1).gds $(SRC)/$(1)/$(1).v flow/sim.tcl tech/corners.tcl
 	@ACRO_SRC=$(abspath $(SRC)) tclsh flow/sim.tcl $(1) $$* $(abspath $(B))
@@ -72,9 +94,9 @@ $(B)/$(1)/arr/arr_$(1).gds: $(foreach c,$(CELLS),$(B)/$(c)/$(LIB)__$(c).gds) flo
 	  ACRO_ROWS="$$$$(ACRO_BUILDDIR=$(abspath $(B)) $(CHECK) rows $(1) $(CELLS))" \
 	  ACRO_DO="drc gds" $(MAGIC) $(ROOT)/flow/assemble.tcl > $(B)/$(1)/arr/magic.log 2>&1 \
 	  || { tail -5 $(B)/$(1)/arr/magic.log; exit 1; }
-$(B)/$(1)/res/arr_magic_drc.res: $(B)/$(1)/arr/arr_$(1).gds
+$(B)/$(1)/res/arr_magic_drc.res: $(B)/$(1)/arr/arr_$(1).gds flow/check.tcl
 	@$(CHECK) magicdrc $(B)/$(1)/arr/arr_$(1).magic_drc $$@
-$(B)/$(1)/res/arr_klayout_drc.res: $(B)/$(1)/arr/arr_$(1).gds
+$(B)/$(1)/res/arr_klayout_drc.res: $(B)/$(1)/arr/arr_$(1).gds flow/check.tcl $(KDECK)
 	@$(CHECK) klayout $$< arr_$(1) $$@
 
 $(B)/$(1)/$(LIB)__$(1).lef: $(B)/$(1)/$(LIB)__$(1).gds $(SRC)/$(1)/cell.tcl flow/lef.tcl
@@ -95,6 +117,9 @@ check-$(1): $(foreach r,magic_drc klayout_drc lvs sim_tt sim_ss arr_magic_drc ar
 .PHONY: cell-$(1) check-$(1)
 endef
 $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
+# a cell that is not in the library
+cell-% check-%:
+	@echo "make: unknown cell '$*': the cells are $(CELLS)" >&2; exit 2
 
 checks: $(RESULTS)
 
@@ -119,8 +144,9 @@ $(V)/$(LIB).v: $(V)/$(LIB)__$(call libname,tt).lib $(foreach c,$(CELLS),$(SRC)/$
 viewfiles: $(VIEWFILES)
 
 # the issues' targets beside our numbers (reports/targets.txt, compared in make test)
-$(V)/targets.txt: $(V)/$(LIB)__$(call libname,tt).lib $(wildcard reports/energy_tt.txt reports/meta.txt) tests/fixtures/paper_table1.txt \
-  $(B)/lsbuf_1/res/sim_ss.res $(foreach c,spff_se_1 spff_diff_1 slls_1 cssa_1,$(SRC)/$(c)/$(c).cdl) flow/targets.tcl
+$(V)/targets.txt: $(V)/$(LIB)__$(call libname,tt).lib $(V)/$(LIB)__$(call libname,ss).lib \
+  $(wildcard reports/energy_tt.txt reports/energy_ss.txt reports/meta.txt) tests/fixtures/paper_table1.txt \
+  $(B)/lsbuf_1/res/sim_ss.res $(foreach c,spff_se_1 spff_diff_1 slls_1 cssa_1,$(SRC)/$(c)/$(c).cdl) flow/targets.tcl flow/targets_later.tcl
 	@mkdir -p $(V) && tclsh flow/targets.tcl $(abspath $(B)) $(V) reports $@
 
 # the longest characterisations first, so make -j packs the rest around them
@@ -151,24 +177,36 @@ report: checks
 	@tclsh flow/check.tcl report $(B) $(CELLS)
 
 lint:
-	@tclsh tests/run.tcl 1
+	@ACRO_BUILD=$(abspath $(B)) tclsh tests/run.tcl 1
 
 damage: cells
-	@ACRO_CELLS="$(CELLS)" tclsh tests/run.tcl 2 3 g
+	@ACRO_BUILD=$(abspath $(B)) ACRO_CELLS="$(CELLS)" tclsh tests/run.tcl 2 3 g
 
 # One make for the cell checks, the view checks, every stage and the XOR, so
 # they share the cores (the long macro runs start first); then the damaged
-# cases (their own make -j).  The summary prints when each part ended.
+# cases (their own make -j); then the list of unmet figures, computed from all
+# of it.  The summary prints when each part ended, and the list comes last.
 LONGSTAGES := macro meta
 test:
 	@mkdir -p $(B); date +%s > $(B)/test.tall
 	@$(MAKE) --no-print-directory all
-	@rm -f $(B)/*.count; date +%s > $(B)/test.t0
+	@rm -rf $(B)/*.count $(B)/cases $(B)/unmet.res; date +%s > $(B)/test.t0
 	@$(MAKE) --no-print-directory lint; \
 	$(MAKE) --no-print-directory -k $(addprefix stage-,$(filter $(LONGSTAGES),$(STAGES))) report viewcheck \
 	  $(addprefix stage-,$(filter-out $(LONGSTAGES),$(STAGES))) xorcheck; \
 	$(MAKE) --no-print-directory damage; \
+	tclsh flow/unmet.tcl $(B) $(V)/targets.txt $(B)/unmet.txt reports/unmet.txt -- $(CELLS); \
 	tclsh flow/check.tcl summary $(B) $(STAGES) -- $(CELLS)
+
+# the list of unmet figures: reports/unmet.txt from the last make test, after review
+unmet-bless:
+	@test -f $(B)/unmet.txt || { echo "unmet-bless: no $(B)/unmet.txt: run make test first" >&2; exit 2; }
+	@mkdir -p reports && cp $(B)/unmet.txt reports/unmet.txt && head -1 reports/unmet.txt
+
+# make release: views, datasheets and reports with a version stamp from git
+# in $(B)/release -- refused while reports/unmet.txt holds a row
+release:
+	@tclsh flow/release.tcl $(abspath $(B))/release
 
 # further stages (bench, block, macro): one fragment each, included here.
 # A fragment adds its name to STAGES and defines stage-NAME, which must end

@@ -15,7 +15,8 @@ source [file join $root flow result.tcl]
 proc need_pdk {} {
     global env
     if {![info exists env(PDK_ROOT)] || ![file isdirectory [file join $env(PDK_ROOT) sky130A]]} {
-        puts stderr "PDK_ROOT must point at a folder holding sky130A (e.g. export PDK_ROOT=/opt/pdk)"
+        set now [expr {[info exists env(PDK_ROOT)] ? "PDK_ROOT=$env(PDK_ROOT) holds no sky130A" : "PDK_ROOT is not set"}]
+        puts stderr "$now: export PDK_ROOT=<the folder that holds sky130A> (the kit's install root) and run make again"
         exit 2
     }
     return [file join $env(PDK_ROOT) sky130A]
@@ -95,9 +96,17 @@ switch -- [lindex $argv 0] {
         set rep [file rootname $res].xml
         file delete -force $rep
         set deck [file join $pdk libs.tech klayout drc sky130A_mr.drc]
-        catch {exec klayout -b -rd input=$gds -rd top_cell=$top -rd report=$rep \
-                   -rd feol=1 -rd beol=1 -rd offgrid=1 -r $deck > [file rootname $res].log 2>@1}
-        if {![file exists $rep]} { result $res 0 "klayout wrote no report (see [file rootname $res].log)"; exit 0 }
+        set log [file rootname $res].log
+        set rc [catch {exec klayout -b -rd input=$gds -rd top_cell=$top -rd report=$rep \
+                   -rd feol=1 -rd beol=1 -rd offgrid=1 -r $deck > $log 2>@1}]
+        if {![file exists $rep]} { result $res 0 "klayout wrote no report (see $log)"; exit 0 }
+        # the deck writes its report before the first rule: a run that stopped
+        # part way leaves a report of what it found by then.  Judged only when
+        # klayout ended well and the deck reached its last line ("release ...")
+        set lt [read [set ch [open $log]]]; close $ch
+        if {$rc || [regexp -line {^.*ERROR.*$} $lt] || ![regexp -line {^release \S+\s*$} $lt]} {
+            result $res 0 "klayout stopped before the deck's end (exit [expr {$rc ? "non-zero" : 0}]; see $log)"; exit 0
+        }
         set txt [read [set ch [open $rep]]]; close $ch
         set n [regexp -all {<item>} $txt]
         set bad {}
@@ -172,7 +181,8 @@ switch -- [lindex $argv 0] {
         if {$fails} { exit 1 }
     }
     xor {
-        # no cell of ours equals a kit standard cell (diff, tap, poly, met1, hvi)
+        # no cell of ours equals a kit standard cell (diff, tap, poly, licon1,
+        # li1, met1: flow/xor.py); every GDS given must have been read
         set res [lindex $argv 1]
         set ours [lrange $argv 2 end]
         need_pdk
@@ -185,11 +195,15 @@ switch -- [lindex $argv 0] {
         if {$kit eq {}} { result $res 0 "no kit standard-cell GDS under PDK_ROOT"; exit 0 }
         set rep [file rootname $res].txt
         file mkdir [file dirname $res]
+        file delete -force $rep
         catch {exec klayout -b -r [file join $root flow xor.py] -rd ours=[join $ours { }] -rd kit=[join $kit { }] -rd out=$rep 2>@1} log
         if {![file exists $rep]} { result $res 0 "klayout xor failed: $log"; exit 0 }
         set l [split [string trim [read [set ch [open $rep]]]] \n]; close $ch
         set head [lindex $l 0]
-        regexp {(\d+) equal} $head -> neq
+        if {![regexp {^ours (\d+) cells,} $head -> nours] || ![regexp {(\d+) equal} $head -> neq]} {
+            result $res 0 "unreadable xor report: $head"; exit 0
+        }
+        if {$nours != [llength $ours]} { result $res 0 "xor read $nours of our [llength $ours] cells: $head"; exit 0 }
         result $res [expr {$neq == 0}] "$head[expr {$neq ? " -- [join [lrange $l 1 3] {; }]" : ""}] (kit: [join [lmap k $kit {file tail $k}] {, }])"
     }
     summary {
@@ -206,7 +220,7 @@ switch -- [lindex $argv 0] {
             puts "\n== summary: cells x checks (DRC counts between taps and in abutment arrays; views: the cell's view checks passed/failed) =="
             puts [join [lindex [cell_table $build $cells 1] 0] \n]
         }
-        foreach need [concat {checks views tests_1 tests_23g} $stages] {
+        foreach need [concat {checks views tests_1 tests_23g unmet} $stages] {
             if {![file exists [file join $build $need.count]]} { puts "stage '$need' did not finish"; incr f }
         }
         foreach {t what} {tests_1 "lint cases (level 1)" tests_23g "damaged cells, arrays and generated damages (levels 2, 3, g)"} {
@@ -248,12 +262,21 @@ switch -- [lindex $argv 0] {
             if {[info exists ta]} { puts "make test total: [expr {[clock seconds] - $ta}] s" }
         }
         puts "$p passed, $f failed"
+        # last: the list of unmet figures, whole (flow/unmet.tcl)
+        set uf [file join $build unmet.txt]
+        if {[file exists $uf]} {
+            puts "\n[string trimright [read [set ch [open $uf]]]]"; close $ch
+        } else {
+            puts "\nunmet: the list was not written ([file join $build unmet.txt] is missing)"
+        }
         if {$f} { exit 1 }
     }
     tally {
         # a stage's result files (first word PASS/FAIL) -> BUILD/STAGE.count
         lassign $argv - out
         set p 0; set f 0
+        # a stage that hands over no result file checked nothing
+        if {[llength $argv] < 3} { puts "FAIL $out: no result files to count"; set f 1 }
         foreach r [lrange $argv 2 end] {
             set l [firstline $r {not produced}]
             if {[string match PASS* $l]} { incr p; continue }

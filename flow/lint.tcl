@@ -5,6 +5,9 @@
 #                                     (gm columns), tracks or site counts
 #   tclsh flow/lint.tcl cdl    FILE   X cards, full sky130_fd_pr__ names,
 #                                     W/L in um without units, *.PININFO
+#   tclsh flow/lint.tcl paths|decks|clock|gitignore|ci FILE   house rules
+#                                     (machine paths, one ngspice thread,
+#                                     limits by count, .gitignore, .ci/run)
 proc lint_rules {txt} {
     set bad {}
     set n 0
@@ -79,11 +82,113 @@ proc lint_cdl {txt} {
     if {$pinfo < $subs} { lappend bad "a .SUBCKT lacks *.PININFO" }
     return $bad
 }
+# ---- house rules over the tracked files (tests/run.tcl level 1)
+# no path of this machine: absolute paths into the folders a machine's own
+# installs and users live in (a committed file says PDK_ROOT, FLOW_HOME,
+# PYTHON_EXE or a path relative to the repository instead)
+proc lint_paths {txt} {
+    set bad {}
+    set n 0
+    foreach line [split $txt \n] {
+        incr n
+        set re {(?:^|[^A-Za-z0-9_$.~/\x7d])(/(?:opt|work|root|home|mnt|srv|media|scratch|usr/local)/[^\s"'`;:,)\]]*)}
+        foreach {- p} [regexp -all -inline $re $line] { lappend bad "line $n: machine path $p" }
+    }
+    return $bad
+}
+# every ngspice deck runs one thread: each `.control` block a writer emits
+# starts with `set num_threads=1` (within the next few words), and a writer
+# that drives an interactive ngspice (`ngspice -p`) sends it too
+proc lint_decks {txt} {
+    set bad {}
+    set n 0
+    set lines [split $txt \n]
+    foreach line $lines {
+        incr n
+        if {[regexp {^\s*#} $line]} continue
+        if {[regexp {"\.control"} $line]} {
+            set after [join [lrange $lines [expr {$n-1}] [expr {$n+2}]] " "]
+            set k [string first "\".control\"" $after]
+            if {![regexp {^"\.control"\s+(?:"[^"]*"\s+){0,3}"set num_threads=1"} [string range $after $k end]]} {
+                lappend bad "line $n: a .control block without `set num_threads=1` at its start"
+            }
+        }
+        if {[regexp {ngspice\s+-p\M} $line] && ![regexp {set num_threads=1} $txt]} {
+            lappend bad "line $n: an interactive ngspice that is never told `set num_threads=1`"
+        }
+    }
+    return $bad
+}
+# limits are counts, never seconds: no `timeout` command, no `after MS SCRIPT`
+# (a timer that fires a script), no clock reading (Tcl clock, Python time,
+# `date +%s`) compared with anything; a clock may only be printed.  KIND:
+# tcl, py or sh (Makefiles and shell scripts: comparisons are -gt/-lt/...).
+proc lint_kind {file} {
+    switch -glob -- [file tail $file] { *.py { return py } Makefile - *.mk - *.sh - run { return sh } default { return tcl } }
+}
+proc lint_clock {txt {kind tcl}} {
+    set bad {}
+    set n 0
+    set vars {}
+    set clk {\[clock\s+(?:seconds|milliseconds|microseconds|clicks)|\mtime\.(?:time|monotonic|perf_counter|process_time)\(|\mdate\s+\+%s}
+    if {$kind eq "sh"} {
+        set cmp {\s-(?:gt|lt|ge|le|eq|ne)\s|\(\(.*[<>]}
+    } else {
+        set cmp {[<>]}
+    }
+    foreach line [split $txt \n] {
+        incr n
+        if {[regexp {^\s*#} $line]} continue
+        if {[regexp {(?:^|[\s;|&(\x7b\[])timeout\s+-?[0-9]} $line] || [regexp {\mtimeout\s*=\s*[0-9]} $line]} {
+            lappend bad "line $n: a time-out decides when a run stops"
+        }
+        if {[regexp {\mafter\s+[0-9]+\s+[^\s\x7d\]]} $line]} { lappend bad "line $n: a timer (after MS SCRIPT)" }
+        # what is left of the line once redirections and arrows are gone
+        set bare [regsub -all {[0-9]?>@\s*\w+|[0-9]?>&[0-9]|->|<<|>>} $line ""]
+        if {[regexp $clk $line]} {
+            if {[regexp {^\s*set\s+(\w+)\s} $line -> v] || [regexp {^\s*(\w+)\s*=[^=]} $line -> v]} { lappend vars $v }
+            if {[regexp $cmp $bare]} { lappend bad "line $n: a clock reading compared" }
+        }
+        foreach v $vars {
+            if {[regexp "(?:\\\$\\x7b?$v\\M|\\m$v\\M)\[^<>\]*(?:$cmp)|(?:$cmp)\[^<>\]*(?:\\\$\\x7b?$v\\M|\\m$v\\M)" $bare]} {
+                lappend bad "line $n: '$v' (a clock reading) compared"
+            }
+        }
+    }
+    return $bad
+}
+# .gitignore hides what is never committed: the build folder, layouts,
+# extraction output, waveforms, routed results and logs
+proc lint_gitignore {txt} {
+    set bad {}
+    set have [lmap l [split $txt \n] {string trim $l}]
+    foreach p {build/ *.gds *.mag *.ext *.raw *.spef *.def *.log} {
+        if {$p ni $have} { lappend bad ".gitignore does not hide $p" }
+    }
+    return $bad
+}
+# .ci/run: installs the Debian packages it uses (after apt-get update),
+# checks the rest, and runs README's test command with an empty HOME
+proc lint_ci {txt} {
+    set bad {}
+    set code [join [lmap l [split $txt \n] {expr {[regexp {^\s*#} $l] ? [continue] : $l}}] \n]
+    if {![regexp {apt-get\s+(?:-\S+\s+)*update} $code]} { lappend bad ".ci/run does not run apt-get update" }
+    if {![regexp {apt-get\s+(?:-\S+\s+)*install} $code]} { lappend bad ".ci/run does not apt-get install the Debian packages it uses" }
+    if {![regexp {flow/check\.tcl\s+env} $code]} { lappend bad ".ci/run does not check the tools on PATH (flow/check.tcl env)" }
+    if {![regexp {HOME="?\$\(mktemp -d\)"?} $code]} { lappend bad ".ci/run does not run the suite with HOME=\$(mktemp -d)" }
+    if {![regexp -line {^\s*(?:exec\s+)?make\s+(?:-\S+\s+)*test\s*$} $code]} { lappend bad ".ci/run does not call README's test command (make test)" }
+    return $bad
+}
+# one lint on one file's text (the clock lint reads comparisons by language)
+proc lint_file {what file txt} {
+    if {$what eq "clock"} { return [lint_clock $txt [lint_kind $file]] }
+    return [lint_$what $txt]
+}
 if {[info exists argv0] && [file tail $argv0] eq "lint.tcl"} {
     lassign $argv what file
-    if {$what ni {rules layout cdl} || ![file exists $file]} { puts stderr "usage: tclsh flow/lint.tcl rules|layout|cdl FILE"; exit 2 }
+    if {$what ni {rules layout cdl paths decks clock gitignore ci} || ![file exists $file]} { puts stderr "usage: tclsh flow/lint.tcl rules|layout|cdl|paths|decks|clock|gitignore|ci FILE"; exit 2 }
     set txt [read [set ch [open $file]]]; close $ch
-    set bad [lint_$what $txt]
+    set bad [lint_file $what $file $txt]
     if {$bad ne {}} { puts "lint $what $file: FAIL\n  [join $bad "\n  "]"; exit 1 }
     puts "lint $what $file: PASS"
 }

@@ -59,8 +59,9 @@ proc route_of {log rpt} {
     set v [regexp -all -inline {Number of violations = (\d+)} [slurp $log]]
     if {![llength $v]} { return [list 0 "the detailed router reported no violation count"] }
     set n [lindex $v end]
-    set r 0
-    if {[file exists $rpt]} { set r [regexp -all -line {^\s*violation type:} [slurp $rpt]] }
+    # a router that wrote no report has not shown 0 violations
+    if {![file exists $rpt]} { return [list 0 "detailed route: $n violations (log), no [file tail $rpt]"] }
+    set r [regexp -all -line {^\s*violation type:} [slurp $rpt]]
     return [list [expr {$n == 0 && $r == 0}] "detailed route: $n violations (log), $r in [file tail $rpt]"]
 }
 
@@ -165,7 +166,10 @@ switch -- [lindex $argv 0] {
             route {
                 set log [file join $out 5_2_route.log]
                 replaced [file join [dir $run logs] 5_2_route.log] $log [lindex [dict get $c log] 0] $name $res
-                lassign [route_of $log [file join [dir $run reports] 5_route_drc.rpt]] ok msg
+                # the damage is in the log alone: without the report the check fails for that
+                set rpt [file join [dir $run reports] 5_route_drc.rpt]
+                if {![file exists $rpt]} { result $res 0 "case $name: no [file tail $rpt] of the good run (damage not judged)"; exit 0 }
+                lassign [route_of $log $rpt] ok msg
                 set got [expr {$ok ? "PASS" : "FAIL"}]
                 set what "route log: $got $msg"
             }

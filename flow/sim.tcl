@@ -14,6 +14,7 @@ set HI_FRAC   0.95   ;# a 1 must reach 95% of VPWR at the sample point
 set LO_FRAC   0.05   ;# a 0 must stay below 5% of VPWR
 set PERIOD    10e-9  ;# one vector per 10 ns
 set TRISE     100e-12
+set TSTEP     5e-12  ;# comb/tie: transient print step
 set CLOAD     10e-15 ;# load on every output
 set TIE_I     1e-6   ;# tie cells: DC load current
 set TIE_MV    20     ;# tie output within 20 mV of its rail at TIE_I
@@ -24,6 +25,8 @@ lassign $argv cell corner build
 set bdir [file join $build $cell]
 set res  [file join $bdir res]
 set out  [file join $res sim_$corner.res]
+# a run that stops on an error leaves no result, not the last one
+file delete $out
 proc finish {ok msg} {
     global out
     set f [open $out w]; puts $f "[expr {$ok ? {PASS} : {FAIL}}] $msg"; close $f
@@ -42,6 +45,9 @@ set kind [dict get $info kind]
 set ins  [dict get $info ins]
 set outs [dict get $info outs]
 set ports [dict get $info ports]
+if {$kind ni {comb tie ff decap tap fill}} { finish 0 "cell.tcl: unknown kind '$kind'" }
+# a cell of these kinds without outputs would compare nothing and pass
+if {$kind in {comb tie ff} && $outs eq {}} { finish 0 "kind $kind but no output pin in [file join $bdir [acro::t lib]__$cell.pins]" }
 set vl [acro::corner $corner vddl]
 # amplitude of each input: VDDL for the low-swing ones
 set amp {}
@@ -289,10 +295,12 @@ switch $kind {
 }
 lappend d "XDUT [join $ports { }] tt_${cell}_flat"
 set data [file join $wd wave.txt]
+# the folder outlives a rebuild: a failed run must not find the last one's data
+file delete $data
 lappend d ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
 switch $kind {
     comb - tie {
-        lappend d "tran 5p $tstop"
+        lappend d "tran $TSTEP $tstop"
         set vs {}; foreach p [concat $ins $outs] { lappend vs "v($p)" }
         lappend d "wrdata $data [join $vs { }]"
     }
@@ -314,10 +322,12 @@ if {![file exists $data]} { finish 0 "ngspice wrote no data: see [file join $wd 
 switch $kind {
     decap {
         set c [lindex [read [set ch [open $data]]] 1]; close $ch
+        if {![string is double -strict $c]} { finish 0 "no CAP value in $data: see [file join $wd ngspice.log]" }
         finish [expr {$c >= $DECAP_MIN}] [format "C(VPWR-VGND)=%.2ffF (min %.1ffF)" [expr {$c*1e15}] [expr {$DECAP_MIN*1e15}]]
     }
     tap - fill {
         set c [lindex [read [set ch [open $data]]] 1]; close $ch
+        if {![string is double -strict $c]} { finish 0 "no LEAK value in $data: see [file join $wd ngspice.log]" }
         finish [expr {$c < $LEAK_MAX}] [format "I(VPWR)=%.3gA at %.2fV (max %.0e)" $c $vp $LEAK_MAX]
     }
 }
@@ -333,6 +343,8 @@ while {[gets $ch line] >= 0} {
     foreach c $cols v [lrange $line 1 end] { dict lappend W $c $v }
 }
 close $ch
+# 'at' holds the last sample: a tran cut short would be judged on it
+if {[llength $T] < 2 || [lindex $T end] < $tstop - 2*$TSTEP} { finish 0 "ngspice stopped early at [lindex $T end] s: see [file join $wd ngspice.log]" }
 proc at {sig t} {
     global T W
     set lo 0; set hi [expr {[llength $T]-1}]
@@ -376,6 +388,7 @@ close $f
 if {[catch {exec iverilog -o [file join $wd tb.vvp] $tb [file join $cdir $cell.v]} e]} { finish 0 "iverilog: $e" }
 set exp [split [string trim [exec vvp -n [file join $wd tb.vvp]]] \n]
 set exp [lsearch -all -inline -not -regexp $exp {finish|VCD}]
+if {[llength $exp] != $nv} { finish 0 "Icarus gave [llength $exp] samples for $nv vectors" }
 
 # --- compare, levels, delays
 set bad 0; set worst_lvl ""; set worst_d 0.0; set msgs {}

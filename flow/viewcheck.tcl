@@ -43,8 +43,10 @@ foreach f [glob -nocomplain -tails -directory $v *.lib *.lef *.tlef *.v] {
 ok "committed reports/targets.txt" [same [file join $v targets.txt] [file join $root reports targets.txt]] "(the issues' targets beside our numbers; make views)"
 foreach c $cells {
     ok "datasheet $c.md" [same [file join $v datasheets $c.md] [file join $sheets $c.md]] "" $c
+    # the committed picture equals the one drawn from this build's GDS (as
+    # the macro's picture.res), and stays small
     set png [file join $sheets img $c.png]
-    ok "picture $c.png" [expr {[file exists $png] && [file size $png] < 100000}] "(< 100 KB)" $c
+    ok "picture $c.png" [expr {[same [file join $v datasheets img $c.png] $png] && [file size $png] < 100000}] "(regenerated in $v/datasheets/img; < 100 KB)" $c
 }
 # 2. LEF pins on their layout shapes and tracks, SIZE on the site grid
 set r [catch {exec tclsh [file join $root flow views.tcl] lefcheck [file join $views $lib.lef] $build {*}$cells} msg]

@@ -37,11 +37,14 @@ $(EN)/res/plot.res: $(EN)/.stamp $(wildcard docs/img/energy_vddl.png) bench/ener
 # the target of the issue: spff_se_1 VDDL-side energy at 0 % <= dfxtp_1 clock energy / 3 (tt)
 $(EN)/res/target.res: $(EN)/.stamp
 	@mkdir -p $(@D) && cp $(EN)/energy_target.res $@ && echo "target $$(cat $@)"
-# the fixture equals a fresh cut from the paper's text (when ../shared/seeds is there)
-$(EN)/res/fixture.res: tests/fixtures/make_table1.sh tests/fixtures/paper_table1.txt bench/energy/compare.tcl
-	@mkdir -p $(@D); if sh tests/fixtures/make_table1.sh > $(EN)/paper_table1.txt 2> $(EN)/fixture.log; then \
+# the fixture equals a fresh cut from the paper's text in ../shared/seeds
+# (beside the repository, as on every machine of the project and in CI);
+# without the seed the case fails, naming the folder it looked in
+EN_SEED := $(abspath ../shared/seeds/000_1c3107e647fcb861.txt)
+$(EN)/res/fixture.res: tests/fixtures/make_table1.sh tests/fixtures/paper_table1.txt bench/energy/compare.tcl $(wildcard $(EN_SEED))
+	@mkdir -p $(@D); rm -f $@; if sh tests/fixtures/make_table1.sh $(EN_SEED) > $(EN)/paper_table1.txt 2> $(EN)/fixture.log; then \
 	  tclsh bench/energy/compare.tcl text tests/fixtures/paper_table1.txt $(EN)/paper_table1.txt $@; \
-	else echo "PASS not re-cut: $$(cat $(EN)/fixture.log)" > $@; cat $@; fi
+	else echo "FAIL fixture not re-cut: $$(cat $(EN)/fixture.log) (the paper's text belongs in $(dir $(EN_SEED)))" > $@; cat $@; fi
 # damaged case: a committed number changed must fail the compare
 $(EN)/res/damage.res: $(EN)/.stamp $(wildcard reports/energy_tt.txt) tests/cases/energy_number_changed/case.tcl bench/energy/compare.tcl
 	@tclsh bench/energy/compare.tcl damage tests/cases/energy_number_changed $(EN) $@

@@ -60,7 +60,7 @@ $(MAC)/res/magic_drc.res: $(MAC)/x8/$(MAC_TOP).gds
 $(MAC)/res/klayout_drc.res: $(MAC)/x8/$(MAC_TOP).gds
 	@$(CHECK) klayout $< $(MAC_TOP) $@
 $(MAC)/res/lu.res: $(MAC)/x8/$(MAC_TOP).gds flow/macro/lu.py tech/rules.tcl
-	@mkdir -p $(@D) && klayout -b -r flow/macro/lu.py -rd gds=$< -rd top=$(MAC_TOP) \
+	@mkdir -p $(@D) && rm -f $@ && klayout -b -r flow/macro/lu.py -rd gds=$< -rd top=$(MAC_TOP) \
 	  -rd dist=$$(echo 'source tech/rules.tcl; puts [acro::rule lu_tap_distance]' | tclsh) -rd out=$@ > /dev/null 2>&1; \
 	  test -s $@ || echo "FAIL latch-up check wrote nothing" > $@; echo "lu $$(cat $@)"
 $(MAC)/res/lvs.res: $(MAC)/x8/$(MAC_TOP).gds macro/$(MAC_TOP).cdl $(SRC)/sync2_1/sync2_1.cdl $(SRC)/tap/tap.cdl flow/macro/lvs.tcl flow/macro/res.tcl

@@ -2,14 +2,14 @@
 # extracted netlists at tt/ss/ff and VDDL 3.3 ... 1.65 V.  The committed
 # tables reports/spmargin_<cell>.txt must equal the regenerated ones;
 # `make spmargin-bless` copies the regenerated ones over them.
-SPCELLS := $(filter spff_se_1 spff_diff_1,$(CELLS))
+SPCELLS := spff_se_1 spff_diff_1
 STAGES  += spmargin
 
 define SPMARGIN_RULES
 $(B)/$(1)/spmargin.run: $(B)/$(1)/chk/tt_$(1).gds flow/spmargin.tcl tech/corners.tcl
 	@mkdir -p $(B)/$(1)/res
 	@tclsh flow/spmargin.tcl $(1) $(abspath $(B)) $(B)/$(1)/spmargin_$(1).txt > $(B)/$(1)/spmargin.log 2>&1; rc=$$$$?; \
-	  if [ $$$$rc -ne 0 ]; then echo "FAIL spmargin $(1): $$$$(grep -m3 -E 'FAIL|error' $(B)/$(1)/spmargin.log | tr '\n' ' ')" > $$@; \
+	  if [ $$$$rc -ne 0 ]; then echo "FAIL spmargin $(1): $$$$({ grep -m3 '^FAIL ' $(B)/$(1)/spmargin.log || tail -2 $(B)/$(1)/spmargin.log; } | tr '\n' ' ')" > $$@; \
 	  else echo PASS > $$@; fi
 $(B)/$(1)/res/spmargin.res: $(B)/$(1)/spmargin.run $(wildcard reports/spmargin_$(1).txt)
 	@if grep -q ^FAIL $$<; then cp $$< $$@; \

@@ -3,15 +3,21 @@
 # must be caught; the good sources must pass the lints.
 #   tclsh tests/run.tcl LEVEL...            every case of those levels
 #   tclsh tests/run.tcl -case NAME          one case alone
+# Outputs (damaged copies, counts, build/cases/<case>.res) go to the build
+# folder: env ACRO_BUILD (make passes its B), else build/.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root flow lint.tcl]
 source [file join $root flow pmos_gate_check.tcl]
+source [file join $root flow result.tcl]
 cd $root
+# the build folder: make passes its B as ACRO_BUILD (built cells, damaged
+# copies, counts and case results all live there)
+set build [expr {[info exists env(ACRO_BUILD)] && $env(ACRO_BUILD) ne "" ? [file normalize $env(ACRO_BUILD)] : [file join $root build]}]
 # (nproc counts OMP_NUM_THREADS, which the Makefile sets to 1 for ngspice)
 set jobs [expr {[info exists env(JOBS)] ? $env(JOBS) : [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]}]
 
 proc readcase {dir} {
-    set d [dict create map {} append {} rules "" cell "" input "" check "" view "" halve "" corner tt expect "" ours "" ref ""]
+    set d [dict create map {} envmap {} append {} rules "" cell "" input "" check "" view "" halve "" corner tt expect "" ours "" ref ""]
     set txt [read [set ch [open [file join $dir case.tcl]]]]; close $ch
     set cmd ""
     foreach line [split $txt \n] {
@@ -21,28 +27,78 @@ proc readcase {dir} {
         set line $cmd; set cmd ""
         set k [lindex $line 0]
         switch -- $k {
-            map - append { dict lappend d $k [lindex $line 1] [lindex $line 2] }
+            map - append - envmap { dict lappend d $k [lindex $line 1] [lindex $line 2] }
             default { dict set d $k [lindex $line 1] }
         }
     }
+    caseok [file tail $dir] $d
     return $d
+}
+# What a case expects is a glob on the result line its check writes, so a
+# case is caught only when the check ran and failed for the damage's reason:
+#   level 1 and view cases   expect GLOB            (a lint finding is matched
+#                                                    as "FAIL <finding>")
+#   cell cases (2, 3, g)     expect {CHECK GLOB ...} (res/CHECK.res per check)
+# A glob must start with PASS or FAIL and a detail, and must not match any
+# line a check writes when its tool did not run or the input was not read.
+set NOTRUN {
+    "FAIL netgen wrote nothing" "FAIL netgen wrote no report (see x)" "FAIL no extracted netlist x"
+    "FAIL no Magic DRC output (x)" "FAIL unreadable Magic DRC output" "FAIL klayout wrote no report (see x)"
+    "FAIL klayout stopped before the deck's end (exit non-zero; see x)" "FAIL klayout xor failed: x"
+    "FAIL ngspice failed: see x" "FAIL ngspice wrote no data: see x" "FAIL ngspice stopped early at 0 s: see x"
+    "FAIL iverilog: x" "FAIL no .SUBCKT" "FAIL no .SUBCKT found" "FAIL no rules found" "NOT RUN (see x)"
+}
+proc globok {name v} {
+    if {![regexp {^(PASS|FAIL) \S} $v]} { error "case $name: expect '$v' is not a PASS/FAIL glob with the result's detail" }
+    foreach l $::NOTRUN {
+        if {[string match $v $l]} { error "case $name: expect '$v' also matches a check whose tool did not run ('$l')" }
+    }
+}
+proc caseok {name c} {
+    set e [dict get $c expect]
+    if {[string trim $e] eq ""} { error "case $name: no expect" }
+    if {[string index $name 0] eq "1" || [dict get $c view] ne ""} { globok $name $e; return }
+    if {[catch {llength $e} n] || $n % 2} { error "case $name: expect {$e} is not a list of CHECK GLOB pairs" }
+    foreach {k v} $e { globok $name $v }
 }
 
 set fails 0
 set rows {}
-proc row {lvl name what got ok} {
-    global rows fails
+# every case's verdict also goes to build/cases/<case>.res (PASS caught /
+# FAIL missed; a case of several checks is caught only when all are), which
+# the brief's rows (tech/brief.tcl) read
+set CASERES {}
+proc verdict {got} { expr {[string match "NOT RUN*" $got] ? "NOT RUN" : [lindex $got 0]} }
+# a missed case's result line and glob are printed below the table (MISSES)
+set MISSES {}
+proc row {lvl name what got ok {want ""}} {
+    global rows fails CASERES MISSES
     lappend rows [format "%-3s %-28s %-40s %-8s" $lvl $name $what [expr {$ok ? "caught" : "MISSED"}]]
-    if {!$ok} { incr fails }
+    if {!$ok} { incr fails; lappend MISSES "$name: got '[string map {\n " "} $got]', want '$want'" }
+    dict lappend CASERES $name [list $ok $what]
 }
+
+# the files each house-rule lint reads: every tracked file (paths), the
+# scripts (decks, clock), .gitignore and .ci/run
+proc tracked {} {
+    if {[catch {exec git -C $::root ls-files} out]} { error "level 1: git ls-files failed ($out): the lints read the tracked files of a git checkout" }
+    return [lsort [split [string trim $out] \n]]
+}
+proc scripts {files} {
+    return [lsearch -all -inline -regexp $files {(\.(tcl|py|mk|sh)|^Makefile|^\.ci/run)$}]
+}
+proc textfile {f} { expr {[file isfile $f] && ![regexp {\.(png|gds|gz)$} $f]} }
 
 proc level1 {only} {
     global root fails rows
     if {$only eq ""} {
         # the good sources pass every lint
-        set good [list [list rules tech/rules.tcl]]
+        set good [list [list rules tech/rules.tcl] [list gitignore .gitignore] [list ci .ci/run]]
         foreach f [lsort [glob cells/*/layout.tcl]] { lappend good [list layout $f] }
         foreach f [lsort [glob cells/*/*.cdl]] { lappend good [list cdl $f] [list pmosgate $f] }
+        set files [tracked]
+        foreach f $files { if {[textfile $f]} { lappend good [list paths $f] } }
+        foreach f [scripts $files] { lappend good [list decks $f] [list clock $f] }
         set nbad 0
         foreach g $good {
             lassign $g what f
@@ -50,7 +106,7 @@ proc level1 {only} {
             if {$what eq "pmosgate"} {
                 set bad [lint_pmosgate $txt [pgc_celllow [file join [file dirname $f] cell.tcl]]]
             } else {
-                set bad [lint_$what $txt]
+                set bad [lint_file $what $f $txt]
             }
             if {$bad ne {}} { incr nbad; puts "lint $what $f: [join $bad {; }]" }
         }
@@ -61,21 +117,36 @@ proc level1 {only} {
         set name [file tail $dir]
         if {$only ne "" && $only ne $name} continue
         set c [readcase $dir]
-        set txt [read [set ch [open [file join $dir [dict get $c input]]]]]; close $ch
+        # the input: a file of the case, or a source of the tree damaged by
+        # the case's map (and envmap: a literal replaced by an environment
+        # variable's value on this machine)
+        set in [dict get $c input]
+        set src [expr {[file exists [file join $dir $in]] ? [file join $dir $in] : [file join $root $in]}]
+        set txt [read [set ch [open $src]]]; close $ch
+        set new $txt
+        foreach {- m} [dict get $c map] { set new [string map $m $new] }
+        foreach {var lit} [dict get $c envmap] { set new [string map [list $lit $::env($var)] $new] }
+        if {([dict get $c map] ne {} || [dict get $c envmap] ne {}) && $new eq $txt} { error "case $name: the damage changed nothing in $in" }
         if {[dict get $c check] eq "pmosgate" && [dict get $c cell] ne ""} {
             # judged against the named cell's interface (its cell.tcl lowswing)
-            set bad [lint_pmosgate $txt [pgc_celllow [file join $root cells [dict get $c cell] cell.tcl]]]
+            set bad [lint_pmosgate $new [pgc_celllow [file join $root cells [dict get $c cell] cell.tcl]]]
         } else {
-            set bad [lint_[dict get $c check] $txt]
+            set bad [lint_file [dict get $c check] $in $new]
         }
-        row 1 $name "lint [dict get $c check]: [llength $bad] finding(s)" {} [expr {$bad ne {}}]
+        # caught only by a finding about the damage (not, say, "no .SUBCKT")
+        set v [dict get $c expect]
+        set hit [lsearch -all -inline -glob [lmap f $bad {string cat "FAIL " $f}] $v]
+        row 1 $name "lint [dict get $c check]: [llength $hit] of [llength $bad] finding(s) as expected" \
+            [expr {$bad eq {} ? "PASS no findings" : "FAIL [join $bad {; }]"}] [expr {$hit ne {}}] $v
     }
 }
 
-# a committed view, damaged in a copy, must fail its check
+# a committed view, damaged in a copy, must fail its check: caught only when
+# the check's tool ran (its verdict line or report is there) and the verdict
+# matches the case's expect glob; a crash or a missing input is NOT RUN
 proc viewdamage {name c} {
-    global root env
-    set db [file join $root build damage $name]
+    global root env build
+    set db [file join $build damage $name]
     file delete -force $db; file mkdir $db
     if {[dict get $c view] ne "-"} {
         set src [file join $root [dict get $c view]]
@@ -90,42 +161,57 @@ proc viewdamage {name c} {
     set cells [lsort [lmap d [glob [file join $root cells * layout.tcl]] {file tail [file dirname $d]}]]
     switch -- [dict get $c check] {
         lefcheck {
-            set r [catch {exec tclsh [file join $root flow views.tcl] lefcheck $dmg [file join $root build] {*}$cells} msg]
-            set got [expr {$r ? "FAIL" : "PASS"}]
+            # the verdict line "lefcheck PASS|FAIL: ...", read as "PASS|FAIL ..."
+            catch {exec tclsh [file join $root flow views.tcl] lefcheck $dmg $build {*}$cells 2>@1} out
+            set l [lsearch -inline -regexp [split $out \n] {^lefcheck (PASS|FAIL):}]
+            set got [expr {$l ne "" ? [regsub {^lefcheck (PASS|FAIL):} $l {\1}] : "NOT RUN: [lindex [split $out \n] 0]"}]
         }
         xor {
             set env(ACRO_XOR_REF) [lmap x [dict get $c ref] {subst $x}]
-            exec tclsh [file join $root flow check.tcl] xor [file join $db xor.res] {*}[lmap x [dict get $c ours] {subst $x}]
+            catch {exec tclsh [file join $root flow check.tcl] xor [file join $db xor.res] {*}[lmap x [dict get $c ours] {subst $x}] 2>@1} out
             unset env(ACRO_XOR_REF)
-            set got [lindex [gets [set ch [open [file join $db xor.res]]]] 0]; close $ch
+            # klayout's report (xor.txt) is the tool's own output
+            set got [expr {[file exists [file join $db xor.txt]] ? [firstline [file join $db xor.res]] : "NOT RUN (no xor.txt: $out)"}]
         }
         pinaccess {
             set tl [file join $db sky130_kit_acrosync_site.tlef]
-            exec tclsh [file join $root flow block techlef.tcl] [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef] \
-                [file join $root views acrosync_hv.tlef] $tl
+            set log [file join $db pinaccess.log]
+            if {[catch {exec tclsh [file join $root flow block techlef.tcl] [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef] \
+                    [file join $root views acrosync_hv.tlef] $tl} out]} {
+                viewrow $name $c "NOT RUN (techlef.tcl: $out)"; return
+            }
             if {[info exists env(ACRO_CELLS)]} { set saved $env(ACRO_CELLS) }
             set env(ACRO_TECHLEF) $tl; set env(ACRO_LEF) $dmg; set env(ACRO_OUT) $db; set env(ACRO_CELLS) [dict get $c input]
-            catch {exec openroad -exit -no_init [file join $root flow pinaccess.tcl] > [file join $db pinaccess.log] 2>@1}
+            catch {exec openroad -exit -no_init [file join $root flow pinaccess.tcl] > $log 2>@1}
             # ACRO_CELLS also names the cells of the generated cases: restore it
             if {[info exists saved]} { set env(ACRO_CELLS) $saved } else { unset env(ACRO_CELLS) }
-            set l [lindex [split [string trim [read [set ch [open [file join $db pinaccess.log]]]]] \n] end]; close $ch
-            set got [expr {[string match "pinaccess PASS*" $l] ? "PASS" : "FAIL"}]
+            # pinaccess.tcl's last line is its verdict "pinaccess PASS|FAIL: ...";
+            # a pin without access stops pin_access, and then the verdict names
+            # only the message id: OpenROAD's [ERROR ...] lines name the pin
+            set t [string trim [read [set ch [open $log]]]]; close $ch
+            set l [lindex [split $t \n] end]
+            set got [expr {[regexp {^pinaccess (PASS|FAIL):} $l] ? [regsub {^pinaccess (PASS|FAIL):} $l {\1}] : "NOT RUN (see $log)"}]
+            set errs [regexp -all -inline -line {^\[ERROR .*$} $t]
+            if {$errs ne {}} { append got " -- [join $errs {; }]" }
         }
         libcheck {
             # one ngspice run: made with the built cases (buildcases), side by side
             lassign [dict get $c halve] cell - - -
             global pending
-            set cmd "ACRO_CHECK_OUT=[file join $db libcheck.res] tclsh [file join $root flow char.tcl] $cell [dict get $c corner] [file join $root build] check $dmg > [file join $db libcheck.log] 2>&1"
+            set cmd "ACRO_CHECK_OUT=[file join $db libcheck.res] tclsh [file join $root flow char.tcl] $cell [dict get $c corner] $build check $dmg > [file join $db libcheck.log] 2>&1"
             lappend pending $name $c $db $cmd ""
             puts "case $name: damaged view prepared"
             return
         }
+        default { error "case $name: unknown view check '[dict get $c check]'" }
     }
     viewrow $name $c $got
 }
 proc viewrow {name c got} {
-    row 2 $name "[dict get $c view] [dict get $c check] -> $got" $got [string match [dict get $c expect]* $got]
-    if {[dict get $c cell] ne ""} { gentab [dict get $c damage] [dict get $c cell] "[dict get $c check]:$got" [string match [dict get $c expect]* $got] }
+    set v [dict get $c expect]
+    set ok [string match $v $got]
+    row 2 $name "[dict get $c view] [dict get $c check] -> [verdict $got]" $got $ok $v
+    if {[dict get $c cell] ne ""} { gentab [dict get $c damage] [dict get $c cell] "[dict get $c check]:[verdict $got]" $ok }
 }
 # halve the values of one NLDM table: cell, output pin, related pin, table
 proc halve_table {txt cell pin rel tab} {
@@ -141,11 +227,11 @@ proc halve_table {txt cell pin rel tab} {
 
 proc damage {dir} { return [runcase [file tail $dir] [readcase $dir]] }
 proc runcase {name c} {
-    global root jobs env
+    global root jobs env build
     if {[dict get $c view] ne ""} { return [viewdamage $name $c] }
     set lvl [string index $name 0]
     set cell [dict get $c cell]
-    set db [file join $root build damage $name]
+    set db [file join $build damage $name]
     file delete -force $db
     file mkdir [file join $db src]
     foreach cd [glob cells/*] { file copy $cd [file join $db src [file tail $cd]] }
@@ -167,6 +253,8 @@ proc runcase {name c} {
     }
     set targets {}
     foreach {k v} [dict get $c expect] { lappend targets [file join $db $cell res $k.res] }
+    # (caseok: a cell case names at least one check; a make of no target would build `all`)
+    if {$cell eq "" || $targets eq {}} { error "case $name: a cell case needs a cell and an expect of CHECK GLOB pairs" }
     puts "case $name: damaged copy prepared ([llength $targets] checks)"
     # built later, all cases in one make under one job server (buildcases)
     global pending
@@ -178,9 +266,9 @@ proc runcase {name c} {
 # run side by side under make -j; then read each case's results.
 set pending {}
 proc buildcases {} {
-    global root jobs pending
+    global root jobs pending build
     if {$pending eq {}} return
-    set mf [file join $root build damage cases.mk]
+    set mf [file join $build damage cases.mk]
     set ch [open $mf w]
     set all {}
     foreach {name c db targets rd} $pending {
@@ -190,7 +278,8 @@ proc buildcases {} {
             puts $ch "\t-@$targets"
             continue
         }
-        set envs [expr {$rd ne "" ? "ACRO_RULES_DAMAGE=$rd " : ""}]
+        # (ACRO_BUILD: the copy's own build, should a recipe read it from the environment)
+        set envs "ACRO_BUILD=$db [expr {$rd ne "" ? "ACRO_RULES_DAMAGE=$rd " : ""}]"
         puts $ch "\t-@${envs}\$(MAKE) -C $root -k --no-print-directory B=$db SRC=[file join $db src] [join $targets] > [file join $db make.log] 2>&1"
     }
     puts $ch ".PHONY: $all"
@@ -202,10 +291,7 @@ proc buildcases {} {
     catch {exec make -k -j$jobs --no-print-directory -f $mf {*}$all >@ stdout 2>@ stderr}
     foreach {name c db targets rd} $pending {
         if {[dict get $c view] ne ""} {
-            set f [file join $db libcheck.res]
-            set got [expr {[file exists $f] ? [lindex [gets [set ch [open $f]]] 0] : "NOT RUN (see $db/libcheck.log)"}]
-            if {[file exists $f]} { close $ch }
-            viewrow $name $c $got
+            viewrow $name $c [firstline [file join $db libcheck.res] "NOT RUN (see $db/libcheck.log)"]
         } else { collectcase $name $c $db }
     }
     set pending {}
@@ -214,10 +300,10 @@ proc collectcase {name c db} {
     set lvl [string index $name 0]
     set cell [dict get $c cell]
     foreach {k v} [dict get $c expect] {
-        set f [file join $db $cell res $k.res]
-        if {[file exists $f]} { set got [gets [set ch [open $f]]]; close $ch } else { set got "NOT RUN (see $db/make.log)" }
-        row $lvl $name "$cell $k -> [lindex $got 0]" $got [string match $v* $got]
-        if {[dict exists $c damage]} { gentab [dict get $c damage] $cell "$k:[lindex $got 0]" [string match $v* $got] }
+        set got [firstline [file join $db $cell res $k.res] "NOT RUN (see $db/make.log)"]
+        set ok [string match $v $got]
+        row $lvl $name "$cell $k -> [verdict $got]" $got $ok $v
+        if {[dict exists $c damage]} { gentab [dict get $c damage] $cell "$k:[verdict $got]" $ok }
     }
 }
 # damage x cell table of the generated cases
@@ -263,6 +349,16 @@ proc cdlports {cell} {
     set inner [lsort [lmap n $nets { expr {$n in [concat $ins $outs VPWR VGND VDDL] || ![string is upper [string index $n 0]] ? [continue] : $n} }]]
     return [list $ins $outs $inner]
 }
+# what the generated spacing and wiring damages must show: DRC errors on
+# licon in both tools, netgen finding the netlists apart
+set EXPECT_LICON {
+    magic_drc   {FAIL magic drc(full) [1-9]* errors -- *(licon.2)*}
+    klayout_drc {FAIL klayout sky130A_mr.drc * [1-9]* items -- *licon.2*}
+}
+# (an output contact erased leaves a port error: netgen finds the netlists
+# alike but the pins apart, "no unique match" without a mismatch)
+set EXPECT_LVS {lvs {FAIL netgen: no unique match mismatch*}}
+set EXPECT_PORT {lvs {FAIL netgen: no unique match*}}
 proc gencases {cells} {
     global root
     # one cell per class: the first in name order among those with the most
@@ -284,9 +380,11 @@ proc gencases {cells} {
     foreach {k cell} $list {
         lassign [cdlports $cell] ins outs inner
         set base [dict create map {} append {} rules "" cell $cell input "" check "" view "" halve "" corner tt expect "" ours "" ref "" damage ""]
-        lappend out g_spacing_$cell [dict merge $base [dict create damage spacing rules {dict set acro::rules licon_space 0.10} expect {magic_drc FAIL klayout_drc FAIL}]]
+        # each expect names what the check must report (a glob on its result line)
+        lappend out g_spacing_$cell [dict merge $base [dict create damage spacing rules {dict set acro::rules licon_space 0.10} \
+            expect $::EXPECT_LICON]]
         if {$outs eq {}} continue
-        lappend out g_contact_$cell [dict merge $base [dict create damage contact append [list layout.tcl "acro::erase_wire_cut [lindex $outs 0] 0"] expect {lvs FAIL}]]
+        lappend out g_contact_$cell [dict merge $base [dict create damage contact append [list layout.tcl "acro::erase_wire_cut [lindex $outs 0] 0"] expect $::EXPECT_PORT]]
         if {[llength $ins] >= 2} {
             lassign $ins a b
             if {"D" in $ins && "CLK" in $ins} { set a D; set b CLK }
@@ -297,11 +395,11 @@ proc gencases {cells} {
             set n [regsub -all "\\m$b\\M" $n $a]
             set n [string map [list "\x01" $b] $n]
             set m [list $lay $n]
-            set ex {lvs FAIL}
-            if {$k eq "ff"} { lappend ex sim_tt FAIL }
+            set ex $::EXPECT_LVS
+            if {$k eq "ff"} { lappend ex sim_tt {FAIL * outputs compared*, [1-9]* mismatches*} }
             lappend out g_swap_$cell [dict merge $base [dict create damage "swap $a/$b" map [list layout.tcl $m] expect $ex]]
         } elseif {$inner ne {}} {
-            lappend out g_cut_$cell [dict merge $base [dict create damage "cut [lindex $inner 0]" append [list layout.tcl "acro::erase_wire_cut [lindex $inner 0] 0"] expect {lvs FAIL}]]
+            lappend out g_cut_$cell [dict merge $base [dict create damage "cut [lindex $inner 0]" append [list layout.tcl "acro::erase_wire_cut [lindex $inner 0] 0"] expect $::EXPECT_LVS]]
         }
         # LEF: every met1 rect of the first signal pin moved up one track (the
         # pin's labelled shape is one of them, whichever it is)
@@ -322,7 +420,7 @@ proc gencases {cells} {
             }
             set new [join $new \n]
             if {$new ne $old} {
-                lappend out g_lefpin_$cell [dict merge $base [dict create damage "lefpin $pin" view $lef map [list x [list $old $new]] check lefcheck expect FAIL]]
+                lappend out g_lefpin_$cell [dict merge $base [dict create damage "lefpin $pin" view $lef map [list x [list $old $new]] check lefcheck expect "FAIL *$cell: PIN $pin not on its layout shape*"]]
             }
         }
         # Liberty: the first arc's cell_fall table halved (cells with arcs only)
@@ -338,7 +436,7 @@ proc gencases {cells} {
                 if {$nx} { set seg [string range $seg 0 [lindex $e 0]] }
                 if {[regexp {related_pin : "(\w+)"} $seg -> rp] && [string match "*cell_fall (*" $seg]} {
                     set op [string range $body {*}$nm]
-                    lappend out g_libdelay_$cell [dict merge $base [dict create damage "libdelay $rp->$op" view $lib halve [list $cell $op $rp cell_fall] check libcheck expect FAIL]]
+                    lappend out g_libdelay_$cell [dict merge $base [dict create damage "libdelay $rp->$op" view $lib halve [list $cell $op $rp cell_fall] check libcheck expect "FAIL $rp->$op at slew *: *cell_fall *ps vs table *"]]
                     break
                 }
             }
@@ -365,6 +463,7 @@ foreach l $levels {
         if {[info exists env(ACRO_CELLS)]} { set cells $env(ACRO_CELLS) }
         foreach {name c} [gencases $cells] {
             if {$only ne "" && $only ne $name} continue
+            caseok $name $c
             runcase $name $c
         }
         continue
@@ -381,8 +480,14 @@ if {$GT ne {}} {
     puts "\ngenerated damages: damage x cell -> check:result"
     dict for {k v} $GT { puts [format "  %-26s %-12s %s" [lindex $k 0] [lindex $k end] [join $v {, }]] }
 }
+if {$MISSES ne {}} { puts "\nmissed (the result line and the case's expect glob):\n  [join $MISSES "\n  "]" }
 puts "tests: [expr {[llength $rows] - $fails}] passed, $fails failed"
-file mkdir [file join $root build]
-set ch [open [file join $root build tests_[join $levels {}].count] w]
+file mkdir [file join $build cases]
+dict for {name l} $CASERES {
+    set ok [expr {[lsearch -index 0 $l 0] < 0}]
+    set ch [open [file join $build cases $name.res] w]
+    puts $ch "[expr {$ok ? "PASS caught" : "FAIL missed"}]: [join [lmap x $l {lindex $x 1}] {; }]"; close $ch
+}
+set ch [open [file join $build tests_[join $levels {}].count] w]
 puts $ch "[expr {[llength $rows] - $fails}] $fails"; close $ch
 exit [expr {$fails ? 1 : 0}]

@@ -6,7 +6,17 @@
 proc meta_assert {r} {
     if {[dict exists $r error]} { return [list 0 [list "[dict get $r unit] [dict get $r corner]: [dict get $r error]"]] }
     set vp [dict get $r vp]; set ok 1; set msgs {}
-    foreach d [lsort [dict keys [dict get $r worst]]] {
+    # both data directions, and any other the bench bracketed: an empty or
+    # partial 'worst' must not leave nothing to judge
+    set dirs [lsort -unique [concat r f [dict keys [dict get $r lo]] [dict keys [dict get $r worst]]]]
+    set miss {}
+    foreach d $dirs {
+        foreach end {hi lo} {
+            if {![dict exists $r worst $d $end] || ![dict exists $r $end $d]} { lappend miss "D $d $end end" }
+        }
+    }
+    if {$miss ne {}} { return [list 0 [list "[dict get $r unit] [dict get $r corner]: no worst offset at [join $miss {, }]"]] }
+    foreach d $dirs {
         set ss [expr {([dict get $r lo $d] + [dict get $r hi $d])/2.0}]
         foreach end {hi lo} {
             lassign [dict get $r worst $d $end] s v

@@ -296,7 +296,7 @@ set t0 [clock milliseconds]
 # (ngspice writes its model check notes, e.g. bsim4v5.out, into the working folder)
 cd $wd
 ng::start [file join $wd ngspice.log]
-ng::cmd "set num_threads=1" "source [file join $wd deck.sp]" "set wr_singlescale" "set wr_vecnames" "option numdgt=9"
+ng::cmd "source [file join $wd deck.sp]" "set wr_singlescale" "set wr_vecnames" "option numdgt=9"
 set rec {}   ;# {dir s result}
 set worst {}
 foreach dir [dict keys $br] {

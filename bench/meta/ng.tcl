@@ -7,6 +7,8 @@ namespace eval ng {
         set log [open $logfile w]
         set p [open "|ngspice -p 2>@1" r+]
         fconfigure $p -buffering line
+        # one thread per ngspice run (make -j gives the parallelism)
+        puts $p "set num_threads=1"; puts $log "> set num_threads=1"
     }
     # send commands; return the lines printed before the marker
     proc cmd {args} {

@@ -31,8 +31,13 @@ if {[catch {
         gds write [file join $out block.gds]
     } else {
         gds read $env(ACRO_GDSIN)
+        # 'load' of a cell the GDS lacks makes a new empty one, clean in DRC
+        if {"block" ni [cellname list allcells]} { error "no cell 'block' in $env(ACRO_GDSIN)" }
         load block
         select top cell
+        # an empty cell's box is Magic's 0 0 1 1
+        lassign [select bbox] x0 y0 x1 y1
+        if {$x1 - $x0 <= 1 || $y1 - $y0 <= 1} { error "cell 'block' of $env(ACRO_GDSIN) is empty" }
         if {$env(ACRO_DO) eq "paint"} {
             lassign $env(ACRO_PAINT) layer x0 y0 x1 y1
             box values ${x0}um ${y0}um ${x1}um ${y1}um
@@ -51,7 +56,8 @@ if {[catch {
         drc check
         drc catchup
         set n [drc list count total]
-        if {$n eq ""} { set n 0 }
+        # no count is no result: "count ?" reads as unreadable (FAIL), not 0
+        if {![string is integer -strict $n]} { set n "? (drc list count total gave '$n')" }
         set f [open [file join $out block.magic_drc] w]
         puts $f "count $n"
         foreach {why boxes} [drc listall why] { puts $f "[llength $boxes] $why" }

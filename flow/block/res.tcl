@@ -142,7 +142,9 @@ switch -- [lindex $argv 0] {
         # a damaged copy of a block output must fail its check
         #   case.tcl:  check lvs|drc ; for lvs  netlist {from to} (one string
         #   replacement in block_pg.v); for drc  paint {layer x0 y0 x1 y1} (um,
-        #   added to the merged GDS by Magic); expect FAIL
+        #   added to the merged GDS by Magic); expect FAIL.  FAIL counts only
+        #   as the named failure (lvs: "do not match"; drc: both tools report
+        #   the painted layer's rules), as a tool that did not run fails too
         lassign [lrange $argv 1 end] cdir blk res
         set name [file tail $cdir]
         set c [dict create]
@@ -164,29 +166,45 @@ switch -- [lindex $argv 0] {
                 set env(ACRO_LAYOUT) [file join $blk block.lvs.spice]
                 set env(ACRO_VERILOG) [file join $out block_pg.v]
                 set env(ACRO_SETUP) [file join $pdk libs.tech netgen sky130A_setup.tcl]
-                set env(ACRO_REPORT) [file join $out lvs.report]
+                set rep [file join $out lvs.report]
+                set env(ACRO_REPORT) $rep
                 catch {exec netgen -batch source [file join $root flow block lvs.tcl] > [file join $out lvs.log] 2>@1}
-                set got FAIL
-                if {[file exists [file join $out lvs.report]]} {
-                    lassign [lvs_verdict [slurp [file join $out lvs.report]]] ok why
-                    set got [expr {$ok ? "PASS" : "FAIL"}]
-                } else { set why "netgen wrote nothing" }
-                set what "netlist '$from' -> '$to': lvs $got ($why)"
+                if {![file exists $rep]} { result $res 0 "damaged case $name: netgen wrote no report (see [file join $out lvs.log]) -> not run, MISSED"; exit 0 }
+                set txt [slurp $rep]
+                lassign [lvs_verdict $txt] ok why
+                # caught only on netgen's final result "do not match": a netgen
+                # that could not read the damaged netlist fails too, for nothing
+                set got [expr {$ok ? "PASS" : [regexp {Final result:\s*(Netlists|Circuits) do not match} $txt] ? "FAIL" : "FAIL?"}]
+                set what "netlist '$from' -> '$to': lvs $got ($why[expr {$got eq "FAIL?" ? "; final result is not 'do not match', see $rep" : ""}])"
             }
             drc {
                 set env(ACRO_DO) paint
                 set env(ACRO_OUT) $out
                 set env(ACRO_GDSIN) [file join $blk block.gds]
                 set env(ACRO_PAINT) [lindex [dict get $c paint] 0]
+                set layer [lindex $env(ACRO_PAINT) 0]
+                # the rule family a shape on the painted layer must break, as
+                # Magic's why tag and the kit deck's category name it
+                set fam [dict create metal1 {met1. m1.}]
+                if {![dict exists $fam $layer]} { result $res 0 "case $name: no rule family known for layer $layer (flow/block/res.tcl)"; exit 0 }
+                lassign [dict get $fam $layer] mtag ktag
                 catch {exec magic -dnull -noconsole -rcfile [file join $pdk libs.tech magic sky130A.magicrc] \
                            [file join $root flow block magic.tcl] > [file join $out magic.log] 2>@1}
                 catch {exec tclsh [file join $root flow check.tcl] magicdrc [file join $out block.magic_drc] [file join $out magic_drc.res]}
                 catch {exec tclsh [file join $root flow check.tcl] klayout [file join $out block.gds] block [file join $out klayout_drc.res]}
                 set gm [firstline [file join $out magic_drc.res] none]
                 set gk [firstline [file join $out klayout_drc.res] none]
-                # caught only when both tools fail it
-                set got [expr {[string match FAIL* $gm] && [string match FAIL* $gk] ? "FAIL" : "PASS"}]
-                set what "paint [lindex [dict get $c paint] 0]: magic: $gm; klayout: $gk"
+                # caught only when both tools ran to their report and name the
+                # layer's rule: a tool that did not run also writes FAIL
+                set mhit [expr {[regexp {^FAIL magic drc\(full\) ([0-9]+) errors} $gm -> nm] && $nm > 0
+                                && [string first "($mtag" [slurp [file join $out block.magic_drc]]] >= 0}]
+                set khit 0
+                if {[regexp {^FAIL klayout sky130A_mr\.drc \(.*\) ([0-9]+) items -- (.*)$} $gk -> nk cats] && $nk > 0} {
+                    foreach k $cats { if {[string match $ktag* $k]} { set khit 1 } }
+                }
+                set pm [string match PASS* $gm]; set pk [string match PASS* $gk]
+                set got [expr {$mhit && $khit ? "FAIL" : $pm && $pk ? "PASS" : "FAIL?"}]
+                set what "paint [lindex [dict get $c paint] 0]: magic: $gm; klayout: $gk[expr {$got eq "FAIL?" ? " (not both a $mtag/$ktag* finding of a finished run)" : ""}]"
             }
             default { result $res 0 "case $name: unknown check"; exit 0 }
         }

@@ -7,9 +7,11 @@
 #           wires, pins): the same geometry with the two inputs swapped
 #   map     {old new ...}: string map on layout.tcl (must change something)
 #   cycles  clock cycles of the (shorter) damaged simulation
-#   expect  {lvs FAIL sim mismatch|redundant}: what the simulation must see:
-#           Q mismatches against the Verilog model, or redundant discharges of
-#           the first stage's X (conditional capture lost)
+#   expect  {lvs GLOB sim mismatch|redundant}: GLOB, on the LVS result line
+#           (flow/macro/res.tcl lvs), names netgen's verdict on the damage, so
+#           a netgen that did not run is not "caught"; what the simulation
+#           must see: Q mismatches against the Verilog model, or redundant
+#           discharges of the first stage's X (conditional capture lost)
 # The damaged cell is built by flow/build.tcl, the macro tiled from it by
 # flow/macro/x8.tcl (other cells from BUILD), extracted, compared by netgen
 # with the good macro CDL and simulated at tt by flow/macro/sim.tcl.
@@ -42,6 +44,14 @@ proc result {what ok msg} {
     puts "dmg_${name}_$what [expr {$ok ? {PASS} : {FAIL}}] $msg"
 }
 proc fail_both {msg} { result lvs 0 $msg; result sim 0 $msg; exit 0 }
+# a run that stops before its verdicts must not leave the last run's behind
+file delete [file join $rdir dmg_${name}_lvs.res] [file join $rdir dmg_${name}_sim.res]
+set want [dict get $c expect]
+if {[catch {dict get $want lvs} wlvs] || [catch {dict get $want sim} what] || [llength $want] != 4
+    || ![string match "FAIL ?*" $wlvs] || [string match $wlvs "FAIL netgen wrote no report (see x)"]
+    || [string match $wlvs "FAIL no extracted netlist x"] || $what ni {mismatch redundant}} {
+    fail_both "case $name: expect {$want} is not {lvs {FAIL <netgen's verdict glob>} sim mismatch|redundant}"
+}
 
 # 1. the damaged source, from the good one
 file copy [file join $root cells $cell] [file join $db src $cell]
@@ -76,8 +86,7 @@ if {[catch {exec {*}$magic [file join $root flow macro x8.tcl] > [file join $db 
 set cdl [list [file join $root macro acrosync_x8.cdl] [file join $root cells $cell $cell.cdl] [file join $root cells tap tap.cdl]]
 exec tclsh [file join $root flow macro res.tcl] lvs [file join $db macro acrosync_x8.lvs.spice] acrosync_x8 [file join $db lvs.res] {*}$cdl
 set l [gets [set ch [open [file join $db lvs.res]]]]; close $ch
-set want [dict get [dict get $c expect] lvs]
-result lvs [string match $want* $l] "LVS of the damaged macro -> [lindex $l 0] (want $want): [lrange $l 1 end]"
+result lvs [string match $wlvs $l] "LVS of the damaged macro -> [lindex $l 0] (want '$wlvs'): [lrange $l 1 end]"
 
 # 4. the short simulation at tt: the named failure must show
 set n [dict get $c cycles]
@@ -87,10 +96,5 @@ exec tclsh [file join $root flow macro sim.tcl] tt [file join $db macro acrosync
 set mf [file join $db sim mismatches.txt]
 if {![file exists $mf]} { result sim 0 "simulation gave no result (see [file join $db sim])"; exit 0 }
 lassign [read [set ch [open $mf]]] bad nred noprobe; close $ch
-set what [dict get [dict get $c expect] sim]
-switch -- $what {
-    mismatch  { set ok [expr {$bad > 0}] }
-    redundant { set ok [expr {$nred > 0}] }
-    default   { set ok 0 }
-}
+set ok [expr {$what eq "mismatch" ? $bad > 0 : $nred > 0}]
 result sim $ok "simulation of the damaged macro ($n cycles, tt): $bad Q mismatches, $nred redundant X discharges (must see: $what)"

@@ -35,6 +35,7 @@ set TMAX    1e-9
 set HI_FRAC 0.95
 set LO_FRAC 0.05
 set NL      8
+set MINCMP  200      ;# cycles compared, on every lane (the model's x skips a sample)
 
 lassign $argv corner netlist vectors model wd res ncyc
 foreach v {netlist vectors model wd res} { set $v [file normalize [set $v]] }
@@ -152,9 +153,9 @@ set f [open [file join $wd deck.sp] w]; puts $f [join $d \n]; close $f
 set ::env(OMP_NUM_THREADS) 1
 # libgomp's idle thread spins otherwise (~20 % of the CPU of a run); results are the same
 set ::env(OMP_WAIT_POLICY) passive
-set t0 [clock milliseconds]
+set wall0 [clock milliseconds]
 catch {exec ngspice -b [file join $wd deck.sp] > [file join $wd ngspice.log] 2>@1}
-set cpu [expr {([clock milliseconds] - $t0) / 1000.0}]
+set cpu [expr {([clock milliseconds] - $wall0) / 1000.0}]
 if {![file exists $data]} { finish 0 "ngspice wrote no data: see [file join $wd ngspice.log]" }
 
 # ---- waveforms (actual time points; linear interpolation between them)
@@ -239,7 +240,7 @@ if {[llength $exp] != $N} { finish 0 "Icarus gave [llength $exp] samples for $N 
 set bad 0; set msgs {}; set ncmp 0
 set whi ""; set wlo ""
 set dq [dict create]; set red [dict create]
-for {set i 0} {$i < $NL} {incr i} { dict set dq $i 0.0; dict set red $i 0 }
+for {set i 0} {$i < $NL} {incr i} { dict set dq $i 0.0; dict set red $i 0; dict set lcmp $i 0 }
 # the model's stage-1 state before edge k is D at edge k-1
 for {set k 0} {$k < $N} {incr k} {
     set te [edge_t $k]
@@ -249,7 +250,7 @@ for {set k 0} {$k < $N} {incr k} {
     for {set i 0} {$i < $NL} {incr i} {
         set b [string index $e $i]
         if {$b ni {0 1}} continue
-        set counted 1
+        set counted 1; dict incr lcmp $i
         set v [at v(q$i) $ts]
         set got [expr {$v > $vp/2.0}]
         if {$b} { if {$whi eq "" || $v < $whi} { set whi $v } } else { if {$wlo eq "" || $v > $wlo} { set wlo $v } }
@@ -284,10 +285,14 @@ puts $f [format "%s: worst Q high %s, worst Q low %s" $corner $lvlhi $lvllo]
 puts $f [format "%s: worst CLK-to-Q per lane (ps, 30 fF): %s" $corner [join $dqs " "]]
 puts $f [format "%s: redundant X discharges (conditional capture) %d, lanes without X found %d" $corner $nred $noprobe]
 close $f
-set ok [expr {$bad == 0 && $nred == 0 && $noprobe == 0 && $ncmp >= 200}]
+# a lane the model leaves x would drop out of the comparison unseen
+set short {}
+dict for {i n} $lcmp { if {$n < $MINCMP} { lappend short "Q\[$i\] $n" } }
+set ok [expr {$bad == 0 && $nred == 0 && $noprobe == 0 && $ncmp >= $MINCMP && $short eq {}}]
 set msg [format "%d cycles x 8 lanes, %d mismatches, worst high %s, worst low %s, worst CLK-to-Q %s ps, %d redundant X discharges%s (ngspice %.0f s)" \
     $ncmp $bad $lvlhi $lvllo [lindex [lsort -integer $dqs] end] $nred [expr {$noprobe ? ", X not found in $noprobe lanes" : ""}] $cpu]
-if {$ncmp < 200} { append msg "; fewer than 200 cycles compared" }
+if {$ncmp < $MINCMP} { append msg "; fewer than $MINCMP cycles compared" }
+if {$short ne {}} { append msg "; lanes compared in fewer than $MINCMP cycles: [join $short {, }]" }
 if {$bad} { append msg "; [join [lrange $msgs 0 3] {; }]" }
 set f [open [file join $wd mismatches.txt] w]; puts $f "$bad $nred $noprobe"; close $f
 finish $ok $msg

@@ -312,7 +312,8 @@ if {[catch {
         drc check
         drc catchup
         set n [drc list count total]
-        if {$n eq ""} { set n 0 }
+        # no count is no result: "count ?" reads as unreadable (FAIL), not 0
+        if {![string is integer -strict $n]} { set n "? (drc list count total gave '$n')" }
         set f [open [file join $out $top.magic_drc] w]
         puts $f "count $n"
         foreach {why boxes} [drc listall why] { puts $f "[llength $boxes] $why" }

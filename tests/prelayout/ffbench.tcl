@@ -17,7 +17,7 @@ proc ffbench {cell incs inst extra qn} {
         lappend d "Vckn ckn 0 PWL([clkpwl $n])" "Bck CLK 0 V=v(vddl)*v(ckn)"
         lappend d "Vdn dnorm 0 PWL([datapwl $bits])" "Bd D 0 V=v(vddl)*v(dnorm)" "Bdb DN 0 V=v(vddl)*(1-v(dnorm))"
         lappend d $inst {*}$extra "CLQ Q 0 $PL(cl)" "CLQN QN 0 $PL(cl)"
-        lappend d ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=7"
+        lappend d ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=7"
         lappend d "tran 10p [expr {($n+1)*$T}]" "wrdata $c.txt v(clk) v(d) v(q) v(qn) i(vpd) i(vpl) i(vl)" "quit" ".endc" ".end"
         wdeck $c.sp $d; lappend decks $c.sp
     }

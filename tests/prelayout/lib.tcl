@@ -3,7 +3,10 @@
 # every cell bench.  Waveforms come back from ngspice `wrdata` (one text file
 # per tran run) and every measurement is made here in Tcl.
 set PL(root)   [file normalize [file join [file dirname [info script]] ../..]]
-set PL(models) /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice
+if {![info exists env(PDK_ROOT)] || ![file isdirectory [file join $env(PDK_ROOT) sky130A]]} {
+    puts stderr "PDK_ROOT must point at the folder that holds sky130A (export PDK_ROOT=...)"; exit 2
+}
+set PL(models) [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 set PL(T)      10e-9     ;# 100 MHz clock
 set PL(tr)     50e-12    ;# input edge
 set PL(cl)     30e-15    ;# output load

@@ -15,7 +15,7 @@ proc lsbench {cell cload dmax} {
         lappend d ".include $cdl" "VP VPWR 0 $VP($c)" "VG VGND 0 0" "VL VDDL 0 [lindex $vls 0]"
         lappend d "Van anorm 0 PWL([datapwl $bits])" "Ba A 0 V=v(vddl)*v(anorm)"
         lappend d "XDUT A X VPWR VGND VDDL acrosync_hv__$cell" "CL X 0 $cload"
-        lappend d ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=7"
+        lappend d ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=7"
         foreach v $vls {
             lappend d "alter VL dc=$v" "tran 5p [expr {($n+1)*$T}]" "wrdata ${c}_$v.txt v(a) v(x) i(vp) i(vl)"
         }

@@ -46,7 +46,7 @@ proc syncbench {cell N} {
         lappend d "XDUT D CLK Q VPD VGND acrosync_hv__$cell" "CLQ Q 0 $PL(cl)"
         lappend d "XREF D CLKR QR VPS VGND acrosync_hv__spff_se_1" "CLQR QR 0 $PL(cl)"
         set vs "v(clk) v(d) v(q) v(qr) v(xdut.n3) v(xdut.x) v(xdut.prb) v(xdut.qi) [join [lmap a $ins {format v(xdut.%s) $a}]] i(vpd) i(vps) i(vckm)"
-        lappend d ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=7"
+        lappend d ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=7"
         lappend d "tran 10p [expr {($n+1)*$T}]" "wrdata $c.txt $vs" "quit" ".endc" ".end"
         wdeck $c.sp $d
         set ncy [expr {4 + $N + 1}]
@@ -61,7 +61,7 @@ proc syncbench {cell N} {
             lappend d "XC$j d$j clk q$j VPWR VGND acrosync_hv__$cell" "CL$j q$j 0 $PL(cl)"
             lappend vv v(q$j); incr j
         }
-        lappend d ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=7"
+        lappend d ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=7"
         lappend d "tran 10p [expr {($ncy+0.5)*$T}]" "wrdata su_$c.txt v(clk) $vv" "quit" ".endc" ".end"
         wdeck su_$c.sp $d
     }
@@ -226,7 +226,7 @@ proc taudeck {file cdl cell corner vp vl vs} {
         lappend d [format "VA$j x$j.qb 0 %.12f" $v]
         lappend vec v(x$j.m2) v(x$j.mb2); incr j
     }
-    lappend d ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=12"
+    lappend d ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=12"
     lappend d "tran 1p [expr {$TAU_EDGE+2e-9}] 0 1p" "wrdata $file.txt $vec" "quit" ".endc" ".end"
     wdeck $file.sp $d
 }

@@ -2,4 +2,4 @@
 level 1
 check cdl
 input bad.cdl
-expect FAIL
+expect {FAIL 'MMN': W=0.75u is not a number in um without units}

@@ -2,4 +2,4 @@
 level 1
 check layout
 input layout.tcl
-expect FAIL
+expect {FAIL command 'box' is not a kit cell proc}

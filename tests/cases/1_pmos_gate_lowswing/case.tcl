@@ -2,4 +2,4 @@
 level 1
 check pmosgate
 input bad.cdl
-expect FAIL
+expect {FAIL acrosync_hv__spff_se_1: PMOS * has its gate on low-swing net 'clk'*}

@@ -5,4 +5,4 @@ level 1
 check pmosgate
 cell spff_se_1
 input bad.cdl
-expect FAIL
+expect {FAIL acrosync_hv__spff_se_1: PMOS * has its gate on low-swing net 'clk'*}

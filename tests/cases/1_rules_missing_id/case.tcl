@@ -2,4 +2,4 @@
 level 1
 check rules
 input rules.tcl
-expect FAIL
+expect {FAIL rule 'li_space' has no kit rule id}

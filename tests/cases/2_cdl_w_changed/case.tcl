@@ -2,4 +2,4 @@
 level 2
 cell inv_1
 map inv_1.cdl {{XMN Y A VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.75} {XMN Y A VGND VGND sky130_fd_pr__nfet_g5v0d10v5 W=0.80}}
-expect {lvs FAIL}
+expect {lvs {FAIL netgen: *property errors (see *}}

@@ -3,7 +3,7 @@
 # so a copied kit cell could not pass unseen.
 level 2
 view -
-ours {$root/build/inv_1/acrosync_hv__inv_1.gds}
-ref {$root/build/inv_1/acrosync_hv__inv_1.gds}
+ours {$build/inv_1/acrosync_hv__inv_1.gds}
+ref {$build/inv_1/acrosync_hv__inv_1.gds}
 check xor
-expect FAIL
+expect {FAIL ours 1 cells, kit 1 cells, * XORed (*), [1-9]* equal*}

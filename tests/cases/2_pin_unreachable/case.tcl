@@ -14,4 +14,4 @@ END acrosync_hv__nand2_1} {        RECT 2.135 0.625 2.305 1.295 ;
 END acrosync_hv__nand2_1}}
 input nand2_1
 check pinaccess
-expect FAIL
+expect {FAIL DRT-0073 -- *No access point for u0/B (acrosync_hv__nand2_1)*}

@@ -5,4 +5,4 @@
 level 2
 cell spff_se_1
 map layout.tcl {{{g QI 0.47 1.335}} {{g VGND 0.47 1.335}}}
-expect {lvs FAIL spmargin FAIL}
+expect {lvs {FAIL netgen: no unique match mismatch*} spmargin {FAIL spmargin spff_se_1: *calm D=1: [1-9]* redundant transitions on X*}}

@@ -4,4 +4,9 @@
 level 3
 cell inv_1
 rules {dict set acro::rules licon_space 0.10}
-expect {magic_drc FAIL klayout_drc FAIL arr_magic_drc FAIL arr_klayout_drc FAIL}
+expect {
+    magic_drc       {FAIL magic drc(full) [1-9]* errors -- *(licon.2)*}
+    klayout_drc     {FAIL klayout sky130A_mr.drc * [1-9]* items -- *licon.2*}
+    arr_magic_drc   {FAIL magic drc(full) [1-9]* errors -- *(licon.2)*}
+    arr_klayout_drc {FAIL klayout sky130A_mr.drc * [1-9]* items -- *licon.2*}
+}

@@ -7,4 +7,4 @@
 cell    sync2_1
 map     {{{g QI 0.47 1.335}} {{g VGND 0.47 1.335}}}
 cycles  12
-expect  {lvs FAIL sim redundant}
+expect  {lvs {FAIL netgen: final '?*'* mismatch *} sim redundant}

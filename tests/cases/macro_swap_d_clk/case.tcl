@@ -7,4 +7,4 @@
 cell    sync2_1
 swap    {D CLK}
 cycles  12
-expect  {lvs FAIL sim mismatch}
+expect  {lvs {FAIL netgen: final '?*'* mismatch *} sim mismatch}

@@ -27,7 +27,7 @@ proc maindeck {corner vp vl} {
     lappend d "Vckn ckn 0 PWL([clkpwl $ncyc])" "Bck ck0 0 V=v(vl)*v(ckn)" "VCKM ck0 CLK 0"
     lappend d "Vdn dnorm 0 PWL([datapwl $bits])" "Bd D 0 V=v(vl)*v(dnorm)" "Bdb DN 0 V=v(vl)*(1-v(dnorm))"
     lappend d "XDUT D DN CLK Q QN VPD VGND acrosync_hv__spff_diff_1" "CLQ Q 0 $PL(cl)" "CLQN QN 0 $PL(cl)"
-    lappend d ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=7"
+    lappend d ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=7"
     lappend d "tran 10p $tstop" "wrdata $corner.main.txt $vecs" "quit" ".endc" ".end"
     return $d
 }
@@ -44,7 +44,7 @@ proc sudeck {corner vp vl} {
         lappend d "XC$j d$j db$j clk q$j qn$j VPWR VGND acrosync_hv__spff_diff_1" "CL$j q$j 0 $PL(cl)" "CLN$j qn$j 0 $PL(cl)"
         lappend vs v(d$j) v(q$j); incr j
     }
-    lappend d ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=7"
+    lappend d ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=7"
     lappend d "tran 10p [expr {5.5*$T}]" "wrdata su_$corner.txt v(clk) $vs" "quit" ".endc" ".end"
     return $d
 }
@@ -57,7 +57,7 @@ proc vddldeck {} {
     lappend d "Vckn ckn 0 PWL([clkpwl $n])" "Bck CLK 0 V=v(vl)*v(ckn)"
     lappend d "Vdn dnorm 0 PWL([datapwl $vbits])" "Bd D 0 V=v(vl)*v(dnorm)" "Bdb DN 0 V=v(vl)*(1-v(dnorm))"
     lappend d "XDUT D DN CLK Q QN VPD VGND acrosync_hv__spff_diff_1" "CLQ Q 0 $PL(cl)" "CLQN QN 0 $PL(cl)"
-    lappend d ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=7"
+    lappend d ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=7"
     foreach v {3.3 3.0 2.6 2.3 2.0 1.65} {
         lappend d "alter VL dc=$v" "tran 10p [expr {($n+1)*$T}]" "wrdata vddl_$v.txt v(clk) v(d) v(q) v(qn) v(xdut.sb) v(xdut.rb) v(xdut.prb)"
     }

@@ -1,0 +1,7 @@
+# .gitignore without *.def: routed results could be committed.
+level 1
+check gitignore
+input .gitignore
+map x {{*.def
+} {}}
+expect {FAIL .gitignore does not hide \*.def}
