@@ -14,7 +14,7 @@ AB       := $(B)/abut
 AB_GDS    = $(foreach c,$(CELLS),$(B)/$(c)/$(LIB)__$(c).gds)
 AB_CASES := $(sort $(wildcard tests/cases/abut_*))
 AB_RES    = $(AB)/res/abut.res $(foreach c,$(AB_CASES),$(AB)/res/dmg_$(notdir $(c)).res)
-AB_SRC   := flow/abut.py flow/abut.tcl flow/check.tcl
+AB_SRC    = flow/abut.py flow/abut.tcl flow/check.tcl $(KDECK)
 
 .PHONY: stage-abut abut
 abut: stage-abut

@@ -59,13 +59,13 @@ $(BLK)/block.lvs.spice: $(BLK)/block.gds flow/block/magic.tcl
 	@rm -f $@ $(BLK)/block.magic_drc $(BLK)/*.ext
 	@ACRO_DO=check ACRO_OUT=$(abspath $(BLK)) ACRO_GDSIN=$(abspath $<) \
 	  $(MAGIC) flow/block/magic.tcl > $(BLK)/magic_check.log 2>&1 || { tail -5 $(BLK)/magic_check.log; exit 1; }
-$(BLK)/res/magic_drc.res: $(BLK)/block.lvs.spice
+$(BLK)/res/magic_drc.res: $(BLK)/block.lvs.spice flow/check.tcl
 	@$(CHECK) magicdrc $(BLK)/block.magic_drc $@
-$(BLK)/res/klayout_drc.res: $(BLK)/block.gds
+$(BLK)/res/klayout_drc.res: $(BLK)/block.gds flow/check.tcl $(KDECK)
 	@$(CHECK) klayout $< block $@
 
 BLK_CDL = $(foreach c,$(BLK_CELLS),$(abspath $(SRC)/$(c)/$(c).cdl))
-$(BLK)/res/lvs.res: $(BLK)/block.lvs.spice $(BLK)/block.def $(foreach c,$(BLK_CELLS),$(SRC)/$(c)/$(c).cdl) flow/block/lvs.tcl flow/block/res.tcl
+$(BLK)/res/lvs.res: $(BLK)/block.lvs.spice $(BLK)/block.def $(NSETUP) $(foreach c,$(BLK_CELLS),$(SRC)/$(c)/$(c).cdl) flow/block/lvs.tcl flow/block/res.tcl
 	@rm -f $(BLK)/lvs.report
 	@ACRO_LAYOUT=$(abspath $<) ACRO_VERILOG=$(abspath $(BLK)/block_pg.v) ACRO_CDL="$(BLK_CDL)" \
 	  ACRO_SETUP=$(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl ACRO_REPORT=$(abspath $(BLK)/lvs.report) \

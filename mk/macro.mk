@@ -55,21 +55,21 @@ $(MAC)/s3/$(MAC_TOP)_s3.gds: $(call MAC_DEPS,sync3_1) | $(B)/.env
 	@test -f $@ || { echo "macro: no GDS (see $(MAC)/s3/magic.log)"; exit 1; }
 
 # ---- physical checks
-$(MAC)/res/magic_drc.res: $(MAC)/x8/$(MAC_TOP).gds
+$(MAC)/res/magic_drc.res: $(MAC)/x8/$(MAC_TOP).gds flow/check.tcl
 	@$(CHECK) magicdrc $(MAC)/x8/$(MAC_TOP).magic_drc $@
-$(MAC)/res/klayout_drc.res: $(MAC)/x8/$(MAC_TOP).gds
+$(MAC)/res/klayout_drc.res: $(MAC)/x8/$(MAC_TOP).gds flow/check.tcl $(KDECK)
 	@$(CHECK) klayout $< $(MAC_TOP) $@
 $(MAC)/res/lu.res: $(MAC)/x8/$(MAC_TOP).gds flow/macro/lu.py tech/rules.tcl
 	@mkdir -p $(@D) && rm -f $@ && klayout -b -r flow/macro/lu.py -rd gds=$< -rd top=$(MAC_TOP) \
 	  -rd dist=$$(echo 'source tech/rules.tcl; puts [acro::rule lu_tap_distance]' | tclsh) -rd out=$@ > /dev/null 2>&1; \
 	  test -s $@ || echo "FAIL latch-up check wrote nothing" > $@; echo "lu $$(cat $@)"
-$(MAC)/res/lvs.res: $(MAC)/x8/$(MAC_TOP).gds macro/$(MAC_TOP).cdl $(SRC)/sync2_1/sync2_1.cdl $(SRC)/tap/tap.cdl flow/macro/lvs.tcl flow/macro/res.tcl
+$(MAC)/res/lvs.res: $(MAC)/x8/$(MAC_TOP).gds $(NSETUP) macro/$(MAC_TOP).cdl $(SRC)/sync2_1/sync2_1.cdl $(SRC)/tap/tap.cdl flow/macro/lvs.tcl flow/macro/res.tcl
 	@$(MAC_RUN) lvs $(MAC)/x8/$(MAC_TOP).lvs.spice $(MAC_TOP) $@ macro/$(MAC_TOP).cdl $(SRC)/sync2_1/sync2_1.cdl $(SRC)/tap/tap.cdl
-$(MAC)/res/s3_magic_drc.res: $(MAC)/s3/$(MAC_TOP)_s3.gds
+$(MAC)/res/s3_magic_drc.res: $(MAC)/s3/$(MAC_TOP)_s3.gds flow/check.tcl
 	@$(CHECK) magicdrc $(MAC)/s3/$(MAC_TOP)_s3.magic_drc $@
-$(MAC)/res/s3_klayout_drc.res: $(MAC)/s3/$(MAC_TOP)_s3.gds
+$(MAC)/res/s3_klayout_drc.res: $(MAC)/s3/$(MAC_TOP)_s3.gds flow/check.tcl $(KDECK)
 	@$(CHECK) klayout $< $(MAC_TOP)_s3 $@
-$(MAC)/res/s3_lvs.res: $(MAC)/s3/$(MAC_TOP)_s3.gds macro/$(MAC_TOP)_s3.cdl $(SRC)/sync3_1/sync3_1.cdl $(SRC)/tap/tap.cdl flow/macro/lvs.tcl flow/macro/res.tcl
+$(MAC)/res/s3_lvs.res: $(MAC)/s3/$(MAC_TOP)_s3.gds $(NSETUP) macro/$(MAC_TOP)_s3.cdl $(SRC)/sync3_1/sync3_1.cdl $(SRC)/tap/tap.cdl flow/macro/lvs.tcl flow/macro/res.tcl
 	@$(MAC_RUN) lvs $(MAC)/s3/$(MAC_TOP)_s3.lvs.spice $(MAC_TOP)_s3 $@ macro/$(MAC_TOP)_s3.cdl $(SRC)/sync3_1/sync3_1.cdl $(SRC)/tap/tap.cdl
 
 # ---- post-layout simulation against the Verilog model, and its short report

@@ -48,9 +48,9 @@ $(OR)/res/route.res: $(OR)/orfs.done flow/orfs.tcl
 	@tclsh flow/orfs.tcl route $(abspath $(OR)) $@
 $(OR)/res/cells.res: $(OR)/orfs.done flow/orfs.tcl
 	@tclsh flow/orfs.tcl cells $(abspath $(OR)) $(VIEWS)/$(LIB).lef $@
-$(OR)/res/drc.res: $(OR)/orfs.done flow/check.tcl
+$(OR)/res/drc.res: $(OR)/orfs.done flow/check.tcl $(KDECK)
 	@$(CHECK) klayout $(OR_FINAL)/6_final.gds block $@
-$(OR)/res/drc_pins.res: $(OR)/orfs.done flow/orfs.tcl flow/orfs_pins.py flow/check.tcl
+$(OR)/res/drc_pins.res: $(OR)/orfs.done flow/orfs.tcl flow/orfs_pins.py flow/check.tcl $(KDECK)
 	@tclsh flow/orfs.tcl drcpins $(abspath $(OR_FINAL)/6_final.gds) $(abspath $(OR)/pins/6_final_pins.gds) $@
 $(OR)/res/dmg_%.res: tests/cases/%/case.tcl $(OR)/orfs.done flow/orfs.tcl flow/orfs_pins.py flow/check.tcl
 	@tclsh flow/orfs.tcl damage tests/cases/$* $(abspath $(OR)) $(VIEWS)/$(LIB).lef $(abspath $(OR)/damage/$*) $@

@@ -84,8 +84,11 @@ proc tracked {} {
     if {[catch {exec git -C $::root ls-files} out]} { error "level 1: git ls-files failed ($out): the lints read the tracked files of a git checkout" }
     return [lsort [split [string trim $out] \n]]
 }
+# (a case file under tests/cases describes a damage -- a deck without its
+# thread line, a time-out -- as the text it puts in: data, not a script)
 proc scripts {files} {
-    return [lsearch -all -inline -regexp $files {(\.(tcl|py|mk|sh)|^Makefile|^\.ci/run)$}]
+    set s [lsearch -all -inline -regexp $files {(\.(tcl|py|mk|sh)|^Makefile|^\.ci/run)$}]
+    return [lsearch -all -inline -not -glob $s tests/cases/*]
 }
 proc textfile {f} { expr {[file isfile $f] && ![regexp {\.(png|gds|gz)$} $f]} }
 
