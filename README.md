@@ -293,8 +293,10 @@ simulation (`flow/macro/damage.tcl`).
 
 ## Time
 
-A clean clone on 2 cores (`taskset -c 0,1 bash .ci/run`, 2026-12-16, every stage): 32 min
-wall, 3,680 CPU-s, 380 passed. `make all` (cells, characterisation, views, macro) took
-14 min of it, the checks and stages side by side 15 min (meta, energy, macro, block and
-orfs the longest), the damaged cases 3 min. On 6 cores the same run takes 13 min. The
-closing summary of `make test` prints the build time, when each stage ended and the total.
+A clean clone on 2 cores (`taskset -c 0,1`, `bash .ci/run` with CI=true and its empty
+HOME, 2026-12-17, every stage): 26 min wall for `make test`, 393 passed, 0 failed,
+then the 121 rows of `reports/unmet.txt`. `make all` (cells, characterisation, views,
+macro) took 12 min of it, the checks and stages side by side 11 min, the damaged cases
+and the list 2 min; `apt-get update` and the install check add well under a minute.
+On 6 cores the same run takes about 8 min. The closing summary of `make test` prints
+the build time, when each stage ended and the total, then the list.
