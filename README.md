@@ -298,5 +298,5 @@ HOME, 2026-12-17, every stage): 26 min wall for `make test`, 393 passed, 0 faile
 then the 121 rows of `reports/unmet.txt`. `make all` (cells, characterisation, views,
 macro) took 12 min of it, the checks and stages side by side 11 min, the damaged cases
 and the list 2 min; `apt-get update` and the install check add well under a minute.
-On 6 cores the same run takes about 8 min. The closing summary of `make test` prints
+The closing summary of `make test` prints
 the build time, when each stage ended and the total, then the list.
