@@ -97,10 +97,10 @@ proc mtbf {cell corner fc fd} {
 gerow "sync3_1 MTBF at ss, 200 MHz clock, 50 MHz data" 1e20 years [mtbf sync3_1 ss 200 50] %.2e reports/meta.txt "not measured"
 # the static stage's tau at ss, the worse of its two directions
 set taus {}
-set on 0
+set inss 0
 foreach l [lines [file join $reports meta.txt]] {
-    if {[string match "== corner ss*" $l]} { set on 1 }
-    if {$on && [regexp {^static\s+.*QB (falling|rising)\s+([0-9.]+)\s} $l -> - t]} { lappend taus $t }
+    if {[string match "== corner ss*" $l]} { set inss 1 }
+    if {$inss && [regexp {^static\s+.*QB (falling|rising)\s+([0-9.]+)\s} $l -> - t]} { lappend taus $t }
 }
 lerow "static stage tau at ss (worse direction)" 75 ps [expr {$taus eq {} ? "" : [tcl::mathfunc::max {*}$taus]}] %.1f reports/meta.txt "not measured"
 lerow "per lane (sync2_1 + clock share) total energy at 0 %" 600 fJ "" %.0f $ETT "not measured"
@@ -136,10 +136,12 @@ lerow "spff_diff_1 total energy per cycle at 0 %" 300 fJ $e0 %.0f $ETT
 lerow "spff_diff_1 total energy per cycle at 50 %" 450 fJ $e50 %.0f $ETT
 lerow "spff_diff_1 minimum D-to-Q at tt" 900 ps [endq [file join $root $ETT] spff_diff_1] %.0f $ETT "- (capture errors)"
 lerow "spff_diff_1 minimum D-to-Q at ss" 1800 ps [endq [file join $root $ESS] spff_diff_1] %.0f $ESS "- (capture errors)"
+# the shortest period of the meta report's ss section
 set per ""
+set inss 0
 foreach l [lines [file join $reports meta.txt]] {
-    if {[string match "== corner ss*" $l]} { set on ss }
-    if {[info exists on] && $on eq "ss" && [regexp {^\s+captures .*: ([0-9.]+) ns} $l -> per]} break
+    if {[string match "== corner ss*" $l]} { set inss 1 }
+    if {$inss && [regexp {^\s+captures .*: ([0-9.]+) ns} $l -> per]} break
 }
 lerow "spff_diff_1 shortest steady clock period at ss" 5.0 ns $per %.2f reports/meta.txt "not measured"
 gerow "acrosync_x8d per-lane MTBF at ss 200/50 MHz" 1e9 years "" %.2e reports/lane.txt
