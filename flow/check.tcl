@@ -33,7 +33,7 @@ proc dly {l} {
     return "-"
 }
 proc cell_table {build cells views} {
-    set checks {magic_drc klayout_drc lvs sim_tt sim_ss arr_magic_drc arr_klayout_drc}
+    set checks $::cellchecks
     set fails 0
     set fmt "%-11s %8s %-9s %-9s %-5s %-5s %-5s %-6s %-6s %-18s"
     set head [list cell area_um2 drc_magic drc_klay lvs tt ss arr_mg arr_kl "worst dly tt/ss"]

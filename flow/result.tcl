@@ -13,3 +13,6 @@ proc result {file ok msg} {
     set f [open $file w]; puts $f "[expr {$ok ? {PASS} : {FAIL}}] $msg"; close $f
     puts "[file rootname [file tail $file]] [expr {$ok ? {PASS} : {FAIL}}] $msg"
 }
+# the result files of every row cell's own checks (BUILD/CELL/res/<name>.res),
+# as the Makefile's check-CELL makes them
+set ::cellchecks {magic_drc klayout_drc lvs sim_tt sim_ss arr_magic_drc arr_klayout_drc}

@@ -21,7 +21,7 @@ proc holds {kind arg} {
         cell {
             set from build/$arg/res
             if {$arg ni $cells} { return [list 0 "not built" cells/$arg] }
-            foreach r {magic_drc klayout_drc lvs sim_tt sim_ss arr_magic_drc arr_klayout_drc views} {
+            foreach r [concat $::cellchecks views] {
                 set l [firstline [file join $build $arg res $r.res]]
                 if {![string match PASS* $l]} { return [list 0 "$r: [lindex $l 0]" $from/$r.res] }
             }
@@ -50,12 +50,15 @@ proc holds {kind arg} {
             return [list [file exists [file join $root $arg]] "not built" $arg]
         }
         make {
-            # a target of the Makefile or of a fragment mk/*.mk
-            set t ""
-            foreach f [concat [file join $root Makefile] [glob -nocomplain [file join $root mk *.mk]]] {
-                append t [read [set ch [open $f]]]; close $ch
+            # a target of the Makefile or of a fragment mk/*.mk (read once)
+            global maketext
+            if {![info exists maketext]} {
+                set maketext ""
+                foreach f [concat [file join $root Makefile] [glob -nocomplain [file join $root mk *.mk]]] {
+                    append maketext [read [set ch [open $f]]]; close $ch
+                }
             }
-            return [list [regexp -line "^$arg\\s*:" $t] "no make target" "make $arg"]
+            return [list [regexp -line "^$arg\\s*:" $maketext] "no make target" "make $arg"]
         }
         default { error "tech/brief.tcl: unknown proof '$kind'" }
     }
